@@ -1,0 +1,73 @@
+.subckt slicer inp inn refp refn vcm clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd vss
+
+* CLOCK INVERTER
+XMCKN ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pulls the tail gate and four reset gates down fast
+XMCKP ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ reset edge has half a period
+
+* CALIBRATION SWITCHES
+XMCALN calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, cal is static
+XMCALP calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, cal is static
+XMSWP inp calb gp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS passes the 0.3 V common mode, about 1.3 kohm at typical
+XMSWN inn calb gn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MSWP
+XMTIEP gp cal vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, only settles the gate to vcm
+XMTIEN gn cal vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as MTIEP
+
+* TAIL AND INPUT PAIRS
+XMT tail ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ sets the integration current
+XMSP dp gn tail vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ integration gain and pair matching
+XMRP dp refp tail vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ equal to the signal pair so both differences have the same gain
+XMSN dn gp tail vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ same as MSP
+XMRN dn refn tail vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ same as MRP
+
+* REGENERATION
+XMXP op on dp vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ latch gain against the output load
+XMXN on op dn vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ same as MXP
+XMYP op on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds the losing output low
+XMYN on op vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as MYP
+
+* RESET
+XMRSP op ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ clears the output within the low half period
+XMRSN on ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as MRSP
+XMRDP dp ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ clears the integrating node and the trim load
+XMRDN dn ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as MRDP
+
+* OFFSET TRIM
+XMSGN t6b t6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, t6 is static
+XMSGP t6b t6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, t6 is static
+XMS1 tn t6 dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sign switch, wide enough that the trim load is not hidden behind it
+XMS2 tn t6b dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
+* The dummy node gives the other side the same switch and off-state load, so codes +0 and -0 agree.
+XMS3 td t6 dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
+XMS4 td t6b dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
+XMC0 t0 tn t0 vdd sg13_lv_pmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, inverted while t0 is high
+XMC1 t1 tn t1 vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2 units, inverted while t1 is high
+XMC2 t2 tn t2 vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 4 units, inverted while t2 is high
+XMC3 t3 tn t3 vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 8 units, inverted while t3 is high
+XMC4 t4 tn t4 vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 16 units, inverted while t4 is high
+XMC5 t5 tn t5 vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ 32 units, inverted while t5 is high
+XMCD vss td vss vdd sg13_lv_pmos w=9.41u l=0.2u ng=1 ad=3.199p as=3.199p pd=19.5u ps=19.5u $ one finger matches the off array within 0.5 % at every corner
+
+* SR LATCH
+XMQP1 sq on vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ small load on the latch outputs
+XMQP2 q qb sq vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as MQP1
+XMQN1 q on vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
+XMQN2 q qb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
+XMBP1 sqb op vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as MQP1
+XMBP2 qb q sqb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as MQP1
+XMBN1 qb op vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
+XMBN2 qb q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
+
+* WIRE LOADS
+XCW1 gp vss cparasitic c=2f
+XCW2 gn vss cparasitic c=2f
+XCW3 tail vss cparasitic c=1f
+XCW4 dp vss cparasitic c=2f
+XCW5 dn vss cparasitic c=2f
+XCW6 op vss cparasitic c=1.5f
+XCW7 on vss cparasitic c=1.5f
+XCW8 ckb vss cparasitic c=2f
+XCW9 tn vss cparasitic c=1f
+XCW10 td vss cparasitic c=1f
+XCW11 q vss cparasitic c=2f
+XCW12 qb vss cparasitic c=2f
+.ends
