@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import levels, rtl, spice  # noqa: E402
 from model.pulse import peak_distortion_eye, pulse_response  # noqa: E402
+from model.training import delay_codes, eye_centre  # noqa: E402
 from model.spice import Corner, SimulationError  # noqa: E402
 from model.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,  # noqa: E402
                             eyes, latched_bits, sample, thermometer_symbols)
@@ -18,6 +19,8 @@ CELLS = ["ser4", "predrv", "txdrv", "pad", "ctle", "refdac", "slicer", "strobe_r
 LEVELS = ["dq_tx", "dq_rx", "dqs_rx"]
 WORD = 4 * UI
 WORDS = 24
+TRAINING_WORDS = 14
+SETTLE = 12e-9
 WARMUP_SYMBOLS = 16
 FIRST_CK0 = 1.0e-9
 DATA_AFTER_CK0 = 300e-12
@@ -25,7 +28,7 @@ EDGE = 50e-12
 CHANNEL = os.environ.get("LANE_CHANNEL", "long")
 THRESHOLD_NAMES = ("low", "middle", "high")
 DLINE_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-SKEW_CODES = list(range(16))
+SKEW_CODES = [0, 4, 8, 12, 15]
 RESET_DELAY_CODE = 64
 RESET_SKEW_CODE = 8
 
@@ -201,40 +204,14 @@ def dline_table(corner, netlist_path, folder):
             raise SimulationError(f"dline code {code}: no ck_even edge after the input edge")
         delays[(code, skew)] = after[0] - reference
         spacing = odd_edges[odd_edges > after[0]]
+        if not len(spacing):
+            raise SimulationError(f"dline code {code}: no ck_odd edge after ck_even")
         odd[(code, skew)] = spacing[0] - after[0]
-    delay_curve = np.array([delays[(code, RESET_SKEW_CODE)] for code in DLINE_CODES])
-    skew_curve = np.array([odd[(RESET_DELAY_CODE, skew)] for skew in SKEW_CODES])
+    # The line is longer than a strobe period, so each delay is known modulo two UI and unwrapped
+    # along the codes, whose neighbours differ by far less than a period.
+    delay_curve = np.unwrap([delays[(code, RESET_SKEW_CODE)] for code in DLINE_CODES], period=2 * UI)
+    skew_curve = np.interp(np.arange(16), SKEW_CODES, [odd[(RESET_DELAY_CODE, skew)] for skew in SKEW_CODES])
     return delay_curve, skew_curve
-
-
-def pick_timing(symbols_time, difference, sent, even_edges, odd_edges, delay_curve, skew_curve):
-    """Eye centre of the received symbols, and the delay and skew codes that put the slicer edges on it."""
-    first = WARMUP_SYMBOLS
-    best = None
-    for start in np.arange(0.0, 15e-9, 5e-12):
-        times = start + np.arange(first, len(sent)) * UI
-        if times[-1] > symbols_time[-1]:
-            break
-        heights, thresholds = eyes(sample(symbols_time, difference, times), sent[first:])
-        if best is None or heights.min() > best[1]:
-            best = (start, heights.min(), heights, thresholds)
-    if best is None:
-        raise MeasurementError("the record is too short to find the eye")
-    centre, _, heights, thresholds = best
-    codes = np.interp(np.arange(128), DLINE_CODES, delay_curve)
-    shift_now = np.interp(RESET_DELAY_CODE, DLINE_CODES, delay_curve)
-    error = ((even_edges[len(even_edges) // 2] - centre) + UI / 2) % UI - UI / 2
-    wanted = shift_now - error
-    candidates = [shift_now - error + turn * UI for turn in range(-2, 3)]
-    reachable = [value for value in candidates if codes[0] <= value <= codes[-1]]
-    if not reachable:
-        raise MeasurementError("no delay code reaches the eye centre")
-    wanted = min(reachable, key=lambda value: abs(value - shift_now))
-    delay = int(np.argmin(np.abs(codes - wanted)))
-    moved = codes[delay] - shift_now
-    odd_error = ((odd_edges[len(odd_edges) // 2] + moved - centre) + UI / 2) % UI - UI / 2
-    skew = int(np.argmin(np.abs(skew_curve - skew_curve[RESET_SKEW_CODE] - (-odd_error))))
-    return centre, delay, skew, heights, thresholds
 
 
 def main():
@@ -261,16 +238,19 @@ def main():
     print(f"dline_range_ps = {(delay_curve[-1] - delay_curve[0]) * 1e12:.1f}")
 
     # TRAINING RUN
-    stop = FIRST_CK0 + WORDS * WORD + 10e-9
     codes.update(vref=[64, 64, 64], trim=[0] * 6, dly=RESET_DELAY_CODE, skew=RESET_SKEW_CODE)
     record = ["v(xrx.outp)", "v(xrx.outn)", "v(ck_even)", "v(ck_odd)"]
-    spice.run(lane_deck(corner, netlist, words, codes, record, stop), folder / "training", "lane_training")
+    training_stop = FIRST_CK0 + TRAINING_WORDS * WORD + SETTLE
+    spice.run(lane_deck(corner, netlist, words[:TRAINING_WORDS], codes, record, training_stop),
+              folder / "training", "lane_training")
     table = spice.read_table(folder / "training" / "lane.txt", ["outp", "outn", "even", "odd"])
     difference = table["outp"] - table["outn"]
     even_edges = crossings(table["time"], table["even"], vdd / 2)
     odd_edges = crossings(table["time"], table["odd"], vdd / 2)
-    centre, delay, skew, heights, thresholds = pick_timing(table["time"], difference, sent, even_edges,
-                                                            odd_edges, delay_curve, skew_curve)
+    centre, heights, thresholds = eye_centre(table["time"], difference, sent[:4 * TRAINING_WORDS],
+                                             WARMUP_SYMBOLS, SETTLE + 3e-9)
+    delay, skew = delay_codes(centre, even_edges[len(even_edges) // 2], odd_edges[len(odd_edges) // 2],
+                              DLINE_CODES, delay_curve, RESET_DELAY_CODE, skew_curve, RESET_SKEW_CODE)
     codes["dly"], codes["skew"] = delay, skew
     codes["vref"] = [int(np.argmin(np.abs(transfer - threshold))) for threshold in thresholds]
     for name, height, threshold, code in zip(THRESHOLD_NAMES, heights, thresholds, codes["vref"]):
@@ -284,6 +264,7 @@ def main():
     record = ([f"v(qe{index})" for index in range(3)] + [f"v(qo{index})" for index in range(3)]
               + ["v(ck_even)", "v(ck_odd)", "i(vtxd)", "i(vrxd)", "i(vstx)", "i(vsrx)", "i(vbias)"])
     names = ["qe0", "qe1", "qe2", "qo0", "qo1", "qo2", "even", "odd", "txd", "rxd", "stx", "srx", "bias"]
+    stop = FIRST_CK0 + WORDS * WORD + SETTLE
     spice.run(lane_deck(corner, netlist, words, codes, record, stop), folder / "lane", "lane")
     table = spice.read_table(folder / "lane" / "lane.txt", names)
     received = {}
@@ -302,9 +283,10 @@ def main():
     if groups < 1:
         raise MeasurementError("no whole group was decided after the warm-up")
     checked = range(first, first + 4 * groups)
-    stream = [received[index] for index in checked]
+    stream = [max(received[index], 0) for index in checked]
     print(f"symbols = {len(stream)}")
     print(f"symbol_errors = {sum(1 for index in checked if received[index] != sent[index])}")
+    print(f"bubbles = {sum(1 for index in checked if received[index] < 0)}")
     print(f"slip = {(first - min(received)) % 16}")
     print(f"latency_ui = {(centre - FIRST_CK0) / UI:.2f}")
     outcome = rtl.lane_rx(stream, flags[first // 4: first // 4 + groups], folder / "rtl_rx")
@@ -312,7 +294,7 @@ def main():
     print(f"errors = {outcome['errors']}")
 
     # ENERGY
-    start, end = FIRST_CK0 + WARMUP_SYMBOLS * UI, stop - 2e-9
+    start, end = FIRST_CK0 + WARMUP_SYMBOLS * UI, FIRST_CK0 + WORDS * WORD
     power = {name: average_power(table["time"], -table[name], vdd, start, end)
              for name in ("txd", "rxd", "stx", "srx", "bias")}
     for name, value in power.items():

@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and fix. Figures are from
+schematic simulation unless an entry says otherwise.
+
+Transmitter
+-----------
+
+Weak wide driver finger
+   A single 100 um PMOS finger gave about 30 % of the current of the same width split into
+   fingers. The driver fingers are now at most 3 um wide.
+
+Slow level search
+   Plain ``.op`` points each needed gmin stepping (0.15 s a point), so the full code grid took
+   70 s. The search sweeps the codes in Gray order inside one DC sweep and takes about 14 s.
+
+Slow gate edges and LSB lag
+   The first predriver gave 90 to 120 ps gate edges at the slow corner, and its LSB path lagged
+   the MSB path by 25 to 45 ps. The drivers were scaled up and the LSB path made 0.65 of the MSB
+   path instead of half.
+
+Full scale at the fast corner with per-die codes
+   Codes searched once at 1.2 V and 25 C and held at 1.26 V and -40 C give 444 mV full scale
+   (limit 400 mV) and a ratio of 0.913 at the fast corner, because a rail-driven PMOS gains about
+   17 % current there. Searching at every supply and temperature would pass, but a die has no
+   level search of its own. The driver_levels bench therefore holds the per-process codes, and
+   full_scale and level_ratio stay open until the drive is regulated or the target is moved.
+
+Serialiser edge timing moved with the data
+   With the clock transistors next to the mux node, charge left on the idle half of the active
+   leg moved q's edge with the data (53 ps peak to peak at tt). A small data transistor next to
+   the node, with the stack widening towards the rail, brought it to 26 to 36 ps.
+
+Glitch check in the serialiser bench did nothing
+   In ngspice control code ``<>`` inside a ``let`` is read as a file redirection. The bench uses
+   ``ne``, ``lt`` and ``gt``, and an injected glitch and a late launch are now reported.
+
+Receiver
+--------
+
+Negative code-0 boost
+   Without a fixed capacitor across the degeneration resistor, code 0 measured -0.15 to -0.36 dB
+   from the output pole, and a figure that meets a lone maximum only by being negative is not a
+   pass. A 0.12 pF MIM across the resistor lifts code 0 to +0.18 to +0.48 dB.
+
+CTLE common-mode spread
+   With rppd loads the output common mode ran from 0.19 V (slow_cold) to 0.33 V (slow). rhigh
+   loads, whose temperature coefficient cancels most of the bias current's rise, hold it within
+   0.24 to 0.29 V, at the cost of a DC gain spread of -2.3 to +0.3 dB.
+
+Refdac step at the major carry
+   Each closed shorting switch adds its on-resistance, so the 63-to-64 step was 5.6 mV at tt.
+   Every block below the MSB is made 9 to 18 ohm longer to cancel the typical on-resistance, and
+   the worst step is now 3.5 mV at the slow corner.
+
+Refdac bench drove its code bits at 1.2 V
+   At the 1.14 V corners the switches got too much gate drive and the worst step read 0.2 mV
+   low. The bench takes the high level from the supply.
+
+Slicer offset between codes +0 and -0
+   The trim dummy was one device with two fingers, whose off-state capacitance was 9 % below the
+   six-device array, which gave +-6 mV between the two zero codes. A one-finger dummy matches the
+   array within 0.5 % at every corner.
+
+Slicer clock-to-q at small overdrive
+   Both outputs rise together to about 0.55 V and stall, because the integration nodes charge in
+   about 50 ps and give little gain. Clock-to-q at 5 mV overdrive is 490 ps at tt and 799 ps at
+   slow_cold, against 300 ps. It still resolves within the 833 ps evaluation phase, which the
+   lane needs, but the latch needs a faster topology (double tail or output buffers).
+
+Benches and tools
+-----------------
+
+A later ``.param vdd`` overrides the corner's supply
+   Decks that set ``.param vdd=1.2`` after sign-off's header ran every corner at 1.2 V. No deck
+   sets vdd or the temperature now.
+
+Verilator initial-block counters
+   In Verilator 5.046 a counter set to 0 in an ``initial`` block and incremented inside a loop
+   containing ``#1`` reads back as 0 after the loop, so the encoder bench printed
+   ``encoder_cases = 0``. The counters are initialised in their declarations.
+
+Peak distortion picked a dead phase
+   The worst-eye search took the largest value over all sampling phases, and a phase with no
+   signal scores zero, above any closed eye. Phases whose largest cursor is not positive are
+   skipped.
+
+wrdata expressions
+   ``wrdata file v(b) -i(v1)`` writes one column ``v(b)-i(v1)``. Supply currents are written as
+   ``i(v1)`` and negated in Python.
+
+Channel
+-------
+
+Non-causal dielectric
+   A constant C with G = 2 pi f C tan(delta) makes S21 non-causal, and no ladder could match its
+   pulse. The reference line uses a wideband Debye (Djordjevic-Sarkar) dielectric with tan(delta)
+   0.02 at 600 MHz.
+
+Ladder impedance
+   With skin loss in the series arms and dielectric loss in the shunt arms, a three-section
+   ladder reflected about 0.16 at each end. Each shunt arm is built as the exact dual of its
+   series arm, which keeps the ladder at 40 ohm at every frequency.
