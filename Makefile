@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/maeslice.toml
 TOOLS := ngspice iverilog vvp signoff
 
-.PHONY: deps test unit signoff lane channels clean
+.PHONY: deps test unit signoff lane lane-short channels clean
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -12,12 +12,15 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps
-	signoff run $(CONFIG)
+	signoff run -j $$(nproc) $(CONFIG)
 
 test: unit signoff
 
 lane: deps
 	signoff sim $(CONFIG) lane --corner tt
+
+lane-short: deps
+	LANE_CHANNEL=short signoff sim $(CONFIG) lane --corner tt
 
 channels: deps
 	$(PYTHON) -m model.channel

@@ -21,11 +21,12 @@ Slow gate edges and LSB lag
    path instead of half.
 
 Full scale at the fast corner with per-die codes
-   Codes searched once at 1.2 V and 25 C and held at 1.26 V and -40 C give 444 mV full scale
-   (limit 400 mV) and a ratio of 0.913 at the fast corner, because a rail-driven PMOS gains about
-   17 % current there. Searching at every supply and temperature would pass, but a die has no
-   level search of its own. The driver_levels bench therefore holds the per-process codes, and
-   full_scale and level_ratio stay open until the drive is regulated or the target is moved.
+   A die has no level search of its own, so it keeps the codes found at 1.2 V and 25 C. With a
+   380 mV target those codes gave 444 mV full scale (limit 400 mV) and a ratio of 0.913 at the
+   fast corner, because a rail-driven PMOS gains about 17 % current at 1.26 V and -40 C. The
+   nominal target is now 330 mV, which gives 384 mV and 0.939 at fast and 279 mV and 0.935 at
+   slow (driver_levels). The price is 13 % less swing than the plan's 380 mV at every corner. A
+   regulated gate drive would recover it and is the better fix once the eye budget needs it.
 
 Serialiser edge timing moved with the data
    With the clock transistors next to the mux node, charge left on the idle half of the active
@@ -69,8 +70,24 @@ Slicer clock-to-q at small overdrive
    slow_cold, against 300 ps. It still resolves within the 833 ps evaluation phase, which the
    lane needs, but the latch needs a faster topology (double tail or output buffers).
 
+Strobe skew trim too short for the lane
+   At tt the odd edges sit about 85 ps further from their eye centres than the even ones (the
+   splitter's 845 ps spacing plus the strobe's duty-cycle error after the long channel), while
+   the skew trim spans only +38 to -45 ps. The lane sets skew to its end code and still samples
+   the odd symbols about 40 ps off centre. The skew range needs widening to the plan's +-60 ps.
+
+Eye centre at the edge of a flat eye
+   The lane first took the sampling phase with the largest smallest eye, which on the long
+   channel lies at the early edge of a wide, skewed eye (the eye stays open 300 ps after it but
+   closes 200 ps before it). The training step now takes the middle of the run of phases within
+   90 % of the best height.
+
 Benches and tools
 -----------------
+
+Parallel sign-off runs share one folder
+   Two ``signoff sim`` runs of one bench at different corners refuse to share
+   build/signoff/NAME.sim.BENCH, so parallel corner runs need ``--out``.
 
 A later ``.param vdd`` overrides the corner's supply
    Decks that set ``.param vdd=1.2`` after sign-off's header ran every corner at 1.2 V. No deck

@@ -112,8 +112,9 @@ A second reading of the plan found six more cases. Each is kept here with its st
        a die trimmed once at 1.2 V would show at 1.26 V.
      - Search once per process at 1.2 V and 25 C and hold the codes at every corner of that
        process.
-     - The lane searches at the nominal point of its process and holds the codes. The
-       driver_levels bench does the same (level_codes_per_die in signoff/pending until then).
+     - Fixed. The lane and the driver_levels bench search once at 1.2 V and 25 C of the
+       corner's process and hold the codes. With the plan's 380 mV target that gave 444 mV at
+       the fast corner, so the nominal target is now 330 mV (384 mV at fast, 279 mV at slow).
    * - S3
      - Without the drawn and extracted slicer the lane rows pass on a schematic, and DRC and
        LVS never run.

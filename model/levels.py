@@ -9,7 +9,9 @@ import numpy as np
 from model import spice
 from model.spice import Corner, SimulationError
 
-TARGET_MV = 380.0
+# A die keeps the codes found at 1.2 V and 25 C, and a rail-driven PMOS gains about 17 % current
+# at 1.26 V and -40 C, so the nominal target sits that far below the 400 mV limit.
+TARGET_MV = 330.0
 RLM_MIN = 0.92
 TRIM_CODES = range(32)
 TOP_CODES = range(8)

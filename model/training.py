@@ -3,27 +3,38 @@ import numpy as np
 from model.waveform import UI, MeasurementError, eyes, sample
 
 
-def eye_centre(time, difference, sent, first, latest, step=5e-12):
-    """Time of the centre of symbol 0's eye at the receiver, found as the widest-open alignment.
+def eye_centre(time, difference, sent, first, latest, step=5e-12, plateau=0.9):
+    """Time of the centre of symbol 0's eye at the receiver.
 
     Symbol n is taken at centre + n UI. Every alignment up to `latest` is tried, and the one whose
     smallest eye is largest wins, so a wrong symbol alignment (a shifted frame) loses to the
-    right one. Returns the centre, the three eye heights and the mid-eye thresholds.
+    right one. An eye is often flat near its top and skewed, so the centre is then moved to the
+    middle of the run of alignments within `plateau` of that best height, which gives both edges
+    of the eye the same timing margin. Returns the centre, the three eye heights there and the
+    mid-eye thresholds.
     """
     sent = np.asarray(sent)
     if first >= len(sent) - 4:
         raise MeasurementError("too few symbols after the warm-up")
-    best = None
+    starts, results = [], []
     for start in np.arange(0.0, latest, step):
         times = start + np.arange(first, len(sent)) * UI
         if times[-1] > time[-1]:
             break
-        heights, thresholds = eyes(sample(time, difference, times), sent[first:])
-        if best is None or heights.min() > best[1].min():
-            best = (start, heights, thresholds)
-    if best is None:
+        starts.append(start)
+        results.append(eyes(sample(time, difference, times), sent[first:]))
+    if not results:
         raise MeasurementError("the record is too short to hold the symbols")
-    return best
+    smallest = np.array([heights.min() for heights, _ in results])
+    best = int(np.argmax(smallest))
+    low = high = best
+    if smallest[best] > 0:
+        while low > 0 and smallest[low - 1] >= plateau * smallest[best]:
+            low -= 1
+        while high < len(smallest) - 1 and smallest[high + 1] >= plateau * smallest[best]:
+            high += 1
+    middle = (low + high) // 2
+    return (starts[middle],) + results[middle]
 
 
 def wrapped(offset):

@@ -81,3 +81,17 @@ def test_delay_codes_refuse_a_broken_line():
         delay_codes(10e-9, 10e-9, 10e-9, CODES, DELAYS[::-1], 64, SKEWS, 8)
     with pytest.raises(MeasurementError):
         delay_codes(10e-9, 10e-9 + 0.4 * UI, 10e-9, [0, 1], [200e-12, 201e-12], 0, SKEWS, 8)
+
+
+def test_eye_centre_moves_to_the_middle_of_a_skewed_eye(sent):
+    # each symbol holds its level from 0.1 UI before to 0.3 UI after its nominal time, so the
+    # eye is flat and fully open over that span and its middle is 0.1 UI late
+    levels = (sent - 1.5) * 0.1
+    time = np.arange(0, 3.1e-9 + (len(sent) + 2) * UI, UI / 200)
+    held = np.array([3.1e-9 + index * UI + offset * UI for index in range(len(sent)) for offset in (-0.1, 0.3)])
+    wave = np.interp(time, held, np.repeat(levels, 2))
+    centre, heights, _ = eye_centre(time, wave, sent, 16, 6e-9)
+    first_best, _, _ = eye_centre(time, wave, sent, 16, 6e-9, plateau=1.0)
+    assert centre == pytest.approx(3.1e-9 + 0.1 * UI, abs=10e-12)
+    assert 3.1e-9 - 0.11 * UI < first_best < 3.1e-9 + 0.31 * UI
+    assert heights == pytest.approx([0.1, 0.1, 0.1], abs=1e-6)

@@ -11,8 +11,8 @@ maeslice driver levels at the near-end pad
 
 * LEVEL CODES
 * Codes found by the level search at the typical process, held at every corner.
-.param lvl_trim=16
-.param lvl_top=5
+.param lvl_trim=10
+.param lvl_top=3
 .param msb_level=0
 .param lsb_level=0
 .param lt0={lvl_trim-2*floor(lvl_trim/2)} lt1={floor(lvl_trim/2)-2*floor(lvl_trim/4)}

@@ -44,8 +44,8 @@ it says otherwise. Nothing is from an extracted layout yet. The run that made ea
 | CTLE boost at code 7 | 8.31 dB | 8.38 dB | 8.24 dB | 7.78 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.29 dB | 0.48 dB | 0.18 dB | 0.24 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 73.3 mV | 59.4 mV | 85.0 mV | 46.7 mV | at least 45 mV | schematic, bench `slicer_trim` |
-| full scale at the near-end pad | 378.6 mV | 324.7 mV | 444.4 mV | 345.8 mV | at most 400 mV | schematic, bench `driver_levels` |
-| level ratio | 0.952 | 0.951 | 0.913 | 0.954 | at least 0.92 | schematic, bench `driver_levels` |
+| full scale at the near-end pad | 329.6 mV | 278.8 mV | 383.9 mV | 297.4 mV | at most 400 mV | schematic, bench `driver_levels` |
+| level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
 The lane row is filled in from the last whole CI run (see the lane section). The link model
@@ -65,7 +65,8 @@ passed through the RTL decoder and PRBS7 checker. The bench prints `bits`, `erro
 The training logic is not built yet, so the lane finds its own codes at its corner:
 
 - lvl_trim and lvl_top from a DC level search at 1.2 V and 25 C of the corner's process, held
-  at the corner's supply and temperature;
+  at the corner's supply and temperature as on a trimmed die (the nominal target is 330 mV, so
+  the fast corner stays under 400 mV);
 - the CTLE boost code with the largest peak-distortion eye from AC responses of the driver,
   channel and receiver;
 - the three refdac codes and the delay and skew codes from a shorter training transient, which
