@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import levels, rtl, spice  # noqa: E402
 from model.pulse import peak_distortion_eye, pulse_response  # noqa: E402
-from model.training import delay_codes, eye_centre  # noqa: E402
+from model.training import delay_codes, eye_centre, framed_span  # noqa: E402
 from model.spice import Corner, SimulationError  # noqa: E402
 from model.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,  # noqa: E402
                             eyes, latched_bits, sample, thermometer_symbols)
@@ -18,7 +18,7 @@ from model.waveform import (UI, MeasurementError, average_power, crossings, ener
 CELLS = ["ser4", "predrv", "txdrv", "pad", "ctle", "refdac", "slicer", "strobe_rx", "dline", "bias"]
 LEVELS = ["dq_tx", "dq_rx", "dqs_rx"]
 WORD = 4 * UI
-WORDS = 24
+WORDS = 28
 TRAINING_WORDS = 14
 SETTLE = 12e-9
 WARMUP_SYMBOLS = 16
@@ -249,7 +249,10 @@ def main():
     odd_edges = crossings(table["time"], table["odd"], vdd / 2)
     centre, heights, thresholds = eye_centre(table["time"], difference, sent[:4 * TRAINING_WORDS],
                                              WARMUP_SYMBOLS, SETTLE + 3e-9)
-    delay, skew = delay_codes(centre, even_edges[len(even_edges) // 2], odd_edges[len(odd_edges) // 2],
+    if min(len(even_edges), len(odd_edges)) < 4:
+        raise MeasurementError("the strobe path gave no steady ck_even and ck_odd in the training run")
+    # The last edges are the settled ones, because the strobe receiver's reference starts from 0 V.
+    delay, skew = delay_codes(centre, even_edges[-3], odd_edges[-3],
                               DLINE_CODES, delay_curve, RESET_DELAY_CODE, skew_curve, RESET_SKEW_CODE)
     codes["dly"], codes["skew"] = delay, skew
     codes["vref"] = [int(np.argmin(np.abs(transfer - threshold))) for threshold in thresholds]
@@ -276,12 +279,8 @@ def main():
             index = int(round((edge - centre) / UI))
             if 0 <= index < len(sent):
                 received[index] = int(symbol)
-    first, last = WARMUP_SYMBOLS, WARMUP_SYMBOLS
-    while last in received:
-        last += 1
+    first, last = framed_span(received, WARMUP_SYMBOLS, len(sent))
     groups = (last - first) // 4
-    if groups < 1:
-        raise MeasurementError("no whole group was decided after the warm-up")
     checked = range(first, first + 4 * groups)
     stream = [max(received[index], 0) for index in checked]
     print(f"symbols = {len(stream)}")
@@ -294,7 +293,7 @@ def main():
     print(f"errors = {outcome['errors']}")
 
     # ENERGY
-    start, end = FIRST_CK0 + WARMUP_SYMBOLS * UI, FIRST_CK0 + WORDS * WORD
+    start, end = FIRST_CK0 + WORDS // 2 * WORD, FIRST_CK0 + WORDS * WORD
     power = {name: average_power(table["time"], -table[name], vdd, start, end)
              for name in ("txd", "rxd", "stx", "srx", "bias")}
     for name, value in power.items():

@@ -67,3 +67,24 @@ def delay_codes(centre, even_edge, odd_edge, codes, delays, reset_code, skews, r
     odd_error = wrapped(odd_edge + moved - centre)
     skew = int(np.argmin(np.abs(skews - skews[reset_skew] + odd_error)))
     return delay, skew
+
+
+def framed_span(received, warmup, count):
+    """First and end index of the longest unbroken run of decided symbols after the warm-up,
+    starting on a group boundary. A slow start of the strobe path only delays the first group."""
+    best = (warmup, warmup)
+    index = warmup
+    while index < count:
+        if index not in received:
+            index += 1
+            continue
+        start = -(-index // 4) * 4
+        end = index
+        while end in received:
+            end += 1
+        if end - start > best[1] - best[0]:
+            best = (start, end)
+        index = end
+    if best[1] - best[0] < 4:
+        raise MeasurementError("no whole group was decided after the warm-up")
+    return best

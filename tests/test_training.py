@@ -95,3 +95,20 @@ def test_eye_centre_moves_to_the_middle_of_a_skewed_eye(sent):
     assert centre == pytest.approx(3.1e-9 + 0.1 * UI, abs=10e-12)
     assert 3.1e-9 - 0.11 * UI < first_best < 3.1e-9 + 0.31 * UI
     assert heights == pytest.approx([0.1, 0.1, 0.1], abs=1e-6)
+
+
+def test_framed_span_starts_on_a_group_after_a_late_strobe():
+    from model.training import framed_span
+    received = {index: 1 for index in list(range(3, 10)) + list(range(21, 60))}
+    assert framed_span(received, 16, 96) == (24, 60)
+    assert framed_span({index: 0 for index in range(96)}, 16, 96) == (16, 96)
+
+
+def test_framed_span_takes_the_longest_run_and_fails_without_a_group():
+    from model.training import framed_span
+    received = {index: 2 for index in list(range(16, 30)) + list(range(32, 70))}
+    assert framed_span(received, 16, 96) == (32, 70)
+    with pytest.raises(MeasurementError):
+        framed_span({17: 1, 18: 1, 19: 1}, 16, 96)
+    with pytest.raises(MeasurementError):
+        framed_span({}, 16, 96)
