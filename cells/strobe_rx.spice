@@ -1,44 +1,54 @@
 .subckt strobe_rx in out bias vdd vss
 
 * REFERENCE LOW-PASS
-* Two sections average the pad to its mid level. Settling and ripple pull against each
-* other here, and the values below settle to 5 mV in about 12 ns at tt.
-XR1 in mid vss rppd w=0.5u l=2.8u b=0 m=1 $ about 1.5 kohm, light load on the 40 ohm pad
-XC1 mid vss cap_cmim w=25.8u l=25.8u $ 1 pF, first ripple pole near 100 MHz
-XR2 mid ref vss rppd w=0.5u l=13.5u b=0 m=1 $ about 7 kohm, isolates the two sections
-XC2 ref vss cap_cmim w=12.9u l=12.9u $ 250 fF, swamps the input gate kickback
+* One short section follows the pad mean within a few nanoseconds of the first strobe
+* edge. Its 600 MHz ripple lags the pad by a quarter period, so it shifts both crossings
+* by the same time and leaves the duty cycle alone.
+XR1 in ref vss rppd w=0.5u l=3.8u b=0 m=1 $ about 2 kohm, light load on the 40 ohm pad
+XC1 ref vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 1 ns settling
 XCW6 ref vss cparasitic c=2f
 
 * INPUT PAIR
 * The pair bodies sit on the tail node to lower the threshold, because the input
-* common mode is only 0.18 V and the tail needs headroom at ss, 1.14 V.
-XMT tail bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ten bias units, 200 uA
+* common mode is only 0.13 to 0.22 V and the tail needs headroom at ss, 1.14 V.
+XMT tail bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=20 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twenty bias units, 200 uA
 XM1 a in tail tail sg13_lv_pmos w=16u l=0.15u ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide and short for gm at low overdrive
 XM2 b ref tail tail sg13_lv_pmos w=16u l=0.15u ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ matches XM1
-XM3 a a vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ diode load, low swing keeps kickback small
-XM4 b b vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XM3
+XM3 a a vss vss sg13_lv_nmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode load, wide for a low gate voltage that keeps the pair out of triode at ss
+XM4 b b vss vss sg13_lv_nmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches XM3
 
-* CURRENT COMPARATORS
-* Each leg compares a mirrored half of the pair current with five bias units, exactly
-* half the tail, so both legs trip at the balance point and track the bias over PVT.
-XM5 xa a vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1:1 mirror of XM3
-XM6 xa bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ five bias units, half the tail
-XM7 xb b vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1:1 mirror of XM4
-XM8 xb bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XM6
-XCW1 xa vss cparasitic c=2f
-XCW2 xb vss cparasitic c=2f
+* CURRENT COMPARATOR
+* The node x sums the sunk copy of side b against the sourced copy of side a, so it
+* trips where the pair is balanced and falls when the pad rises.
+XM5 x b vss vss sg13_lv_nmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 mirror of XM4
+XM7 c a vss vss sg13_lv_nmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 mirror of XM3
+XM9 c c vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode, same width keeps its gate low enough for XM10
+XM10 x c vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 mirror of XM9
+XCW1 c vss cparasitic c=2f
+XCW2 x vss cparasitic c=2f
 
-* COMPLEMENTARY OUTPUTS
-* The half-strength cross-coupled pair averages the slow and fast edges of the two
-* legs, which keeps the duty cycle near 50 %.
-XM11 out xb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the delay line input
-XM12 out xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
-XM13 outb xa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XM11
-XM14 outb xa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XM12
-XM15 out outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half strength
-XM16 out outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half strength
-XM17 outb out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half strength
-XM18 outb out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half strength
-XCW4 outb vss cparasitic c=2f
+* SELF-BIASED INVERTER CHAIN
+* Shorted replicas of the first inverter sit at its threshold. One holds the mean of x
+* through XR2, which keeps both mirrors in saturation. The mirrors still leave x some
+* 20 to 30 mV off the threshold, so x reaches the first inverter only through XC2, and
+* the other replica, which carries no signal current, biases its input g through XR3.
+XM17 vm vm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica of XM11, stiff against the x current
+XM18 vm vm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica of XM12
+XR2 x vm vss rppd w=0.5u l=6.7u b=0 m=1 $ about 3.5 kohm, keeps x within 0.15 V of the threshold so neither mirror leaves saturation
+XM19 vg vg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica of XM11
+XM20 vg vg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica of XM12
+XC2 x g cap_cmim w=5.8u l=5.8u $ 50 fF, eight times the inverter gate
+XR3 g vg vss rhigh w=0.5u l=15u b=0 m=1 $ about 40 kohm, 2 ns with XC2, long against the 1.7 ns period
+XCW8 g vss cparasitic c=1f
+XM11 n1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong enough to switch n1 crisply from the small swing at g
+XM12 n1 g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
+XM13 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of XM11, light load on n1
+XM14 n2 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the NMOS for a mid-rail threshold
+XM15 out n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the delay line input
+XM16 out n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
+XCW7 vm vss cparasitic c=2f
+XCW9 vg vss cparasitic c=1f
+XCW3 n1 vss cparasitic c=2f
+XCW4 n2 vss cparasitic c=2f
 XCW5 out vss cparasitic c=3f
 .ends strobe_rx

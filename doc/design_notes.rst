@@ -70,6 +70,17 @@ Slicer clock-to-q at small overdrive
    slow_cold, against 300 ps. It still resolves within the 833 ps evaluation phase, which the
    lane needs, but the latch needs a faster topology (double tail or output buffers).
 
+Strobe receiver stuck at the slow corner and late at tt
+   At ss the strobe receiver never toggled, and at tt it took about 12 ns after the first pad
+   edge to lock. The two-section reference filter settled over more than 15 ns, sitting 10 to
+   20 mV below the pad mean until then, and the current comparators' small swing at ss could not
+   overcome the hysteresis of the cross-coupled output latch. The reference is now one section of
+   about 1 ns, whose 600 MHz ripple lags the pad by a quarter period and so shifts both crossings
+   equally. One summing node replaces the two comparator legs, a shorted-inverter replica holds
+   its mean at the inverter threshold, and it reaches the output inverters through 50 fF. The
+   receiver now starts 1.3 to 2.3 ns after the first pad edge with a duty cycle of 48.3 to 50.0 %
+   at the four corners (strobe path with the real transmitter and long channel, schematic).
+
 Strobe skew trim too short for the lane
    At tt the odd edges sit about 85 ps further from their eye centres than the even ones (the
    splitter's 845 ps spacing plus the strobe's duty-cycle error after the long channel), while
