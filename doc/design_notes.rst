@@ -82,10 +82,10 @@ Strobe receiver stuck at the slow corner and late at tt
    at the four corners (strobe path with the real transmitter and long channel, schematic).
 
 Strobe skew trim too short for the lane
-   At tt the odd edges sit about 85 ps further from their eye centres than the even ones (the
-   splitter's 845 ps spacing plus the strobe's duty-cycle error after the long channel), while
-   the skew trim spans only +38 to -45 ps. The lane sets skew to its end code and still samples
-   the odd symbols about 40 ps off centre. The skew range needs widening to the plan's +-60 ps.
+   With the first strobe receiver (duty cycle near 58 % at tt) the odd edges sat about 85 ps
+   further from their eye centres than the even ones, beyond the skew trim's +38 to -45 ps, so
+   the lane set skew to its end code. With the receiver fixed the lane picks skew codes 5 to 10
+   of 0 to 15 at the four corners. The trim range is still short of the plan's +-60 ps.
 
 Eye centre at the edge of a flat eye
    The lane first took the sampling phase with the largest smallest eye, which on the long

@@ -38,9 +38,10 @@ it says otherwise. Nothing is from an extracted layout yet. The run that made ea
 
 | figure | tt | slow | fast | slow_cold | limit | source and run |
 |---|---|---|---|---|---|---|
-| lane PRBS7 errors after the decoder, long channel | see below | open | open | open | 0 | schematic, `signoff run` bench `lane` |
-| lane data bits compared | see below | | | | at least 128 | schematic, bench `lane` |
-| energy per data bit | see below | | | | at most 32 pJ | schematic, bench `lane` |
+| lane PRBS7 errors after the decoder, long channel | 0 of 185 bits | 0 of 185 | 0 of 185 | 0 of 185 | 0 | schematic, bench `lane` in `signoff run` |
+| lane symbols compared (before decoding) | 96, 0 errors | 96, 0 | 96, 0 | 96, 0 | | schematic, bench `lane` |
+| energy per data bit | 11.6 pJ | 8.8 pJ | 15.1 pJ | 9.0 pJ | at most 32 pJ at tt | schematic, bench `lane` |
+| training eye at the CTLE output (smallest of three, PRBS7 coded, transient) | 62.6 mV | 48.5 mV | 71.9 mV | 71.1 mV | | schematic, training run of bench `lane` |
 | CTLE boost at code 7 | 8.31 dB | 8.38 dB | 8.24 dB | 7.78 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.29 dB | 0.48 dB | 0.18 dB | 0.24 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 73.3 mV | 59.4 mV | 85.0 mV | 46.7 mV | at least 45 mV | schematic, bench `slicer_trim` |
@@ -48,7 +49,8 @@ it says otherwise. Nothing is from an extracted layout yet. The run that made ea
 | level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-The lane row is filled in from the last whole CI run (see the lane section). The link model
+The lane figures are from the whole `signoff run` on a clean clone. The training eye is measured
+on the transient waveform over 40 symbols, not by peak distortion, and is no eye limit. The link model
 (peak distortion, voltage and timing budget) and the logic bench are not built, so the eye
 height and width rows and the logic rows are open. `signoff/pending` lists every open row, block,
 bench and fault with its reason.
@@ -75,8 +77,13 @@ The training logic is not built yet, so the lane finds its own codes at its corn
 - the slip from the eye centre's time, so a frame wrong by whole symbols cannot pass;
 - slicer trims left at zero, because the lane runs without mismatch.
 
-The lane is 24 words (96 symbols, 16 of them warm-up). A short run proves no low error rate: it
-shows that the transistor lane carries the data at that corner, with the bit count printed.
+The lane is 28 words (112 symbols). The first 16 symbols are warm-up, and the checked span is the
+longest run of decided symbols after it that starts on a group boundary. A short run proves no
+low error rate: it shows that the transistor lane carries the data at that corner, with the bit
+count printed (185 bits after the checker's 7-bit synchronisation at every locked corner).
+
+The short channel runs at typical as `make lane-short`: 153 bits with no error at 11.8 pJ/bit
+(boost code 1), from a development run with 24 words and the first strobe receiver.
 
 ## Tools
 
