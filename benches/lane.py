@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 from model import levels, rtl, spice  # noqa: E402
 from model.pulse import peak_distortion_eye, pulse_response  # noqa: E402
 from model.training import delay_codes, eye_centre, framed_span  # noqa: E402
+from model.rtl import RtlError  # noqa: E402
 from model.spice import Corner, SimulationError  # noqa: E402
 from model.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,  # noqa: E402
-                            eyes, latched_bits, sample, thermometer_symbols)
+                            latched_bits, thermometer_symbols)
 
 CELLS = ["ser4", "predrv", "txdrv", "pad", "ctle", "refdac", "slicer", "strobe_rx", "dline", "bias"]
 LEVELS = ["dq_tx", "dq_rx", "dqs_rx"]
@@ -305,6 +306,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError, OSError) as failure:
+    except (SimulationError, MeasurementError, RtlError, OSError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)

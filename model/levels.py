@@ -53,10 +53,6 @@ def summary(levels_v):
 
 # DECK
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def gray_index(code):
     """Sweep index whose Gray code is the given code."""
     index = 0
