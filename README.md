@@ -82,8 +82,9 @@ longest run of decided symbols after it that starts on a group boundary. A short
 low error rate: it shows that the transistor lane carries the data at that corner, with the bit
 count printed (185 bits after the checker's 7-bit synchronisation at every locked corner).
 
-The short channel runs at typical as `make lane-short`: 153 bits with no error at 11.8 pJ/bit
-(boost code 1), from a development run with 24 words and the first strobe receiver.
+The short channel runs at typical as `make lane-short`: 185 bits with no error, 96 symbols with no
+symbol error, 11.6 pJ/bit, boost code 1 (schematic, `signoff sim` of bench `lane` with
+LANE_CHANNEL=short).
 
 ## Tools
 
@@ -99,6 +100,9 @@ list.
 Run the lane at the typical corner on the long channel and print its figures:
 
     make lane
+
+It ends with the rows that the lane's figures meet. Its exit status is 1 while one of them is still
+open (model_agreement, until the link model exists).
 
 Run the tests and the whole sign-off (the command CI runs):
 
