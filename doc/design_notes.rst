@@ -87,6 +87,14 @@ Strobe skew trim too short for the lane
    the lane set skew to its end code. With the receiver fixed the lane picks skew codes 5 to 10
    of 0 to 15 at the four corners. The trim range is still short of the plan's +-60 ps.
 
+Lane lost its first groups to a late strobe
+   With the 330 mV level target the first strobe receiver started toggling only about 24 ns
+   into the run at tt, after symbol 16, and the lane stopped with "no whole group was decided
+   after the warm-up" because it checked only from symbol 16 on. The lane now checks the longest
+   unbroken run of decisions that starts on a group boundary, and takes the delay and skew from
+   the last, settled strobe edges of the training run. The strobe receiver fix below removed the
+   late start itself.
+
 Eye centre at the edge of a flat eye
    The lane first took the sampling phase with the largest smallest eye, which on the long
    channel lies at the early edge of a wide, skewed eye (the eye stays open 300 ps after it but

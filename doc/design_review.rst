@@ -31,7 +31,8 @@ row of signoff/pending.
      - Differential CTLE outputs into StrongARMs with a signal pair and a reference pair, signed
        refdac tap pairs, a 380 mV level target and a 60 mV design target for the slow long eye.
      - Blocks built this way (ctle, slicer, refdac). The lane prints the training eye at the
-       CTLE output. The model's eye at every corner and the peak-distortion test are planned.
+       CTLE output. tests/test_pulse.py checks the peak-distortion code on pulses with a
+       known h0 - 3 sum |hk|. The model's eye at every corner is planned.
    * - R3
      - Shorting the slicer inputs with the CTLE attached drives current through the switch and
        trims the slicer at the wrong common mode (10 to 19 mV false offset).

@@ -51,8 +51,10 @@ it says otherwise. Nothing is from an extracted layout yet. The run that made ea
 
 The lane figures are from the whole `signoff run` on a clean clone. The training eye is measured
 on the transient waveform over 40 symbols, not by peak distortion, and is no eye limit. The link model
-(peak distortion, voltage and timing budget) and the logic bench are not built, so the eye
-height and width rows and the logic rows are open. `signoff/pending` lists every open row, block,
+(peak distortion, voltage and timing budget) and the self-checking logic bench around it are not
+built, so the eye height and width rows, model_agreement, logic_failures and logic_cal_fail are
+open. The `logic` bench so far runs the exhaustive encoder bench (encoder_cases = 1024) and the
+Icarus reset test of prbs7 and tx_gearbox (reset_unknowns = 0). `signoff/pending` lists every open row, block,
 bench and fault with its reason.
 
 ## The lane
