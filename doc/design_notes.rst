@@ -92,7 +92,7 @@ Lane lost its first groups to a late strobe
    into the run at tt, after symbol 16, and the lane stopped with "no whole group was decided
    after the warm-up" because it checked only from symbol 16 on. The lane now checks the longest
    unbroken run of decisions that starts on a group boundary, and takes the delay and skew from
-   the last, settled strobe edges of the training run. The strobe receiver fix below removed the
+   the last, settled strobe edges of the training run. The strobe receiver fix above removed the
    late start itself.
 
 Eye centre at the edge of a flat eye
