@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import levels  # noqa: E402
-from model.spice import Corner, SimulationError  # noqa: E402
+from simulation import levels  # noqa: E402
+from simulation.spice import Corner, SimulationError  # noqa: E402
 
 
 def main():

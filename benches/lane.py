@@ -8,12 +8,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import levels, rtl, spice  # noqa: E402
+from simulation import levels, rtl, spice  # noqa: E402
 from model.pulse import peak_distortion_eye, pulse_response  # noqa: E402
-from model.training import delay_codes, eye_centre, framed_span  # noqa: E402
-from model.rtl import RtlError  # noqa: E402
-from model.spice import Corner, SimulationError  # noqa: E402
-from model.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,  # noqa: E402
+from simulation.training import delay_codes, eye_centre, framed_span  # noqa: E402
+from simulation.rtl import RtlError  # noqa: E402
+from simulation.spice import Corner, SimulationError  # noqa: E402
+from simulation.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,  # noqa: E402
                             latched_bits, thermometer_symbols)
 
 CELLS = ["ser4", "predrv", "txdrv", "pad", "ctle", "refdac", "slicer", "strobe_rx", "dline", "bias"]

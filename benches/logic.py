@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.rtl import RTL, TB, RtlError, build, figure, run  # noqa: E402
+from simulation.rtl import RTL, TB, RtlError, build, figure, run  # noqa: E402
 
 ENCODER = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", TB / "enc_exhaustive_tb.sv"]
 RESET = [RTL / "prbs7.sv", RTL / "tx_gearbox.sv", TB / "reset_tb.sv"]

@@ -8,7 +8,7 @@ import skrf
 from scipy.optimize import brentq, least_squares, nnls
 from skrf.media import DefinedGammaZ0
 
-from model.spice import SimulationError, run
+from simulation.spice import SimulationError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL_DIR = ROOT / "channels"

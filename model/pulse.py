@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.waveform import UI, MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 
 def pulse_response(freqs, response):

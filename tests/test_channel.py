@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import channel as ch
-from model.spice import SimulationError
+from simulation.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 LOSS_LIMITS = {"short": (3.0, 0.2), "long": (7.0, 0.3)}  # dB at 600 MHz, nominal and tolerance

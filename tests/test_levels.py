@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from model import levels
-from model.spice import Corner
+from simulation import levels
+from simulation.spice import Corner
 
 
 # RATIO OF LEVEL MISMATCH

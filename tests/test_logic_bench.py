@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model.rtl import RTL, TB, RtlError
+from simulation.rtl import RTL, TB, RtlError
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.pulse import peak_distortion_eye, pulse_response
-from model.waveform import UI, MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 
 def cursors_to_pulse(cursors, per_ui=32, offset=5):

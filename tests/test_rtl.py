@@ -1,7 +1,7 @@
 import pytest
 
 from model.coding import bits_to_symbols, decode, encode, prbs7, prbs7_check, symbols_to_bits
-from model.rtl import LANE_RTL, RTL, TB, build, figure, lane_rx, lane_tx, read_tx, run
+from simulation.rtl import LANE_RTL, RTL, TB, build, figure, lane_rx, lane_tx, read_tx, run
 
 WORDS = 12
 

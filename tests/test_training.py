@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.training import delay_codes, eye_centre, wrapped
-from model.waveform import UI, MeasurementError
+from simulation.training import delay_codes, eye_centre, wrapped
+from simulation.waveform import UI, MeasurementError
 
 
 def pam4_wave(sent, centre, swing=0.1, points_per_ui=40):
@@ -98,14 +98,14 @@ def test_eye_centre_moves_to_the_middle_of_a_skewed_eye(sent):
 
 
 def test_framed_span_starts_on_a_group_after_a_late_strobe():
-    from model.training import framed_span
+    from simulation.training import framed_span
     received = {index: 1 for index in list(range(3, 10)) + list(range(21, 60))}
     assert framed_span(received, 16, 96) == (24, 60)
     assert framed_span({index: 0 for index in range(96)}, 16, 96) == (16, 96)
 
 
 def test_framed_span_takes_the_longest_run_and_fails_without_a_group():
-    from model.training import framed_span
+    from simulation.training import framed_span
     received = {index: 2 for index in list(range(16, 30)) + list(range(32, 70))}
     assert framed_span(received, 16, 96) == (32, 70)
     with pytest.raises(MeasurementError):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waveform import (MeasurementError, UI, average_power, crossings, energy_pj_per_bit,
+from simulation.waveform import (MeasurementError, UI, average_power, crossings, energy_pj_per_bit,
                             eyes, latched_bits, sample, thermometer_symbols)
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
-from model.spice import Corner, SimulationError
+from simulation import spice
+from simulation.spice import Corner, SimulationError
 
 # A die keeps the codes found at 1.2 V and 25 C, and a rail-driven PMOS gains about 17 % current
 # at 1.26 V and -40 C, so the nominal target sits that far below the 400 mV limit.

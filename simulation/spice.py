@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# The kit is found through PDK_ROOT alone, so the project runs wherever the kit is installed.
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -90,6 +91,8 @@ def run(deck_text, folder, name, minutes=60):
     Any error line, a non-zero exit or a time-out raises, so a failed simulation never
     reads as a result.
     """
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be found")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

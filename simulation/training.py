@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.waveform import UI, MeasurementError, eyes, sample
+from simulation.waveform import UI, MeasurementError, eyes, sample
 
 
 def eye_centre(time, difference, sent, first, latest, step=5e-12, plateau=0.9):
