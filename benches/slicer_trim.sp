@@ -1,5 +1,4 @@
 slicer trim range, input-referred
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/slicer.spice
 
 .param vd=0 vc=0.3
