@@ -1,41 +1,232 @@
 #!/usr/bin/env python3
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simulation.rtl import RTL, TB, RtlError, build, figure, run  # noqa: E402
+from simulation.calibration import calibrate, trim_code  # noqa: E402
+from simulation.rtl import (LANES, LOGIC_BENCH, RTL, TB, UI_PS, RtlError, build, edge_phase,  # noqa: E402
+                            figure, read_frontend, results, run, run_binary, start_thresholds,
+                            training_dict, verilate)
 
 ENCODER = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", TB / "enc_exhaustive_tb.sv"]
 RESET = [RTL / "prbs7.sv", RTL / "tx_gearbox.sv", TB / "reset_tb.sv"]
+RESET_TOP = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "tx_gearbox.sv",
+             RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv",
+             TB / "reset_top_tb.sv"]
+CASES_DIR = Path(__file__).resolve().parent.parent / "tests" / "cases"
+FRONTENDS = {"tt": CASES_DIR / "frontend_tt_long.txt", "slow": CASES_DIR / "frontend_slow_long.txt"}
+
+DATA_LANES = 8
+FAULT_SLICER = 19            # lane 3, even phase, middle threshold
+FAULT_UV = 80000             # beyond the trim range
+CLOSED_LANE = 6
+LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
 
 
-def main(folder, sources=None):
+def cases():
+    """Each case is one run of the Verilator bench: name, corner and plusargs.
+
+    The strobe phases start with the one that puts the reset delay code on a data edge and step by
+    a third of a UI from there.
+    """
+    edge = edge_phase(read_frontend(FRONTENDS["tt"]))
+    phases = [(f"phase{index + 1}", round((edge + index * UI_PS / 3) % UI_PS), latency)
+              for index, latency in enumerate(LATENCIES)]
+    return [
+        ("slow", "slow", ["+alternate", "+sweep"]),
+        ("tt", "tt", []),
+        ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={FAULT_UV}"]),
+        ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}"]),
+        *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
+        ("cal_compare", "tt", ["+cal_only", "+noise_percent=0", f"+fault_slicer={FAULT_SLICER}",
+                               f"+fault_uv={FAULT_UV}"]),
+    ]
+
+
+class Checks:
+    def __init__(self):
+        self.count = 0
+        self.failed = []
+
+    def expect(self, case, what, passed):
+        self.count += 1
+        if not passed:
+            self.failed.append(f"{case}: {what}")
+
+
+def run_case(binary, corner, plusargs):
+    frontend = read_frontend(FRONTENDS[corner])
+    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
+    result = run_binary(binary, f"+frontend={FRONTENDS[corner]}", *starts, *plusargs, timeout=900)
+    if result.returncode != 0:
+        raise RtlError(f"logic bench case failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    return results(result.stdout, ("bench_end",))
+
+
+def clean_prbs(codes, skip=()):
+    lanes = [lane for lane in range(LANES) if lane not in skip]
+    locked = all(codes["prbs_locked"] >> lane & 1 for lane in lanes if lane < DATA_LANES)
+    return (codes["prbs_words"] > 0 and locked
+            and all(codes["prbs_errors"][lane] == 0 and codes["prbs_bubbles"][lane] == 0 for lane in lanes))
+
+
+def trained_clean(codes):
+    return (codes["done"] == 1 and codes["timeout"] == 0 and codes["no_frame"] == 0 and codes["failure"] == 0
+            and codes["cal_fail"] == 0 and codes["no_eye"] == 0)
+
+
+def near(codes, reference, skip):
+    """Every code of the lanes not skipped within one of the reference run's."""
+    for lane in range(LANES):
+        if lane in skip:
+            continue
+        for name in ("vref", "trim"):
+            for mine, theirs in zip(codes[name][lane], reference[name][lane]):
+                if abs(mine - theirs) > 1:
+                    return False
+    return True
+
+
+def python_trims(frontend):
+    """The Python calibration of the same slicers with noise zero, where cal ties the signal to zero."""
+    offsets = list(frontend["slicer_offset_uv"])
+    offsets[FAULT_SLICER] += FAULT_UV
+    trim, refdac = frontend["trim_uv"], frontend["refdac_uv"][64]
+
+    def evaluate(positions):
+        counts = []
+        for offset, position in zip(offsets, positions):
+            shift = trim[abs(position)] * (-1 if position < 0 else 1)
+            counts.append(16 if offset + shift > refdac else 0)
+        return counts
+
+    positions, failed = calibrate(evaluate, decisions=16, slicers=len(offsets))
+    return [trim_code(position) for position in positions], failed
+
+
+def judge(found):
+    checks = Checks()
+    codes = {name: training_dict(lines) for name, lines in found.items() if name != "cal_compare"}
+
+    # NOMINAL TRAINING
+    for name in ("tt", "slow"):
+        checks.expect(name, "done with no failure bits", trained_clean(codes[name]))
+        checks.expect(name, "PRBS7 clean after training", clean_prbs(codes[name]))
+        checks.expect(name, "status showed steps 1 to 4 in order", found[name]["steps"][0] // 10 == 1234)
+        checks.expect(name, "framing waited for the confirm bit", found[name]["frame_waited"] == [1])
+
+    # BOTH DELAY SOLUTIONS
+    alternate = found["slow"]["alternate_code"][0]
+    checks.expect("slow", "a second delay solution one UI away", alternate >= 0)
+    if alternate >= 0:
+        other = training_dict(found["slow"], "alternate_")
+        checks.expect("slow", "second delay solution framed and clean",
+                      other["dly"] == alternate and trained_clean(other) and clean_prbs(other))
+
+    # LATENCY SWEEP AND ALL 16 WORD ALIGNMENTS
+    slips = set()
+    for latency in range(16):
+        swept = training_dict(found["slow"], f"sweep{latency}_")
+        checks.expect("slow", f"latency {latency} framed with no decoded error",
+                      trained_clean(swept) and clean_prbs(swept))
+        slips.add(swept["slip"])
+    checks.expect("slow", "the 16 latencies framed at 16 different slips", len(slips) == 16)
+
+    # CALIBRATION FAILURE
+    fault = codes["cal_fault"]
+    fault_lane = FAULT_SLICER // 6
+    cal_fail_reported = int(fault["cal_fail"] >> FAULT_SLICER & 1 == 1 and fault["done"] == 0)
+    checks.expect("cal_fault", "only the faulty slicer flagged", fault["cal_fail"] == 1 << FAULT_SLICER)
+    checks.expect("cal_fault", "done not raised", fault["done"] == 0 and fault["timeout"] == 0)
+    checks.expect("cal_fault", "no other lane without an eye", fault["no_eye"] & ~(1 << fault_lane) == 0)
+    checks.expect("cal_fault", "other nine lanes within one code of the fault-free run",
+                  near(fault, codes["tt"], {fault_lane}))
+    checks.expect("cal_fault", "other nine lanes pass PRBS7", clean_prbs(fault, {fault_lane}))
+    checks.expect("cal_fault", "the stuck middle slicer shows up as bubbles on its lane",
+                  fault["prbs_bubbles"][fault_lane] > 0 and fault["prbs_errors"][fault_lane] > 0)
+
+    # CLOSED EYE
+    closed = codes["closed_eye"]
+    checks.expect("closed_eye", "no_eye names the closed lane alone", closed["no_eye"] == 1 << CLOSED_LANE)
+    checks.expect("closed_eye", "done not raised", closed["done"] == 0 and closed["timeout"] == 0)
+    checks.expect("closed_eye", "other nine lanes within one code of the fault-free run",
+                  near(closed, codes["tt"], {CLOSED_LANE}))
+    checks.expect("closed_eye", "other nine lanes pass PRBS7", clean_prbs(closed, {CLOSED_LANE}))
+
+    # START PHASES ACROSS A UI
+    for index, latency in enumerate(LATENCIES):
+        name = f"phase{index + 1}"
+        checks.expect(name, f"trained clean at strobe phase {index + 1} of 3, latency {latency}",
+                      trained_clean(codes[name]) and clean_prbs(codes[name]))
+
+    # RTL AGAINST PYTHON CALIBRATION
+    compared = found["cal_compare"]
+    trims, failed = python_trims(read_frontend(FRONTENDS["tt"]))
+    flags = sum(1 << index for index, dead in enumerate(failed) if dead)
+    checks.expect("cal_compare", "RTL trims equal the Python calibration", compared["trim"] == trims)
+    checks.expect("cal_compare", "RTL failed flags equal the Python calibration", compared["cal_fail"] == [flags])
+
+    return checks, codes, cal_fail_reported
+
+
+def model_bench(folder, sources=None):
+    binary = verilate(folder, sources or LOGIC_BENCH, "logic_tb", "logic_tb")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_case, binary, corner, plusargs) for name, corner, plusargs in cases()}
+        found = {name: future.result() for name, future in futures.items()}
+    checks, codes, cal_fail_reported = judge(found)
+    for failure in checks.failed:
+        print(f"failed check: {failure}")
+    for name in ("tt", "slow"):
+        trained = codes[name]
+        print(f"codes {name}: dly {trained['dly']} skew {trained['skew']} slip {trained['slip']} "
+              f"vref {' '.join(map(str, sum(trained['vref'], [])))}")
+        print(f"trims {name}: {' '.join(map(str, sum(trained['trim'], [])))}")
+        print(f"cycles {name}: " + " ".join(f"{step} {count}" for step, count in trained["cycles"].items()))
+        print(f"prbs {name}: {trained['prbs_words'] * 32 * DATA_LANES} bits checked on {DATA_LANES} data lanes")
+    print(f"logic_checks = {checks.count}")
+    print(f"failures = {len(checks.failed)}")
+    print(f"cal_fail_reported = {cal_fail_reported}")
+
+
+def main(folder, sources=None, parts=("encoder", "reset", "model")):
     sources = sources or {}
+    folder = Path(folder)
 
     # EXHAUSTIVE ENCODER BENCH
-    image = build(folder, sources.get("encoder", ENCODER), "enc_exhaustive")
-    result = run(image)
-    cases = figure(result.stdout, "encoder_cases")
-    failures = figure(result.stdout, "failures")
-    if result.returncode != 0 or failures:
-        raise RtlError(f"encoder bench failed with {failures} failures:\n{result.stdout}{result.stderr}")
-    print(f"encoder_cases = {cases}")
+    if "encoder" in parts:
+        image = build(folder, sources.get("encoder", ENCODER), "enc_exhaustive")
+        result = run(image)
+        cases = figure(result.stdout, "encoder_cases")
+        failures = figure(result.stdout, "failures")
+        if result.returncode != 0 or failures:
+            raise RtlError(f"encoder bench failed with {failures} failures:\n{result.stdout}{result.stderr}")
+        print(f"encoder_cases = {cases}")
 
-    # ICARUS RESET TEST
-    image = build(folder, sources.get("reset", RESET), "reset")
-    result = run(image)
-    if result.returncode != 0:
-        raise RtlError(f"reset test failed:\n{result.stdout}{result.stderr}")
-    if figure(result.stdout, "reset_samples") < 10:
-        raise RtlError("reset test sampled too few cycles")
-    print(f"reset_unknowns = {figure(result.stdout, 'reset_unknowns')}")
+    # ICARUS RESET TESTS
+    if "reset" in parts:
+        unknowns = 0
+        for name, default in (("reset", RESET), ("reset_top", RESET_TOP)):
+            image = build(folder, sources.get(name, default), name)
+            result = run(image)
+            if result.returncode != 0:
+                raise RtlError(f"{name} test failed:\n{result.stdout}{result.stderr}")
+            if figure(result.stdout, "reset_samples") < 10:
+                raise RtlError(f"{name} test sampled too few cycles")
+            unknowns += figure(result.stdout, "reset_unknowns")
+        print(f"reset_unknowns = {unknowns}")
+
+    # SELF-CHECKING BENCH AROUND THE FRONT-END MODEL
+    if "model" in parts:
+        model_bench(folder / "model", sources.get("model"))
 
 
 if __name__ == "__main__":
     try:
         main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (RtlError, OSError) as failure:
+    except (RtlError, OSError, KeyError, IndexError) as failure:
         print(f"logic failed: {failure}", file=sys.stderr)
         sys.exit(1)

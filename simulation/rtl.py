@@ -79,3 +79,182 @@ def lane_rx(symbols, flags, folder):
     if result.returncode != 0:
         raise RtlError(f"lane_rx bench failed: {result.stdout}{result.stderr}")
     return {"bits": figure(result.stdout, "bits"), "errors": figure(result.stdout, "errors")}
+
+
+# BYTE LOGIC ON THE FRONT-END MODEL
+
+LOGIC_RTL = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "tx_gearbox.sv",
+             RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv"]
+LOGIC_BENCH = [*LOGIC_RTL, TB / "frontend_model.sv", TB / "logic_tb.sv"]
+LANES = 10
+UI_PS = 1e12 / 1.2e9
+FRONTEND_KEYS = [("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1),
+                 ("refdac_uv", 128), ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 16),
+                 ("noise_uv", 1), ("slicer_offset_uv", 6 * LANES)]
+STEPS = ("calibration", "search", "skew", "framing")
+
+
+def read_frontend(path):
+    """The front-end file of one byte as a dict of integer lists; raises RtlError on any fault."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as failure:
+        raise RtlError(f"cannot read front-end file {path}: {failure}") from failure
+    rows = {}
+    started = False
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("#"):
+            if started:
+                raise RtlError(f"{path} line {number}: a comment after the data")
+            continue
+        started = True
+        fields = line.split()
+        if len(rows) == len(FRONTEND_KEYS):
+            raise RtlError(f"{path} line {number}: a line after slicer_offset_uv")
+        key, count = FRONTEND_KEYS[len(rows)]
+        if fields[0] != key:
+            raise RtlError(f"{path} line {number}: key {fields[0]!r} where {key!r} belongs")
+        if not all(re.fullmatch(r"[+-]?\d+", field) for field in fields[1:]) or len(fields) < 2:
+            raise RtlError(f"{path} line {number}: {key} holds a value that is not an integer")
+        values = [int(field) for field in fields[1:]]
+        if values[0] != len(values) - 1:
+            raise RtlError(f"{path} line {number}: {key} announces {values[0]} values and holds {len(values) - 1}")
+        if count is not None and values[0] != count:
+            raise RtlError(f"{path} line {number}: {key} needs {count} values, not {values[0]}")
+        rows[key] = values[1:]
+    if len(rows) != len(FRONTEND_KEYS):
+        raise RtlError(f"{path} ends before {FRONTEND_KEYS[len(rows)][0]!r}")
+    if rows["per_ui"][0] < 1:
+        raise RtlError(f"{path}: per_ui must be positive")
+    if len(rows["pulse_uv"]) < 55 * rows["per_ui"][0]:
+        raise RtlError(f"{path}: pulse_uv is shorter than 55 UI")
+    if rows["noise_uv"][0] < 0:
+        raise RtlError(f"{path}: noise_uv is negative")
+    return rows
+
+
+def verilate(folder, sources, top, name):
+    """Build a Verilator binary of `top`; returns its path."""
+    verilator = shutil.which("verilator")
+    if not verilator:
+        raise RtlError("verilator is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    work = folder / f"{name}.obj"
+    command = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "--top-module", top, "--Mdir", str(work), "-o", name, "-j", "2", *map(str, sources)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired as failure:
+        raise RtlError(f"verilator timed out on {name}") from failure
+    binary = work / name
+    if result.returncode != 0 or not binary.exists():
+        raise RtlError(f"verilator failed on {name}:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    return binary
+
+
+def run_binary(binary, *plusargs, timeout=600):
+    try:
+        return subprocess.run([str(binary), *plusargs], capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as failure:
+        raise RtlError(f"{Path(binary).name} timed out after {timeout} s") from failure
+
+
+def results(output, required=()):
+    """Lines 'name = n n n' of a bench as lists of integers; raises on a missing or garbled line."""
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (-?\d+(?: -?\d+)*)", line.strip())
+        if match:
+            if match[1] in found:
+                raise RtlError(f"'{match[1]}' printed twice")
+            found[match[1]] = [int(value) for value in match[2].split()]
+        elif re.match(r"[a-z][a-z0-9_]* =", line.strip()):
+            raise RtlError(f"garbled result line {line!r}")
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise RtlError(f"missing result lines {missing} in:\n{output[-3000:]}")
+    return found
+
+
+TRAINING_LINES = ("status", "done", "timeout", "no_frame", "failure", "step_fail", "cal_fail", "no_eye",
+                  "dly", "skew", "slip", "vref", "trim", "cycles")
+PRBS_LINES = ("prbs_words", "prbs_errors", "prbs_bubbles", "prbs_locked")
+
+
+def training_dict(found, prefix=""):
+    """Interface C's dict from the bench lines that start with `prefix`."""
+    def single(name):
+        values = found[prefix + name]
+        if len(values) != 1:
+            raise RtlError(f"'{prefix}{name}' holds {len(values)} values, not one")
+        return values[0]
+
+    vref, trim, cycles = found[prefix + "vref"], found[prefix + "trim"], found[prefix + "cycles"]
+    if len(vref) != 3 * LANES or len(trim) != 6 * LANES or len(cycles) != 4:
+        raise RtlError("the bench printed the wrong number of codes")
+    codes = {name: single(name) for name in ("done", "timeout", "no_frame", "failure", "dly", "skew", "slip",
+                                              "cal_fail", "no_eye", "step_fail", "status")}
+    codes["vref"] = [vref[3 * lane:3 * lane + 3] for lane in range(LANES)]
+    codes["trim"] = [trim[6 * lane:6 * lane + 6] for lane in range(LANES)]
+    codes["cycles"] = dict(zip(STEPS, cycles))
+    if prefix + "prbs_errors" in found:
+        codes["prbs_words"] = single("prbs_words")
+        codes["prbs_errors"] = found[prefix + "prbs_errors"]
+        codes["prbs_bubbles"] = found[prefix + "prbs_bubbles"]
+        codes["prbs_locked"] = single("prbs_locked")
+    return codes
+
+
+def build_logic(folder):
+    return verilate(folder, LOGIC_BENCH, "logic_tb", "logic_tb")
+
+
+def train_on_model(frontend_path, folder, latency=0, seed=1, release_ps=5000, phase_ps=0, binary=None,
+                   extra=(), timeout=600):
+    """Train the byte logic on the front-end model through its registers; returns interface C's dict.
+
+    The rx reset is released `release_ps` after the launch of symbol 0 of the first word sent.
+    """
+    if not 0 <= latency <= 15:
+        raise RtlError(f"latency {latency} is outside 0 to 15 symbols")
+    frontend = read_frontend(frontend_path)
+    binary = binary or build_logic(folder)
+    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
+    plusargs = [f"+frontend={Path(frontend_path).resolve()}", f"+latency={latency}", f"+noise_seed={seed}",
+                f"+release_ps={release_ps}", f"+phase_ps={phase_ps}", *starts, *extra]
+    result = run_binary(binary, *plusargs, timeout=timeout)
+    if result.returncode != 0:
+        raise RtlError(f"logic bench failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    found = results(result.stdout, ("bench_end", *TRAINING_LINES))
+    codes = training_dict(found)
+    codes["found"] = found
+    return codes
+
+
+def start_thresholds(frontend):
+    """Refdac codes nearest the middles between the four levels at the pulse's peak."""
+    peak = max(frontend["pulse_uv"])
+    weights = frontend["weights_milli"]
+    middle = (weights[0] + weights[3]) / 2
+    levels = [frontend["offset_uv"][0] + (weight - middle) / 1000 * peak for weight in weights]
+    refdac = frontend["refdac_uv"]
+    codes = []
+    for low, high in zip(levels, levels[1:]):
+        target = (low + high) / 2
+        codes.append(min(range(len(refdac)), key=lambda code: (abs(refdac[code] - target), code)))
+    return codes
+
+
+def edge_phase(frontend, code=64):
+    """Strobe phase in ps, within one UI, that puts delay code `code` on a data edge.
+
+    The eye centre of ck_even lies at the pulse's peak after the launch of its symbol, so the edge
+    lies half a UI away from it.
+    """
+    pulse = frontend["pulse_uv"]
+    peak_ps = pulse.index(max(pulse)) / frontend["per_ui"][0] * UI_PS
+    return (peak_ps + UI_PS / 2 - frontend["even_delay_ps"][code]) % UI_PS

@@ -16,6 +16,8 @@ def test_logic_bench_prints_its_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "encoder_cases = 1024" in printed
     assert "reset_unknowns = 0" in printed
+    assert "failures = 0" in printed
+    assert "cal_fail_reported = 1" in printed
 
 
 def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
@@ -24,7 +26,7 @@ def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
     assert source.count(marker) == 1
     broken = tmp_path / "tx_gearbox.sv"
     broken.write_text(source.replace(marker, "  always_ff @(posedge ck0) begin\n    if (1'b0) begin"))
-    logic.main(tmp_path, {"reset": [RTL / "prbs7.sv", broken, TB / "reset_tb.sv"]})
+    logic.main(tmp_path, {"reset": [RTL / "prbs7.sv", broken, TB / "reset_tb.sv"]}, parts=("reset",))
     printed = capsys.readouterr().out
     unknowns = int(printed.split("reset_unknowns = ")[1].split()[0])
     assert unknowns > 0
@@ -33,3 +35,25 @@ def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
 def test_logic_bench_fails_on_a_missing_source(tmp_path):
     with pytest.raises(RtlError):
         logic.main(tmp_path, {"encoder": [RTL / "eti_mta_enc.sv", TB / "enc_exhaustive_tb.sv"]})
+
+
+def test_reset_test_covers_the_registers_of_the_top(tmp_path, capsys):
+    source = (RTL / "regs.sv").read_text()
+    line = "      dly          <= 7'd64;\n"
+    assert source.count(line) == 1
+    broken = tmp_path / "regs.sv"
+    broken.write_text(source.replace(line, ""))
+    top = [broken if path.name == "regs.sv" else path for path in logic.RESET_TOP]
+    logic.main(tmp_path, {"reset_top": top}, parts=("reset",))
+    printed = capsys.readouterr().out
+    assert int(printed.split("reset_unknowns = ")[1].split()[0]) >= 7
+
+
+def test_logic_bench_fails_on_a_broken_model_build(tmp_path):
+    with pytest.raises(RtlError):
+        logic.main(tmp_path, {"model": [RTL / "byte_top.sv", TB / "logic_tb.sv"]}, parts=("model",))
+
+
+def test_simulator_time_out_is_a_failure():
+    with pytest.raises(RtlError):
+        logic.run_binary("sleep", "5", timeout=0.2)

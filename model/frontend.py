@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+
+from model.budget import budget
+from model.link import PULSE_UI, slicer_pulse
+from model.peak import level_weights
+from simulation.waveform import MeasurementError
+
+SLICERS = 60                # 10 lanes x 2 phases x 3 thresholds
+OFFSET_SIGMA = 11e-3        # V, input pair offset before trim, one sigma
+OFFSET_SEED = 5
+
+# key, count (None for the pulse, whose length is free above 55 UI)
+KEYS = (("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1), ("refdac_uv", 128),
+        ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 16), ("noise_uv", 1),
+        ("slicer_offset_uv", SLICERS))
+
+
+class FrontendError(MeasurementError):
+    pass
+
+
+# SLICER OFFSETS
+
+def nominal_offsets(figures):
+    return np.full(SLICERS, float(figures.slicer_offset))
+
+
+def drawn_offsets(figures, sigma=OFFSET_SIGMA, seed=OFFSET_SEED):
+    """Nominal offset plus a fixed-seed Gaussian draw for each slicer of the byte."""
+    return nominal_offsets(figures) + np.random.default_rng(seed).normal(0.0, sigma, SLICERS)
+
+
+# WRITER
+
+def frontend_values(figures, channel, boost_code, slicer_offsets):
+    """The front-end file's integers, key by key, for one channel at one boost code."""
+    slicer_offsets = np.asarray(slicer_offsets, dtype=float)
+    if slicer_offsets.shape != (SLICERS,) or not np.all(np.isfinite(slicer_offsets)):
+        raise FrontendError(f"the front end needs {SLICERS} finite slicer offsets, got {slicer_offsets.size}")
+    pulse = slicer_pulse(figures, channel, boost_code)
+    values = {
+        "per_ui": [figures.per_ui],
+        "pulse_uv": 1e6 * pulse,
+        "weights_milli": 1e3 * level_weights(figures.pad_levels[channel]),
+        "offset_uv": [1e6 * figures.ctle_offset],
+        "refdac_uv": 1e6 * np.asarray(figures.refdac_transfer, dtype=float),
+        "trim_uv": 1e6 * np.asarray(figures.trim_transfer, dtype=float),
+        "even_delay_ps": 1e12 * np.asarray(figures.even_delay, dtype=float),
+        "odd_spacing_ps": 1e12 * np.asarray(figures.odd_spacing, dtype=float),
+        "noise_uv": [1e6 * budget(figures, boost_code).noise_rms],
+        "slicer_offset_uv": 1e6 * slicer_offsets,
+    }
+    return {key: np.rint(np.asarray(value, dtype=float)).astype(np.int64) for key, value in values.items()}
+
+
+def write_frontend(path, figures, channel, boost_code, slicer_offsets, comments=()):
+    values = frontend_values(figures, channel, boost_code, slicer_offsets)
+    check_values(values)
+    lines = [f"# {comment}" for comment in comments]
+    for key, _ in KEYS:
+        lines.append(" ".join([key, str(len(values[key])), *map(str, values[key])]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return values
+
+
+# READER
+
+def check_values(values):
+    if list(values) != [key for key, _ in KEYS]:
+        raise FrontendError(f"keys must be {', '.join(key for key, _ in KEYS)} in this order")
+    for key, count in KEYS:
+        if count is not None and len(values[key]) != count:
+            raise FrontendError(f"{key} has {len(values[key])} values, not {count}")
+    per_ui = values["per_ui"][0]
+    if per_ui < 1 or len(values["pulse_uv"]) < PULSE_UI * per_ui:
+        raise FrontendError(f"pulse_uv must cover at least {PULSE_UI} UI")
+
+
+def read_frontend(path):
+    """Key -> integer array from a front-end file, checked for order, counts and integers."""
+    values = {}
+    header = True
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            if not header:
+                raise FrontendError(f"line {number}: a comment below the data")
+            continue
+        header = False
+        fields = line.split()
+        if len(fields) < 2:
+            raise FrontendError(f"line {number}: a key and a count are needed")
+        key, count, *numbers = fields
+        try:
+            count = int(count)
+            numbers = [int(field) for field in numbers]
+        except ValueError:
+            raise FrontendError(f"line {number}: {key} holds a value that is not an integer") from None
+        if count != len(numbers):
+            raise FrontendError(f"line {number}: {key} says {count} values and has {len(numbers)}")
+        if key in values:
+            raise FrontendError(f"line {number}: {key} appears twice")
+        values[key] = np.array(numbers, dtype=np.int64)
+    check_values(values)
+    return values

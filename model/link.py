@@ -1,0 +1,200 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.special import zeta
+
+from model.agreement import smallest_margin
+from model.budget import Q_TARGET, SLICER_GAMMA, budget, log10_error_rate
+from model.inputs import BOOST_CODES, CHANNELS
+from model.peak import (
+    EYES,
+    Eyes,
+    coded_eyes,
+    eye_middles,
+    eye_widths,
+    level_weights,
+    sampling_window,
+    trained_phase,
+    uncoded_eyes,
+)
+from model.pulse import through_response
+from simulation.waveform import UI, MeasurementError
+
+PULSE_UI = 55
+TAIL_POWER = 1.5  # a skin-effect pulse falls as t^-3/2 once the line has settled
+
+
+def slicer_pulse(figures, channel, boost_code):
+    """Differential slicer input for one level step held one UI: the far-end pad pulse through the CTLE."""
+    if channel not in figures.pad_pulse or boost_code not in figures.ctle_response:
+        raise MeasurementError(f"no pad pulse or CTLE response for {channel!r} at code {boost_code!r}")
+    return through_response(figures.pad_pulse[channel], figures.per_ui, figures.ctle_freq,
+                            figures.ctle_response[boost_code], figures.ctle_dc_gain[boost_code], PULSE_UI)
+
+
+def model_margin(figures, channel, boost_code, symbols, decided, times, thresholds):
+    """Smallest sampled margin of the model for a symbol sequence, its sampling times (from the
+    launch of symbol 0) and the three thresholds (refp - refn), as the lane measures it."""
+    return smallest_margin(symbols, decided, times, thresholds, slicer_pulse(figures, channel, boost_code),
+                           figures.per_ui, level_weights(figures.pad_levels[channel]), figures.ctle_offset)
+
+
+@dataclass(frozen=True)
+class ChannelEyes:
+    pulse: np.ndarray
+    weights: np.ndarray
+    uncoded: Eyes
+    coded: Eyes
+
+    @property
+    def byte_smallest(self):
+        """Smallest eye of the byte at each sampling position: flag lanes uncoded, data lanes coded."""
+        return np.minimum(self.uncoded.smallest, self.coded.smallest)
+
+
+def channel_eyes(figures, channel, boost_code):
+    pulse = slicer_pulse(figures, channel, boost_code)
+    weights = level_weights(figures.pad_levels[channel])
+    positions = sampling_window(pulse, figures.per_ui)
+    return ChannelEyes(pulse, weights,
+                       uncoded_eyes(pulse, figures.per_ui, weights, positions),
+                       coded_eyes(pulse, figures.per_ui, weights, positions))
+
+
+def choose_boost(figures, channel):
+    """Boost code with the largest smallest eye of the byte at its best phase, ties to the lower code."""
+    scores = {}
+    for code in BOOST_CODES:
+        scores[code] = float(channel_eyes(figures, channel, code).byte_smallest.max())
+    best = min(BOOST_CODES, key=lambda code: (-scores[code], code))
+    return best, scores
+
+
+def refdac_codes(figures, eyes, row, thresholds):
+    """Nearest refdac code to each threshold, and the smallest distance of a threshold to the
+    refdac's range (negative when a threshold lies outside it)."""
+    position = int(eyes.uncoded.positions[row])
+    cursor_sum = eyes.pulse[position % figures.per_ui::figures.per_ui].sum()
+    middle = (eyes.weights[0] + eyes.weights[3]) / 2
+    absolute = figures.ctle_offset + thresholds - middle * cursor_sum
+    transfer = np.asarray(figures.refdac_transfer, dtype=float)
+    codes = [int(np.argmin(np.abs(transfer - value))) for value in absolute]
+    headroom = float(np.minimum(absolute - transfer.min(), transfer.max() - absolute).min())
+    return codes, headroom
+
+
+def cut_tail(pulse, per_ui, position):
+    """Estimated sum of |cursor| beyond the end of the record, seen from one sampling position.
+
+    The last recorded cursor, K UI after the victim, is carried on as |h_K| (k / K)^-1.5, which
+    sums to |h_K| K^1.5 zeta(1.5, K + 1) over k > K. The eye loses (w3 - w0) times this.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if not 0 <= position < len(pulse) - per_ui:
+        raise MeasurementError("the sampling position must lie at least one UI before the end of the pulse")
+    cursors = pulse[position::per_ui]
+    last = len(cursors) - 1
+    return float(abs(cursors[-1]) * last ** TAIL_POWER * zeta(TAIL_POWER, last + 1))
+
+
+def analyse_channel(figures, channel):
+    """Boost choice, eyes, widths, margins and error-rate estimate of one channel, in SI units."""
+    per_ui = figures.per_ui
+    code, scores = choose_boost(figures, channel)
+    eyes = channel_eyes(figures, channel, code)
+    items = budget(figures, code)
+
+    # training runs with coding bypassed, so the uncoded eye sets the phase and thresholds
+    row = trained_phase(eyes.uncoded)
+    thresholds = eye_middles(eyes.uncoded, row)
+
+    margins = []
+    widths = []
+    for scheme in (eyes.uncoded, eyes.coded):
+        margins.append(np.minimum(scheme.low - thresholds, thresholds - scheme.high).min(axis=1))
+        widths.append(eye_widths(scheme, thresholds, row, items.voltage, per_ui))
+    margin = np.minimum(*margins)
+    width_ui = float(np.min(widths)) - items.timing / UI
+
+    offsets = (eyes.uncoded.positions - eyes.uncoded.positions[row]) * UI / per_ui
+    error_rate = log10_error_rate(margin - items.voltage_static, offsets, items.noise_rms,
+                                  items.jitter_rms, items.timing_static)
+    codes, headroom = refdac_codes(figures, eyes, row, thresholds)
+    tail = (eyes.weights[3] - eyes.weights[0]) * cut_tail(eyes.pulse, per_ui, int(eyes.uncoded.positions[row]))
+
+    return {
+        "boost": code,
+        "scores": scores,
+        "eyes": eyes,
+        "budget": items,
+        "row": row,
+        "phase": eyes.uncoded.positions[row] * UI / per_ui,
+        "thresholds": thresholds,
+        "refdac_codes": codes,
+        "refdac_headroom": headroom,
+        "cut_tail": tail,
+        "uncoded": eyes.uncoded.height[row],
+        "coded": eyes.coded.height[row],
+        "smallest": float(eyes.byte_smallest[row]),
+        "width_ui": width_ui,
+        "voltage_margin": float(margin[row] - items.voltage),
+        "timing_margin": width_ui * UI / 2,
+        "log10_error_rate": error_rate,
+        "middle_uncoded_best": float(eyes.uncoded.height[:, 1].max()),
+        "middle_coded_best": float(eyes.coded.height[:, 1].max()),
+    }
+
+
+def analyse(figures):
+    """The link model's printed figures for one corner, as name -> number (mV, ps, UI, %)."""
+    for channel in CHANNELS:
+        if not np.all(np.isfinite(figures.pad_pulse[channel])):
+            raise MeasurementError(f"the {channel} pad pulse holds a non-finite sample")
+    for code in BOOST_CODES:
+        if not np.all(np.isfinite(figures.ctle_response[code])):
+            raise MeasurementError(f"the CTLE response at code {code} holds a non-finite value")
+    results = {channel: analyse_channel(figures, channel) for channel in CHANNELS}
+    printed = {
+        "eye_long_mv": 1e3 * results["long"]["smallest"],
+        "eye_short_mv": 1e3 * results["short"]["smallest"],
+        "width_long_ui": results["long"]["width_ui"],
+        "width_short_ui": results["short"]["width_ui"],
+        "mta_gain_pct": 100 * (results["long"]["middle_coded_best"] / results["long"]["middle_uncoded_best"] - 1),
+    }
+    for channel, result in results.items():
+        items = result["budget"]
+        printed[f"boost_{channel}"] = result["boost"]
+        for code, score in result["scores"].items():
+            printed[f"eye_{channel}_code{code}_mv"] = 1e3 * score
+        for scheme in ("uncoded", "coded"):
+            for eye, height in zip(EYES, result[scheme]):
+                printed[f"eye_{channel}_{scheme}_{eye}_mv"] = 1e3 * height
+        printed[f"phase_{channel}_ps"] = 1e12 * result["phase"]
+        for eye, code in zip(EYES, result["refdac_codes"]):
+            printed[f"vref_{channel}_{eye}"] = code
+        printed[f"refdac_headroom_{channel}_mv"] = 1e3 * result["refdac_headroom"]
+        printed[f"cut_tail_{channel}_mv"] = 1e3 * result["cut_tail"]
+        printed[f"voltage_margin_{channel}_mv"] = 1e3 * result["voltage_margin"]
+        printed[f"timing_margin_{channel}_ps"] = 1e12 * result["timing_margin"]
+        printed[f"ber_log10_{channel}_estimate"] = result["log10_error_rate"]
+        printed[f"noise_{channel}_mv"] = 1e3 * items.noise_rms
+        printed[f"ctle_noise_{channel}_mv"] = 1e3 * items.ctle_noise
+
+    items = results["long"]["budget"]
+    printed.update({
+        "slicer_noise_mv": 1e3 * items.slicer_noise,
+        "slicer_gamma": SLICER_GAMMA,
+        "q_1e12": Q_TARGET,
+        "jitter_rms_ps": 1e12 * items.jitter_rms,
+        "offset_residual_mv": 1e3 * items.offset_residual,
+        "threshold_step_half_mv": 1e3 * items.threshold_step,
+        "voltage_impairment_long_mv": 1e3 * items.voltage,
+        "delay_step_half_ps": 1e12 * items.delay_step,
+        "skew_residual_ps": 1e12 * items.skew_residual,
+        "duty_error_ps": 1e12 * items.duty_error,
+        "timing_impairment_ps": 1e12 * items.timing,
+    })
+    for name, value in printed.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"the model figure {name} is not finite")
+    return printed

@@ -1,0 +1,279 @@
+// Logic of one byte: PRBS7 source, coding, gearboxes, deserialiser, checkers, registers and training.
+
+`timescale 1ns / 1ps
+
+module byte_top #(
+  parameter int LANES      = 10,            // eight data lanes, then two flag lanes
+  parameter int DATA_LANES = 8
+) (
+  input  logic                 core_clk,    // 75 MHz, ck0 divided by 4
+  input  logic                 ck0,         // 300 MHz
+  input  logic                 rst_n,       // asynchronous assert, released just after a core_clk edge
+
+  // HOST PORT
+  input  logic [7:0]           reg_address,
+  input  logic                 reg_write,
+  input  logic [31:0]          reg_write_data,
+  output logic [31:0]          reg_read_data,
+
+  // TRANSMIT
+  output logic [LANES*4-1:0]   tx_msb,      // lane*4 + k, symbol k sent k-th in each ck0 cycle
+  output logic [LANES*4-1:0]   tx_lsb,
+  output logic                 tx_en,
+
+  // RECEIVE
+  input  logic                 ck_even,
+  input  logic                 rx_rst_n,
+  input  logic [LANES*6-1:0]   decisions,   // slicer lane*6 + phase*3 + threshold
+
+  // FRONT-END CODES
+  output logic                 cal,
+  output logic [2:0]           ctle_boost,
+  output logic [4:0]           lvl_trim,
+  output logic [2:0]           lvl_top,
+  output logic [LANES*42-1:0]  trim,
+  output logic [LANES*21-1:0]  vref,
+  output logic [6:0]           dly,
+  output logic [3:0]           skew
+);
+
+  // Symbol k of the marker sits in bits 2k+1:2k as a level. The pair 3, 3 at its start cannot
+  // start a coded group, because an outer S2 needs a middle S1.
+  localparam logic [31:0] MARKER_LEVELS = 32'b01_00_01_10_10_01_00_00_01_10_01_00_01_10_11_11;
+
+  // seed of lane k in bits 7k+6:7k
+  localparam logic [69:0] SEEDS = {7'h1e, 7'h71, 7'h0b, 7'h58, 7'h2d, 7'h66, 7'h13, 7'h4a, 7'h35, 7'h7f};
+
+  function automatic logic [31:0] marker_stream();
+    logic [31:0] stream;
+    for (int k = 0; k < 16; k++) begin
+      stream[2*k]     = MARKER_LEVELS[2*k + 1];
+      stream[2*k + 1] = MARKER_LEVELS[2*k];
+    end
+    return stream;
+  endfunction
+
+  localparam logic [31:0] MARKER = marker_stream();
+
+  // CONTROL
+  logic                   start, prbs, bypass, marker, confirm, clear_errors, timing_write;
+  logic [3:0]             slip;
+  logic                   train_drive, train_clear;
+  logic [LANES*42-1:0]    train_trim;
+  logic [LANES*21-1:0]    train_vref;
+  logic [6:0]             train_dly;
+  logic [3:0]             train_skew, train_slip;
+  logic [7:0]             status;
+  logic [3:0]             step_fail;
+  logic [LANES*6-1:0]     cal_fail;
+  logic [LANES-1:0]       no_eye;
+  logic [127:0]           step_cycles;
+
+  // TRANSMIT
+  logic                   started;
+  logic [3:0]             word_count;
+  logic                   marker_slot;
+  logic [6:0]             held [0:LANES-1];
+  logic [31:0]            source [0:LANES-1];
+  logic [31:0]            coded [0:DATA_LANES-1];
+  logic [7:0]             flag_pairs [0:DATA_LANES-1];   // {F2, F4} of group g in bits 2g+1:2g
+  logic [31:0]            sent [0:LANES-1];
+
+  // RECEIVE
+  logic                   rx_valid;
+  logic [LANES*48-1:0]    rx_raw;
+  logic [LANES*32-1:0]    rx_symbols;
+  logic [LANES*16-1:0]    rx_bubbles;
+  logic                   rx_overflow;
+  logic [LANES-1:0]       marker_seen, bubble_seen;
+  logic [31:0]            decoded [0:DATA_LANES-1];
+  wire  [LANES*16-1:0]    errors;
+  wire  [LANES*16-1:0]    bubble_count;
+  wire  [LANES-1:0]       locked;
+
+  // REGISTERS AND TRAINING
+
+  regs #(.LANES(LANES)) registers (
+    .core_clk, .rst_n,
+    .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
+    .start, .prbs, .bypass, .tx_en, .marker, .confirm, .clear_errors, .timing_write,
+    .ctle_boost, .lvl_trim, .lvl_top, .trim, .vref, .dly, .skew, .slip,
+    .train_drive, .train_trim, .train_vref, .train_dly, .train_skew, .train_slip,
+    .status, .step_fail, .cal_fail, .no_eye, .step_cycles,
+    .errors, .bubble_count, .locked, .overflow(rx_overflow)
+  );
+
+  train_seq #(.LANES(LANES), .DATA_LANES(DATA_LANES)) training (
+    .core_clk, .rst_n,
+    .start, .confirm, .timing_write,
+    .word_valid(rx_valid), .raw(rx_raw), .marker_seen, .bubble_seen,
+    .checker_errors(errors), .checker_locked(locked), .checker_clear(train_clear),
+    .trim_in(trim), .vref_in(vref), .dly_in(dly), .skew_in(skew), .slip_in(slip),
+    .drive(train_drive), .cal, .trim(train_trim), .vref(train_vref),
+    .dly(train_dly), .skew(train_skew), .slip(train_slip),
+    .status, .step_fail, .cal_fail, .no_eye, .step_cycles
+  );
+
+  // TRANSMIT: PRBS7 SOURCES
+
+  always_ff @(posedge core_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      started    <= 1'b0;
+      word_count <= '0;
+    end else begin
+      started    <= 1'b1;
+      word_count <= word_count + 1'b1;
+    end
+  end
+
+  // One word in 16 is the marker while the host asks for it, and the sources pause for it so
+  // the PRBS7 stream runs on unbroken around it.
+  assign marker_slot = marker && started && word_count == 4'd0;
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_source
+    logic [31:0] bits;
+
+    prbs7 #(.WIDTH(32)) generator (
+      .clk(core_clk), .rst_n,
+      .load(!started || marker_slot), .seed(started ? held[lane] : SEEDS[lane*7 +: 7]), .gen_data(bits),
+      .clear(1'b1), .check_valid(1'b0), .check_data(32'd0), .locked(), .errors()
+    );
+
+    always_ff @(posedge core_clk or negedge rst_n) begin
+      if (!rst_n)
+        held[lane] <= 7'h7f;
+      else if (!started)
+        held[lane] <= SEEDS[lane*7 +: 7];
+      else if (!marker_slot)
+        held[lane] <= bits[31:25];
+    end
+
+    assign source[lane] = prbs ? bits : 32'd0;
+  end
+
+  // TRANSMIT: CODING
+
+  for (genvar lane = 0; lane < DATA_LANES; lane++) begin : g_encode
+    for (genvar g = 0; g < 4; g++) begin : g_group
+      logic [1:0] c1, c2, c3, c4;
+      logic       f2, f4;
+
+      eti_mta_enc encoder (
+        .s1({source[lane][8*g],     source[lane][8*g + 1]}),
+        .s2({source[lane][8*g + 2], source[lane][8*g + 3]}),
+        .s3({source[lane][8*g + 4], source[lane][8*g + 5]}),
+        .s4({source[lane][8*g + 6], source[lane][8*g + 7]}),
+        .c1, .c2, .c3, .c4, .f2, .f4
+      );
+
+      assign coded[lane][8*g +: 8] = {c4[0], c4[1], c3[0], c3[1], c2[0], c2[1], c1[0], c1[1]};
+      assign flag_pairs[lane][2*g +: 2] = {f2, f4};
+    end
+  end
+
+  // flag lane m, symbol 4g + j carries {F2, F4} of data lane 4m + j in group g
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_send
+    logic [31:0] word;
+
+    if (lane < DATA_LANES) begin : g_data
+      assign word = bypass ? source[lane] : coded[lane];
+    end else begin : g_flag
+      logic [31:0] flags;
+      for (genvar g = 0; g < 4; g++) begin : g_group
+        for (genvar j = 0; j < 4; j++) begin : g_symbol
+          assign flags[2*(4*g + j)]     = flag_pairs[4*(lane - DATA_LANES) + j][2*g + 1];
+          assign flags[2*(4*g + j) + 1] = flag_pairs[4*(lane - DATA_LANES) + j][2*g];
+        end
+      end
+      assign word = bypass ? source[lane] : flags;
+    end
+
+    assign sent[lane] = marker_slot ? MARKER : word;
+
+    logic [15:0] word_msb, word_lsb;
+    for (genvar k = 0; k < 16; k++) begin : g_split
+      assign word_msb[k] = sent[lane][2*k];
+      assign word_lsb[k] = sent[lane][2*k + 1];
+    end
+
+    tx_gearbox gearbox (
+      .core_clk, .ck0, .rst_n, .word_msb, .word_lsb,
+      .msb(tx_msb[lane*4 +: 4]), .lsb(tx_lsb[lane*4 +: 4])
+    );
+  end
+
+  // RECEIVE
+
+  rx_deser #(.LANES(LANES)) deserialiser (
+    .ck_even, .rx_rst_n, .decisions,
+    .core_clk, .rst_n, .slip,
+    .word_valid(rx_valid), .raw(rx_raw), .symbols(rx_symbols), .bubbles(rx_bubbles),
+    .overflow(rx_overflow)
+  );
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_frame
+    assign bubble_seen[lane] = rx_valid && (rx_bubbles[lane*16 +: 16] != '0);
+    assign marker_seen[lane] = rx_valid && (rx_bubbles[lane*16 +: 16] == '0)
+                               && (rx_symbols[lane*32 +: 32] == MARKER);
+  end
+
+  for (genvar lane = 0; lane < DATA_LANES; lane++) begin : g_decode
+    for (genvar g = 0; g < 4; g++) begin : g_group
+      localparam int FLAG = (DATA_LANES + lane / 4) * 32 + 2*(4*g + lane % 4);
+      logic [1:0] s1, s2, s3, s4;
+
+      eti_mta_dec decoder (
+        .c1({rx_symbols[lane*32 + 8*g],     rx_symbols[lane*32 + 8*g + 1]}),
+        .c2({rx_symbols[lane*32 + 8*g + 2], rx_symbols[lane*32 + 8*g + 3]}),
+        .c3({rx_symbols[lane*32 + 8*g + 4], rx_symbols[lane*32 + 8*g + 5]}),
+        .c4({rx_symbols[lane*32 + 8*g + 6], rx_symbols[lane*32 + 8*g + 7]}),
+        .f2(rx_symbols[FLAG]), .f4(rx_symbols[FLAG + 1]),
+        .s1, .s2, .s3, .s4
+      );
+
+      assign decoded[lane][8*g +: 8] = {s4[0], s4[1], s3[0], s3[1], s2[0], s2[1], s1[0], s1[1]};
+    end
+  end
+
+  // CHECKERS
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_check
+    logic [31:0] check_data;
+    logic        lane_locked;
+    logic [15:0] lane_errors;
+    logic [15:0] lane_bubbles;
+    logic [16:0] bubble_sum;
+
+    assign locked[lane]                = lane_locked;
+    assign errors[lane*16 +: 16]       = lane_errors;
+    assign bubble_count[lane*16 +: 16] = lane_bubbles;
+
+    if (lane < DATA_LANES) begin : g_data
+      assign check_data = bypass ? rx_symbols[lane*32 +: 32] : decoded[lane];
+    end else begin : g_flag
+      assign check_data = rx_symbols[lane*32 +: 32];
+    end
+
+    // flag lanes are checked only while they carry PRBS7 with coding bypassed
+    prbs7 #(.WIDTH(32)) lane_checker (
+      .clk(core_clk), .rst_n,
+      .load(1'b0), .seed(7'h7f), .gen_data(),
+      .clear(clear_errors || train_clear),
+      .check_valid(rx_valid && !marker_seen[lane] && (bypass || lane < DATA_LANES)),
+      .check_data, .locked(lane_locked), .errors(lane_errors)
+    );
+
+    assign bubble_sum = {1'b0, lane_bubbles} + 17'($countones(rx_bubbles[lane*16 +: 16]));
+
+    always_ff @(posedge core_clk or negedge rst_n) begin
+      if (!rst_n)
+        lane_bubbles <= '0;
+      else if (clear_errors || train_clear)
+        lane_bubbles <= '0;
+      else if (rx_valid)
+        lane_bubbles <= bubble_sum[16] ? 16'hffff : bubble_sum[15:0];
+    end
+
+  end
+
+endmodule

@@ -1,0 +1,219 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from model.coding import full_steps
+from model.peak import (
+    coded_eyes,
+    coded_groups,
+    eye_middles,
+    eye_widths,
+    every_group,
+    level_weights,
+    sampling_window,
+    trained_phase,
+    uncoded_eyes,
+)
+from simulation.waveform import MeasurementError
+
+EVEN = np.arange(4.0)
+
+
+def cursors_to_pulse(cursors, per_ui=32, offset=5):
+    pulse = np.zeros(per_ui * (len(cursors) + 2 * offset))
+    for index, value in enumerate(cursors):
+        pulse[(index + offset) * per_ui] = value
+    return pulse
+
+
+def heights_at_peak(eyes, pulse):
+    row = int(np.flatnonzero(eyes.positions == np.argmax(pulse))[0])
+    return eyes.height[row]
+
+
+# LEVELS
+
+def test_level_weights_from_settled_levels():
+    assert level_weights([0.1, 0.2, 0.3, 0.4]) == pytest.approx([0, 1, 2, 3])
+    assert level_weights([0.0, 0.09, 0.19, 0.30]) == pytest.approx([0, 0.9, 1.9, 3.0])
+    for garbled in ([0.0, 0.1, 0.2], [0.0, 0.2, 0.1, 0.3], [0.0, np.nan, 0.2, 0.3], []):
+        with pytest.raises(MeasurementError):
+            level_weights(garbled)
+
+
+# UNCODED PAM4
+
+def test_uncoded_inner_eyes_are_h0_less_three_times_the_isi():
+    pulse = cursors_to_pulse([0.0, 1.0, 0.1, -0.05])
+    heights = heights_at_peak(uncoded_eyes(pulse, 32, EVEN), pulse)
+    assert heights == pytest.approx([1.0 - 3 * 0.15] * 3)
+
+
+def test_uncoded_eyes_with_unequal_levels_in_both_orders():
+    pulse = cursors_to_pulse([1.0, 0.1])
+    # eye k is (w[k+1] - w[k]) h0 - (w3 - w0) sum |hk|
+    low_small = heights_at_peak(uncoded_eyes(pulse, 32, [0, 0.8, 2, 3]), pulse)
+    high_small = heights_at_peak(uncoded_eyes(pulse, 32, [0, 1, 2.2, 3]), pulse)
+    assert low_small == pytest.approx([0.8 - 0.3, 1.2 - 0.3, 1.0 - 0.3])
+    assert high_small == pytest.approx([1.0 - 0.3, 1.2 - 0.3, 0.8 - 0.3])
+    assert np.argmin(low_small) == 0 and np.argmin(high_small) == 2
+
+
+# ETI-MTA CODED
+
+def test_coded_groups_follow_the_code():
+    groups = coded_groups()
+    assert len(groups) == 64
+    for group in groups:
+        assert group[3] in (1, 2)
+        if group[1] in (0, 3):
+            assert group[0] in (1, 2) and group[2] in (1, 2)
+    for first, second in itertools.product(groups, repeat=2):
+        assert full_steps(first + second) == 0
+
+
+def test_coded_eyes_of_a_single_post_cursor():
+    # a 0 never follows a 3 and a 3 never follows a 0, so the outer eyes lose only 2 h1
+    pulse = cursors_to_pulse([1.0, 0.2])
+    assert heights_at_peak(coded_eyes(pulse, 32, EVEN), pulse) == pytest.approx([0.6, 0.4, 0.6])
+    assert heights_at_peak(uncoded_eyes(pulse, 32, EVEN), pulse) == pytest.approx([0.4, 0.4, 0.4])
+
+
+def test_coded_eyes_of_a_single_pre_cursor():
+    pulse = cursors_to_pulse([0.2, 1.0])
+    assert heights_at_peak(coded_eyes(pulse, 32, EVEN), pulse) == pytest.approx([0.6, 0.4, 0.6])
+
+
+def brute_force_extremes(cursors, weights, groups, count=3):
+    """Lowest and highest value of each victim level at each position of the middle group,
+    over every sequence of count whole groups."""
+    table = np.array(groups)
+    choice = np.array(list(itertools.product(range(len(table)), repeat=count)))
+    sequences = table[choice].reshape(len(choice), 4 * count)
+    levels = np.asarray(weights)[sequences]
+    half = len(cursors) // 2
+    lowest = np.full((4, 4), np.inf)
+    highest = np.full((4, 4), -np.inf)
+    middle = 4 * (count // 2)
+    for position in range(4):
+        victim = middle + position
+        values = levels[:, victim - half:victim + half + 1] @ cursors
+        for level in range(4):
+            chosen = values[sequences[:, victim] == level]
+            if len(chosen):
+                lowest[position, level] = chosen.min()
+                highest[position, level] = chosen.max()
+    return lowest, highest
+
+
+@pytest.mark.parametrize("weights", [[0, 1, 2, 3], [0, 0.85, 2.05, 3], [0, 1.15, 1.9, 3]])
+@pytest.mark.parametrize("cursors", [[0.15, -0.1, 1.0, 0.3, 0.12], [-0.05, 0.25, 1.0, -0.2, 0.35]])
+def test_coded_search_matches_brute_force(cursors, weights):
+    pulse = cursors_to_pulse(cursors, per_ui=4)
+    row = [int(np.argmax(pulse))]
+    lowest, highest = brute_force_extremes(np.array(cursors), weights, coded_groups())
+    eyes = coded_eyes(pulse, 4, weights, positions=row)
+    low = lowest.min(axis=0)[1:]
+    high = highest.max(axis=0)[:-1]
+    assert eyes.low[0] == pytest.approx(low)
+    assert eyes.high[0] == pytest.approx(high)
+    uncoded = uncoded_eyes(pulse, 4, weights, positions=row)
+    assert np.all(eyes.height[0] >= uncoded.height[0] - 1e-12)
+
+
+def test_coded_search_over_every_group_is_uncoded():
+    pulse = cursors_to_pulse([0.1, -0.2, 1.0, 0.3, -0.07, 0.04], per_ui=8)
+    weights = [0, 0.9, 2.1, 3]
+    positions = sampling_window(pulse, 8)
+    free = coded_eyes(pulse, 8, weights, positions=positions, groups=every_group())
+    closed_form = uncoded_eyes(pulse, 8, weights, positions=positions)
+    assert free.low == pytest.approx(closed_form.low)
+    assert free.high == pytest.approx(closed_form.high)
+
+
+def test_coded_search_refuses_a_bad_code():
+    pulse = cursors_to_pulse([1.0, 0.2])
+    for groups in ([], [(0, 1, 2)], [(0, 1, 2, 4)]):
+        with pytest.raises(MeasurementError):
+            coded_eyes(pulse, 32, EVEN, groups=groups)
+    # a code that never sends level 3 leaves the high eye without an edge
+    with pytest.raises(MeasurementError):
+        coded_eyes(pulse, 32, EVEN, groups=[(1, 2, 1, 2), (0, 1, 2, 1)])
+
+
+# PHASE AND WIDTH
+
+def triangle_pulse(per_ui):
+    """Peak 1 at 3 UI, falling to 0 one UI either side: at x UI off the peak h0 = 1 - x, h1 = x."""
+    time = np.arange(8 * per_ui) / per_ui
+    return np.clip(1 - np.abs(time - 3), 0, None)
+
+
+def test_trained_phase_takes_the_larger_smallest_eye_in_both_orders():
+    per_ui = 8
+    first = np.zeros(8 * per_ui)
+    first[3 * per_ui + 2] = 1.0
+    first[3 * per_ui + 5] = 0.9
+    first[4 * per_ui + 5] = 0.1
+    second = np.zeros(8 * per_ui)
+    second[3 * per_ui + 2] = 0.9
+    second[4 * per_ui + 2] = 0.1
+    second[3 * per_ui + 5] = 1.0
+    for pulse, expected in ((first, 3 * per_ui + 2), (second, 3 * per_ui + 5)):
+        eyes = uncoded_eyes(pulse, per_ui, EVEN)
+        assert eyes.positions[trained_phase(eyes)] == expected
+
+
+def test_trained_phase_of_a_flat_top_is_its_middle():
+    per_ui = 8
+    pulse = np.zeros(8 * per_ui)
+    pulse[3 * per_ui:3 * per_ui + 5] = 1.0
+    eyes = uncoded_eyes(pulse, per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes)] == 3 * per_ui + 2
+
+
+def test_eye_widths_of_a_triangle():
+    # eye 0 margin is 0.5 - 3x, the middle eye 0.5 - 2x, eye 2 again 0.5 - 3x
+    per_ui = 32
+    pulse = triangle_pulse(per_ui)
+    eyes = uncoded_eyes(pulse, per_ui, EVEN)
+    row = trained_phase(eyes)
+    assert eyes.positions[row] == 3 * per_ui
+    thresholds = eye_middles(eyes, row)
+    assert thresholds == pytest.approx([0.5, 1.5, 2.5])
+    assert eye_widths(eyes, thresholds, row, 0.0, per_ui) == pytest.approx([1 / 3, 1 / 2, 1 / 3])
+    assert eye_widths(eyes, thresholds, row, 0.1, per_ui) == pytest.approx([0.8 / 3, 0.4, 0.8 / 3])
+    assert eye_widths(eyes, thresholds, row, 0.6, per_ui) == pytest.approx([0, 0, 0])
+
+
+def test_eye_widths_see_a_moved_threshold():
+    per_ui = 32
+    eyes = uncoded_eyes(triangle_pulse(per_ui), per_ui, EVEN)
+    row = trained_phase(eyes)
+    widths = eye_widths(eyes, [0.5, 1.4, 2.5], row, 0.0, per_ui)
+    assert widths[1] == pytest.approx(2 * 0.4 / 2)
+    assert eye_widths(eyes, [0.5, 1.6, 2.5], row, 0.0, per_ui)[1] == pytest.approx(widths[1])
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("pulse", [np.array([]), np.zeros(40), np.full(320, np.nan), np.ones(20),
+                                   -cursors_to_pulse([1.0, 0.1])])
+def test_garbled_pulses_raise(pulse):
+    with pytest.raises(MeasurementError):
+        uncoded_eyes(pulse, 32, EVEN)
+    with pytest.raises(MeasurementError):
+        coded_eyes(pulse, 32, EVEN)
+
+
+def test_garbled_weights_and_thresholds_raise():
+    pulse = cursors_to_pulse([1.0, 0.1])
+    for weights in ([0, 1, 2], [0, 2, 1, 3], [0, 1, np.nan, 3]):
+        with pytest.raises(MeasurementError):
+            uncoded_eyes(pulse, 32, weights)
+    eyes = uncoded_eyes(pulse, 32, EVEN)
+    with pytest.raises(MeasurementError):
+        eye_widths(eyes, [0.5, 1.5], 0, 0.0, 32)
+    with pytest.raises(MeasurementError):
+        eye_widths(eyes, [0.5, np.nan, 2.5], 0, 0.0, 32)
