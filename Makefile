@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/maeslice.toml
-TOOLS := ngspice iverilog vvp signoff
+CAL_CONFIG := corners/calibration.toml
+TOOLS := ngspice iverilog vvp verilator signoff
 
-.PHONY: deps test unit signoff lane lane-short channels spiceinit clean
+.PHONY: deps test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -21,6 +22,26 @@ lane: deps
 
 lane-short: deps
 	LANE_CHANNEL=short signoff sim $(CONFIG) lane --corner tt
+
+# The calibration bench takes 7 to 14 minutes a run, too long for 8 samples at four corners in CI,
+# so it runs here on two samples of the typical and coldest slow corners.
+slicer-cal: deps
+	signoff sim $(CAL_CONFIG) slicer_cal --corner tt,slow_cold --samples 2 -j 2 --out build/slicer_cal
+
+# Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.
+EXTRA_BENCHES := ctle_ac slicer_trim driver_levels refdac_kick ser4_timing strobe slicer_timing dline_sweep
+corners-extra: deps
+	$(PYTHON) corners/run.py $(CONFIG) --corner fast --at temp=105 --samples 0 $(addprefix --bench ,$(EXTRA_BENCHES)) \
+		--out build/corners_extra --title "Block benches at ff, 1.26 V, 105 C" \
+		--conditions "Corner fast (ff, 1.26 V, bcs passives) at 105 C, schematic netlists, no mismatch."
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives.
+CROSSED_BENCHES := ser4_timing driver_levels ctle_ac refdac_dc slicer_trim dline_sweep bias_startup strobe
+CROSSED_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+crossed: deps
+	$(PYTHON) corners/run.py corners/crossed.toml $(addprefix --corner ,$(CROSSED_CORNERS)) \
+		$(addprefix --bench ,$(CROSSED_BENCHES)) --out build/crossed --title "Blocks at crossed corners" \
+		--conditions "The corners of corners/crossed.toml, schematic netlists, no mismatch."
 
 # ngspice reads .spiceinit from the folder it starts in, for decks run by hand from the root.
 spiceinit:

@@ -1,13 +1,6 @@
 Bias start-up from a 1 us supply ramp with the CTLE and a strobe tail unit as loads
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.include ../cells/bias.spice
-.include ../cells/ctle.spice
-
+.include cells/bias.spice
+.include cells/ctle.spice
 
 * SUPPLIES
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -15,7 +8,7 @@ Vddctle vdd_ctle 0 pwl(0 0 1u {vdd})
 Vddunit vdd_unit 0 pwl(0 0 1u {vdd})
 
 * PAD SIDE
-Vsource source 0 dc 0.37
+Vsource source 0 dc 0.296
 XRsource source pad 0 rppd w=20u l=2.8u b=0 m=1
 XRterm pad 0 0 rppd w=20u l=2.8u b=0 m=1
 XCpad pad 0 cparasitic c=200f
@@ -45,7 +38,7 @@ let bias_power_mw = bias_current_ua * 1e-3 * v(vdd)[length(v(vdd)) - 1]
 let ctle_level = 0.9 * ctle_current_ma
 meas tran ctle_up when ctle_current=$&ctle_level rise=1
 let ctle_up_ns = ctle_up * 1e9
-print bias_power_mw ctle_up_ns
+print bias_power_mw ctle_up_ns vref_pad_mv strobe_unit_ua
 .endc
 
 .end

@@ -1,10 +1,4 @@
 dline delay and skew sweep
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 25
-.param vdd=1.2
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/dline.spice
 
 * SUPPLIES
@@ -41,6 +35,7 @@ XLO4 ck_odd 0 cparasitic c=20f
 
 .control
 let vsup = @vdd[dc]
+let vhalf = vsup/2
 let step_max = 0
 let step_min = 1e6
 let duty_worst = 50
@@ -53,6 +48,7 @@ let spacing_8 = 0
 let spacing_15 = 0
 let prev_spacing = 0
 let skew_step_max = 0
+let skew_step_min = 1e6
 let power_w = 0
 echo "code delay_ps" > dline_table.txt
 
@@ -66,10 +62,10 @@ foreach code 0 1 2 3 7 8 9 15 16 17 31 32 33 47 48 63 64 65 79 80 95 96 97 111 1
     alter vd$bit dc = v
   end
   tran 5p 11n
-  meas tran t_in when v(in)=0.6 rise=3
-  meas tran t_ev when v(ck_even)=0.6 rise=3
-  meas tran t_evf when v(ck_even)=0.6 fall=1 td=$&t_ev
-  meas tran t_ev2 when v(ck_even)=0.6 rise=1 td=$&t_evf
+  meas tran t_in when v(in)=$&vhalf rise=3
+  meas tran t_ev when v(ck_even)=$&vhalf rise=3
+  meas tran t_evf when v(ck_even)=$&vhalf fall=1 td=$&t_ev
+  meas tran t_ev2 when v(ck_even)=$&vhalf rise=1 td=$&t_evf
   let delay = (t_ev-t_in)*1e12
   let duty = 100*(t_evf-t_ev)/(t_ev2-t_ev)
   echo "$code $&delay" >> dline_table.txt
@@ -111,9 +107,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let v = vsup*(floor(c/2^$bit) - 2*floor(c/2^($bit+1)))
     alter vs$bit dc = v
   end
-  tran 5p 8n
-  meas tran t_ev when v(ck_even)=0.6 rise=3
-  meas tran t_od when v(ck_odd)=0.6 rise=1 td=$&t_ev
+  tran 5p 10n
+  meas tran t_ev when v(ck_even)=$&vhalf rise=3
+  meas tran t_od when v(ck_odd)=$&vhalf rise=1 td=$&t_ev
   let spacing = (t_od-t_ev)*1e12
   if c = 0
     let spacing_0 = spacing
@@ -130,6 +126,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if c > 0
     if abs(spacing-prev_spacing) > skew_step_max
       let skew_step_max = abs(spacing-prev_spacing)
+    end
+    if spacing-prev_spacing < skew_step_min
+      let skew_step_min = spacing-prev_spacing
     end
   end
   let prev_spacing = spacing
@@ -149,6 +148,9 @@ echo "spacing_ps = $&spacing_8"
 echo "skew_range_pos_ps = $&skew_pos"
 echo "skew_range_neg_ps = $&skew_neg"
 echo "skew_step_max_ps = $&skew_step_max"
+echo "skew_step_min_ps = $&skew_step_min"
+echo "spacing_code0_ps = $&spacing_0"
+echo "spacing_code15_ps = $&spacing_15"
 echo "duty_pct = $&duty_worst"
 echo "power_mw = $&power_mw"
 .endc

@@ -21,9 +21,17 @@ FRONTENDS = {"tt": CASES_DIR / "frontend_tt_long.txt", "slow": CASES_DIR / "fron
 
 DATA_LANES = 8
 FAULT_SLICER = 19            # lane 3, even phase, middle threshold
-FAULT_UV = 80000             # beyond the trim range
+FAULT_BEYOND_UV = 40000      # past the end of the trim range
 CLOSED_LANE = 6
 LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
+
+
+def fault_uv(frontend):
+    """Offset added to the faulty slicer so that its total lies 40 mV past the trim's reach.
+
+    A fixed offset is not enough, because the trim range of the corner's slicer may exceed it.
+    """
+    return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][FAULT_SLICER]
 
 
 def cases():
@@ -32,17 +40,19 @@ def cases():
     The strobe phases start with the one that puts the reset delay code on a data edge and step by
     a third of a UI from there.
     """
-    edge = edge_phase(read_frontend(FRONTENDS["tt"]))
+    frontend = read_frontend(FRONTENDS["tt"])
+    edge = edge_phase(frontend)
+    fault = fault_uv(frontend)
     phases = [(f"phase{index + 1}", round((edge + index * UI_PS / 3) % UI_PS), latency)
               for index, latency in enumerate(LATENCIES)]
     return [
         ("slow", "slow", ["+alternate", "+sweep"]),
         ("tt", "tt", []),
-        ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={FAULT_UV}"]),
+        ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
         ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}"]),
         *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
         ("cal_compare", "tt", ["+cal_only", "+noise_percent=0", f"+fault_slicer={FAULT_SLICER}",
-                               f"+fault_uv={FAULT_UV}"]),
+                               f"+fault_uv={fault}"]),
     ]
 
 
@@ -93,7 +103,7 @@ def near(codes, reference, skip):
 def python_trims(frontend):
     """The Python calibration of the same slicers with noise zero, where cal ties the signal to zero."""
     offsets = list(frontend["slicer_offset_uv"])
-    offsets[FAULT_SLICER] += FAULT_UV
+    offsets[FAULT_SLICER] += fault_uv(frontend)
     trim, refdac = frontend["trim_uv"], frontend["refdac_uv"][64]
 
     def evaluate(positions):

@@ -1,5 +1,4 @@
 slicer clock-to-q, kickback and power
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/slicer.spice
 
 .param vc=0.3 vref=0.05 vod=0.005 tck=1.6667n
@@ -49,6 +48,13 @@ XDUT inp inn refp refn vcm clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdds vss slicer
 XLQ qload q vdd vss sg13g2_inv_1
 XLQB qbload qb vdd vss sg13g2_inv_1
 
+* CLOCK LOAD
+* The other two slicers of the phase and the clock wire hang on clk as in the receiver, and the kit
+* buffer is about as strong as the delay line's output driver.
+XLS1 cm0 cm0 cm0 cm0 cm0 clk cal t0 t1 t2 t3 t4 t5 t6 ql1 qbl1 vdd vss slicer
+XLS2 cm0 cm0 cm0 cm0 cm0 clk cal t0 t1 t2 t3 t4 t5 t6 ql2 qbl2 vdd vss slicer
+XCWCK clk vss cparasitic c=15f
+
 .control
 set noaskquit
 
@@ -87,9 +93,9 @@ let delay_rise_ps = (tq4 - tc4) * 1e12
 if (tq6 - tc6) * 1e12 > delay_rise_ps
   let delay_rise_ps = (tq6 - tc6) * 1e12
 end
-let delay_ps = delay_rise_ps
-if delay_fall_ps > delay_ps
-  let delay_ps = delay_fall_ps
+let ckq_5mv_ps = delay_rise_ps
+if delay_fall_ps > ckq_5mv_ps
+  let ckq_5mv_ps = delay_fall_ps
 end
 
 * q must still be right just before the next sampling edge
@@ -134,9 +140,9 @@ if refn_pp * 1000 > kick_ref_mv
 end
 
 * FIGURES
-echo "delay_ps = $&delay_ps"
-echo "delay_rise_ps = $&delay_rise_ps"
-echo "delay_fall_ps = $&delay_fall_ps"
+echo "ckq_5mv_ps = $&ckq_5mv_ps"
+echo "ckq_rise_ps = $&delay_rise_ps"
+echo "ckq_fall_ps = $&delay_fall_ps"
 echo "hold_ok = $&hold_ok"
 echo "power_uw = $&power_uw"
 echo "kick_in_fc = $&kick_in_fc"

@@ -22,9 +22,10 @@ XCB1 vdd bias_ctle cap_cmim w=20u l=20u $ 0.6 pF to vdd against tail drain coupl
 XCB2 vdd bias_strobe cap_cmim w=14u l=14u $ 0.3 pF to vdd
 
 * PAD MID LEVEL
-* vref_pad is a plain divider, so it follows vdd by 0.158 V/V and holds its ratio over process and temperature.
+* vref_pad is a plain divider, so it follows vdd by 0.124 V/V and holds its ratio over process and temperature.
+* It sits at the middle of the far-end levels of the 330 mV level target after the long channel at typical.
 XRT vdd vref_pad vss rhigh w=0.5u l=35u b=0 m=1 $ about 104 kohm, 10 uA from 1.2 V
-XRB vref_pad vss vss rhigh w=0.5u l=6.5u b=0 m=1 $ about 19.5 kohm, 190 mV at 1.2 V
+XRB vref_pad vss vss rhigh w=0.5u l=4.85u b=0 m=1 $ about 14.6 kohm, 148 mV at 1.2 V
 XCV vref_pad vss cap_cmim w=45u l=45u $ 3 pF, 50 ns time constant, holds the CTLE reference gate still
 
 * WIRE LOADS

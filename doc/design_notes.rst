@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and fix. Figures are from
+Each entry is a failure met while building the slice, with its cause and fix. Figures are from
 schematic simulation unless an entry says otherwise.
 
 Transmitter
@@ -70,6 +70,55 @@ Slicer clock-to-q at small overdrive
    slow_cold, against 300 ps. It still resolves within the 833 ps evaluation phase, which the
    lane needs, but the latch needs a faster topology (double tail or output buffers).
 
+Slicer stall at mid-rail
+   At slow_cold a CMOS latch resolving at mid-rail has a time constant near 100 ps, which sets the
+   799 ps clock-to-q. A double-tail latch (a second stage reset high, with always-on PMOS loads and
+   NMOS inputs driven by the first stage) reaches 409 ps at slow_cold, 292 ps at tt, with PMOS
+   cascodes (gates at vss) that stop the drain swing pulling the signal gates (3.5 mV of threshold
+   shift on a 50 mV threshold at tt) and neutralising dummies on q and qb that bring the decision
+   memory from 2.8 to 0.07 mV. With it the slow_cold lane's transient stops at its operating point
+   (gmin and source stepping fail in the transmit pad's diodes), which the first-cut slicer does
+   not do. The cause was not found, so the first-cut slicer stays in the product.
+
+Slicer decision memory
+   The first-cut slicer's trip point depends on its previous decision by up to 3.7 mV peak to peak
+   at the fast corner, because the SR latch state loads the outputs unequally. It also makes the
+   trim steps irregular (up to 3.6 mV, and a 0.26 mV reversal from +15 to +16 at fast). The block
+   benches hold the latch state with a nodeset and take the offset between the two histories.
+
+Calibration point differs from the working point
+   Offset calibration trims each slicer with its inputs on vcm and the references at code 64. At
+   the working thresholds the offset moves by 10 to 40 mV, so the residual after trim is 7.6 to
+   38 mV (slicer_cal, tt and slow_cold, two samples each) against 8 mV. The signal pair sits at the
+   CTLE's common mode (229 to 299 mV across samples and corners) and the reference pair at the
+   refdac's centre (285 to 300 mV). One slicer alone at slow_cold moved 17 mV between zero and a
+   -111 mV threshold with that common-mode gap, and 4 mV with none. The fix is not made yet: centre
+   the refdac string on the CTLE's common mode, or calibrate each slicer at its working code after
+   training.
+
+Trim is not the sum of its bits
+   The six single-bit shifts overshoot magnitude 63 by 16 to 19 %, because the shift compresses as
+   trim capacitance grows, and a table built from bit weights was not monotonic at the 31 to 32
+   carry. The block benches measure eight magnitudes and interpolate.
+
+vref_pad above the received middle
+   vref_pad was sized for the 380 mV level target and sat at 190 mV, so the middle threshold needed
+   -33 mV at tt. With the CTLE's DC gain of 0.80 the middle of the received levels is 148 mV at the
+   pad, and the bias divider now gives 148 mV at tt (140 mV at slow_cold). The lane trains the
+   middle refdac to code 66 of a zero code 64.
+
+Strobe spacing under mismatch
+   With 8 mismatch samples the strobe receiver puts the ck_even to ck_odd spacing up to 100 ps
+   from one UI at the slow corner, beyond the skew trim's reach (+24 to +38 ps), so two of eight
+   slow samples stay 10 and 50 ps off after the skew step. The receiver needs an offset trim or
+   larger input devices, or the skew range about +-110 ps.
+
+Skew step spread
+   The skew trim adds load to ck_odd in 15 equal steps, and the step spreads from 3.7 ps at fast
+   to 8.6 ps at slow_cold, while even a pure RC step spreads 1.49 times over the rppd and MIM
+   corners. Fifteen steps of at most 8 ps reach +-60 ps only at exactly 8 ps a step, so the range
+   needs a wider skew code.
+
 Strobe receiver stuck at the slow corner and late at tt
    At ss the strobe receiver never toggled, and at tt it took about 12 ns after the first pad
    edge to lock. The two-section reference filter settled over more than 15 ns, sitting 10 to
@@ -101,6 +150,36 @@ Eye centre at the edge of a flat eye
    closes 200 ps before it). The training step now takes the middle of the run of phases within
    90 % of the best height.
 
+Logic
+-----
+
+Stale words at the start of calibration
+   After a trim change the receive pipeline holds 7 words of old decisions, and skipping only 6
+   flagged half the slicers as never flipping. The sequencer skips 9.
+
+Relock at the reset thresholds
+   The reset start thresholds sat at the edge of the 26 mV slow eye, so the checker's relock at
+   each delay code failed at random. The host writes start thresholds from the model before
+   training.
+
+Delay at the edge of a flat eye
+   Measured windows jittered by one code between runs, and the strict tie rule put the delay at the
+   edge of a flat eye (dly 18 in an eye from 8 to 42 at slow). The search counts 16 words a code
+   and takes windows within one code of the best as tied.
+
+Word phase after training
+   The model's deserialiser counts ck_even edges from its release at dly 64 and loses one whenever
+   the delay steps back, so its word phase after training differs from a fresh release at the
+   trained delay. With a fresh release the trained slip framed the transistor lane 12 symbols off
+   at tt and slow. The lane now takes the word phase from the trained slip and the model's pulse
+   and releases its receiver one UI ahead of the model's ck_even edge. The logic should report the
+   word phase itself.
+
+Fault slicer inside the trim range
+   The calibration-failure case planted +80 mV on one slicer. With the front end from block
+   simulations the trim reaches 83 mV at tt, so training trimmed it and the case failed. The
+   planted offset is now the trim's own reach plus 40 mV.
+
 Benches and tools
 -----------------
 
@@ -125,6 +204,65 @@ Peak distortion picked a dead phase
 wrdata expressions
    ``wrdata file v(b) -i(v1)`` writes one column ``v(b)-i(v1)``. Supply currents are written as
    ``i(v1)`` and negated in Python.
+
+Verilator real delays and pragmas
+   Real delays in ns came out wrongly rounded, so the logic bench and its front-end model run in
+   1 ps units with integer delays. A comment starting with the word "Verilator" is read as a
+   pragma and stops the build.
+
+Icarus generate scoping
+   Continuous assignments placed after a generate if/else inside a generate loop lost the genvar in
+   Icarus 13. They are placed ahead of the if.
+
+Step control moved pulses and delays
+   With ngspice's default tolerances the far-end pulse peaked 35 ps early and 3 % low, the delay
+   at dly 64 read 62 ps long with a 200 ps step, and the 63 to 64 step read 6.6 ps at 20 ps
+   against 4.6 ps at 2 ps. The pulse runs set trtol 0.5 with a UI/8 tail step, and the delay-line
+   runs use a 10 ps step.
+
+Serialiser operating point
+   With the clocks held, the retiming latches kept whatever state the solver picked, so every
+   symbol gave the same pad level. Settled levels come from the predriver driven by kit buffers.
+
+Clock feedthrough in the pad pulse
+   The pulse was taken as the far-end pad less its value at the launch, so whatever repeats every
+   UI while the clocks run added up in the cursor sums. A second run with only symbol 0s and the
+   same clocks is subtracted.
+
+Skin-effect tail past the record
+   The pulse record ends at 100 UI, where each cursor still carries 10 to 14 uV, and the tail past
+   it is worth 5 to 6 mV of eye on the long channel at tt. The model carries the last cursor on as
+   a t^-3/2 skin-effect tail and closes every eye by it, because a far cursor is free under the
+   code. The settled level step gives a second estimate (the DC response less the record's DC
+   content), 8 mV at tt, but it depends on how well the transient's levels match the operating
+   points, and at fast it read 12 mV on the short channel, so it is not used.
+
+Tallest eye with a narrow width
+   The boost search took the code with the tallest eye, and one code above the best the height rose
+   a few percent while the sharper pulse halved the width (0.205 UI at tt, 0.126 UI at fast). The
+   model takes the code with the largest product of height and width.
+
+Delay-line bits interact
+   Plain superposition of single-bit delays missed code 127 by 7.7 ps at tt. Five interacting pairs
+   bring codes 127 and 63 within 2 ps at every corner. The first edge after a static start is about
+   110 ps late while the off units' bottom plates charge, so the second edge is measured.
+
+PULSE clocks and latch decisions
+   A PULSE source's corners made ngspice collapse its time step at every edge, and sine sources
+   into the kit buffers cut one calibration evaluation from 80 s to 28 s. With steps of 40 ps or
+   more a slicer's threshold moved by 2.7 mV, so latch decisions run at 25 ps or less.
+
+Skew write disturbs ck_odd
+   A skew code write disturbs ck_odd for about 1 ns, and the strobe's duty cycle still drifts at
+   40 ns, so the strobe bench waits after each write and refers each code to the last strobe pulse.
+
+Level search under mismatch
+   With mismatch the level search stopped on the ratio (0.902 and 0.908 at tt), so the strobe bench
+   takes the codes of a die without mismatch.
+
+Fault checks rerun every row
+   ``signoff run --only faults`` reruns every bench at every corner, so a fault is tried by hand on
+   a patched copy of the tree while designing.
 
 Channel
 -------

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Each finding below
 was shown with a failing case, and the plan carries its fix. The last column names the test or run
-that covers the finding, or says "planned" where that part is not built yet. Every planned item is a
-row of signoff/pending.
+that covers the finding. Where the covering run misses its limit, the row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,31 +21,34 @@ row of signoff/pending.
      - critical
      - rx_deser gets a 0 to 15 symbol slip shared by the byte, and training ends with a framing
        step on coded PRBS7 that reports no-frame.
-     - The lane frames by the eye centre it found and prints the slip it used (lane bench).
-       The logic bench sweeping latency over 0 to 15 symbols is planned.
+     - Logic bench (bench ``logic``): reframing at all 16 slips at the slow corner, full training
+       at latencies 5, 10 and 15, and both delay solutions at slow, each with zero decoded
+       errors. The lane replays its decisions into rx_deser with the trained slip.
    * - R2
      - Single-ended slicing leaves no voltage margin once offset, threshold step and noise are
        taken from a 30 mV eye.
      - critical
      - Differential CTLE outputs into StrongARMs with a signal pair and a reference pair, signed
        refdac tap pairs, a 380 mV level target and a 60 mV design target for the slow long eye.
-     - Blocks built this way (ctle, slicer, refdac). The lane prints the training eye at the
-       CTLE output. tests/test_pulse.py checks the peak-distortion code on pulses with a
-       known h0 - 3 sum |hk|. The model's eye at every corner is planned.
+     - Bench ``model`` prints the three eyes coded and uncoded, the per-side margin and the
+       budget at every corner. tests/test_pulse.py and tests/test_peak.py check the
+       peak-distortion code on pulses with a known worst case, coded against brute force.
    * - R3
      - Shorting the slicer inputs with the CTLE attached drives current through the switch and
        trims the slicer at the wrong common mode (10 to 19 mV false offset).
      - major
      - cal opens series switches from the CTLE and ties both slicer inputs to the CTLE's
        common-mode tap.
-     - Built in the slicer and ctle (vcm port). slicer_cal with 8 mismatch samples at every
-       corner is planned.
+     - Built in the slicer and ctle (vcm port). Bench ``slicer_cal`` (``make slicer-cal``)
+       calibrates six slicers with the CTLE and refdacs attached and measures the residual at
+       each pair's operating point. It runs outside CI on two samples of tt and slow_cold,
+       and its residual misses the limit (see signoff/pending).
    * - R4
      - A 6-bit trim sized at one corner reaches only about +-27 mV at ss, 1.14 V, -40 C.
      - major
      - 7-bit trim (sign and 6 bits), range judged at the weakest corner and step at the
        strongest, and slow_cold among the locked corners.
-     - slicer_trim bench (range at every locked corner). corners-extra is planned.
+     - slicer_trim bench (range at every locked corner) and ``make corners-extra``.
    * - R5
      - A failed slicer or a closed eye still ends training with done, and a 16-bit status
        cannot name one of 60 slicers.
@@ -54,7 +56,9 @@ row of signoff/pending.
      - Windows of at least 6 codes, failed pairs and lanes left out of the delay choice, ties to
        the middle of the longest run, cal_fail, no_eye, saturating errors, done only when all
        passed.
-     - planned (train_seq, regs and the logic bench)
+     - Logic bench cases with a slicer 40 mV past its trim range (its cal_fail bit only, done
+       low, the other nine lanes within one code and clean) and with one lane's eye closed
+       (its no_eye bit only).
    * - R6
      - Finite PMOS output resistance compresses the levels (0.868 ratio at c = 3 %), and a
        common trim only scales full scale.
@@ -68,25 +72,30 @@ row of signoff/pending.
        channel.
      - major
      - strobe_rx refers to the strobe pad's own RC average, and dline has a skew trim on ck_odd.
-     - The lane sets skew from the odd phase's distance to the eye centre and prints it.
-       The strobe bench with mismatch at every corner is planned.
+     - Bench ``strobe``: the strobe path from the real transmitter through the long channel,
+       8 mismatch samples at every corner, spacing before and after the skew step. The
+       trimmed spacing misses its row at the slow corner (see signoff/pending).
    * - R8
      - The noise term came from .noise of a clocked latch, which has no valid operating point.
      - major
      - CTLE .noise to the slicer bandwidth plus the integration-phase estimate of the slicer.
-     - planned (model)
+     - Bench ``model`` prints CTLE noise, slicer gm, T_int and the combined sigma at every
+       corner. tests/test_budget.py checks the noise code on an RC integrator against
+       sqrt(kT/C).
    * - R9
      - Sixteen pulse transients per corner break the CI budget, and 32-UI pulses drop the
        skin-effect tail.
      - minor
      - One pulse transient per channel of at least 55 UI, the CTLE through its AC response.
-     - tests/test_channel.py compares the 55-UI ladder pulse with the FFT of S21 and prints the
-       truncation error. The lane picks the boost code from AC responses.
+     - tests/test_channel.py compares the 55-UI ladder pulse with the FFT of S21. Bench
+       ``model`` runs one pulse transient per channel (100 UI), the CTLE by AC at every code,
+       and prints its CPU time (``model_cpu_s``).
    * - R10
      - Refdac kickback lands on the other phase's sampling edge with no time to decay.
      - minor
      - At least 2.5 pF of MIM on each refdac output.
-     - Built in refdac. The two-slicer kickback bench is planned.
+     - Bench ``refdac_kick``: two slicers on complementary clocks, row refdac_kickback at
+       every corner.
 
 Second review
 -------------
@@ -106,8 +115,9 @@ A second reading of the plan found six more cases. Each is kept here with its st
        self-synchronising checker stays clean and every word mixes two sent words.
      - Frame on a marker unique within the 16-symbol word and accept only the slip that puts it
        at symbol 0. Check data words from all 16 alignments in the logic bench.
-     - not built (framing_marker in signoff/pending). The lane also compares the decoded bits
-       with the sent ones directly, which such a shift fails.
+     - Built. The far end sends a marker word (symbols 3, 3 at its start, which no coded group
+       can begin with) while a ctrl bit asks for it, and framing accepts only the slip that
+       puts it at symbol 0. The logic bench frames data from all 16 alignments.
    * - S2
      - Searching level codes at every supply and temperature hides a swing above 400 mV that
        a die trimmed once at 1.2 V would show at 1.26 V.
@@ -127,15 +137,61 @@ A second reading of the plan found six more cases. Each is kept here with its st
        reference pair, so the outer slicers never flip.
      - Step 1 sets all three refdacs to the zero-difference code and waits for settling, then
        restores vref. The SV model and slicer_cal use the same sequence.
-     - not built (slicer_cal and train_seq in signoff/pending carry the rule).
+     - Built in train_seq and slicer_cal. The logic bench checks that the RTL and the Python
+       search give the same trims on identical offsets.
    * - S5
      - The controller cannot tell when to switch the far end from uncoded to coded PRBS7.
      - A status field for the current step, and a control bit confirming coded data before
        framing. The logic bench drives only the registers.
-     - not built (training_step_status in signoff/pending).
+     - Built. Status shows the step (1 to 4) and a waiting-for-confirm bit, and the logic bench
+       checks both through the registers.
    * - S6
      - The checker locks at the reset delay, which may sit on a data edge, and a sweep across a
        UI boundary changes the expected symbol.
      - Relock at each delay code with the start thresholds, keep a free-running reference while
        thresholds move, and count a failed lock as no window.
-     - not built (training_lock_per_delay in signoff/pending).
+     - Built. The logic bench starts the strobe at three phases a third of a UI apart, one
+       putting the reset delay code on a data edge.
+
+Review of the first lane
+------------------------
+
+A reading of the first lane's netlists, benches and CI run found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Ref
+     - Failing case
+     - Fix
+     - State
+   * - L1
+     - The boost search built its pulse from an AC sweep and took the 9.4 MHz point as DC, which
+       put a constant error on every cursor and read the eye a third low.
+     - The pulse takes the CTLE's true DC gain from a DC sweep at the mid level.
+     - Fixed. tests/test_pulse.py has a response with a zero-pole pair below the first AC point
+       whose pulse must match the analytic one.
+   * - L2
+     - vref_pad stayed at the middle of the 380 mV levels after the target moved to 330 mV,
+       so the middle threshold sat at -33 mV.
+     - vref_pad re-centred (148 mV at tt).
+     - Fixed in bias. The lane at tt trains the middle refdac to code 66 of a zero code 64, and
+       the model prints the refdac headroom of every threshold.
+   * - L3
+     - Clock-to-q at 5 mV is 799 ps at slow_cold against a half period of 833 ps.
+     - A double-tail latch reaches 409 ps at slow_cold on its own benches.
+     - Open (slicer_speed in signoff/pending). With the double-tail latch the slow_cold lane's
+       operating point does not converge, so it is not installed. Bench ``slicer_timing``
+       prints clock-to-q at every corner.
+   * - L4
+     - The skew trim spans +38 to -45 ps at tt against +-60 ps.
+     - None yet. Fifteen steps of at most 8 ps reach +-60 ps only with exactly 8 ps a step at
+       every corner, and the step spreads from 3.7 ps (fast) to 8.6 ps (slow_cold).
+     - Open (skew_range in signoff/pending). Bench ``dline_sweep`` prints range and step at every
+       corner, and the strobe bench shows where the trim runs out.
+   * - L5
+     - Decks and .spiceinit named the kit by an absolute path.
+     - The kit comes from PDK_ROOT: signoff's [spice] include for the standard cells, and
+       ``make spiceinit`` writes .spiceinit for decks run by hand.
+     - Fixed. No committed file names the kit's install path.

@@ -16,6 +16,7 @@ from model.peak import (
     sampling_window,
     trained_phase,
     uncoded_eyes,
+    with_tail,
 )
 from model.pulse import through_response
 from simulation.waveform import UI, MeasurementError
@@ -43,6 +44,7 @@ def model_margin(figures, channel, boost_code, symbols, decided, times, threshol
 class ChannelEyes:
     pulse: np.ndarray
     weights: np.ndarray
+    tail: np.ndarray       # unrecorded cursor sum at each sampling position
     uncoded: Eyes
     coded: Eyes
 
@@ -52,22 +54,56 @@ class ChannelEyes:
         return np.minimum(self.uncoded.smallest, self.coded.smallest)
 
 
+def cut_tail(pulse, per_ui, position):
+    """Estimated sum of the cursors beyond the end of the record, seen from one sampling position.
+
+    The last recorded cursor, K UI after the victim, is carried on as h_K (k / K)^-1.5, which
+    sums to h_K K^1.5 zeta(1.5, K + 1) over k > K.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if not 0 <= position < len(pulse) - per_ui:
+        raise MeasurementError("the sampling position must lie at least one UI before the end of the pulse")
+    cursors = pulse[position::per_ui]
+    last = len(cursors) - 1
+    return float(cursors[-1] * last ** TAIL_POWER * zeta(TAIL_POWER, last + 1))
+
+
 def channel_eyes(figures, channel, boost_code):
     pulse = slicer_pulse(figures, channel, boost_code)
     weights = level_weights(figures.pad_levels[channel])
     positions = sampling_window(pulse, figures.per_ui)
-    return ChannelEyes(pulse, weights,
-                       uncoded_eyes(pulse, figures.per_ui, weights, positions),
-                       coded_eyes(pulse, figures.per_ui, weights, positions))
+    tail = np.array([cut_tail(pulse, figures.per_ui, int(position)) for position in positions])
+    return ChannelEyes(pulse, weights, tail,
+                       with_tail(uncoded_eyes(pulse, figures.per_ui, weights, positions), tail, weights),
+                       with_tail(coded_eyes(pulse, figures.per_ui, weights, positions), tail, weights))
+
+
+def trained_width(figures, eyes, items):
+    """Trained sampling row, the eye middles there, and the smallest eye width of coded and uncoded
+    data at those thresholds, less the timing impairments, in UI."""
+    # training runs with coding bypassed, so the uncoded eye sets the phase and thresholds
+    row = trained_phase(eyes.uncoded)
+    thresholds = eye_middles(eyes.uncoded, row)
+    widths = [eye_widths(scheme, thresholds, row, items.voltage, figures.per_ui)
+              for scheme in (eyes.uncoded, eyes.coded)]
+    return row, thresholds, float(np.min(widths)) - items.timing / UI
 
 
 def choose_boost(figures, channel):
-    """Boost code with the largest smallest eye of the byte at its best phase, ties to the lower code."""
-    scores = {}
+    """Boost code with the largest product of the byte's smallest eye and its width, ties to the
+    lower code. Returns the code and the smallest eye at each code.
+
+    The tallest eye alone is the wrong choice, because the code above the best one often adds a
+    few percent of height while the sharper pulse halves the width.
+    """
+    heights, scores = {}, {}
     for code in BOOST_CODES:
-        scores[code] = float(channel_eyes(figures, channel, code).byte_smallest.max())
-    best = min(BOOST_CODES, key=lambda code: (-scores[code], code))
-    return best, scores
+        eyes = channel_eyes(figures, channel, code)
+        _, _, width = trained_width(figures, eyes, budget(figures, code))
+        heights[code] = float(eyes.byte_smallest.max())
+        scores[code] = max(heights[code], 0.0) * max(width, 0.0)
+    best = min(BOOST_CODES, key=lambda code: (-scores[code], -heights[code], code))
+    return best, heights
 
 
 def refdac_codes(figures, eyes, row, thresholds):
@@ -83,44 +119,21 @@ def refdac_codes(figures, eyes, row, thresholds):
     return codes, headroom
 
 
-def cut_tail(pulse, per_ui, position):
-    """Estimated sum of |cursor| beyond the end of the record, seen from one sampling position.
-
-    The last recorded cursor, K UI after the victim, is carried on as |h_K| (k / K)^-1.5, which
-    sums to |h_K| K^1.5 zeta(1.5, K + 1) over k > K. The eye loses (w3 - w0) times this.
-    """
-    pulse = np.asarray(pulse, dtype=float)
-    if not 0 <= position < len(pulse) - per_ui:
-        raise MeasurementError("the sampling position must lie at least one UI before the end of the pulse")
-    cursors = pulse[position::per_ui]
-    last = len(cursors) - 1
-    return float(abs(cursors[-1]) * last ** TAIL_POWER * zeta(TAIL_POWER, last + 1))
-
-
 def analyse_channel(figures, channel):
     """Boost choice, eyes, widths, margins and error-rate estimate of one channel, in SI units."""
     per_ui = figures.per_ui
     code, scores = choose_boost(figures, channel)
     eyes = channel_eyes(figures, channel, code)
     items = budget(figures, code)
-
-    # training runs with coding bypassed, so the uncoded eye sets the phase and thresholds
-    row = trained_phase(eyes.uncoded)
-    thresholds = eye_middles(eyes.uncoded, row)
-
-    margins = []
-    widths = []
-    for scheme in (eyes.uncoded, eyes.coded):
-        margins.append(np.minimum(scheme.low - thresholds, thresholds - scheme.high).min(axis=1))
-        widths.append(eye_widths(scheme, thresholds, row, items.voltage, per_ui))
-    margin = np.minimum(*margins)
-    width_ui = float(np.min(widths)) - items.timing / UI
+    row, thresholds, width_ui = trained_width(figures, eyes, items)
+    margin = np.minimum(*[np.minimum(scheme.low - thresholds, thresholds - scheme.high).min(axis=1)
+                          for scheme in (eyes.uncoded, eyes.coded)])
 
     offsets = (eyes.uncoded.positions - eyes.uncoded.positions[row]) * UI / per_ui
     error_rate = log10_error_rate(margin - items.voltage_static, offsets, items.noise_rms,
                                   items.jitter_rms, items.timing_static)
     codes, headroom = refdac_codes(figures, eyes, row, thresholds)
-    tail = (eyes.weights[3] - eyes.weights[0]) * cut_tail(eyes.pulse, per_ui, int(eyes.uncoded.positions[row]))
+    tail = (eyes.weights[3] - eyes.weights[0]) * abs(eyes.tail[row])
 
     return {
         "boost": code,
@@ -132,7 +145,7 @@ def analyse_channel(figures, channel):
         "thresholds": thresholds,
         "refdac_codes": codes,
         "refdac_headroom": headroom,
-        "cut_tail": tail,
+        "tail_loss": tail,
         "uncoded": eyes.uncoded.height[row],
         "coded": eyes.coded.height[row],
         "smallest": float(eyes.byte_smallest[row]),
@@ -173,7 +186,7 @@ def analyse(figures):
         for eye, code in zip(EYES, result["refdac_codes"]):
             printed[f"vref_{channel}_{eye}"] = code
         printed[f"refdac_headroom_{channel}_mv"] = 1e3 * result["refdac_headroom"]
-        printed[f"cut_tail_{channel}_mv"] = 1e3 * result["cut_tail"]
+        printed[f"tail_loss_{channel}_mv"] = 1e3 * result["tail_loss"]
         printed[f"voltage_margin_{channel}_mv"] = 1e3 * result["voltage_margin"]
         printed[f"timing_margin_{channel}_ps"] = 1e12 * result["timing_margin"]
         printed[f"ber_log10_{channel}_estimate"] = result["log10_error_rate"]

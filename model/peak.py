@@ -94,6 +94,19 @@ def _eyes_from_levels(positions, lowest, highest):
     return Eyes(positions, low, high)
 
 
+def with_tail(eyes, tail, weights):
+    """Eyes widened by the cursors beyond the recorded pulse, whose sum at each sampling position is
+    `tail`. They lie far from the victim, where the code constrains nothing, so every symbol is free
+    and the eye loses (w3 - w0) |tail|."""
+    weights = _checked_weights(weights)
+    tail = np.asarray(tail, dtype=float)
+    if tail.shape != (len(eyes.positions),) or not np.all(np.isfinite(tail)):
+        raise MeasurementError("one finite tail sum is needed for each sampling position")
+    floor = np.minimum(weights.min() * tail, weights.max() * tail)[:, None]
+    ceiling = np.maximum(weights.min() * tail, weights.max() * tail)[:, None]
+    return Eyes(eyes.positions, eyes.low + floor, eyes.high + ceiling)
+
+
 # UNCODED PAM4
 
 def uncoded_eyes(pulse, per_ui, weights, positions=None):

@@ -64,30 +64,6 @@ def thermometer_symbols(low, middle, high):
     return np.where(legal, symbols, -1)
 
 
-def eyes(samples, symbols):
-    """Vertical eyes between adjacent PAM4 levels from samples labelled by the symbol sent.
-
-    Returns (heights, thresholds): the gap between the highest sample of level k and the lowest
-    of level k+1, and its midpoint, for k = 0, 1, 2. A closed eye has a negative height.
-    """
-    samples = np.asarray(samples, dtype=float)
-    symbols = np.asarray(symbols)
-    if samples.shape != symbols.shape or samples.ndim != 1:
-        raise MeasurementError("samples and symbols must be equal 1-D arrays")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("a sample is not finite")
-    heights, thresholds = [], []
-    for level in range(3):
-        lower = samples[symbols == level]
-        upper = samples[symbols == level + 1]
-        if not len(lower) or not len(upper):
-            raise MeasurementError(f"level {level if not len(lower) else level + 1} never occurs")
-        top, bottom = lower.max(), upper.min()
-        heights.append(bottom - top)
-        thresholds.append((bottom + top) / 2)
-    return np.array(heights), np.array(thresholds)
-
-
 def average_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop], with current positive when it is delivered."""
     time, current = _checked(time, current)

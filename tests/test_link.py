@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from link_figures import synthetic_figures
-from model.link import analyse, choose_boost
-from model.peak import level_weights, uncoded_eyes
+from model.link import analyse, choose_boost, cut_tail
+from model.peak import level_weights, uncoded_eyes, with_tail
 from simulation.waveform import MeasurementError
 
 
@@ -33,7 +33,11 @@ def test_flat_ctle_scales_the_pad_eye():
     responses, dc_gains = flat_responses(base, [2.0] * 8)
     figures = synthetic_figures(ctle_response=responses, ctle_dc_gain=dc_gains)
     weights = level_weights(figures.pad_levels["short"])
-    pad = uncoded_eyes(figures.pad_pulse["short"], 32, weights).smallest.max()
+    record = np.asarray(figures.pad_pulse["short"])
+    eyes = uncoded_eyes(record, 32, weights)
+    # the pad pulse's own unrecorded tail, which the flat CTLE doubles with the rest
+    tail = np.array([cut_tail(record, 32, int(position)) for position in eyes.positions])
+    pad = with_tail(eyes, tail, weights).smallest.max()
     _, scores = choose_boost(figures, "short")
     assert scores[0] <= 2 * pad + 1e-4
     assert scores[0] == pytest.approx(2 * pad, rel=0.03)
@@ -124,7 +128,7 @@ def test_refdac_codes_of_known_thresholds():
     weights = np.arange(4.0)
     eyes = uncoded_eyes(pulse, 32, weights)
     row = int(np.flatnonzero(eyes.positions == 160)[0])
-    channel = ChannelEyes(pulse, weights, eyes, eyes)
+    channel = ChannelEyes(pulse, weights, np.zeros(len(eyes.positions)), eyes, eyes)
     figures = SimpleNamespace(per_ui=32, ctle_offset=4e-3, refdac_transfer=3e-3 * (np.arange(128) - 64))
     thresholds = eye_middles(eyes, row)
     assert thresholds == pytest.approx([0.05, 0.15, 0.25])
@@ -138,8 +142,6 @@ def test_refdac_codes_of_known_thresholds():
 
 
 def test_cut_tail_of_a_power_law_pulse():
-    from model.link import cut_tail
-
     per_ui = 4
     record = np.zeros(60 * per_ui)
     record[2 * per_ui] = 1.0
@@ -149,7 +151,28 @@ def test_cut_tail_of_a_power_law_pulse():
     later = np.arange(58, 10 ** 6 + 1)
     missing = 0.02 * (np.sum(later ** -1.5) + 2 / np.sqrt(10 ** 6 + 0.5))
     assert cut_tail(record, per_ui, 2 * per_ui) == pytest.approx(missing, rel=1e-4)
-    assert cut_tail(-record, per_ui, 2 * per_ui) == pytest.approx(missing, rel=1e-4)
+    assert cut_tail(-record, per_ui, 2 * per_ui) == pytest.approx(-missing, rel=1e-4)
     assert cut_tail(record, per_ui, 2 * per_ui + 1) == 0.0
     with pytest.raises(MeasurementError):
         cut_tail(record, per_ui, len(record) - 2)
+
+
+def test_tail_closes_every_eye_by_its_spread_whatever_its_sign():
+    from model.peak import with_tail
+
+    per_ui = 4
+    pulse = np.zeros(8 * per_ui)
+    pulse[2 * per_ui] = 1.0
+    pulse[3 * per_ui] = 0.1
+    weights = np.array([0.0, 1.0, 2.0, 3.0])
+    eyes = uncoded_eyes(pulse, per_ui, weights, [2 * per_ui])
+    assert eyes.height[0] == pytest.approx([0.7] * 3)
+    for tail in (0.02, -0.02):
+        closed = with_tail(eyes, np.array([tail]), weights)
+        assert closed.height[0] == pytest.approx([0.64] * 3)
+    wider = with_tail(eyes, np.array([0.02]), np.array([0.0, 1.0, 2.0, 6.0]))
+    assert wider.height[0] == pytest.approx(eyes.height[0] - 0.12)
+    with pytest.raises(MeasurementError):
+        with_tail(eyes, np.array([0.02, 0.01]), weights)
+    with pytest.raises(MeasurementError):
+        with_tail(eyes, np.array([np.nan]), weights)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from simulation.waveform import (MeasurementError, UI, average_power, crossings, energy_pj_per_bit,
-                            eyes, latched_bits, sample, thermometer_symbols)
+                            latched_bits, sample, thermometer_symbols)
 
 
 def sine(freq=600e6, points=4001, phase=0.0):
@@ -63,31 +63,6 @@ def test_thermometer_symbols_and_bubbles():
     assert list(thermometer_symbols(low, middle, high)) == [0, 1, 2, 3, -1]
     with pytest.raises(MeasurementError):
         thermometer_symbols(low, middle, high[:-1])
-
-
-def test_eyes_pick_each_gap_in_both_orders():
-    symbols = np.array([0, 1, 2, 3] * 4)
-    spread = np.tile([0.0, 0.01, -0.01, 0.0], 4)
-    levels = np.array([-0.3, -0.1, 0.1, 0.3])
-    samples = levels[symbols] + spread
-    heights, thresholds = eyes(samples, symbols)
-    assert np.allclose(thresholds, [-0.2, 0.0, 0.2], atol=0.011)
-    # an unequal middle eye, given first in one order and last in the other
-    squeezed = samples + np.where(symbols == 2, -0.05, 0.0)
-    heights_a, _ = eyes(squeezed, symbols)
-    heights_b, _ = eyes(-squeezed[::-1], 3 - symbols[::-1])
-    assert heights_a.min() == pytest.approx(heights_b.min())
-    assert np.argmin(heights_a) == 1 and np.argmin(heights_b) == 1
-    assert heights_a.min() == pytest.approx(0.2 - 0.01 - 0.05 - 0.01)
-
-
-def test_eyes_report_a_closed_eye_and_a_missing_level():
-    symbols = np.array([0, 1, 2, 3, 1, 2])
-    samples = np.array([-0.3, 0.05, 0.0, 0.3, -0.1, 0.1])
-    heights, _ = eyes(samples, symbols)
-    assert heights[1] < 0
-    with pytest.raises(MeasurementError):
-        eyes(samples[:3], symbols[:3])
 
 
 def test_average_power_of_a_known_current():

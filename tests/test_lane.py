@@ -1,0 +1,307 @@
+import numpy as np
+import pytest
+
+from simulation import lane, rtl
+from simulation.spice import Corner
+from simulation.waveform import UI, MeasurementError
+
+LEVELS = np.array([-0.3, -0.1, 0.1, 0.3])
+REFERENCES = (-0.2, 0.0, 0.2)
+
+
+def pam4_wave(sent, centre, points_per_ui=40):
+    """Raised-cosine PAM4 wave whose symbol n peaks at centre + n UI at its level."""
+    time = np.arange(0, centre + (len(sent) + 2) * UI, UI / points_per_ui)
+    wave = np.zeros_like(time)
+    for index, symbol in enumerate(sent):
+        offset = (time - centre - index * UI) / UI
+        wave += LEVELS[symbol] * np.where(np.abs(offset) < 1, 0.5 * (1 + np.cos(np.pi * offset)), 0)
+    return time, wave
+
+
+def flat(time, value):
+    return np.full_like(time, value)
+
+
+@pytest.fixture
+def sent():
+    return np.random.default_rng(11).integers(0, 4, 40)
+
+
+# SAMPLED MARGIN
+
+def test_margin_of_a_known_wave(sent):
+    time, wave = pam4_wave(sent, centre=2e-9)
+    edges = 2e-9 + np.arange(len(sent)) * UI
+    references = [flat(time, value) for value in REFERENCES]
+    margin, edge, _ = lane.smallest_margin(time, wave, references, edges, sent)
+    assert margin == pytest.approx(0.1, abs=1e-3)
+
+    # one symbol 30 mV low, the worst wherever it stands
+    for position in (3, len(sent) - 4):
+        dented = wave - 0.03 * np.where(np.abs(time - edges[position]) < UI / 4, 1, 0)
+        symbols = sent.copy()
+        symbols[position] = 2
+        dented += np.where(np.abs(time - edges[position]) < UI / 4, LEVELS[2] - LEVELS[sent[position]], 0)
+        margin, edge, threshold = lane.smallest_margin(time, dented, references, edges, symbols)
+        assert margin == pytest.approx(0.07, abs=1e-3)
+        assert edge == position and threshold == 1
+
+
+def test_margin_catches_a_swapped_threshold_and_a_shifted_edge(sent):
+    time, wave = pam4_wave(sent, centre=2e-9)
+    edges = 2e-9 + np.arange(len(sent)) * UI
+    right = lane.smallest_margin(time, wave, [flat(time, value) for value in REFERENCES], edges, sent)[0]
+    swapped = lane.smallest_margin(time, wave, [flat(time, -value) for value in REFERENCES], edges, sent)[0]
+    assert swapped < 0 < right
+    inverted = lane.smallest_margin(time, -wave, [flat(time, value) for value in REFERENCES], edges, sent)[0]
+    assert inverted < 0
+    late = lane.smallest_margin(time, wave, [flat(time, value) for value in REFERENCES], edges + UI / 2, sent)[0]
+    assert late < right / 2
+    neighbour = lane.smallest_margin(time, wave, [flat(time, value) for value in REFERENCES], edges[1:], sent[:-1])[0]
+    assert neighbour < 0
+
+
+def test_margin_reads_the_references_at_the_edges(sent):
+    time, wave = pam4_wave(sent, centre=2e-9)
+    edges = 2e-9 + np.arange(len(sent)) * UI
+    # the middle reference kicks by 40 mV for a quarter UI around every edge
+    kicked = sum(np.where(np.abs(time - edge) < UI / 8, 0.04, 0.0) for edge in edges)
+    references = [flat(time, REFERENCES[0]), kicked, flat(time, REFERENCES[2])]
+    margin, _, threshold = lane.smallest_margin(time, wave, references, edges, sent)
+    assert margin == pytest.approx(0.06, abs=1e-3) and threshold == 1
+
+
+def test_margin_fails_on_a_missing_or_garbled_record(sent):
+    time, wave = pam4_wave(sent, centre=2e-9)
+    edges = 2e-9 + np.arange(len(sent)) * UI
+    references = [flat(time, value) for value in REFERENCES]
+    with pytest.raises(MeasurementError):
+        lane.smallest_margin(time, wave, references[:2], edges, sent)
+    with pytest.raises(MeasurementError):
+        lane.smallest_margin(time, wave, references, edges, sent[:-1])
+    with pytest.raises(MeasurementError):
+        lane.smallest_margin(time, wave, references, edges + 10e-9, sent)
+    with pytest.raises(MeasurementError):
+        lane.smallest_margin(time, wave, references, edges, np.where(sent == 3, 4, sent))
+    table = {"time": time, "outp": wave / 2, "outn": -wave / 2}
+    for index, value in enumerate(REFERENCES):
+        table[f"refp{index}"] = flat(time, value / 2)
+        table[f"refn{index}"] = flat(time, -value / 2)
+    assert lane.transistor_margin(table, edges, sent)[0] == pytest.approx(0.1, abs=1e-3)
+    del table["refn2"]
+    with pytest.raises(MeasurementError):
+        lane.transistor_margin(table, edges, sent)
+
+
+# DECISIONS AND FRAMING
+
+FIRST = 1e-9
+LATENCY = 9.5e-9
+
+
+def lane_table(whole, release_edges=0, odd_spacing=UI, end=None):
+    """Clocks and slicer outputs of an ideal lane deciding `whole`.
+
+    ck_even rises at FIRST + LATENCY + 2j UI and samples symbol 2j, ck_odd follows by
+    `odd_spacing` and samples symbol 2j + 1; every output settles 200 ps after its edge.
+    """
+    end = end or FIRST + LATENCY + (len(whole) + 4) * UI
+    time = np.arange(0, end, 5e-12)
+    table = {"time": time}
+    for letter, phase in (("e", 0), ("o", 1)):
+        first = FIRST + LATENCY + (odd_spacing if phase else 0)
+        count = len(whole) // 2
+        edges = first + 2 * UI * np.arange(count)
+        clock = np.zeros_like(time)
+        for edge in edges:
+            clock[(time >= edge) & (time < edge + UI)] = 1.2
+        table["even" if phase == 0 else "odd"] = clock
+        for threshold in range(3):
+            q = np.zeros_like(time)
+            for j, edge in enumerate(edges):
+                q[time >= edge + 200e-12] = 1.2 if whole[2 * j + phase] > threshold else 0.0
+            table[f"q{letter}{threshold}"] = q
+    return table
+
+
+def test_capture_takes_the_pair_before_each_edge():
+    whole = np.array([0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 1, 1])
+    table = lane_table(whole)
+    release = FIRST + LATENCY + 2 * UI + UI / 2
+    captured = lane.capture(table, 1.2, release)
+    assert captured.edges[0] == pytest.approx(FIRST + LATENCY + 4 * UI, abs=6e-12)
+    assert list(captured.stream) == list(whole[2:10])
+    assert captured.sampling_times[:2] == pytest.approx([FIRST + LATENCY + 2 * UI, FIRST + LATENCY + 3 * UI], abs=6e-12)
+    late = lane.capture(table, 1.2, release + 2 * UI)
+    assert list(late.stream) == list(whole[4:10])
+
+
+def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
+    whole = np.array([0, 1, 2, 3] * 4)
+    table = lane_table(whole)
+    gap = (table["time"] > FIRST + LATENCY + 4.5 * UI) & (table["time"] < FIRST + LATENCY + 6 * UI)
+    table["odd"] = np.where(gap, 0.0, table["odd"])
+    with pytest.raises(MeasurementError):
+        lane.capture(table, 1.2, FIRST + LATENCY + UI)
+    with pytest.raises(MeasurementError):
+        lane.capture(lane_table(whole), 1.2, FIRST + LATENCY + 100 * UI)
+
+
+def test_checked_words_start_on_sent_data_and_end_with_the_record():
+    # stream symbol i is sent symbol i - 7: word 1 starts at sent -7 + slip
+    assert lane.checked_words(200, 128, slip=3, offset=-7) == (2, 7)
+    assert lane.checked_words(200, 128, slip=9, offset=-7) == (1, 7)
+    assert lane.checked_words(89, 128, slip=9, offset=-7) == (1, 5)
+    assert lane.checked_words(88, 128, slip=9, offset=-7) == (1, 4)
+    with pytest.raises(MeasurementError):
+        lane.checked_words(20, 128, slip=3, offset=-7)
+
+
+def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
+    words, flags = rtl.lane_tx(32, tmp_path / "tx")
+    sent = np.array([symbol for word in words for symbol in word])
+    table = lane_table(sent)
+    release = FIRST + 5e-9
+    # the first edge after the release takes the pair sampled one strobe period before it
+    first_edge = int(np.ceil((release - FIRST - LATENCY) / (2 * UI)))
+    offset = 2 * (max(first_edge, 1) - 1)
+    right = (-offset) % 16
+    outcome = lane.check_lane(table, 1.2, sent, flags, release, right, tmp_path / "right")
+    assert outcome["offset"] == offset and outcome["frame_offset"] == 0
+    assert outcome["errors"] == 0 and outcome["symbol_errors"] == 0 and outcome["bubbles"] == 0
+    assert outcome["bits"] == 32 * outcome["words_checked"] - 7 >= 128
+    assert np.all(np.diff(outcome["sampling_times"]) == pytest.approx(UI, abs=6e-12))
+    for wrong in (right + 1, right + 2, (right + 4) % 16):
+        missed = lane.check_lane(table, 1.2, sent, flags, release, wrong % 16, tmp_path / f"wrong{wrong}")
+        if (wrong - right) % 4:
+            assert missed["errors"] > 0
+        else:
+            # a whole group off still decodes, as a frame 4 symbols off does on the byte
+            assert missed["errors"] == 0
+    flipped = [(1 - f2, f4) for f2, f4 in flags]
+    assert lane.check_lane(table, 1.2, sent, flipped, release, right, tmp_path / "flags")["errors"] > 0
+
+
+def test_alignment_finds_the_offset_and_counts_bubbles(sent):
+    received = sent[5:25].copy()
+    assert lane.best_alignment(received, sent, 15) == (5, 0)
+    received[3] = -1
+    received[7] = (received[7] + 1) % 4
+    assert lane.best_alignment(received, sent, 15) == (5, 2)
+    with pytest.raises(MeasurementError):
+        lane.best_alignment([], sent, 15)
+    with pytest.raises(MeasurementError):
+        lane.best_alignment(np.zeros(50, dtype=int), sent, 15)
+
+
+# DECK AND ENERGY
+
+CODES = {"lvl_trim": 21, "lvl_top": 5, "boost": 6, "vref": [17, 64, 111], "trim": [0, 65, 3, 0, 0, 127],
+         "dly": 70, "skew": 9}
+
+
+def test_deck_carries_every_code(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "includes", lambda corner, netlist, channel: "* models")
+    corner = Corner("tt", "tt", 1.2, 27)
+    words = [[0, 1, 2, 3], [3, 2, 1, 0]]
+    text = lane.lane_deck(corner, None, words, CODES, ["v(qe0)"], 10e-9)
+    receiver = next(line for line in text.splitlines() if line.startswith("Xrx "))
+    fields = receiver.split()
+    assert fields[4:7] == ["0", "vdd_rxd", "vdd_rxd"]          # boost 6, LSB first
+    assert fields[10:17] == ["vdd_rxd", "0", "0", "0", "vdd_rxd", "0", "0"]  # vref 17
+    strobe = next(line for line in text.splitlines() if line.startswith("Xsrx "))
+    assert strobe.split()[3:10] == ["0", "vdd_srx", "vdd_srx", "0", "0", "0", "vdd_srx"]  # dly 70
+    assert strobe.split()[10:14] == ["vdd_srx", "0", "0", "vdd_srx"]  # skew 9
+    for name, value in (("boost", 8), ("dly", -1), ("vref", [1, 2])):
+        with pytest.raises(ValueError):
+            lane.lane_deck(corner, None, words, {**CODES, name: value}, ["v(qe0)"], 10e-9)
+    missing = dict(CODES)
+    del missing["skew"]
+    with pytest.raises(ValueError):
+        lane.lane_deck(corner, None, words, missing, ["v(qe0)"], 10e-9)
+
+
+def test_energy_split_and_total():
+    time = np.linspace(0, 10e-9, 1001)
+    currents = {"txd": 10e-3, "rxd": 2e-3, "stx": 8e-3, "srx": 1e-3, "bias": 0.5e-3}
+    table = {"time": time, **{name: flat(time, -value) for name, value in currents.items()}}
+    power = lane.lane_power(table, 1.2, 1e-9, 9e-9)
+    assert power["data_driver"] == pytest.approx(12e-3)
+    assert power["strobe_receiver"] == pytest.approx(1.2e-3)
+    assert lane.lane_energy(power) == pytest.approx((1.25 * 12.5e-3 * 1.2 + 9e-3 * 1.2) / 2.4e9 * 1e12)
+    del table["bias"]
+    with pytest.raises(KeyError):
+        lane.lane_power(table, 1.2, 1e-9, 9e-9)
+
+
+# TRAINED CODES AND RUN LENGTH
+
+TRAINING = {"done": 1, "timeout": 0, "no_frame": 0, "failure": 0, "dly": 70, "skew": 9, "slip": 6,
+            "vref": [[17, 64, 111]] + [[1, 2, 3]] * 9, "trim": [[0, 65, 3, 0, 0, 127]] + [[5] * 6] * 9}
+
+
+def test_lane_takes_lane_zero_and_refuses_unfinished_training():
+    codes = lane.lane_codes(TRAINING, 6, {"lvl_trim": 21, "lvl_top": 5})
+    assert codes == CODES
+    for status in ({"done": 0}, {"timeout": 1}, {"no_frame": 1}):
+        with pytest.raises(MeasurementError):
+            lane.lane_codes({**TRAINING, **status}, 6, {"lvl_trim": 21, "lvl_top": 5})
+    with pytest.raises(ValueError):
+        lane.lane_codes({**TRAINING, "dly": 128}, 6, {"lvl_trim": 21, "lvl_top": 5})
+
+
+def test_first_capture_follows_the_trained_delay():
+    delays = np.linspace(8e-9, 10e-9, 128)
+    delays[70] = 9.5e-9
+    edge, before = lane.first_capture(delays, 70, 5e-9)
+    assert edge == pytest.approx(-5 * UI + 9.5e-9)
+    assert before == pytest.approx(edge - 2 * UI)
+    later, _ = lane.first_capture(delays, 70, edge + 1e-12)
+    assert later == pytest.approx(edge + 2 * UI)
+    assert lane.first_capture(delays, 0, 5e-9)[0] != pytest.approx(edge)
+
+
+def test_run_length_holds_the_checked_words():
+    per_ui = 32
+    pulse = np.zeros(60 * per_ui)
+    pulse[3 * per_ui] = 1.0
+    assert lane.predicted_offset(pulse, per_ui, 3 * UI + 4.4 * UI) == 4
+    assert lane.predicted_offset(pulse, per_ui, 3 * UI + 4.6 * UI) == 5
+    with pytest.raises(MeasurementError):
+        lane.predicted_offset(-pulse, per_ui, 5 * UI)
+
+    delays = np.full(128, 9.5e-9)
+    first_edge, before = lane.first_capture(delays, 70, 5e-9)
+    sampled = lane.predicted_offset(pulse, per_ui, before) + 16
+    for slip in (1, 7, 15):
+        plan = lane.lane_plan(pulse, per_ui, delays, 70, slip, 5e-9, lead=16)
+        # the word clock starts where the slip puts a word boundary on a multiple of 16 sent symbols
+        assert (slip + plan["offset"]) % 16 == 0
+        assert plan["offset"] == sampled + 2 * plan["pairs"] and 0 <= plan["pairs"] < 8
+        assert plan["first_capture"] == pytest.approx(first_edge + 2 * UI * plan["pairs"])
+        stream = int(round((plan["stop"] - UI - plan["first_capture"]) / (2 * UI))) * 2 + 2
+        first, count = lane.checked_words(stream, 16 + plan["data_symbols"], slip, plan["offset"])
+        assert first == 1 and count >= lane.CHECK_WORDS
+        assert plan["data_symbols"] * UI > plan["stop"]
+    assert lane.lane_plan(pulse, per_ui, delays, 70, 7, 5e-9, lead=16)["pairs"] != \
+        lane.lane_plan(pulse, per_ui, delays, 70, 9, 5e-9, lead=16)["pairs"]
+    # an even slip cannot frame a lane whose first sampled symbol is odd
+    with pytest.raises(MeasurementError):
+        lane.lane_plan(pulse, per_ui, delays, 70, 6, 5e-9, lead=16)
+    late = np.roll(pulse, 7 * per_ui)
+    assert lane.lane_plan(late, per_ui, delays, 70, 0, 5e-9, lead=0)["offset"] == 0
+    assert lane.lane_plan(late, per_ui, delays, 70, 0, 5e-9, lead=16)["offset"] == 16
+
+
+def test_worst_case_margin_reads_the_coded_eyes_at_the_trained_row():
+    from model.peak import Eyes
+
+    low = np.array([[0.05, 0.25, 0.45], [0.02, 0.20, 0.40]])
+    high = np.array([[-0.05, 0.15, 0.35], [-0.02, 0.18, 0.38]])
+    coded = Eyes(np.array([10, 11]), low, high)
+    analysis = {"eyes": type("ChannelEyes", (), {"coded": coded})(), "row": 0, "thresholds": [0.0, 0.2, 0.4]}
+    assert lane.worst_case_margin(analysis) == pytest.approx(0.05)
+    assert lane.worst_case_margin({**analysis, "row": 1}) == pytest.approx(0.0)
+    # a threshold pushed against one edge gives that edge's distance
+    assert lane.worst_case_margin({**analysis, "thresholds": [0.0, 0.17, 0.4]}) == pytest.approx(0.02)
