@@ -7,15 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from simulation import levels, spice  # noqa: E402
+from simulation.lane import clock_sources, rails  # noqa: E402
 from simulation.spice import Corner, SimulationError  # noqa: E402
 from simulation.strobe import GUARD, PERIOD, probes, spacings, trimmed  # noqa: E402
 from simulation.waveform import UI, MeasurementError, average_power, crossings  # noqa: E402
 
 CELLS = ["ser4", "predrv", "txdrv", "pad", "strobe_rx", "dline", "bias"]
 LEVELS = ["dq_tx", "dqs_rx"]
-WORD = 4 * UI
-FIRST_CK0 = 1.0e-9
-EDGE = 50e-12
 RESET_DELAY_CODE = 64
 RESET_SKEW_CODE = 8
 
@@ -28,30 +26,12 @@ PROBES = 9
 STEP_GUESS = 5.5e-12
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def rails(value, width, high):
-    return " ".join(high if bit else "0" for bit in bits(value, width))
-
-
 def includes(corner, netlist_path):
     text = [spice.header(corner, os.environ.get("SIGNOFF_HEADER")), spice.cells_netlist(CELLS, netlist_path)]
     text += [(ROOT / "cells" / f"{level}.spice").read_text() for level in LEVELS]
     text.append((ROOT / "channels" / "long.spice").read_text())
     text.append(f".include {spice.STDCELLS}")
     return "\n".join(text)
-
-
-def clock_sources():
-    lines = []
-    for phase, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = FIRST_CK0 + phase * UI - EDGE / 2
-        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{WORD / 2 - EDGE:.6e} {WORD:.6e})")
-        lines.append(f"Xbuf_{name} {name} src_{name} vdd_bench 0 sg13g2_buf_8")
-    return lines
 
 
 def skew_sources(vdd):

@@ -8,8 +8,8 @@ from model.agreement import model_error_pct
 from model.frontend import nominal_offsets, write_frontend
 from model.link import model_margin, slicer_pulse
 from simulation import rtl, spice
-from simulation.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit,
-                                 latched_bits, sample, thermometer_symbols)
+from simulation.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit, sample,
+                                 thermometer_symbols)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["ser4", "predrv", "txdrv", "pad", "ctle", "refdac", "slicer", "strobe_rx", "dline", "bias"]

@@ -42,10 +42,13 @@ layout yet. The run that made each figure is named. Rows marked open stand in `s
 
 | figure | tt | slow | fast | slow_cold | limit | source and run |
 |---|---|---|---|---|---|---|
-| lane PRBS7 errors after the decoder, long channel | LANE_ERRORS | 0 | schematic, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | LANE_AGREE | at most 20 % | schematic and model, bench `lane` |
-| transistor and model margins of the same symbols, mV | LANE_MARGINS | | schematic and model, bench `lane` |
-| energy per data bit | LANE_ENERGY | at most 32 pJ at tt | schematic, bench `lane` |
+| lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, bench `lane` |
+| lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 5.4 % | 8.6 % | 5.0 % | 0.6 % | at most 20 % | schematic and model, bench `lane` |
+| smallest sampled margin, transistors and model | 26.2, 27.6 mV | 21.9, 20.0 mV | 27.9, 29.3 mV | 25.5, 25.4 mV | | schematic and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 43, 66, 89; 12; 8; 1 | 41, 60, 82; 10; 9; 2 | 46, 70, 94; 96; 8; 5 | 34, 64, 94; 102; 8; 2 | | RTL on the model, bench `lane` |
+| level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
+| energy per data bit | 11.8 pJ | 8.9 pJ | 15.5 pJ | 9.3 pJ | at most 32 pJ at tt | schematic, bench `lane` |
 | smallest eye, long channel, byte (open) | 33.0 mV | 26.2 mV | 28.4 mV | 39.0 mV | at least 30 mV | model, bench `model` |
 | eye width, long channel (open) | 0.44 UI | 0.10 UI | 0.19 UI | 0.42 UI | at least 0.3 UI | model, bench `model` |
 | eye width, short channel | 0.52 UI | 0.36 UI | 0.76 UI | 0.73 UI | at least 0.3 UI | model, bench `model` |
@@ -127,7 +130,15 @@ with the model's margin for the very same symbols, sampling times and thresholds
 
 | power at tt | mW |
 |---|---|
-LANE_POWER
+| data driver | 10.89 |
+| receiver (termination, CTLE, refdacs, six slicers) | 2.34 |
+| strobe driver | 10.50 |
+| strobe receiver and delay line | 1.15 |
+| bias | 0.07 |
+
+Energy per data bit is (1.25 x (data driver + receiver + bias) + strobe path) / 2.4 Gb/s, with the
+flag lanes' share charged to the data lane. The strobe driver runs at the full data swing, so it
+costs as much as the data driver.
 
 The short channel (`make lane-short`) is not run yet, because the block figures hold the strobe
 delay of the long channel only.
