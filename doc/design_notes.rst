@@ -88,10 +88,11 @@ Slicer decision memory
 
 Calibration point differs from the working point
    Offset calibration trims each slicer with its inputs on vcm and the references at code 64. At
-   the working thresholds the offset moves by 10 to 40 mV, so the residual after trim is 7.6 to
-   38 mV (slicer_cal, tt and slow_cold, two samples each) against 8 mV. The signal pair sits at the
-   CTLE's common mode (229 to 299 mV across samples and corners) and the reference pair at the
-   refdac's centre (285 to 300 mV). One slicer alone at slow_cold moved 17 mV between zero and a
+   the working thresholds the offset moves by 10 to 40 mV, so the residual after trim is 11.4 and
+   17.6 mV at tt and 7.9 and 20.6 mV at slow_cold (slicer_cal, two samples each) against 8 mV. In
+   runs made while the latch was being changed the signal pair sat at the CTLE's common mode (229
+   to 299 mV across samples and corners) and the reference pair at the refdac's centre (285 to
+   300 mV), and the residual followed their gap. One slicer alone at slow_cold moved 17 mV between zero and a
    -111 mV threshold with that common-mode gap, and 4 mV with none. The fix is not made yet: centre
    the refdac string on the CTLE's common mode, or calibrate each slicer at its working code after
    training.
@@ -110,8 +111,9 @@ vref_pad above the received middle
 Strobe spacing under mismatch
    With 8 mismatch samples the strobe receiver puts the ck_even to ck_odd spacing up to 100 ps
    from one UI at the slow corner, beyond the skew trim's reach (+24 to +38 ps), so two of eight
-   slow samples stay 10 and 50 ps off after the skew step. The receiver needs an offset trim or
-   larger input devices, or the skew range about +-110 ps.
+   slow samples stay 16 and 55 ps off after the skew step, and in two more the receiver drops
+   strobe pulses. The receiver needs an offset trim or larger input devices, or the skew range
+   about +-110 ps.
 
 Skew step spread
    The skew trim adds load to ck_odd in 15 equal steps, and the step spreads from 3.7 ps at fast

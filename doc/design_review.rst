@@ -74,7 +74,8 @@ that covers the finding. Where the covering run misses its limit, the row stands
      - strobe_rx refers to the strobe pad's own RC average, and dline has a skew trim on ck_odd.
      - Bench ``strobe``: the strobe path from the real transmitter through the long channel,
        8 mismatch samples at every corner, spacing before and after the skew step. The
-       trimmed spacing misses its row at the slow corner (see signoff/pending).
+       trimmed spacing misses its row at the slow corner, where two samples also drop strobe
+       pulses (see signoff/pending).
    * - R8
      - The noise term came from .noise of a clocked latch, which has no valid operating point.
      - major
@@ -183,13 +184,13 @@ A reading of the first lane's netlists, benches and CI run found five more cases
      - A double-tail latch reaches 409 ps at slow_cold on its own benches.
      - Open (slicer_speed in signoff/pending). With the double-tail latch the slow_cold lane's
        operating point does not converge, so it is not installed. Bench ``slicer_timing``
-       prints clock-to-q at every corner.
+       prints clock-to-q (``signoff sim``; no row uses it, so CI does not run it).
    * - L4
      - The skew trim spans +38 to -45 ps at tt against +-60 ps.
      - None yet. Fifteen steps of at most 8 ps reach +-60 ps only with exactly 8 ps a step at
        every corner, and the step spreads from 3.7 ps (fast) to 8.6 ps (slow_cold).
-     - Open (skew_range in signoff/pending). Bench ``dline_sweep`` prints range and step at every
-       corner, and the strobe bench shows where the trim runs out.
+     - Open (skew_range in signoff/pending). Bench ``dline_sweep`` prints range and step
+       (``signoff sim``, outside CI), and the strobe bench shows where the trim runs out.
    * - L5
      - Decks and .spiceinit named the kit by an absolute path.
      - The kit comes from PDK_ROOT: signoff's [spice] include for the standard cells, and

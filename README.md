@@ -57,20 +57,20 @@ layout yet. The run that made each figure is named. Rows marked open stand in `s
 | CTLE boost at code 7 | 8.31 dB | 8.38 dB | 8.24 dB | 7.78 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.29 dB | 0.48 dB | 0.18 dB | 0.24 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 73.3 mV | 59.4 mV | 85.0 mV | 46.7 mV | at least 45 mV | schematic, bench `slicer_trim` |
-| residual offset after trim (open) | 7.6, 21.9 mV | | | 29.6, 38.3 mV | at most 8 mV | schematic, `make slicer-cal`, two samples |
+| residual offset after trim (open) | 11.4, 17.6 mV | | | 7.9, 20.6 mV | at most 8 mV | schematic, `make slicer-cal`, two samples |
 | slicer beyond the trim range flagged | 1 of 1 in each sample | | | 1 of 1 in each sample | 1 | schematic, `make slicer-cal` |
 | full scale at the near-end pad | 329.6 mV | 278.8 mV | 383.9 mV | 297.4 mV | at most 400 mV | schematic, bench `driver_levels` |
 | level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
 | refdac kickback, differential | 0.014 mV | 0.013 mV | 0.018 mV | 0.014 mV | at most 2 mV | schematic, bench `refdac_kick` |
 | refdac largest step | 3.10 mV | 3.50 mV | 3.34 mV | 3.29 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
-| strobe spacing error after the skew step, 8 samples (open) | 0.4 to 2.8 ps | 1.5 to 50.5 ps | | | at most 5 ps | schematic, bench `strobe` |
+| strobe spacing error after the skew step, 8 samples (open) | at most 4.7 ps | 1.1 to 55.4 ps in 6, no spacing in 2 | | | at most 5 ps | schematic, bench `strobe` |
 | logic bench failures, calibration failure reported | 0 of 42 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
 The residual offset comes from two mismatch samples at each of two corners, run outside CI
-because one run takes 7 to 14 minutes. The strobe row has samples only at tt and slow in its final
-form. A short run proves no low error rate, so the lane's bit count is printed with its errors.
+because one run takes 7 to 14 minutes. At the slow corner the strobe receiver drops pulses in two
+of eight mismatch samples, so the strobe bench measures no spacing there. A short run proves no low error rate, so the lane's bit count is printed with its errors.
 
 ## The link model
 
