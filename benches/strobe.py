@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from simulation import levels, spice  # noqa: E402
-from simulation.lane import clock_sources, rails  # noqa: E402
+from simulation.blocks import rails  # noqa: E402
+from simulation.lane import clock_sources  # noqa: E402
 from simulation.spice import Corner, SimulationError  # noqa: E402
 from simulation.strobe import GUARD, PERIOD, probes, spacings, trimmed  # noqa: E402
 from simulation.waveform import UI, MeasurementError, average_power, crossings  # noqa: E402

@@ -8,6 +8,7 @@ from model.agreement import model_error_pct
 from model.frontend import nominal_offsets, write_frontend
 from model.link import model_margin, slicer_pulse
 from simulation import rtl, spice
+from simulation.blocks import rails
 from simulation.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit, sample,
                                  thermometer_symbols)
 
@@ -31,14 +32,6 @@ SUPPLIES = (("txd", "data_driver"), ("rxd", "receiver"), ("stx", "strobe_driver"
             ("srx", "strobe_receiver"), ("bias", "bias"))
 DECISIONS = ["qe0", "qe1", "qe2", "qo0", "qo1", "qo2", "even", "odd"]
 SLICER_INPUT = ["outp", "outn", "refp0", "refn0", "refp1", "refn1", "refp2", "refn2"]
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def rails(value, width, high):
-    return " ".join(high if bit else "0" for bit in bits(value, width))
 
 
 def includes(corner, netlist_path, channel):
