@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/maeslice.toml
-CAL_CONFIG := corners/calibration.toml
 TOOLS := ngspice iverilog vvp verilator signoff
 
 .PHONY: deps test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
@@ -23,10 +22,8 @@ lane: deps
 lane-short: deps
 	LANE_CHANNEL=short signoff sim $(CONFIG) lane --corner tt
 
-# The calibration bench takes 7 to 14 minutes a run, too long for 8 samples at four corners in CI,
-# so it runs here on two samples of the typical and coldest slow corners.
 slicer-cal: deps
-	signoff sim $(CAL_CONFIG) slicer_cal --corner tt,slow_cold --samples 2 -j 2 --out build/slicer_cal
+	signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) --out build/slicer_cal
 
 # Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.
 EXTRA_BENCHES := ctle_ac slicer_trim driver_levels refdac_kick ser4_timing strobe slicer_timing dline_sweep

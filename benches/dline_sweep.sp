@@ -20,10 +20,11 @@ Vd6 d6 0 0
 Vs0 s0 0 0
 Vs1 s1 0 0
 Vs2 s2 0 0
-Vs3 s3 0 {vdd}
+Vs3 s3 0 0
+Vs4 s4 0 {vdd}
 
 * DEVICE AND SLICER CLOCK LOADS
-XU in d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 ck_even ck_odd vdd 0 dline
+XU in d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 s4 ck_even ck_odd vdd 0 dline
 XLE1 ck_even 0 cparasitic c=8f
 XLE2 ck_even 0 cparasitic c=8f
 XLE3 ck_even 0 cparasitic c=8f
@@ -44,8 +45,8 @@ let prev_delay = 0
 let delay_0 = 0
 let delay_127 = 0
 let spacing_0 = 0
-let spacing_8 = 0
-let spacing_15 = 0
+let spacing_16 = 0
+let spacing_31 = 0
 let prev_spacing = 0
 let skew_step_max = 0
 let skew_step_min = 1e6
@@ -101,9 +102,9 @@ foreach bit 0 1 2 3 4 5
   alter vd$bit dc = 0
 end
 alter vd6 dc = vsup
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
-  foreach bit 0 1 2 3
+  foreach bit 0 1 2 3 4
     let v = vsup*(floor(c/2^$bit) - 2*floor(c/2^($bit+1)))
     alter vs$bit dc = v
   end
@@ -114,14 +115,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if c = 0
     let spacing_0 = spacing
   end
-  if c = 8
-    let spacing_8 = spacing
+  if c = 16
+    let spacing_16 = spacing
     let p = -i(vdd)*v(vdd)
     meas tran power avg p from=4n to=7.333n
     let power_w = power
   end
-  if c = 15
-    let spacing_15 = spacing
+  if c = 31
+    let spacing_31 = spacing
   end
   if c > 0
     if abs(spacing-prev_spacing) > skew_step_max
@@ -136,21 +137,21 @@ end
 
 * FIGURES
 let range_ps = delay_127-delay_0
-let skew_pos = spacing_15-spacing_8
-let skew_neg = spacing_8-spacing_0
+let skew_pos = spacing_31-spacing_16
+let skew_neg = spacing_16-spacing_0
 let power_mw = power_w*1000
 echo "delay_code0_ps = $&delay_0"
 echo "delay_code127_ps = $&delay_127"
 echo "range_ps = $&range_ps"
 echo "step_max_ps = $&step_max"
 echo "step_min_ps = $&step_min"
-echo "spacing_ps = $&spacing_8"
+echo "spacing_ps = $&spacing_16"
 echo "skew_range_pos_ps = $&skew_pos"
 echo "skew_range_neg_ps = $&skew_neg"
 echo "skew_step_max_ps = $&skew_step_max"
 echo "skew_step_min_ps = $&skew_step_min"
 echo "spacing_code0_ps = $&spacing_0"
-echo "spacing_code15_ps = $&spacing_15"
+echo "spacing_code31_ps = $&spacing_31"
 echo "duty_pct = $&duty_worst"
 echo "power_mw = $&power_mw"
 .endc

@@ -44,9 +44,10 @@ def lane_mode():
     """The model's steps, training on the model, then the transistor lane on the trained codes."""
     started = time.time()
     setting = blocks.Setting.from_env()
-    figures, extra = blocks.measure(setting)
-    show(analyse(figures))
     channel = os.environ.get("LANE_CHANNEL", "long")
+    figures, extra = blocks.measure(setting, strobe_channel=channel)
+    show(analyse(figures))
+    print(f"strobe_path_ps = {1e12 * extra['strobe_path']:.6g}")
     analysis = analyse_channel(figures, channel)
     lane.lane_mode(setting.corner, setting.netlist, setting.folder / "lane", figures, analysis, extra["codes"],
                    channel=channel)

@@ -7,9 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from simulation.calibration import calibrate, trim_code  # noqa: E402
+from simulation.lane import word_start_strobe  # noqa: E402
 from simulation.rtl import (LANES, LOGIC_BENCH, RTL, TB, UI_PS, RtlError, build, edge_phase,  # noqa: E402
                             figure, read_frontend, results, run, run_binary, start_thresholds,
                             training_dict, verilate)
+from simulation.waveform import MeasurementError  # noqa: E402
 
 ENCODER = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", TB / "enc_exhaustive_tb.sv"]
 RESET = [RTL / "prbs7.sv", RTL / "tx_gearbox.sv", TB / "reset_tb.sv"]
@@ -88,6 +90,20 @@ def trained_clean(codes):
             and codes["cal_fail"] == 0 and codes["no_eye"] == 0)
 
 
+def phase_named(found, prefix, frontend, phase_ps):
+    """Whether the word phase read from the registers names the strobe where the model's words start.
+
+    The lane's own reading of the register is used, with the model's delay at the trained code.
+    """
+    codes = training_dict(found, prefix)
+    delay = 1e-12 * (frontend["even_delay_ps"][codes["dly"]] + phase_ps)
+    try:
+        start = word_start_strobe(codes["word_phase"], delay)
+    except MeasurementError:
+        return False
+    return found[prefix + "word_strobe"] == [start]
+
+
 def near(codes, reference, skip):
     """Every code of the lanes not skipped within one of the reference run's."""
     for lane in range(LANES):
@@ -120,6 +136,7 @@ def python_trims(frontend):
 def judge(found):
     checks = Checks()
     codes = {name: training_dict(lines) for name, lines in found.items() if name != "cal_compare"}
+    frontends = {corner: read_frontend(path) for corner, path in FRONTENDS.items()}
 
     # NOMINAL TRAINING
     for name in ("tt", "slow"):
@@ -144,6 +161,20 @@ def judge(found):
                       trained_clean(swept) and clean_prbs(swept))
         slips.add(swept["slip"])
     checks.expect("slow", "the 16 latencies framed at 16 different slips", len(slips) == 16)
+
+    # REPORTED WORD PHASE
+    for name, corner, plusargs in cases():
+        if name in ("cal_fault", "closed_eye", "cal_compare"):
+            continue
+        phase = next((int(arg.split("=")[1]) for arg in plusargs if arg.startswith("+phase_ps=")), 0)
+        prefixes = [""]
+        if name == "slow":
+            prefixes += [f"sweep{latency}_" for latency in range(16)]
+            if found[name]["alternate_code"][0] >= 0:
+                prefixes.append("alternate_")
+        for prefix in prefixes:
+            checks.expect(name, f"{prefix}word phase names the strobe that starts the model's words",
+                          phase_named(found[name], prefix, frontends[corner], phase))
 
     # CALIBRATION FAILURE
     fault = codes["cal_fault"]

@@ -4,6 +4,11 @@ refdac transfer over all 128 codes
 * SUPPLY
 Vdd vdd 0 {vdd}
 
+* CTLE COMMON MODE
+* The CTLE's tap, about 10 kohm from its outputs, at the 0.30 V the chains are centred on.
+Vcm src_cm 0 0.3
+XRCM src_cm vcm 0 rppd w=1u l=38u b=0 m=1
+
 * CODE BITS
 Vc0 d0 0 0
 Vc1 d1 0 0
@@ -21,7 +26,7 @@ XRC5 d5 c5 0 rppd w=1u l=4u b=0 m=1
 XRC6 d6 c6 0 rppd w=1u l=4u b=0 m=1
 
 * DAC
-XDAC c0 c1 c2 c3 c4 c5 c6 refp refn vdd 0 refdac
+XDAC c0 c1 c2 c3 c4 c5 c6 refp refn vcm vdd 0 refdac
 
 * SLICER REFERENCE GATES
 * One even and one odd slicer sit on each output, with the tail near vdd as in evaluation.

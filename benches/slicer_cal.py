@@ -11,16 +11,26 @@ sys.path.insert(0, str(ROOT))
 
 from simulation import spice  # noqa: E402
 from simulation.calibration import CalibrationError, calibrate, trim_code  # noqa: E402
-from simulation.offsets import largest_magnitude, ones_count, settling_time, toggle_offset  # noqa: E402
+from simulation.offsets import Bisection, held_decisions, largest_magnitude, ones_count, settling_time  # noqa: E402
+from simulation.session import Session  # noqa: E402
 from simulation.spice import Corner, SimulationError  # noqa: E402
-from simulation.waveform import MeasurementError, crossings, latched_bits, sample  # noqa: E402
+from simulation.waveform import MeasurementError, crossings, sample  # noqa: E402
 
 CELLS = ["pad", "txdrv", "ctle", "refdac", "slicer", "bias"]
 PERIOD = 1 / 600e6
 EDGE = 40e-12
 FIRST_EDGE = 0.5e-9
-DECISIONS = 16
-WARMUP = 1
+# Two decisions a step where the RTL takes 16 against noise. Without noise a slicer repeats its
+# decision, or alternates within about 1.4 mV of its toggle point, and two decisions then give
+# the same majority as 16 (one 1 of 2, like 8 of 16, counts as a 1).
+DECISIONS = 2
+STEP = (DECISIONS + 1) * PERIOD  # the even decision after a change and the odd one across it are not counted
+# Decisions are read just before the next edge of their clock: at the slow cold corner a near
+# tie leaves the SR latch moving until 1.5 ns after the edge. The trims change just after that
+# read of the even slicers, so only the next even decision sees the change.
+HOLD_READ = PERIOD - 40e-12
+CHANGE = PERIOD - 15e-12
+STEPS = 12  # the range ends and a bisection over 127 positions need 9
 BOOST = 4  # ctle_boost at reset
 ZERO_CODE = 64
 WAIT = 1e-6  # 75 core cycles
@@ -29,16 +39,27 @@ THRESHOLDS = ("low", "middle", "high")
 SLICERS = [f"{phase}_{name}" for phase in ("even", "odd") for name in THRESHOLDS]
 # Each product slicer's place in the receiver: its clock and its refdac.
 PLACES = [("ck_even", k) for k in range(3)] + [("ck_odd", k) for k in range(3)]
-# The slicer beyond the trim range sits on the middle refdac and ck_even, beside the even middle slicer.
-FAR_PLACE = ("ck_even", 1)
+# The slicer beyond the trim range sits on the middle refdac beside the even middle slicer, with a
+# clock buffer of its own so that it can be stopped while the product slicers are probed.
+FAR_PLACE = ("ck_far", 1)
 FAR_DEVICE = "XMSP"
 FAR_LENGTH = "0.4u"  # 0.13u in the product slicer
-MAX_STEP = 25e-12
+MAX_STEP = 50e-12
 MOVE_AFTER = 0.3e-9  # pad moves this long after a decision edge, once the latch has integrated
 HOLD = 0.35e-9  # pad holds its probe level this long before the decision edge
 SEARCH_SPAN = 0.048
+# Untrimmed slicers reach about 47 mV at the fast corner, so their search spans twice as far
+# with one more round for the same resolution.
+BEFORE_SPAN = 0.096
 SEARCH_RUNS = 6
-CORRECTION = 0.008  # largest shift of an aim from the level read in the run before
+CORRECTION = 0.008  # largest shift of an aim from the level read in the round before
+# Search one threshold at a time, each from its own operating point. A pad that visits all three
+# thresholds in turn leaves the CTLE's output common mode about 10 mV off its settled value at the
+# outer ones (it relaxes over about 10 ns), and the shared-tail slicer turns that into an offset of
+# the same sign at both.
+WARM_PERIODS = 3  # clock periods before the first probe of a threshold
+SAVED = ("pad rx_outp rx_outn rx_vcm rx_refp rx_refn xrx.refp0 xrx.refn0 xrx.refp2 xrx.refn2 "
+         "q0 q1 q2 q3 q4 q5 qfar ck_even ck_odd ck_far")
 
 
 def bits(value, width=7):
@@ -73,10 +94,26 @@ def receiver(dq_rx):
             + f"+ outp outn vcm refp{threshold} refn{threshold}\n" + dq_rx[header.end():end.start()] + ".ends dq_rx_cal\n")
 
 
-def deck(corner, title, sources, control, tail=(), boost=BOOST):
-    """One bench deck. Every run has the same devices in the same order and differs only in its
-    sources and analyses, so a seed draws the same mismatch in each. Devices that only one run
-    needs go in `tail`, after all the others, where they leave the earlier draws alone."""
+def clock_source(name, node, delay):
+    """600 MHz into a kit buffer. A sine rather than a PULSE, because a PULSE corner makes ngspice
+    collapse its time step at every edge; the buffer squares it up. Idle at DC."""
+    return f"{name} {node} 0 DC 0 SIN({{vdd/2}} {{vdd/2}} {1 / PERIOD:.6e} {delay:.6e} 0 -90)"
+
+
+def far_instance(running):
+    trims = " ".join(f"t6_{i}" for i in range(7))
+    clock = clock_source("Vckf", "ckf", FIRST_EDGE)
+    return ["* SLICER BEYOND THE TRIM RANGE",
+            clock if running else clock.split(" SIN")[0], "Xbuff ck_far ckf vdd_bench 0 sg13g2_buf_4",
+            "XCWF ck_far 0 cparasitic c=15f",
+            f"Xsfar rx_outp rx_outn rx_refp rx_refn rx_vcm ck_far cal {trims} qfar qbfar vdd_rx 0 slicer_far",
+            "Xloadfar qloadfar qfar vdd_rx 0 sg13g2_inv_1"]
+
+
+def deck(corner, title, sources, tail=(), control=(), running=True):
+    """One bench deck. Every deck has the same devices in the same order and differs only in its
+    sources, so a seed draws the same mismatch in each. Devices that only one deck needs go in
+    `tail`, after all the others, where they leave the earlier draws alone."""
     netlist = spice.cells_netlist(CELLS, os.environ.get("SIGNOFF_NETLIST"))
     head = spice.header(corner, os.environ.get("SIGNOFF_HEADER"))
     if "sg13g2_stdcell" not in head:
@@ -93,35 +130,31 @@ def deck(corner, title, sources, control, tail=(), boost=BOOST):
              "* CLOCKS",
              "Xbufe ck_even cke vdd_bench 0 sg13g2_buf_4", "Xbufo ck_odd cko vdd_bench 0 sg13g2_buf_4", "",
              "* RECEIVER",
-             f"Xrx pad vref_pad bias_ctle {' '.join('vdd_rx' if bit else '0' for bit in bits(boost, 3))} "
-             f"ck_even ck_odd cal rx_outp rx_outn rx_vcm rx_refp rx_refn {refdac_bits} {trim_bits} {outputs} vdd_rx 0 dq_rx_cal",
+             f"Xrx pad vref_pad bias_ctle b0 b1 b2 ck_even ck_odd cal rx_outp rx_outn rx_vcm rx_refp rx_refn "
+             f"{refdac_bits} {trim_bits} {outputs} vdd_rx 0 dq_rx_cal",
              "Xbias bias_ctle bias_strobe vref_pad vdd_bias 0 bias", "",
              "* DESERIALISER INPUTS"]
     lines += [f"Xload{s} qload{s} q{s} vdd_rx 0 sg13g2_inv_1" for s in range(6)]
-    lines += ["", "* BENCH SOURCES"] + sources + ["", *tail]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += ["", "* BENCH SOURCES"] + sources + [""] + far_instance(running) + ["", *tail]
+    if control:
+        lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
-def clock_sources(running):
-    """600 MHz into the kit buffers. The sources are sine waves because a PULSE corner makes ngspice
-    collapse its time step at every edge, which tripled the run time; the buffers square them up."""
-    if not running:
-        return ["Vcke cke 0 0", "Vcko cko 0 0"]
-    return [f"Vcke cke 0 SIN({{vdd/2}} {{vdd/2}} {1 / PERIOD:.6e} {FIRST_EDGE:.6e} 0 -90)",
-            f"Vcko cko 0 SIN({{vdd/2}} {{vdd/2}} {1 / PERIOD:.6e} {FIRST_EDGE + PERIOD / 2:.6e} 0 -90)"]
-
-
-def static_sources(vdd, cal, codes, positions, far=None):
-    """Rails for cal, the refdac codes and the seven trims (trim bits as rails)."""
-    lines = [f"Vcal cal 0 {vdd if cal else 0:g}"]
+def rails(vdd, cal, codes, positions, boost):
+    """Rails for cal, the boost code, the refdac codes and the seven trims (trim bits as rails),
+    as (source, value) pairs."""
+    values = [("vcal", vdd if cal else 0)]
+    values += [(f"vb{i}", vdd * bit) for i, bit in enumerate(bits(boost, 3))]
     for k, code in enumerate(codes):
-        lines += [f"Vr{k}_{i} r{k}_{i} 0 {vdd * bit:g}" for i, bit in enumerate(bits(code))]
-    for s, position in enumerate(positions):
-        lines += [f"Vt{s}_{i} t{s}_{i} 0 {vdd * bit:g}" for i, bit in enumerate(bits(trim_code(position)))]
-    if far is not None:
-        lines.append(far)
-    return lines
+        values += [(f"vr{k}_{i}", vdd * bit) for i, bit in enumerate(bits(code))]
+    values += trim_rails(vdd, positions)
+    return values
+
+
+def trim_rails(vdd, positions):
+    return [(f"vt{s}_{i}", vdd * bit) for s, position in enumerate(positions)
+            for i, bit in enumerate(bits(trim_code(position)))]
 
 
 def reference_nodes():
@@ -130,24 +163,45 @@ def reference_nodes():
     return [("rx_refp", "rx_refn") if k == shared else (f"xrx.refp{k}", f"xrx.refn{k}") for k in range(3)]
 
 
-def edges_of(table, name, vdd):
-    return crossings(table["time"], table[name], vdd / 2)
+# RECEIVER SESSION
+
+class Receiver:
+    """The bench's receiver loaded once into an ngspice session, its rails set by alter."""
+
+    def __init__(self, corner, folder):
+        self.corner, self.vdd = corner, corner.vdd
+        sources = [clock_source("Vcke", "cke", FIRST_EDGE), clock_source("Vcko", "cko", FIRST_EDGE + PERIOD / 2),
+                   "Vfar far 0 DC 0 PWL(0 0 1 0)"]
+        sources += [f"V{name[1:]} {name[1:]} 0 0" for name, _ in rails(self.vdd, False, [0] * 3, [0] * 7, 0)]
+        self.session = Session(folder, "receiver")
+        self.session.load(deck(corner, f"maeslice slicer calibration receiver, corner {corner.name}", sources))
+        self.session.command(f"save {SAVED}")
+
+    def set(self, values):
+        for name, value in values:
+            self.session.command(f"alter {name} dc = {value:g}")
+
+    def read(self, names):
+        return {name: self.session.vector(name) for name in names}
+
+    def edges(self, wave, clock):
+        return crossings(wave["time"], wave[clock], self.vdd / 2)
 
 
 # DC TRANSFER AND WORKING CODES
 
-def transfer(corner, folder):
+def transfer(rx):
     """The CTLE's differential output against the far-end source, and the refdac's ends and middle."""
-    vdd = corner.vdd
-    sources = clock_sources(False) + static_sources(vdd, False, [0, ZERO_CODE, 127], [0] * 7) + ["Vfar far 0 0"]
-    control = ["dc Vfar 0 0.8 0.02",
-               "wrdata transfer.txt v(pad) v(rx_outp)-v(rx_outn) "
-               + " ".join(f"v({p})-v({n})" for p, n in reference_nodes())
-               + " v(rx_vcm) (v(rx_refp)+v(rx_refn))/2"]
-    spice.run(deck(corner, f"maeslice slicer calibration transfer, corner {corner.name}", sources, control),
-              folder, "transfer")
-    table = spice.read_table(folder / "transfer.txt", ["pad", "diff", "code0", "code64", "code127", "vcm", "centre"])
-    table["far"] = table.pop("time")
+    rx.set(rails(rx.vdd, False, [0, ZERO_CODE, 127], [0] * 7, BOOST))
+    rx.session.analyse("dc vfar 0 0.8 0.02")
+    wave = rx.read(["v-sweep", "pad", "rx_outp", "rx_outn", "rx_vcm", "rx_refp", "rx_refn",
+                    "xrx.refp0", "xrx.refn0", "xrx.refp2", "xrx.refn2"])
+    table = {"far": wave["v-sweep"], "pad": wave["pad"], "diff": wave["rx_outp"] - wave["rx_outn"],
+             "code0": wave["xrx.refp0"] - wave["xrx.refn0"], "code64": wave["rx_refp"] - wave["rx_refn"],
+             "code127": wave["xrx.refp2"] - wave["xrx.refn2"], "vcm": wave["rx_vcm"],
+             "centre": (wave["rx_refp"] + wave["rx_refn"]) / 2}
+    if len(table["far"]) != 41:
+        raise SimulationError(f"the transfer sweep gave {len(table['far'])} points, not 41")
     if np.any(np.diff(table["diff"]) <= 0) or np.any(np.diff(table["pad"]) <= 0):
         raise SimulationError("the CTLE's output is not monotonic in the pad level")
     return table
@@ -179,7 +233,9 @@ def settling(corner, folder, codes, lsb):
     within one LSB."""
     vdd = corner.vdd
     first, second, stop = 20e-9, 20e-9 + WAIT, 20e-9 + 2 * WAIT
-    sources = clock_sources(False) + ["Vfar far 0 0", f"Vcal cal 0 {vdd:g}"]
+    sources = [clock_source("Vcke", "cke", FIRST_EDGE).split(" SIN")[0],
+               clock_source("Vcko", "cko", FIRST_EDGE).split(" SIN")[0], "Vfar far 0 0", f"Vcal cal 0 {vdd:g}"]
+    sources += [f"Vb{i} b{i} 0 {vdd * bit:g}" for i, bit in enumerate(bits(BOOST, 3))]
     sources += [f"Vt{s}_{i} t{s}_{i} 0 0" for s in range(7) for i in range(7)]
     buffers = ["* REGISTER OUTPUTS"]
     for k, code in enumerate(codes):
@@ -188,10 +244,10 @@ def settling(corner, folder, codes, lsb):
             sources.append(f"Vcr{k}_{i} cr{k}_{i} 0 PWL(0 {a:g} {first:.6e} {a:g} {first + EDGE:.6e} {b:g} "
                            f"{second:.6e} {b:g} {second + EDGE:.6e} {a:g})")
             buffers.append(f"Xbufr{k}_{i} r{k}_{i} cr{k}_{i} vdd_bench 0 sg13g2_buf_1")
-    control = [f"tran 1n {stop:.6e} 0 20n",
+    control = [f"tran 0.1n {stop:.6e} 0 20n",
                "wrdata settle.txt " + " ".join(f"v({p})-v({n})" for p, n in reference_nodes())]
-    spice.run(deck(corner, f"maeslice refdac settling, corner {corner.name}", sources, control, buffers),
-              folder, "settle")
+    spice.run(deck(corner, f"maeslice refdac settling, corner {corner.name}", sources, buffers, control,
+                   running=False), folder, "settle")
     table = spice.read_table(folder / "settle.txt", ["r0", "r1", "r2"])
     into = table["time"] < second
     back = table["time"] >= second
@@ -206,129 +262,165 @@ def settling(corner, folder, codes, lsb):
 # STEP 2: THE SEARCH
 
 def transient(stop):
-    # The latch's decision moves by up to 3 mV with steps of 40 ps or more, and by 0.3 mV at 25 ps.
+    # A lone slicer's toggle point moves by 0.02 mV between steps of 5 and 50 ps, and by 0.15 mV at 70 ps.
     return f"tran 20p {stop:.6e} 0 {MAX_STEP:.3e}"
 
 
-def far_instance():
-    clock, _ = FAR_PLACE
-    trims = " ".join(f"t6_{i}" for i in range(7))
-    return ["* SLICER BEYOND THE TRIM RANGE",
-            f"Xsfar rx_outp rx_outn rx_refp rx_refn rx_vcm {clock} cal {trims} qfar qbfar vdd_rx 0 slicer_far",
-            "Xloadfar qloadfar qfar vdd_rx 0 sg13g2_inv_1"]
-
-
 class Evaluator:
-    """evaluate(positions) for the search: one short transient from the operating point with cal
-    asserted, every refdac at code 64 and the pad idle, counting the ones of each slicer."""
+    """evaluate(positions) for the search. The steps follow each other in one transient with cal
+    asserted, every refdac at code 64 and the pad idle: the trims change between steps and each
+    slicer's ones are counted over its last DECISIONS decisions of the step."""
 
-    def __init__(self, corner, folder):
-        self.corner, self.folder, self.runs = corner, folder, 0
-        self.first_edge = None
+    def __init__(self, rx):
+        self.rx, self.runs, self.first_edge, self.changes = rx, 0, None, None
 
     def __call__(self, positions):
-        vdd = self.corner.vdd
+        rx = self.rx
+        if self.runs >= STEPS:
+            raise CalibrationError(f"the search took more than {STEPS} steps")
+        rx.set(trim_rails(rx.vdd, positions))
+        if self.runs == 0:
+            # The step boundaries follow the first buffered even edge, whose delay varies by corner.
+            rx.set(rails(rx.vdd, True, [ZERO_CODE] * 3, positions, BOOST))
+            crossing = FIRST_EDGE + PERIOD / 4
+            rx.session.run_until(crossing + PERIOD / 2, transient(crossing + (STEPS + 1) * STEP + PERIOD))
+            edges = rx.edges(rx.read(["time", "ck_even"]), "ck_even")
+            if not len(edges):
+                raise MeasurementError("the even clock has no edge in its first half period")
+            self.first_edge = edges[0]
+            self.changes = [0.0] + [self.first_edge + CHANGE + 2 * PERIOD + step * STEP for step in range(STEPS)]
+        start, end = self.changes[self.runs], self.changes[self.runs + 1]
+        rx.session.run_until(end)
         self.runs += 1
-        name = f"evaluate{self.runs}"
-        stop = FIRST_EDGE + PERIOD * (0.75 + WARMUP + DECISIONS) + 0.6e-9  # after the buffer delay
-        sources = clock_sources(True) + static_sources(vdd, True, [ZERO_CODE] * 3, positions, "Vfar far 0 0")
-        probes = " ".join(f"v(q{s})" for s in range(6)) + " v(qfar) v(ck_even) v(ck_odd)"
-        control = [transient(stop), f"wrdata {name}.txt {probes}"]
-        spice.run(deck(self.corner, f"maeslice calibration step, corner {self.corner.name}", sources, control,
-                       far_instance()), self.folder, name)
-        table = spice.read_table(self.folder / f"{name}.txt", [f"q{s}" for s in range(6)] + ["qfar", "even", "odd"])
-        clocks = {"ck_even": edges_of(table, "even", vdd), "ck_odd": edges_of(table, "odd", vdd)}
-        self.first_edge = clocks["ck_even"][0] if len(clocks["ck_even"]) else None
-        outputs = [f"q{s}" for s in range(6)] + ["qfar"]
-        counts = [ones_count(table["time"], table[output], clocks[clock], vdd, WARMUP, DECISIONS)
-                  for output, (clock, _) in zip(outputs, PLACES + [FAR_PLACE])]
+        wave = rx.read(["time", "q0", "q1", "q2", "q3", "q4", "q5", "qfar", "ck_even", "ck_odd", "ck_far"])
+        clocks = {clock: rx.edges(wave, clock) for clock in ("ck_even", "ck_odd", "ck_far")}
+        counts = []
+        for output, (clock, _) in zip([f"q{s}" for s in range(6)] + ["qfar"], PLACES + [FAR_PLACE]):
+            edges = clocks[clock]
+            edges = edges[(edges > start) & (edges + HOLD_READ <= end)][-DECISIONS:]
+            if len(edges) < DECISIONS:
+                raise MeasurementError(f"step {self.runs}: {output} took {len(edges)} decisions, not {DECISIONS}")
+            counts.append(ones_count(wave["time"], wave[output], edges, rx.vdd, HOLD_READ))
         print(f"# step {self.runs}: positions {list(positions)}, ones {counts}")
         return counts
 
 
 # OFFSETS AT THE OPERATING POINTS
 
-def probe_run(corner, folder, name, table, codes, targets, positions, probes, first):
-    """One transient with cal released in which each slicer decides once at its own probe level.
+class OffsetSearch:
+    """Offsets of the six slicers at their pairs' operating points, before and after trim, by
+    bisection on the pad level with cal released and the slicer beyond the trim range stopped.
 
-    The slicers decide in turn, even and odd alternating half a period apart, and the far-end
-    source moves the pad to the next probe just after each decision. The CTLE runs at boost code 0
-    here: its DC operating point does not depend on the code, but at the reset code its peaking
-    leaves about 10 mV of slow tail 2 ns after a move between thresholds. The level is read at
-    each decision rather than assumed. Returns (level, decision) for each slicer, the level being
-    (outp - outn) - (refp - refn) at its clock edge.
+    Each threshold is searched in a transient of its own that starts from the operating point
+    with the pad at that threshold, and the pad never leaves it: the even and odd slicer of the
+    pair decide in turn, half a period apart, and each probes again two periods later, once its
+    last decision has been read. The CTLE runs at boost code 0, because the peaking of the reset
+    code leaves a slow tail after each move. The level is read at each decision rather than
+    assumed, as (outp - outn) - (refp - refn) at the clock edge, and the offset is the toggle level
+    of all the slicer's decisions together.
     """
-    vdd = corner.vdd
-    order = [0, 3, 1, 4, 2, 5]  # even and odd slicer of each pair in turn
-    moments = [first + PERIOD + turn * PERIOD / 2 for turn in range(6)]
 
-    def far(s):
-        return float(np.interp(targets[PLACES[s][1]] + probes[s], table["diff"], table["far"]))
+    def __init__(self, rx, table, codes, targets, first):
+        self.rx, self.table, self.codes, self.targets, self.first = rx, table, codes, targets, first
 
-    points = [(0.0, far(order[0]))]
-    for turn in range(1, 6):
-        points += [(moments[turn - 1] + MOVE_AFTER, far(order[turn - 1])), (moments[turn] - HOLD, far(order[turn]))]
-    stop = moments[-1] + PERIOD + 0.4e-9  # the next edge reads the last decision
-    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-    sources = clock_sources(True) + static_sources(vdd, False, codes, list(positions), f"Vfar far 0 PWL({pwl})")
-    recorded = (" ".join(f"v(q{s})" for s in range(6)) + " v(ck_even) v(ck_odd) v(rx_outp)-v(rx_outn) "
-                + " ".join(f"v({p})-v({n})" for p, n in reference_nodes()))
-    spice.run(deck(corner, f"maeslice slicer offsets, corner {corner.name}", sources,
-                   [transient(stop), f"wrdata {name}.txt {recorded}"], boost=0), folder, name)
-    wave = spice.read_table(folder / f"{name}.txt", [f"q{s}" for s in range(6)] + ["even", "odd", "diff", "r0", "r1", "r2"])
-    clocks = {"ck_even": edges_of(wave, "even", vdd), "ck_odd": edges_of(wave, "odd", vdd)}
-    found = [None] * 6
-    for turn, s in enumerate(order):
+    def far(self, k, probe):
+        return float(np.interp(self.targets[k] + probe, self.table["diff"], self.table["far"]))
+
+    def read(self, s, moment):
+        """Level and decision of slicer s at its clock edge nearest `moment`."""
+        rx, wave = self.rx, self.wave
         clock, k = PLACES[s]
-        edges = clocks[clock]
-        index = int(np.argmin(np.abs(edges - moments[turn])))
-        if abs(edges[index] - moments[turn]) > PERIOD / 4 or index + 1 >= len(edges):
-            raise MeasurementError(f"{name}: no {clock} edge near {moments[turn] * 1e9:.2f} ns")
-        decided = latched_bits(wave["time"], wave[f"q{s}"], edges[index:index + 2], vdd)[0]
+        edges = rx.edges(wave, clock)
+        index = int(np.argmin(np.abs(edges - moment)))
+        if abs(edges[index] - moment) > PERIOD / 4:
+            raise MeasurementError(f"no {clock} edge near {moment * 1e9:.2f} ns")
         at = edges[index]
-        level = float(sample(wave["time"], wave["diff"], [at])[0] - sample(wave["time"], wave[f"r{k}"], [at])[0])
-        found[s] = (level, bool(decided))
-    return found
+        decided = held_decisions(wave["time"], wave[f"q{s}"], [at], rx.vdd, HOLD_READ)[0]
+        p, n = reference_nodes()[k]
+        level = (sample(wave["time"], wave["rx_outp"] - wave["rx_outn"], [at])[0]
+                 - sample(wave["time"], wave[p] - wave[n], [at])[0])
+        return float(level), bool(decided)
 
+    def refresh(self):
+        names = ["time", "rx_outp", "rx_outn", "ck_even", "ck_odd"] + [f"q{s}" for s in range(6)]
+        names += [node for pair in reference_nodes() for node in pair]
+        self.wave = self.rx.read(names)
 
-def offset_search(corner, folder, label, table, codes, targets, positions, first):
-    """Offsets of the six slicers at their pairs' operating points, by bisection on the pad level.
+    def run(self, positions):
+        rx = self.rx
+        rx.session.command(f"alter @vckf[sin] = [ 0 0 {1 / PERIOD:.6e} 0 0 0 ]")
+        # Each threshold's operating point goes straight to gmin stepping. At the slow cold corner
+        # the plain Newton pass can stop on a singular matrix at the CTLE's shelf_mid node, which
+        # voids the run even though gmin stepping then converges.
+        rx.session.command("option noopiter")
+        results = []
+        for label, trims, span, rounds in (("before", [0] * 7, BEFORE_SPAN, SEARCH_RUNS + 1),
+                                           ("after", list(positions) + [0], SEARCH_SPAN, SEARCH_RUNS)):
+            rx.set(rails(rx.vdd, False, self.codes, trims, 0))
+            found = {}
+            for k in range(3):
+                found.update(self.threshold(k, span, rounds))
+            offsets = []
+            for s in range(6):
+                try:
+                    offsets.append(found[s].offset())
+                except MeasurementError as failure:
+                    levels = np.round([level for level, _ in found[s].seen], 4)
+                    decisions = [int(high) for _, high in found[s].seen]
+                    raise MeasurementError(f"{label} offset of {SLICERS[s]}: {failure} (levels {levels}, "
+                                           f"decisions {decisions})") from None
+            results.append(offsets)
+        return results
 
-    Every decision brackets the offset, so each run probes the middle of the bracket, less the
-    difference between the level aimed at and the level read in the run before. The offset is the
-    toggle level of all the decisions together; one outside +-SEARCH_SPAN raises.
-    """
-    seen = [[] for _ in range(6)]
-    correction = [0.0] * 6
-    for run in range(SEARCH_RUNS):
-        probes = []
-        for s in range(6):
-            below = [level for level, high in seen[s] if not high] + [-SEARCH_SPAN]
-            above = [level for level, high in seen[s] if high] + [SEARCH_SPAN]
-            probes.append((max(below) + min(above)) / 2)
-        aimed = [probe - shift for probe, shift in zip(probes, correction)]
-        found = probe_run(corner, folder, f"{label}{run + 1}", table, codes, targets, positions, aimed, first)
-        for s, (level, high) in enumerate(found):
-            seen[s].append((level, high))
-            correction[s] = float(np.clip(level - aimed[s], -CORRECTION, CORRECTION))
-    offsets = []
-    for s in range(6):
-        levels, decisions = zip(*seen[s])
-        try:
-            offsets.append(toggle_offset(levels, decisions, tolerance=0.3))
-        except MeasurementError as failure:
-            raise MeasurementError(f"{label} offset of {SLICERS[s]}: {failure} (levels {np.round(levels, 4)}, "
-                                   f"decisions {[int(d) for d in decisions]})") from None
-    return offsets
+    def threshold(self, k, span, rounds):
+        """Bisections of the even and odd slicer on threshold k within +-span over a number of rounds,
+        in one transient from the operating point."""
+        rx = self.rx
+        pair = [s for s in range(6) if PLACES[s][1] == k]
+        searches = {s: Bisection(span, CORRECTION) for s in pair}
+        evens = [self.first + (WARM_PERIODS + 2 * r) * PERIOD for r in range(rounds)]
+        odds = [moment + PERIOD / 2 for moment in evens]
+        reads = [moment + HOLD_READ + 0.05 * PERIOD for moment in odds]
+        even, odd = pair
+
+        points = [(0.0, self.far(k, searches[even].aim()))]
+        self.set_far(points)
+        for r in range(rounds):
+            if r:
+                rx.session.run_until(reads[r - 1])
+                self.refresh()
+                for s, moment in ((even, evens[r - 1]), (odd, odds[r - 1])):
+                    searches[s].record(*self.read(s, moment))
+                points += [(reads[r - 1] + 5e-12, points[-1][1]), (evens[r] - HOLD, self.far(k, searches[even].aim()))]
+                self.set_far(points)
+            mark = evens[r] - HOLD + 1e-12
+            if r == 0:
+                rx.session.run_until(mark, transient(reads[-1] + PERIOD))
+            else:
+                rx.session.run_until(mark)
+            points += [(evens[r] + MOVE_AFTER, points[-1][1]), (odds[r] - HOLD, self.far(k, searches[odd].aim()))]
+            self.set_far(points)
+        rx.session.run_until(reads[-1])
+        self.refresh()
+        for s, moment in ((even, evens[-1]), (odd, odds[-1])):
+            searches[s].record(*self.read(s, moment))
+        return searches
+
+    def set_far(self, points):
+        # Only the segment under way and the next move are passed: ngspice drops a longer PWL
+        # list given by alter without a word, and the pad then falls to zero.
+        values = " ".join(f"{time:.6e} {value:.6f}" for time, value in points[-3:])
+        self.rx.session.command(f"alter @vfar[pwl] = [ {values} ]")
 
 
 def main():
     corner = Corner.from_env()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "cal" / corner.name))
     folder.mkdir(parents=True, exist_ok=True)
+    rx = Receiver(corner, folder)
 
     # WORKING CODES
-    table = transfer(corner, folder)
+    table = transfer(rx)
     codes, targets, lsb = working_codes(table)
     for name, code in zip(THRESHOLDS, codes):
         print(f"vref_{name} = {code}")
@@ -342,15 +434,15 @@ def main():
     print(f"refdac_settle_ns = {settle * 1e9:.1f}")
 
     # STEP 2: CALIBRATION
-    evaluate = Evaluator(corner, folder)
+    evaluate = Evaluator(rx)
     positions, failed = calibrate(evaluate, DECISIONS, slicers=7)
     print(f"calibration_steps = {evaluate.runs}")
 
     # OFFSETS BEFORE AND AFTER TRIM
     if evaluate.first_edge is None:
         raise MeasurementError("the calibration steps gave no ck_even edge")
-    before = offset_search(corner, folder, "before", table, codes, targets, [0] * 7, evaluate.first_edge)
-    after = offset_search(corner, folder, "after", table, codes, targets, positions, evaluate.first_edge)
+    search = OffsetSearch(rx, table, codes, targets, evaluate.first_edge)
+    before, after = search.run(positions[:6])
 
     for name, position, dead, old, new in zip(SLICERS, positions, failed, before, after):
         print(f"offset_before_{name}_mv = {old * 1e3:.2f}")

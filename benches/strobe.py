@@ -16,13 +16,15 @@ from simulation.waveform import UI, MeasurementError, average_power, crossings  
 CELLS = ["ser4", "predrv", "txdrv", "pad", "strobe_rx", "dline", "bias"]
 LEVELS = ["dq_tx", "dqs_rx"]
 RESET_DELAY_CODE = 64
-RESET_SKEW_CODE = 8
+RESET_SKEW_CODE = 16
 
-# The strobe reaches the receiver about 11 ns in, and by 36 ns its duty cycle drifts by less than
-# about 1 ps/ns. The reset code is read just before START, and each code of the search is then
-# held for HOLD, which leaves one whole ck_even to ck_odd pair after the guard.
-START = 36e-9
-HOLD = 2.3 * PERIOD
+# The strobe reaches the receiver about 11 ns in, and its high time at the delay line still rises
+# by about 1 ps/ns until 40 ns. The delay line passes that drift on about twofold, so
+# a reset code read before 40 ns lands several picoseconds off the codes read later. The reset code
+# is read just before START, and each code of the search is then held for HOLD, which leaves two
+# whole ck_even to ck_odd pairs after the guard, one for each strobe pulse of the two-period word.
+START = 46e-9
+HOLD = 3.3 * PERIOD
 PROBES = 9
 STEP_GUESS = 5.5e-12
 
@@ -38,7 +40,7 @@ def includes(corner, netlist_path):
 def skew_sources(vdd):
     """Skew code bits through kit buffers, set by the search as register writes would set them."""
     lines = []
-    for bit in range(4):
+    for bit in range(5):
         lines.append(f"Vsrc_s{bit} src_s{bit} 0 DC {vdd * ((RESET_SKEW_CODE >> bit) & 1):g}")
         lines.append(f"Xbuf_s{bit} s{bit} src_s{bit} vdd_bench 0 sg13g2_buf_2")
     return lines
@@ -47,20 +49,20 @@ def skew_sources(vdd):
 def search(vdd):
     """Control lines that step the skew code towards one UI of spacing while the run goes on.
 
-    The run stops at the end of each span and reads its first ck_even to ck_odd pair after the
-    guard, with the strobe pulse at the delay line's input that caused it. Every code held so
-    far is referred to the latest strobe pulse, as the measurement afterwards does. The first
-    step is a guess from a typical skew step, and later ones move one code at a time until two
-    adjacent codes lie on either side of one UI or a range end is reached. Each span is logged
-    as 'probe code start stop'.
+    The run stops at the end of each span and reads its first two ck_even to ck_odd pairs after
+    the guard, with two strobe pulses at the delay line's input, and averages each over the two.
+    Every code held so far is referred to the latest strobe pulses, as the measurement afterwards
+    does. The first step is a guess from a typical skew step, and later ones move one code at a
+    time until two adjacent codes lie on either side of one UI or a range end is reached. Each
+    span is logged as 'probe code start stop'.
     """
     half = vdd / 2
     return f"""let ui = {UI:.6e}
 let hold = {HOLD:.6e}
 let t_end = {START:.6e}
 let code = {RESET_SKEW_CODE}
-let offsets = vector(16)
-let held = vector(16) * 0
+let offsets = vector(32)
+let held = vector(32) * 0
 let count = 0
 stop when time > {START:.6e}
 tran 2p {START + PROBES * HOLD:.6e} 0 20p
@@ -69,18 +71,22 @@ while count lt {PROBES}
   let t_read = t_start + {GUARD:.6e}
   meas tran edge_even when v(ck_even)={half:g} rise=1 td=$&t_read
   meas tran edge_odd when v(ck_odd)={half:g} rise=1 td=$&edge_even
+  meas tran next_even when v(ck_even)={half:g} rise=2 td=$&t_read
+  meas tran next_odd when v(ck_odd)={half:g} rise=1 td=$&next_even
   let t_back = edge_even - {PERIOD:.6e}
   meas tran strobe_rise when v(xsrx.strobe)={half:g} rise=1 td=$&t_back
   meas tran strobe_fall when v(xsrx.strobe)={half:g} fall=1 td=$&strobe_rise
-  let high_now = strobe_fall - strobe_rise
-  let spacing = edge_odd - edge_even
+  meas tran next_rise when v(xsrx.strobe)={half:g} rise=1 td=$&strobe_fall
+  meas tran next_fall when v(xsrx.strobe)={half:g} fall=1 td=$&next_rise
+  let high_now = (strobe_fall - strobe_rise + next_fall - next_rise) / 2
+  let spacing = (edge_odd - edge_even + next_odd - next_even) / 2
   let offsets[code] = spacing - high_now
   let held[code] = 1
   echo "probe $&code $&t_start $&t_end"
   let low = -1
-  let high = 16
+  let high = 32
   let k = 0
-  while k lt 16
+  while k lt 32
     if held[k] gt 0
       if offsets[k] + high_now lt ui
         let low = k
@@ -92,7 +98,7 @@ while count lt {PROBES}
     end
     let k = k + 1
   end
-  if (high - low eq 1) or (low eq 15) or (high eq 0)
+  if (high - low eq 1) or (low eq 31) or (high eq 0)
     break
   end
   if count eq 0
@@ -107,7 +113,7 @@ while count lt {PROBES}
     let next = high - 1
   end
   let code = next
-  foreach bit 0 1 2 3
+  foreach bit 0 1 2 3 4
     let level = {vdd:g} * (floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1)))
     alter vsrc_s$bit dc = level
   end
@@ -129,7 +135,7 @@ def deck(corner, netlist_path, codes):
              "Xstx 0 vdd_stx 0 vdd_stx 0 vdd_stx 0 vdd_stx ck0 ck90 ck180 ck270 vdd_stx "
              f"{rails(codes['lvl_trim'], 5, 'vdd_stx')} {rails(codes['lvl_top'], 3, 'vdd_stx')} stxpad vdd_stx 0 dq_tx",
              "Xsch stxpad srxpad channel_long",
-             f"Xsrx srxpad bias_strobe {rails(RESET_DELAY_CODE, 7, 'vdd_srx')} s0 s1 s2 s3 "
+             f"Xsrx srxpad bias_strobe {rails(RESET_DELAY_CODE, 7, 'vdd_srx')} s0 s1 s2 s3 s4 "
              "ck_even ck_odd vdd_srx 0 dqs_rx",
              "Xbias bias_ctle bias_strobe vref_pad vdd_bias 0 bias",
              "XCbias_ctle bias_ctle 0 cparasitic c=20f",

@@ -18,6 +18,15 @@ XMS0 peak0 switch0 source_ref vdd sg13_lv_pmos w=24u l=0.13u ng=2 ad=4.08p as=8.
 XMS1 peak1 switch1 source_ref vdd sg13_lv_pmos w=48u l=0.13u ng=4 ad=8.16p as=12.24p pd=49.36u ps=74.04u $ twice XMS0, same RC
 XMS2 peak2 switch2 source_ref vdd sg13_lv_pmos w=96u l=0.13u ng=8 ad=16.32p as=20.4p pd=98.72u ps=123.4u $ four times XMS0, same RC
 
+* LOW-FREQUENCY SHELF
+* Every boosting code also closes this branch, which lowers the degeneration from about 11 MHz up and lifts the mid band by about 0.5 dB against the long channel's skin-effect tail. Code 0 leaves it open to stay flat.
+XRSH source_in shelf_mid vss rppd w=1u l=20u b=0 m=1 $ about 5.2 kohm, ten times XRS with the switch, since a taller shelf equalises away most of the eTI-MTA gain
+XCSH shelf_mid shelf cap_cmim w=40u l=40u $ 2.4 pF, zero near 11 MHz with XRSH and XRS
+XMSH0 shelf switch0 source_ref vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ about 0.46 kohm on, small against XRSH, and little off-state load at code 0
+XMSH1 shelf switch1 source_ref vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ matches XMSH0
+XMSH2 shelf switch2 source_ref vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ matches XMSH0
+XRSK shelf source_ref vss rhigh w=0.5u l=67u b=0 m=1 $ about 200 kohm keeper, so shelf has a DC path at code 0, about 0.3 % of XRS
+
 * CODE INVERTERS
 XMI0P switch0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static bit, minimum size
 XMI0N switch0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static bit, minimum size
@@ -45,5 +54,7 @@ XCW5 outp vss cparasitic c=5f
 XCW6 outn vss cparasitic c=5f
 XCW7 vcm vss cparasitic c=3f
 XCW8 bias vss cparasitic c=3f
+XCW9 shelf_mid vss cparasitic c=5f
+XCW10 shelf vss cparasitic c=10f $ includes the bottom plate of XCSH
 
 .ends ctle

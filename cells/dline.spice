@@ -1,4 +1,4 @@
-.subckt dline in d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 ck_even ck_odd vdd vss
+.subckt dline in d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 s4 ck_even ck_odd vdd vss
 
 * INPUT BUFFER
 XMI1 n0 in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on the receiver output
@@ -120,31 +120,76 @@ XMX3 b1 a1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.6
 XMX4 b1 a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half strength, aligns without fighting the drivers
 
 * SKEW TRIM
-* The even side carries the mid-code load of the odd side, with the same off units,
-* so code 8 gives no skew at every corner. A resistor takes part of the RC to keep
-* the skew step steadier over PVT than a MOS driver alone.
-XRA a1 ae vss rppd w=0.5u l=2.9u b=0 m=1 $ about 1.5 kohm, a third of the step RC at tt
-XCA1 ae ca1 cap_cmim w=1.14u l=1.14u m=8 $ mid-code load, matches s3
-XMSA1 ca1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matches the s3 switch
-XCA2 ae ca2 cap_cmim w=1.14u l=1.14u m=7 $ off units matching s2 to s0
-XMSA2 ca2 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=7 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always off, matches the s2 to s0 switches
-XRB b1 be vss rppd w=0.5u l=2.9u b=0 m=1 $ same as XRA
-XCB0 be cb0 cap_cmim w=1.14u l=1.14u m=1 $ 1 unit, about 6 ps each at tt
-XMSB0 cb0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
-XCB1 be cb1 cap_cmim w=1.14u l=1.14u m=2 $ 2 units, about 6 ps each at tt
-XMSB1 cb1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
-XCB2 be cb2 cap_cmim w=1.14u l=1.14u m=4 $ 4 units, about 6 ps each at tt
-XMSB2 cb2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
-XCB3 be cb3 cap_cmim w=1.14u l=1.14u m=8 $ 8 units, about 6 ps each at tt
-XMSB3 cb3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+* Each side runs through three RC sections with an inverter between them. A single node
+* holding all 31 units would need a time constant near a third of a nanosecond at the slow
+* corners and would not settle within a half period. The even side carries the mid-code
+* load of the odd side with the same off units, so code 16 gives no skew at every corner.
+XRA1 a1 ae1 vss rppd w=0.5u l=2.9u b=0 m=1 $ about 1.5 kohm, steadies the step over PVT against the driver's own resistance
+XCA1_ON ae1 ca1_on cap_cmim w=0.64u l=0.64u m=16 $ mid-code load, matches s4
+XMSA1_ON ca1_on vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matches the s4 switches
+XCA1_OFF ae1 ca1_off cap_cmim w=0.64u l=0.64u m=15 $ off units matching s3 to s0
+XMSA1_OFF ca1_off vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=15 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always off, matches the s3 to s0 switches
+XRB1 b1 be1 vss rppd w=0.5u l=2.9u b=0 m=1 $ same as XRA1
+XCB1_0 be1 cb1_0 cap_cmim w=0.64u l=0.64u m=1 $ 1 unit of s0, three sections give about 7 ps a unit at slow
+XMSB1_0 cb1_0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB1_1 be1 cb1_1 cap_cmim w=0.64u l=0.64u m=2 $ 2 units of s1, three sections give about 7 ps a unit at slow
+XMSB1_1 cb1_1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB1_2 be1 cb1_2 cap_cmim w=0.64u l=0.64u m=4 $ 4 units of s2, three sections give about 7 ps a unit at slow
+XMSB1_2 cb1_2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB1_3 be1 cb1_3 cap_cmim w=0.64u l=0.64u m=8 $ 8 units of s3, three sections give about 7 ps a unit at slow
+XMSB1_3 cb1_3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB1_4 be1 cb1_4 cap_cmim w=0.64u l=0.64u m=16 $ 16 units of s4, three sections give about 7 ps a unit at slow
+XMSB1_4 cb1_4 s4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XMAI1N ai1 ae1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as a chain stage
+XMAI1P ai1 ae1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as a chain stage
+XMBI1N bi1 be1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as XMAI1N
+XMBI1P bi1 be1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as XMAI1P
+
+XRA2 ai1 ae2 vss rppd w=0.5u l=2.9u b=0 m=1 $ about 1.5 kohm, steadies the step over PVT against the driver's own resistance
+XCA2_ON ae2 ca2_on cap_cmim w=0.64u l=0.64u m=16 $ mid-code load, matches s4
+XMSA2_ON ca2_on vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matches the s4 switches
+XCA2_OFF ae2 ca2_off cap_cmim w=0.64u l=0.64u m=15 $ off units matching s3 to s0
+XMSA2_OFF ca2_off vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=15 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always off, matches the s3 to s0 switches
+XRB2 bi1 be2 vss rppd w=0.5u l=2.9u b=0 m=1 $ same as XRA2
+XCB2_0 be2 cb2_0 cap_cmim w=0.64u l=0.64u m=1 $ 1 unit of s0, three sections give about 7 ps a unit at slow
+XMSB2_0 cb2_0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB2_1 be2 cb2_1 cap_cmim w=0.64u l=0.64u m=2 $ 2 units of s1, three sections give about 7 ps a unit at slow
+XMSB2_1 cb2_1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB2_2 be2 cb2_2 cap_cmim w=0.64u l=0.64u m=4 $ 4 units of s2, three sections give about 7 ps a unit at slow
+XMSB2_2 cb2_2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB2_3 be2 cb2_3 cap_cmim w=0.64u l=0.64u m=8 $ 8 units of s3, three sections give about 7 ps a unit at slow
+XMSB2_3 cb2_3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB2_4 be2 cb2_4 cap_cmim w=0.64u l=0.64u m=16 $ 16 units of s4, three sections give about 7 ps a unit at slow
+XMSB2_4 cb2_4 s4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XMAI2N ai2 ae2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as a chain stage
+XMAI2P ai2 ae2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as a chain stage
+XMBI2N bi2 be2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as XMAI2N
+XMBI2P bi2 be2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as XMAI2P
+
+XRA3 ai2 ae3 vss rppd w=0.5u l=2.9u b=0 m=1 $ about 1.5 kohm, steadies the step over PVT against the driver's own resistance
+XCA3_ON ae3 ca3_on cap_cmim w=0.64u l=0.64u m=16 $ mid-code load, matches s4
+XMSA3_ON ca3_on vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matches the s4 switches
+XCA3_OFF ae3 ca3_off cap_cmim w=0.64u l=0.64u m=15 $ off units matching s3 to s0
+XMSA3_OFF ca3_off vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=15 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always off, matches the s3 to s0 switches
+XRB3 bi2 be3 vss rppd w=0.5u l=2.9u b=0 m=1 $ same as XRA3
+XCB3_0 be3 cb3_0 cap_cmim w=0.64u l=0.64u m=1 $ 1 unit of s0, three sections give about 7 ps a unit at slow
+XMSB3_0 cb3_0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB3_1 be3 cb3_1 cap_cmim w=0.64u l=0.64u m=2 $ 2 units of s1, three sections give about 7 ps a unit at slow
+XMSB3_1 cb3_1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB3_2 be3 cb3_2 cap_cmim w=0.64u l=0.64u m=4 $ 4 units of s2, three sections give about 7 ps a unit at slow
+XMSB3_2 cb3_2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB3_3 be3 cb3_3 cap_cmim w=0.64u l=0.64u m=8 $ 8 units of s3, three sections give about 7 ps a unit at slow
+XMSB3_3 cb3_3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
+XCB3_4 be3 cb3_4 cap_cmim w=0.64u l=0.64u m=16 $ 16 units of s4, three sections give about 7 ps a unit at slow
+XMSB3_4 cb3_4 s4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one 0.5u switch per unit
 
 * OUTPUT DRIVERS
-XME1 e1 ae vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores the RC edge
-XME2 e1 ae vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores the RC edge
+XME1 e1 ae3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores the RC edge
+XME2 e1 ae3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores the RC edge
 XME3 ck_even e1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives three slicer clocks and 20 fF of wire
 XME4 ck_even e1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ drives three slicer clocks and 20 fF of wire
-XMO1 o1 be vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as XME1
-XMO2 o1 be vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as XME2
+XMO1 o1 be3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as XME1
+XMO2 o1 be3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as XME2
 XMO3 ck_odd o1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ same as XME3
 XMO4 ck_odd o1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ same as XME4
 
@@ -172,8 +217,16 @@ XCW_n19 n19 vss cparasitic c=2f
 XCW_n20 n20 vss cparasitic c=2f
 XCW_a1 a1 vss cparasitic c=2f
 XCW_b1 b1 vss cparasitic c=2f
-XCW_ae ae vss cparasitic c=2f
-XCW_be be vss cparasitic c=2f
+XCW_ae1 ae1 vss cparasitic c=2f
+XCW_be1 be1 vss cparasitic c=2f
+XCW_ae2 ae2 vss cparasitic c=2f
+XCW_be2 be2 vss cparasitic c=2f
+XCW_ae3 ae3 vss cparasitic c=2f
+XCW_be3 be3 vss cparasitic c=2f
+XCW_ai1 ai1 vss cparasitic c=2f
+XCW_bi1 bi1 vss cparasitic c=2f
+XCW_ai2 ai2 vss cparasitic c=2f
+XCW_bi2 bi2 vss cparasitic c=2f
 XCW_e1 e1 vss cparasitic c=2f
 XCW_o1 o1 vss cparasitic c=2f
 XCW_even ck_even vss cparasitic c=5f

@@ -14,9 +14,9 @@ Xterm vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd core vdd vss t
 Xctle core vref_pad b0 b1 b2 outp outn vcm bias vdd vss ctle
 
 * THRESHOLDS, LOW MIDDLE HIGH
-Xref0 r0_0 r0_1 r0_2 r0_3 r0_4 r0_5 r0_6 refp0 refn0 vdd vss refdac
-Xref1 r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 r1_6 refp1 refn1 vdd vss refdac
-Xref2 r2_0 r2_1 r2_2 r2_3 r2_4 r2_5 r2_6 refp2 refn2 vdd vss refdac
+Xref0 r0_0 r0_1 r0_2 r0_3 r0_4 r0_5 r0_6 refp0 refn0 vcm vdd vss refdac
+Xref1 r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 r1_6 refp1 refn1 vcm vdd vss refdac
+Xref2 r2_0 r2_1 r2_2 r2_3 r2_4 r2_5 r2_6 refp2 refn2 vcm vdd vss refdac
 
 * EVEN SLICERS
 Xse0 outp outn refp0 refn0 vcm ck_even cal te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 qe0 qbe0 vdd vss slicer

@@ -1,4 +1,4 @@
-.subckt dqs_rx pad bias d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 ck_even ck_odd vdd vss
+.subckt dqs_rx pad bias d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 s4 ck_even ck_odd vdd vss
 
 * PAD AND TERMINATION
 * The receiving slice's predriver holds every driver gate high, so only the rppd pull-down conducts.
@@ -7,7 +7,7 @@ Xterm vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd core vdd vss t
 
 * STROBE RECEIVER AND DELAY LINE
 Xsrx core strobe bias vdd vss strobe_rx
-Xdl strobe d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 ck_even ck_odd vdd vss dline
+Xdl strobe d0 d1 d2 d3 d4 d5 d6 s0 s1 s2 s3 s4 ck_even ck_odd vdd vss dline
 
 * WIRE LOADS
 XCW1 core vss cparasitic c=10f

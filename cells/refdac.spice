@@ -1,6 +1,6 @@
-.subckt refdac c0 c1 c2 c3 c4 c5 c6 refp refn vdd vss
-* Each output has its own chain of shorted binary blocks between shared feed
-* resistors. The switches leave code units below refp and 128 - code units below
+.subckt refdac c0 c1 c2 c3 c4 c5 c6 refp refn vcm vdd vss
+* Each output has its own chain of shorted binary blocks between a shared feed
+* resistor and a shared sink. The switches leave code units below refp and 128 - code units below
 * refn, so offset binary needs no sign swap. A single string with a sign swap
 * reaches only 63 steps of magnitude, one short of code 0.
 
@@ -21,8 +21,20 @@ XMN6 c6b c6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 XMP6 c6b c6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, static gates
 
 * FEED
-XRTOP vdd top vss rppd w=1u l=156.715u b=0 m=1 $ 20 uA into both chains
-XRBOT bottom vss vss rppd w=1u l=38.98u b=0 m=1 $ centres the chains on 0.30 V
+XRTOP vdd top vss rppd w=1u l=142.5u b=0 m=1 $ 22 uA, 20 uA into both chains and 2 uA into the midpoint divider
+XMBOT bottom sink vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 22 uA with 0.1 to 0.25 V across it, gate near 0.5 V
+
+* CENTRING LOOP
+* The chains' centre follows the CTLE's common mode, so the slicer's reference pair works at the
+* same gate voltage as its signal pair and the two pairs' gm stay equal across corners.
+XRMA top mid vss rppd w=1u l=192u b=0 m=1 $ 50 kohm, midpoint of top and bottom is the centre of every code
+XRMB mid bottom vss rppd w=1u l=192u b=0 m=1 $ matches XRMA
+XRTAIL vdd ota_tail vss rhigh w=1u l=59u b=0 m=1 $ about 80 kohm, 5 uA tail at typical
+XMOA ota_mirror mid ota_tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ long pair, centre within 8 mV of vcm with mismatch
+XMOB sink vcm ota_tail vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XMOA
+XMOC ota_mirror ota_mirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long mirror for gain and matching
+XMOD sink ota_mirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMOC
+XCH sink vss cap_cmim w=18u l=18u $ 0.49 pF dominant pole, a 20 mV step of vcm settles with one overshoot
 
 * The blocks below the MSB are lengthened by 9 to 18 ohm, the residue of their
 * closed switches at typical measured against the MSB block, so the weights
@@ -99,6 +111,9 @@ XCWP refp vss cparasitic c=10f $ route to two slicers
 XCWN refn vss cparasitic c=10f $ route to two slicers
 XCWT top vss cparasitic c=2f $ estimated routing
 XCWB bottom vss cparasitic c=2f $ estimated routing
+XCWM mid vss cparasitic c=2f $ estimated routing
+XCWV vcm vss cparasitic c=10f $ route from the CTLE's tap
+XCWH sink vss cparasitic c=2f $ estimated routing
 XCW0 c0b vss cparasitic c=2f $ estimated routing
 XCW1 c1b vss cparasitic c=2f $ estimated routing
 XCW2 c2b vss cparasitic c=2f $ estimated routing

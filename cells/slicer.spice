@@ -7,10 +7,10 @@ XMCKP ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * CALIBRATION SWITCHES
 XMCALN calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, cal is static
 XMCALP calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, cal is static
-XMSWP inp calb gp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NMOS passes the 0.3 V common mode, about 1.3 kohm at typical
-XMSWN inn calb gn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MSWP
-XMTIEP gp cal vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, only settles the gate to vcm
-XMTIEN gn cal vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as MTIEP
+XMSWP inp calb gp vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ NMOS passes the 0.3 V common mode, about 0.37 kohm at typical, so the gate kick during integration moves the outer thresholds little
+XMSWN inn calb gn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ same as MSWP
+XMTIEP gp cal vcm vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as MSWP, so the gate sees the same source resistance and kickback in calibration as in use
+XMTIEN gn cal vcm vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ same as MTIEP
 
 * TAIL AND INPUT PAIRS
 XMT tail ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ sets the integration current

@@ -32,18 +32,18 @@ XCW2 x vss cparasitic c=2f
 * through XR2, which keeps both mirrors in saturation. The mirrors still leave x some
 * 20 to 30 mV off the threshold, so x reaches the first inverter only through XC2, and
 * the other replica, which carries no signal current, biases its input g through XR3.
-XM17 vm vm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica of XM11, stiff against the x current
-XM18 vm vm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica of XM12
+XM17 vm vm vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica of XM11, stiff against the x current
+XM18 vm vm vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ replica of XM12
 XR2 x vm vss rppd w=0.5u l=6.7u b=0 m=1 $ about 3.5 kohm, keeps x within 0.15 V of the threshold so neither mirror leaves saturation
-XM19 vg vg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica of XM11
-XM20 vg vg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ replica of XM12
-XC2 x g cap_cmim w=5.8u l=5.8u $ 50 fF, eight times the inverter gate
-XR3 g vg vss rhigh w=0.5u l=15u b=0 m=1 $ about 40 kohm, 2 ns with XC2, long against the 1.7 ns period
+XM19 vg vg vss vss sg13_lv_nmos w=2.16u l=0.26u ng=1 m=1 ad=0.73p as=0.73p pd=5u ps=5u $ 8 % wider than XM11, which lowers vg to offset the slower rise of n1 at this length
+XM20 vg vg vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ replica of XM12
+XC2 x g cap_cmim w=11.6u l=11.6u $ 200 fF, eight times the inverter gate
+XR3 g vg vss rhigh w=0.5u l=3.75u b=0 m=1 $ about 10 kohm, 2 ns with XC2, long against the 1.7 ns period
 XCW8 g vss cparasitic c=1f
-XM11 n1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong enough to switch n1 crisply from the small swing at g
-XM12 n1 g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
-XM13 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of XM11, light load on n1
-XM14 n2 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the NMOS for a mid-rail threshold
+XM11 n1 g vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the minimum length, because length mismatch against XM19 set most of the duty spread at 0.13u
+XM12 n1 g vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the NMOS for a mid-rail threshold
+XM13 n2 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of XM11's width, light load on n1
+XM14 n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
 XM15 out n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the delay line input
 XM16 out n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for a mid-rail threshold
 XCW7 vm vss cparasitic c=2f

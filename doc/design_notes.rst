@@ -86,16 +86,51 @@ Slicer decision memory
    trim steps irregular (up to 3.6 mV, and a 0.26 mV reversal from +15 to +16 at fast). The block
    benches hold the latch state with a nodeset and take the offset between the two histories.
 
-Calibration point differs from the working point
-   Offset calibration trims each slicer with its inputs on vcm and the references at code 64. At
-   the working thresholds the offset moves by 10 to 40 mV, so the residual after trim is 11.4 and
-   17.6 mV at tt and 7.9 and 20.6 mV at slow_cold (slicer_cal, two samples each) against 8 mV. In
-   runs made while the latch was being changed the signal pair sat at the CTLE's common mode (229
-   to 299 mV across samples and corners) and the reference pair at the refdac's centre (285 to
-   300 mV), and the residual followed their gap. One slicer alone at slow_cold moved 17 mV between zero and a
-   -111 mV threshold with that common-mode gap, and 4 mV with none. The fix is not made yet: centre
-   the refdac string on the CTLE's common mode, or calibrate each slicer at its working code after
-   training.
+Residual offset after trim
+   The first calibration bench measured 11.4 and 17.6 mV at tt and 7.9 and 20.6 mV at slow_cold
+   (two samples each) against 8 mV. Four causes were found, three in the circuit and one in the
+   bench. Attempts, each with the worst residual over 8 samples (bench slicer_cal):
+
+   - Tie switches as large as the series switches. In calibration the signal gates were tied to
+     vcm through 0.3 um switches, about three times the resistance of the series switches that
+     drive them in use, so the gates kicked differently in the two modes. With 1 um ties one tt
+     sample went from 17.5 to 5.7 mV.
+   - A centring loop in each refdac. The string's centre was a resistor ratio near 0.30 V while
+     the CTLE's common mode spans about 0.19 to 0.34 V over samples and corners, so the two input
+     pairs of a slicer ran at different gm. A five-transistor OTA now drives the string's sink so
+     that its midpoint follows the CTLE's vcm tap (within 1 to 7 mV). Worst residual 8.4 mV at tt,
+     11.1 mV at slow, 7.7 mV at fast and 15.6 mV at slow_cold.
+   - Input pairs at 0.26 um length: slow_cold got worse (13.4 to 17.4 mV in one sample) and the
+     slicer beyond the trim range was no longer flagged. Not kept.
+   - Series and tie switches at 3 um (370 ohm against 1.3 kohm). The gate kick during integration
+     changed the signal gain through the 1.3 kohm switch and moved the outer thresholds by about
+     5 mV. Worst residual 6.6 mV at tt, 8.1 mV at slow, 8.0 mV at fast and 11.2 mV at slow_cold.
+   - The offset search itself. It cycled the pad through all three thresholds every period, and
+     the CTLE's output common mode, which jumps 10 to 13 mV on a pad step and relaxes over about
+     10 ns, sat up to 10 mV from its settled value at the outer thresholds. The slicer's two
+     pairs share one tail, so that gap read as an offset of the same sign at the low and high
+     thresholds. Each threshold is now searched from its own operating point without leaving it,
+     which agrees within about 1.5 mV with a slow ramp of the pad across each threshold. Worst
+     residual 4.1 mV at slow and 6.8 mV at slow_cold on the same samples that read 7.9 and
+     12.8 mV before.
+
+   The common-mode step is real with data, so pattern-dependent shifts of about -4 to -6 mV at
+   the high threshold and -1 to -4 mV at the low one remain in the link. The lane, whose margin
+   the model matches within a few percent, carries them.
+
+Bench stopped on a recovered operating point
+   At slow_cold the plain Newton pass of the operating point can stop on a singular matrix at
+   the CTLE's shelf node before gmin stepping converges, and the calibration bench took the
+   warning for a failure. A keeper of about 200 kohm gives the shelf node a DC path at code 0,
+   and the calibration bench goes straight to gmin stepping (``option noopiter``).
+
+Calibration bench too slow for CI
+   One run took 7 to 14 minutes, because each of 9 calibration steps and 12 offset runs was its
+   own deck with its own operating point. The bench now loads the receiver once in ngspice's
+   shared library, so the mismatch is drawn once, and runs the calibration as one transient that
+   stops after each step, reads the decisions and changes the trims before it resumes. Two
+   decisions per step replace sixteen, because a noiseless slicer either repeats or alternates
+   inside about 1.4 mV, and two give the same majority. A run takes about 2 to 2.5 CPU minutes.
 
 Trim is not the sum of its bits
    The six single-bit shifts overshoot magnitude 63 by 16 to 19 %, because the shift compresses as
@@ -109,11 +144,37 @@ vref_pad above the received middle
    middle refdac to code 66 of a zero code 64.
 
 Strobe spacing under mismatch
-   With 8 mismatch samples the strobe receiver puts the ck_even to ck_odd spacing up to 100 ps
-   from one UI at the slow corner, beyond the skew trim's reach (+24 to +38 ps), so two of eight
-   slow samples stay 16 and 55 ps off after the skew step, and in two more the receiver drops
-   strobe pulses. The receiver needs an offset trim or larger input devices, or the skew range
-   about +-110 ps.
+   With 8 mismatch samples the ck_even to ck_odd spacing sat up to 100 ps from one UI at the slow
+   corner before the skew step, beyond the skew trim's reach (+24 to +38 ps), so slow samples
+   stayed up to 55 ps off after the step (bench strobe). Runs of the receiver and delay line alone
+   on a 600 MHz, 94 mV sine (16 seeds, outside sign-off) put the spacing's sigma at slow at
+   43.5 ps, with 17.6 ps from the receiver (22 ps of it from the 0.13 um inverter after the AC
+   coupling, 3.1 ps from the input pair and mirrors) and 33.5 ps from the delay line. With the
+   transmitter's mismatch switched off the strobe's high time at the receiver output fell from
+   40 to 22 ps sigma, so the transmitter adds about 35 ps. Attempts, slow corner, 8 samples:
+
+   - Inverter stage and its replicas at 0.26 um and twice the width, 200 fF and 10 kohm in the
+     coupling: receiver sigma 21 to 11 ps, but the mean spacing moved about -11 ps and five of
+     eight samples stayed out of range (up to 60.8 ps).
+   - The same with the vg replica 8 % wider, which re-centres the spacing by about +20 ps: one of
+     eight out at slow (19.8 ps, needing +73 ps of skew against +53 ps at code 15) and one at
+     slow_cold (5.6 ps), every sample within 2.5 ps at tt and fast. This receiver is kept.
+   - The whole delay line scaled twice: no gain at slow (21.8 ps in the same sample) for 0.4 mW
+     more.
+
+   Receiver sizing cannot close the row, because most of the spread is the transmitter's and the
+   delay line's. The skew trim must reach about +-100 ps at the slow corners.
+
+Strobe pulses taken as dropped
+   In two slow samples the delay line's delay lay a few ps over one strobe period, so the bench's
+   pairing found no strobe rise within a period and reported dropped pulses. No pulse was lost.
+   The pairing keeps one lag for every span and accepts up to 1.25 periods.
+
+Skew steps misread by the strobe bench
+   The transmitter's word spans two strobe periods, so the strobe's high time alternates by 4 to
+   16 ps from one period to the next. One ck_even to ck_odd pair per skew code gave errors of up
+   to 9 ps and tables that were not monotonic. Each code is held 3.3 periods, and the search and
+   the figure average two pairs.
 
 Skew step spread
    The skew trim adds load to ck_odd in 15 equal steps, and the step spreads from 3.7 ps at fast
@@ -152,6 +213,35 @@ Eye centre at the edge of a flat eye
    closes 200 ps before it). The training step now takes the middle of the run of phases within
    90 % of the best height.
 
+Long-channel eye short at the slow and fast corners
+   With one high-frequency zero the long-channel eye was 26.2 mV and 0.10 UI wide at slow and
+   28.4 mV and 0.19 UI at fast (bench model), against 30 mV and 0.3 UI. At slow, boost code 2, the
+   slicer pulse peaks at 62.4 mV and its first post-cursor is -4.8 mV, but the skin-effect tail from
+   the second cursor on (with the part past the record) adds about 7 mV, which costs about 21 mV of
+   eye over the three eyes. Scaling the whole CTLE gain by 1.4 in the model reached only 0.27 UI at
+   slow, so gain alone was not the fix. A switched shelf across the degeneration (5.2 kohm and
+   2.4 pF, zero near 11 MHz, closed by every boosting code) equalises the tail and gives 37.0 mV and
+   0.455 UI at slow and 52.7 mV and 0.574 UI at fast. The attempts, with eye and width at slow and
+   fast (model, quick reruns of the CTLE on stored block runs, checked by full runs within 0.2 mV):
+
+   - 3.8 kohm, 2.4 pF, 24 um switches: 41.4 mV, 0.485 UI and 60.5 mV, 0.564 UI.
+   - 2.6 kohm: 46.1 mV, 0.473 UI and 63.3 mV, 0.581 UI, but the short channel moved to code 0 at
+     slow with 0.311 UI.
+   - 1.35 pF and 3.7 pF: 40.9 mV both at slow, so the zero's place matters little.
+   - 3.5 kohm with 12 um switches and wire loads (full runs): 41.8 mV, 0.486 UI and 61.3 mV,
+     0.565 UI.
+   - 5.2 kohm (kept): 37.0 mV, 0.455 UI and 52.7 mV, 0.574 UI.
+
+eTI-MTA gain falls with a strong shelf
+   Better tail equalisation removes the worst-case sequences that the code avoids, so the middle
+   eye's gain over uncoded data fell from 27 to 48 % to 9.25 % at fast with a 3.5 kohm shelf. The
+   shelf is held at about 0.5 dB (5.2 kohm), which keeps the gain at 11.3 to 14.3 % at the four
+   corners and gives up about 5 mV of slow eye against the 3.5 kohm shelf.
+
+Shelf switches lift code 0
+   The shelf switches' off-state capacitance raised the code-0 boost at slow from 0.46 to 0.64 dB
+   with 24 um switches. They are 12 um, which leaves 0.63 dB at slow (limit 1 dB).
+
 Logic
 -----
 
@@ -173,9 +263,17 @@ Word phase after training
    The model's deserialiser counts ck_even edges from its release at dly 64 and loses one whenever
    the delay steps back, so its word phase after training differs from a fresh release at the
    trained delay. With a fresh release the trained slip framed the transistor lane 12 symbols off
-   at tt and slow. The lane now takes the word phase from the trained slip and the model's pulse
-   and releases its receiver one UI ahead of the model's ck_even edge. The logic should report the
-   word phase itself.
+   at tt and slow. A first fix derived the phase from the trained slip and the model's pulse. The
+   logic now reports it: on each transmit word launch the deserialiser holds the ck_even pair it
+   takes at the third edge after it, and WORD_PHASE keeps that pair from the moment framing
+   succeeds. The lane starts its word clock on the strobe this names and releases its receiver one
+   UI ahead of that ck_even edge.
+
+Short-channel lane framed wrongly
+   The strobe delay was measured through the long channel, whose flight is about 4.5 ns longer than
+   the short channel's, so a short-channel lane took the wrong ck_even edges and framed wrongly. The
+   strobe path is now measured through the channel the lane runs, and the model bench keeps the long
+   one, whose budget uses only the delay steps.
 
 Fault slicer inside the trim range
    The calibration-failure case planted +80 mV on one slicer. With the front end from block

@@ -13,7 +13,7 @@ Q_TARGET = -float(ndtri(TARGET_BER))  # 7.03, one-sided Gaussian tail at 1e-12
 SLICER_GAMMA = 1.0          # channel noise factor of the short input devices, above the long-channel 2/3
 OFFSET_ALLOWANCE = 2e-3     # V, majority noise of the 16-decision search and the common-mode shift from cal
 JITTER_RMS = 2e-12          # s, random jitter of the sampling edge against the data
-RESET_SKEW_CODE = 8
+RESET_SKEW_CODE = 16
 
 
 # NOISE

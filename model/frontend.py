@@ -13,7 +13,7 @@ OFFSET_SEED = 5
 
 # key, count (None for the pulse, whose length is free above 55 UI)
 KEYS = (("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1), ("refdac_uv", 128),
-        ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 16), ("noise_uv", 1),
+        ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 32), ("noise_uv", 1),
         ("slicer_offset_uv", SLICERS))
 
 

@@ -8,7 +8,7 @@ BOOST_CODES = range(8)
 REFDAC_CODES = 128
 TRIM_MAGNITUDES = 64
 DELAY_CODES = 128
-SKEW_CODES = 16
+SKEW_CODES = 32
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,7 @@ class BlockFigures:
     # THRESHOLDS AND TIMING
     refdac_transfer: np.ndarray  # refp - refn at codes 0..127
     even_delay: np.ndarray       # launching edge of a rising strobe transition to its ck_even edge, dly 0..127
-    odd_spacing: np.ndarray      # ck_even edge to the next ck_odd edge, skew 0..15
+    odd_spacing: np.ndarray      # ck_even edge to the next ck_odd edge, skew 0..31
 
     def __post_init__(self):
         problems = []

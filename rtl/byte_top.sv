@@ -34,7 +34,7 @@ module byte_top #(
   output logic [LANES*42-1:0]  trim,
   output logic [LANES*21-1:0]  vref,
   output logic [6:0]           dly,
-  output logic [3:0]           skew
+  output logic [4:0]           skew
 );
 
   // Symbol k of the marker sits in bits 2k+1:2k as a level. The pair 3, 3 at its start cannot
@@ -62,7 +62,9 @@ module byte_top #(
   logic [LANES*42-1:0]    train_trim;
   logic [LANES*21-1:0]    train_vref;
   logic [6:0]             train_dly;
-  logic [3:0]             train_skew, train_slip;
+  logic [4:0]             train_skew;
+  logic [3:0]             train_slip;
+  logic                   framed;
   logic [7:0]             status;
   logic [3:0]             step_fail;
   logic [LANES*6-1:0]     cal_fail;
@@ -78,6 +80,9 @@ module byte_top #(
   logic [31:0]            coded [0:DATA_LANES-1];
   logic [7:0]             flag_pairs [0:DATA_LANES-1];   // {F2, F4} of group g in bits 2g+1:2g
   logic [31:0]            sent [0:LANES-1];
+  logic                   core_word;
+  logic [2:0]             core_word_sync;
+  logic                   tx_word;            // ck0 side, flips as symbol 0 of each word leaves
 
   // RECEIVE
   logic                   rx_valid;
@@ -85,6 +90,7 @@ module byte_top #(
   logic [LANES*32-1:0]    rx_symbols;
   logic [LANES*16-1:0]    rx_bubbles;
   logic                   rx_overflow;
+  logic [2:0]             rx_word_phase;
   logic [LANES-1:0]       marker_seen, bubble_seen;
   logic [31:0]            decoded [0:DATA_LANES-1];
   wire  [LANES*16-1:0]    errors;
@@ -98,9 +104,9 @@ module byte_top #(
     .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
     .start, .prbs, .bypass, .tx_en, .marker, .confirm, .clear_errors, .timing_write,
     .ctle_boost, .lvl_trim, .lvl_top, .trim, .vref, .dly, .skew, .slip,
-    .train_drive, .train_trim, .train_vref, .train_dly, .train_skew, .train_slip,
+    .train_drive, .train_trim, .train_vref, .train_dly, .train_skew, .train_slip, .framed,
     .status, .step_fail, .cal_fail, .no_eye, .step_cycles,
-    .errors, .bubble_count, .locked, .overflow(rx_overflow)
+    .errors, .bubble_count, .locked, .overflow(rx_overflow), .rx_word_phase
   );
 
   train_seq #(.LANES(LANES), .DATA_LANES(DATA_LANES)) training (
@@ -110,7 +116,7 @@ module byte_top #(
     .checker_errors(errors), .checker_locked(locked), .checker_clear(train_clear),
     .trim_in(trim), .vref_in(vref), .dly_in(dly), .skew_in(skew), .slip_in(slip),
     .drive(train_drive), .cal, .trim(train_trim), .vref(train_vref),
-    .dly(train_dly), .skew(train_skew), .slip(train_slip),
+    .dly(train_dly), .skew(train_skew), .slip(train_slip), .framed,
     .status, .step_fail, .cal_fail, .no_eye, .step_cycles
   );
 
@@ -202,13 +208,35 @@ module byte_top #(
     );
   end
 
+  // TRANSMIT WORD MARK
+
+  // The same synchroniser as the gearboxes', so tx_word flips at the ck0 edge where they take
+  // symbols 0 to 3 of a new core word.
+  always_ff @(posedge core_clk or negedge rst_n) begin
+    if (!rst_n)
+      core_word <= 1'b0;
+    else
+      core_word <= ~core_word;
+  end
+
+  always_ff @(posedge ck0 or negedge rst_n) begin
+    if (!rst_n) begin
+      core_word_sync <= 3'b000;
+      tx_word        <= 1'b0;
+    end else begin
+      core_word_sync <= {core_word_sync[1:0], core_word};
+      if (core_word_sync[2] ^ core_word_sync[1])
+        tx_word <= ~tx_word;
+    end
+  end
+
   // RECEIVE
 
   rx_deser #(.LANES(LANES)) deserialiser (
-    .ck_even, .rx_rst_n, .decisions,
+    .ck_even, .rx_rst_n, .decisions, .tx_word,
     .core_clk, .rst_n, .slip,
     .word_valid(rx_valid), .raw(rx_raw), .symbols(rx_symbols), .bubbles(rx_bubbles),
-    .overflow(rx_overflow)
+    .overflow(rx_overflow), .word_phase(rx_word_phase)
   );
 
   for (genvar lane = 0; lane < LANES; lane++) begin : g_frame

@@ -34,7 +34,7 @@ module regs #(
   output logic [LANES*42-1:0]    trim,          // slicer lane*6 + phase*3 + threshold, 7 bits each
   output logic [LANES*21-1:0]    vref,          // refdac lane*3 + threshold, 7 bits each
   output logic [6:0]             dly,
-  output logic [3:0]             skew,
+  output logic [4:0]             skew,
   output logic [3:0]             slip,
 
   // TRAINING
@@ -42,8 +42,9 @@ module regs #(
   input  logic [LANES*42-1:0]    train_trim,
   input  logic [LANES*21-1:0]    train_vref,
   input  logic [6:0]             train_dly,
-  input  logic [3:0]             train_skew,
+  input  logic [4:0]             train_skew,
   input  logic [3:0]             train_slip,
+  input  logic                   framed,        // one cycle, training chose its slip
 
   // STATUS
   input  logic [7:0]             status,
@@ -54,7 +55,8 @@ module regs #(
   input  logic [LANES*16-1:0]    errors,
   input  logic [LANES*16-1:0]    bubble_count,
   input  logic [LANES-1:0]       locked,
-  input  logic                   overflow
+  input  logic                   overflow,
+  input  logic [2:0]             rx_word_phase  // deserialiser's word phase, synchronised
 );
 
   // ADDRESS MAP
@@ -72,6 +74,7 @@ module regs #(
   localparam logic [7:0] CAL_FAIL_1 = 8'h0b;
   localparam logic [7:0] NO_EYE     = 8'h0c;
   localparam logic [7:0] LOCKED     = 8'h0d;
+  localparam logic [7:0] WORD_PHASE = 8'h0e;  // read only
   localparam logic [7:0] CYCLES     = 8'h10;  // four words
   localparam logic [7:0] TRIM       = 8'h20;  // lane*8 + slicer
   localparam logic [7:0] VREF       = 8'h70;  // lane*4 + threshold
@@ -81,6 +84,7 @@ module regs #(
   logic [5:0]  control;
   logic [31:0] read_next;
   logic [59:0] cal_fail_wide;
+  logic [2:0]  word_phase;
 
   assign {confirm, marker, tx_en, bypass, prbs} = control[5:1];
   assign cal_fail_wide = 60'(cal_fail);
@@ -100,8 +104,9 @@ module regs #(
       for (int lane = 0; lane < LANES; lane++)
         vref[lane*21 +: 21] <= {VREF_HIGH, VREF_MID, VREF_LOW};
       dly          <= 7'd64;
-      skew         <= 4'd8;
+      skew         <= 5'd16;
       slip         <= 4'd0;
+      word_phase   <= 3'd0;
     end else begin
       start        <= write && address == CTRL && write_data[0];
       clear_errors <= write && address == CLEAR;
@@ -117,6 +122,9 @@ module regs #(
         endcase
       end
 
+      if (framed)
+        word_phase <= rx_word_phase;
+
       if (train_drive) begin
         trim <= train_trim;
         vref <= train_vref;
@@ -127,7 +135,7 @@ module regs #(
         if (address == DLY)
           dly <= write_data[6:0];
         if (address == SKEW)
-          skew <= write_data[3:0];
+          skew <= write_data[4:0];
         if (address == SLIP)
           slip <= write_data[3:0];
         for (int lane = 0; lane < LANES; lane++) begin
@@ -152,7 +160,7 @@ module regs #(
       LVL_TRIM:   read_next = {27'd0, lvl_trim};
       LVL_TOP:    read_next = {29'd0, lvl_top};
       DLY:        read_next = {25'd0, dly};
-      SKEW:       read_next = {28'd0, skew};
+      SKEW:       read_next = {27'd0, skew};
       SLIP:       read_next = {28'd0, slip};
       STATUS:     read_next = {23'd0, overflow, status};
       STEP_FAIL:  read_next = {28'd0, step_fail};
@@ -160,6 +168,7 @@ module regs #(
       CAL_FAIL_1: read_next = {4'd0, cal_fail_wide[59:32]};
       NO_EYE:     read_next = 32'(no_eye);
       LOCKED:     read_next = 32'(locked);
+      WORD_PHASE: read_next = {29'd0, word_phase};
       default: ;
     endcase
     for (int k = 0; k < 4; k++)

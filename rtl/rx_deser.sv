@@ -10,6 +10,7 @@ module rx_deser #(
   input  logic                  ck_even,      // 600 MHz from the delay line
   input  logic                  rx_rst_n,     // asynchronous; the word clock starts at the first ck_even edge after release
   input  logic [LANES*6-1:0]    decisions,    // slicer lane*6 + phase*3 + threshold, phase 0 even
+  input  logic                  tx_word,      // ck0 side, flips as symbol 0 of each transmit word leaves
 
   // CORE SIDE
   input  logic                  core_clk,
@@ -19,7 +20,8 @@ module rx_deser #(
   output logic [LANES*48-1:0]   raw,          // unslipped, lane*48 + symbol*3 + threshold, even slicers on even symbols
   output logic [LANES*32-1:0]   symbols,      // slipped, lane*32: bit 2k is the MSB of symbol k, bit 2k+1 its LSB
   output logic [LANES*16-1:0]   bubbles,      // slipped, lane*16 + symbol
-  output logic                  overflow      // sticky, a word was lost at a full FIFO
+  output logic                  overflow,     // sticky, a word was lost at a full FIFO
+  output logic [2:0]            word_phase    // pair taken at the third ck_even edge after a transmit word leaves
 );
 
   localparam int WORD_BITS = LANES * 48;
@@ -47,6 +49,10 @@ module rx_deser #(
   logic                   fifo_valid;
   logic [WORD_BITS-1:0]   fifo_word;
   logic [WORD_BITS-1:0]   previous;
+
+  logic [2:0]             tx_word_sync;
+  logic [2:0]             phase_held;
+  logic [2:0]             phase_sync1, phase_sync2;
 
   // STROBE SIDE: PAIRS INTO WORDS
 
@@ -78,6 +84,35 @@ module rx_deser #(
 
   // The word clock rises four ck_even cycles after each new word, halfway through its hold.
   assign word_clk = pair_count[2];
+
+  // WORD PHASE AGAINST THE TRANSMITTER
+
+  // ck0 and ck_even are mesochronous at a phase set by the channel and the delay line, so a
+  // transmit word edge within a flop's aperture of a ck_even edge can move the held pair by one.
+  always_ff @(posedge ck_even or negedge rx_rst_n) begin
+    if (!rx_rst_n) begin
+      tx_word_sync <= '0;
+      phase_held   <= '0;
+    end else begin
+      tx_word_sync <= {tx_word_sync[1:0], tx_word};
+      if (tx_word_sync[2] != tx_word_sync[1])
+        phase_held <= pair_count;
+    end
+  end
+
+  // The held pair changes only when the word clock loses an edge while the delay moves, and
+  // the core side reads it words after the delay last moved, so plain synchroniser flops serve.
+  always_ff @(posedge core_clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      phase_sync1 <= '0;
+      phase_sync2 <= '0;
+    end else begin
+      phase_sync1 <= phase_held;
+      phase_sync2 <= phase_sync1;
+    end
+  end
+
+  assign word_phase = phase_sync2;
 
   // FIFO WRITE SIDE
 

@@ -17,7 +17,7 @@ module train_seq #(
   parameter int MIN_MARKERS    = 2,
   parameter int CAL_LIMIT      = 4096,      // time-outs in core cycles
   parameter int SEARCH_LIMIT   = 1 << 19,
-  parameter int SKEW_LIMIT     = 1 << 17,
+  parameter int SKEW_LIMIT     = 1 << 18,
   parameter int FRAME_LIMIT    = 1 << 14,
   parameter int CONFIRM_LIMIT  = 1 << 20
 ) (
@@ -42,15 +42,16 @@ module train_seq #(
   input  logic [LANES*42-1:0]   trim_in,         // register values, taken at the start
   input  logic [LANES*21-1:0]   vref_in,
   input  logic [6:0]            dly_in,
-  input  logic [3:0]            skew_in,
+  input  logic [4:0]            skew_in,
   input  logic [3:0]            slip_in,
   output logic                  drive,
   output logic                  cal,
   output logic [LANES*42-1:0]   trim,
   output logic [LANES*21-1:0]   vref,
   output logic [6:0]            dly,
-  output logic [3:0]            skew,
+  output logic [4:0]            skew,
   output logic [3:0]            slip,
+  output logic                  framed,          // one cycle, exactly one slip passed
 
   // STATUS
   output logic [7:0]            status,          // waiting, step[2:0], failure, no_frame, timeout, done
@@ -91,7 +92,7 @@ module train_seq #(
   logic [6:0]  work_vref  [0:PAIRS-1];
   logic [6:0]  start_vref [0:PAIRS-1];
   logic [6:0]  work_dly;
-  logic [3:0]  work_skew;
+  logic [4:0]  work_skew;
   logic [3:0]  work_slip;
 
   // REFERENCE
@@ -130,7 +131,7 @@ module train_seq #(
   logic [6:0]         best_dly;
 
   // SKEW
-  logic [4:0]         skew_iterations;
+  logic [5:0]         skew_iterations;
   logic               edge_down, found_even, found_odd, any_error_even, any_error_odd;
   logic signed [8:0]  left_even, right_even, left_odd, right_odd;
 
@@ -363,6 +364,7 @@ module train_seq #(
       drive           <= 1'b0;
       cal             <= 1'b0;
       checker_clear   <= 1'b0;
+      framed          <= 1'b0;
       for (int s = 0; s < SLICERS; s++) begin
         work_trim[s]      <= '0;
         cal_low[s]        <= '0;
@@ -421,6 +423,7 @@ module train_seq #(
       frame_bubble    <= '0;
     end else begin
       checker_clear <= 1'b0;
+      framed        <= 1'b0;
 
       // TIME-OUT
       if (step != 3'd0 && state != FRAME_WAIT) begin
@@ -823,8 +826,8 @@ module train_seq #(
             wait_count <= '0;
             if (difference <= 10'sd2 && difference >= -10'sd2) begin
               state <= SKEW_CENTRE;
-            end else if (skew_iterations == 5'd16 || (difference > 0 && work_skew == 4'd15)
-                         || (difference < 0 && work_skew == 4'd0)) begin
+            end else if (skew_iterations == 6'd32 || (difference > 0 && work_skew == 5'd31)
+                         || (difference < 0 && work_skew == 5'd0)) begin
               skew_failed <= 1'b1;
               state <= SKEW_CENTRE;
             end else begin
@@ -915,6 +918,7 @@ module train_seq #(
             if (passes == 5'd1 && frame_lane != '0) begin
               work_slip <= first;
               no_frame  <= 1'b0;
+              framed    <= 1'b1;
             end else begin
               work_slip <= '0;
               no_frame  <= 1'b1;

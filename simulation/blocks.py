@@ -51,7 +51,7 @@ SLICER_READ = 1.45e-9       # first decision read here, held by the SR latch
 
 # Delay line and strobe
 ANCHOR_DELAY_CODE = 64
-ANCHOR_SKEW_CODE = 8
+ANCHOR_SKEW_CODE = 16
 STROBE_WORDS = 7             # the strobe receiver's delay still drifts about 3 ps a period at the end
 STROBE_STEP = 20e-12
 DLINE_STOP_PERIODS = (3.6, 4.4)  # runs below and from dly 64, in strobe periods
@@ -457,7 +457,7 @@ def slicer_inputs(setting, mid, folder_name="slicer_inputs"):
             "Vsource source 0 dc 0.4", "XRsource source pad 0 rppd w=20u l=2.8u b=0 m=1",
             *receiver_front("pad", "rx", boost=0)[1:],
             "Xpad_rx pad core_rx vdd_rx 0 pad",
-            f"Xref {rails(64, 7, 'vdd_rx')} refp refn vdd_rx 0 refdac"]
+            f"Xref {rails(64, 7, 'vdd_rx')} refp refn vcm_rx vdd_rx 0 refdac"]
     control = mid_level_lines(mid) + ["op", "echo common = $&v(vcm_rx)", "echo refp = $&v(refp)",
                                       "echo refn = $&v(refn)", "echo pad_mid = $&v(pad)"]
     log = spice.run(deck(f"maeslice slicer input levels, corner {setting.corner.name}", body, control),
@@ -549,8 +549,9 @@ def slicer_figures(inputs, after_zero, after_one):
 def refdac(setting):
     """refp - refn of one refdac at every code, from operating points."""
     vdd = setting.corner.vdd
+    # The refdac centres its chains on the CTLE's common-mode tap, here a source at 0.30 V.
     body = [setting.includes(), "Vrx vdd_rx 0 {vdd}", *[f"Vc{index} c{index} 0 0" for index in range(7)],
-            "Xdac c0 c1 c2 c3 c4 c5 c6 refp refn vdd_rx 0 refdac"]
+            "Vcm vcm 0 0.3", "Xdac c0 c1 c2 c3 c4 c5 c6 refp refn vcm vdd_rx 0 refdac"]
     control = []
     previous = 0
     for code in range(REFDAC_CODES):
@@ -570,7 +571,7 @@ def refdac(setting):
 # Pairs that added under 0.5 ps at tt, (2, 1), (1, 5) and (0, 4), are left out.
 DLINE_PAIRS = ((6, 3), (6, 2), (3, 2), (6, 1), (5, 0))
 DLINE_CHECKS = (127, 63)
-SKEW_PROBES = (0, 4, 8, 12, 15)
+SKEW_PROBES = (0, 8, 16, 24, 31)
 
 
 def dline_codes():
@@ -628,7 +629,7 @@ def dline(setting, pairs, stop_periods):
     vectors = []
     for index, (code, skew) in enumerate(pairs):
         body += [f"Xbuf{index} in{index} src vdd_bench 0 sg13g2_buf_4",
-                 f"Xdl{index} in{index} {rails(code, 7, 'vdd_srx')} {rails(skew, 4, 'vdd_srx')} even{index} odd{index} "
+                 f"Xdl{index} in{index} {rails(code, 7, 'vdd_srx')} {rails(skew, 5, 'vdd_srx')} even{index} odd{index} "
                  "vdd_srx 0 dline",
                  *clock_load(f"even{index}", f"even{index}"), *clock_load(f"odd{index}", f"odd{index}")]
         vectors += [f"v(in{index})", f"v(even{index})", f"v(odd{index})"]
@@ -671,7 +672,7 @@ def channel_delay(channel):
 
 def strobe_path(setting, codes, channel="long"):
     """Record of the strobe from the real transmitter through the channel, the strobe receiver
-    and the delay line at dly 64 and skew 8, for `strobe_delay`."""
+    and the delay line at dly 64 and skew 16, for `strobe_delay`."""
     vdd = setting.corner.vdd
     words = [[0, 3, 0, 3]] * STROBE_WORDS
     stop = FIRST_CK0 + STROBE_WORDS * WORD
@@ -682,7 +683,7 @@ def strobe_path(setting, codes, channel="long"):
                    f"Xbuf_{name} {name} src_{name} vdd_bench 0 sg13g2_buf_8"]
     body = [setting.includes([channel]), *SUPPLIES, "Vsrx vdd_srx 0 {vdd}", *clocks, *data_sources(words, vdd),
             transmitter(codes, "txpad"), f"Xch txpad pad channel_{channel}",
-            f"Xsrx pad bias_strobe {rails(ANCHOR_DELAY_CODE, 7, 'vdd_srx')} {rails(ANCHOR_SKEW_CODE, 4, 'vdd_srx')} "
+            f"Xsrx pad bias_strobe {rails(ANCHOR_DELAY_CODE, 7, 'vdd_srx')} {rails(ANCHOR_SKEW_CODE, 5, 'vdd_srx')} "
             "ck_even ck_odd vdd_srx 0 dqs_rx",
             "Xbias bias_ctle bias_strobe vref_pad vdd_rx 0 bias",
             *clock_load("ck_even", "even"), *clock_load("ck_odd", "odd")]
@@ -749,11 +750,14 @@ def front_end(setting):
     return codes, far_end_levels(setting, codes)
 
 
-def measure(setting, workers=WORKERS):
+def measure(setting, workers=WORKERS, strobe_channel="long"):
     """Every block figure of one corner, with up to `workers` ngspice runs side by side.
 
-    Returns the filled BlockFigures and a dict of the extra figures the bench prints.
+    The strobe path, and so even_delay, runs through `strobe_channel`. Returns the filled
+    BlockFigures and a dict of the extra figures the bench prints.
     """
+    if strobe_channel not in CHANNELS:
+        raise MeasurementError(f"no channel {strobe_channel!r} for the strobe path")
     with ProcessPoolExecutor(max_workers=workers) as pool:
         first = pool.submit(timed, front_end, setting)
         lines = [pool.submit(timed, dline, setting, pairs, stop) for pairs, stop in dline_runs()]
@@ -763,7 +767,7 @@ def measure(setting, workers=WORKERS):
         jobs = {"ctle": pool.submit(timed, ctle, setting, mid),
                 "slicer0": pool.submit(timed, slicer_after, setting, mid, 0),
                 "slicer1": pool.submit(timed, slicer_after, setting, mid, 1),
-                "strobe": pool.submit(timed, strobe_path, setting, codes),
+                "strobe": pool.submit(timed, strobe_path, setting, codes, strobe_channel),
                 **{f"pulse_{channel}": pool.submit(timed, pad_pulse, setting, codes, channel) for channel in CHANNELS}}
         results = {name: job.result() for name, job in jobs.items()}
         cpu = {name: seconds for name, (_, seconds) in results.items()}
@@ -782,8 +786,8 @@ def measure(setting, workers=WORKERS):
     delays = delay_table({code: value[0] for (code, skew), value in measured.items() if skew == ANCHOR_SKEW_CODE})
     anchor = measured[(ANCHOR_DELAY_CODE, ANCHOR_SKEW_CODE)][0]
     # a far-end rising edge crosses mid level about half a UI before the pulse of its symbol peaks
-    flight = (np.argmax(pad_pulses["long"]) / PER_UI - 0.5) * UI
-    path = strobe_delay(strobe_table, setting.corner.vdd, channel_delay("long"), anchor, flight)
+    flight = (np.argmax(pad_pulses[strobe_channel]) / PER_UI - 0.5) * UI
+    path = strobe_delay(strobe_table, setting.corner.vdd, channel_delay(strobe_channel), anchor, flight)
     even_delay = path + delays - delays[ANCHOR_DELAY_CODE]
     skews = [measured[(ANCHOR_DELAY_CODE, skew)][1] for skew in SKEW_PROBES]
     odd_spacing = np.interp(np.arange(SKEW_CODES), SKEW_PROBES, skews)
@@ -801,7 +805,8 @@ def measure(setting, workers=WORKERS):
         trim_transfer=slicer_result["transfer"], refdac_transfer=transfer,
         even_delay=even_delay, odd_spacing=odd_spacing)
     extra = {"codes": codes, "ctle_common": ctle_figures["common"], "slicer": slicer_result, "cpu": cpu,
-             "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path}
+             "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path,
+             "strobe_channel": strobe_channel}
     return figures, extra
 
 
@@ -858,8 +863,8 @@ def printed(figures, extra):
         values[f"dline_table_error_code{code}_ps"] = 1e12 * error
     values["even_shift_over_skew_ps"] = 1e12 * (max(extra["even_at_skew"]) - min(extra["even_at_skew"]))
     values["odd_spacing_skew0_ps"] = 1e12 * figures.odd_spacing[0]
-    values["odd_spacing_skew8_ps"] = 1e12 * figures.odd_spacing[ANCHOR_SKEW_CODE]
-    values["odd_spacing_skew15_ps"] = 1e12 * figures.odd_spacing[-1]
+    values["odd_spacing_skew16_ps"] = 1e12 * figures.odd_spacing[ANCHOR_SKEW_CODE]
+    values["odd_spacing_skew31_ps"] = 1e12 * figures.odd_spacing[-1]
     values["skew_range_ps"] = 1e12 * (figures.odd_spacing[-1] - figures.odd_spacing[0])
     values["skew_step_max_ps"] = 1e12 * np.abs(np.diff(figures.odd_spacing)).max()
     for name, seconds in extra["cpu"].items():

@@ -24,6 +24,7 @@ SETTLE_WORDS = 4       # sent while the strobe receiver settles, ahead of the wo
 CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
+PHASE_GUARD = 2e-12    # the model places its strobe edges to the whole ps
 DESER_SOURCES = [rtl.RTL / "rx_deser.sv", rtl.RTL / "eti_mta_dec.sv", rtl.RTL / "prbs7.sv",
                  rtl.TB / "lane_deser_tb.sv"]
 
@@ -71,7 +72,7 @@ def data_sources(words, vdd):
 
 
 def check_codes(codes):
-    widths = {"lvl_trim": 5, "lvl_top": 3, "boost": 3, "dly": 7, "skew": 4}
+    widths = {"lvl_trim": 5, "lvl_top": 3, "boost": 3, "dly": 7, "skew": 5}
     for name, width in widths.items():
         if name not in codes or not 0 <= int(codes[name]) < 2 ** width:
             raise ValueError(f"code {name} = {codes.get(name)!r} is missing or outside {width} bits")
@@ -104,7 +105,7 @@ def lane_deck(corner, netlist_path, words, codes, record, stop, channel="long"):
              "Xstx 0 vdd_stx 0 vdd_stx 0 vdd_stx 0 vdd_stx ck0 ck90 ck180 ck270 vdd_stx "
              f"{rails(codes['lvl_trim'], 5, 'vdd_stx')} {rails(codes['lvl_top'], 3, 'vdd_stx')} stxpad vdd_stx 0 dq_tx",
              f"Xsch stxpad srxpad channel_{channel}",
-             f"Xsrx srxpad bias_strobe {rails(codes['dly'], 7, 'vdd_srx')} {rails(codes['skew'], 4, 'vdd_srx')} "
+             f"Xsrx srxpad bias_strobe {rails(codes['dly'], 7, 'vdd_srx')} {rails(codes['skew'], 5, 'vdd_srx')} "
              "ck_even ck_odd vdd_srx 0 dqs_rx",
              "Xbias bias_ctle bias_strobe vref_pad vdd_bias 0 bias",
              "",
@@ -331,6 +332,24 @@ def first_capture(even_delay, dly, release):
     return edge, edge - 2 * UI
 
 
+def word_start_strobe(word_phase, delay, guard=PHASE_GUARD):
+    """Strobe number, modulo 8, of the ck_even edges that take pair 0 of a word, from the logic's word phase.
+
+    Strobe s rises with symbol 2s + 1 counted from symbol 0 of a transmit word, and its ck_even
+    edge follows it by `delay`. The logic reports the pair it takes at the third ck_even edge
+    after symbol 0 of a transmit word leaves. An edge within `guard` of that launch could fall
+    on either side of it in the model, so it raises.
+    """
+    if not 0 <= int(word_phase) < 8:
+        raise MeasurementError(f"word phase {word_phase} is not a pair of the word")
+    strobe = int(np.floor((-delay - UI) / (2 * UI))) + 1
+    after = (2 * strobe + 1) * UI + delay
+    if after < guard or after > 2 * UI - guard:
+        raise MeasurementError(f"a ck_even edge lies {1e12 * min(after, 2 * UI - after):.1f} ps from the launch "
+                               "of a transmit word, so the word phase names no single strobe")
+    return (strobe + 2 - int(word_phase)) % 8
+
+
 def predicted_offset(pulse, per_ui, sampled):
     """Sent symbol whose pulse peak lies nearest a sampling instant, in the model."""
     pulse = np.asarray(pulse, dtype=float)
@@ -340,24 +359,24 @@ def predicted_offset(pulse, per_ui, sampled):
     return int(round((sampled - peak) / UI))
 
 
-def lane_plan(pulse, per_ui, even_delay, dly, slip, release, lead=4 * SETTLE_WORDS):
+def lane_plan(pulse, per_ui, even_delay, dly, slip, word_phase, release, lead=4 * SETTLE_WORDS):
     """Run length that holds CHECK_WORDS whole words after the trained slip, as the model predicts them.
 
-    Times count from the launch of the reference symbol, which has `lead` symbols sent before
-    it. Returns the predicted stream offset (in symbols from the first one sent), the ck_even
-    edge that starts the word clock, the strobe periods it lies after the first edge past the
-    release, the end of the run and the symbols to send from the reference on. A transistor
-    lane that lags the model by a few symbols still fits, thanks to the spare symbols.
+    Times count from the launch of the reference symbol, symbol 0 of a transmit word with
+    `lead` symbols sent before it. Returns the predicted stream offset (in symbols from the
+    first one sent), the ck_even edge that starts the word clock, the strobe periods it lies
+    after the first edge past the release, the end of the run and the symbols to send from the
+    reference on. A transistor lane that lags the model by a few symbols still fits, thanks to
+    the spare symbols.
     """
     capture_edge, before = first_capture(even_delay, dly, release)
+    delay = float(np.asarray(even_delay, dtype=float)[dly])
     offset = predicted_offset(pulse, per_ui, before) + lead
 
-    # Training ends with the marker at symbol 0 of the slipped word, but the model's word clock
-    # may have lost ck_even edges while the delay moved back, so the word phase it ended with
-    # is taken from the slip: the lane's word clock starts that many strobe periods later.
-    if (slip + offset) % 2:
-        raise MeasurementError(f"slip {slip} and the model's first sampled symbol {offset} differ in parity")
-    pairs = (-(slip + offset)) % 16 // 2
+    # The model's word clock may have lost ck_even edges while the delay moved back, so the lane
+    # starts its own on the strobe where the logic reports the model's words started.
+    strobe = int(round((capture_edge - delay - UI) / (2 * UI)))
+    pairs = (word_start_strobe(word_phase, delay) - strobe) % 8
     capture_edge += pairs * 2 * UI
     offset += 2 * pairs
     first = 1
@@ -366,7 +385,7 @@ def lane_plan(pulse, per_ui, even_delay, dly, slip, release, lead=4 * SETTLE_WOR
     stream = 16 * (first + CHECK_WORDS - 1) + slip + SPARE_SYMBOLS
     last_edge = capture_edge + (-(-stream // 2) - 1) * 2 * UI
     return {"offset": offset, "first_capture": capture_edge, "pairs": pairs, "stop": last_edge + UI,
-            "data_symbols": int(np.ceil(last_edge / UI)) + 8}
+            "data_symbols": int(np.ceil(last_edge / UI)) + 8, "model_frame_offset": (slip + offset) % 16}
 
 
 def launch_time(table, vdd, word=SETTLE_WORDS):
@@ -444,7 +463,8 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     codes = lane_codes(training, boost, level_codes)
     slip = int(training["slip"])
     pulse = slicer_pulse(figures, channel, boost)
-    plan = lane_plan(pulse, figures.per_ui, figures.even_delay, codes["dly"], slip, release)
+    plan = lane_plan(pulse, figures.per_ui, figures.even_delay, codes["dly"], slip, int(training["word_phase"]),
+                     release)
 
     # WORDS AND TRANSIENT
     words, flags = rtl.lane_tx(SETTLE_WORDS - (-plan["data_symbols"] // 4), folder / "rtl_tx")
@@ -475,7 +495,8 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     power = lane_power(table, vdd, launch + lane_release, table["time"][-1])
 
     outcome.update(codes=codes, slip=slip, launch=launch, predicted_offset=plan["offset"], lane_release=lane_release,
-                   word_phase=plan["pairs"],
+                   word_phase=int(training["word_phase"]), word_phase_periods=plan["pairs"],
+                   model_frame_offset=plan["model_frame_offset"],
                    capture_error=float(outcome["first_capture"] - launch - plan["first_capture"]),
                    transistor_margin=transistor, model_margin=model, worst_threshold=worst_threshold,
                    worst_time=float(outcome["sampling_times"][worst_edge] - launch),
@@ -525,7 +546,9 @@ def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, rele
                  "words_checked"):
         printed[name] = result[name]
     printed["lane_release_ps"] = 1e12 * result["lane_release"]
-    printed["word_phase_periods"] = result["word_phase"]
+    printed["word_phase"] = result["word_phase"]
+    printed["word_phase_periods"] = result["word_phase_periods"]
+    printed["model_frame_offset"] = result["model_frame_offset"]
     printed["capture_edge_error_ps"] = 1e12 * result["capture_error"]
     printed["stream_offset"] = result["offset"]
     printed["model_stream_offset"] = result["predicted_offset"]

@@ -1,16 +1,26 @@
 import numpy as np
 
-from simulation.waveform import MeasurementError, latched_bits
+from simulation.waveform import MeasurementError, sample
 
 
-def ones_count(time, q, edges, vdd, skip, count):
-    """Ones among `count` decisions of a clocked latch, after `skip` decisions at the start."""
-    if skip < 0 or count < 1:
-        raise MeasurementError("a count needs one or more decisions and no negative skip")
-    if len(edges) < skip + count + 1:
-        raise MeasurementError(f"{len(edges)} clock edges hold fewer than {skip + count} decisions")
-    decided = latched_bits(time, q, edges[:skip + count + 1], vdd)
-    return int(np.count_nonzero(decided[skip:]))
+def held_decisions(time, q, edges, vdd, hold):
+    """Decisions of a clocked latch, each read `hold` after its edge while the SR latch holds it.
+
+    An output between 20 % and 80 % of the supply at the read is a decision that has not
+    resolved, and raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not len(edges) or hold <= 0:
+        raise MeasurementError("decisions need one or more clock edges and a positive hold time")
+    levels = sample(time, q, edges + hold) / vdd
+    if np.any((levels > 0.2) & (levels < 0.8)):
+        raise MeasurementError(f"a decision had not resolved {hold * 1e12:.0f} ps after its edge")
+    return levels > 0.5
+
+
+def ones_count(time, q, edges, vdd, hold):
+    """Ones among the decisions of a clocked latch at the given edges."""
+    return int(np.count_nonzero(held_decisions(time, q, edges, vdd, hold)))
 
 
 def toggle_offset(levels, decisions, tolerance=0.1):
@@ -44,6 +54,41 @@ def toggle_offset(levels, decisions, tolerance=0.1):
     if wrong[split] > tolerance * len(levels):
         raise MeasurementError(f"{wrong[split]} of {len(levels)} decisions disagree with any single toggle level")
     return (levels[split - 1] + levels[split]) / 2
+
+
+class Bisection:
+    """Probe levels for one slicer's toggle point within +-span.
+
+    Each probe is the middle of the bracket found so far, less the difference between the level
+    aimed at and the level read on the probe before, clipped to `largest_correction`.
+    """
+
+    def __init__(self, span, largest_correction):
+        if span <= 0 or largest_correction < 0:
+            raise MeasurementError("the span must be positive and the correction not negative")
+        self.span, self.largest = span, largest_correction
+        self.seen, self.correction, self.aimed = [], 0.0, None
+
+    def aim(self):
+        below = [level for level, high in self.seen if not high] + [-self.span]
+        above = [level for level, high in self.seen if high] + [self.span]
+        self.aimed = (max(below) + min(above)) / 2 - self.correction
+        return self.aimed
+
+    def record(self, level, high):
+        if self.aimed is None:
+            raise MeasurementError("a decision was recorded with no probe aimed")
+        if not np.isfinite(level):
+            raise MeasurementError("a probe level is not finite")
+        self.seen.append((float(level), bool(high)))
+        self.correction = float(np.clip(level - self.aimed, -self.largest, self.largest))
+        self.aimed = None
+
+    def offset(self, tolerance=0.3):
+        if not self.seen:
+            raise MeasurementError("no probe was recorded")
+        levels, decisions = zip(*self.seen)
+        return toggle_offset(levels, [int(high) for high in decisions], tolerance)
 
 
 def settling_time(time, values, start, tolerance, tail):

@@ -89,7 +89,7 @@ LOGIC_BENCH = [*LOGIC_RTL, TB / "frontend_model.sv", TB / "logic_tb.sv"]
 LANES = 10
 UI_PS = 1e12 / 1.2e9
 FRONTEND_KEYS = [("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1),
-                 ("refdac_uv", 128), ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 16),
+                 ("refdac_uv", 128), ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 32),
                  ("noise_uv", 1), ("slicer_offset_uv", 6 * LANES)]
 STEPS = ("calibration", "search", "skew", "framing")
 
@@ -181,7 +181,7 @@ def results(output, required=()):
 
 
 TRAINING_LINES = ("status", "done", "timeout", "no_frame", "failure", "step_fail", "cal_fail", "no_eye",
-                  "dly", "skew", "slip", "vref", "trim", "cycles")
+                  "dly", "skew", "slip", "word_phase", "vref", "trim", "cycles")
 PRBS_LINES = ("prbs_words", "prbs_errors", "prbs_bubbles", "prbs_locked")
 
 
@@ -197,7 +197,7 @@ def training_dict(found, prefix=""):
     if len(vref) != 3 * LANES or len(trim) != 6 * LANES or len(cycles) != 4:
         raise RtlError("the bench printed the wrong number of codes")
     codes = {name: single(name) for name in ("done", "timeout", "no_frame", "failure", "dly", "skew", "slip",
-                                              "cal_fail", "no_eye", "step_fail", "status")}
+                                              "word_phase", "cal_fail", "no_eye", "step_fail", "status")}
     codes["vref"] = [vref[3 * lane:3 * lane + 3] for lane in range(LANES)]
     codes["trim"] = [trim[6 * lane:6 * lane + 6] for lane in range(LANES)]
     codes["cycles"] = dict(zip(STEPS, cycles))

@@ -4,7 +4,7 @@ import numpy as np
 
 from simulation.waveform import UI, MeasurementError
 
-SKEW_CODES = range(16)
+SKEW_CODES = range(32)
 PERIOD = 2 * UI
 # A skew code change disturbs ck_odd for about a nanosecond, while its switched load settles.
 GUARD = 1e-9
@@ -23,11 +23,12 @@ def _edges(edges, start, stop, name):
     return inside
 
 
-def pairs(strobe_rise, strobe_fall, even_rise, odd_rise, start, stop):
-    """Spacing and strobe high time for each ck_even rising edge whose ck_odd edge lies inside [start, stop).
+def pairs(strobe_rise, strobe_fall, even_rise, odd_rise, start, stop, lag=None):
+    """Spacing, strobe high time and pairing lag for each ck_even rising edge whose ck_odd edge lies inside [start, stop).
 
-    The strobe high time is that of the last pulse at the delay line's input that rose before
-    the ck_even edge, so the pairing is the same in every span.
+    Each ck_even edge is paired with the strobe pulse at the delay line's input that rose about
+    lag before it. Without a lag, the first edge fixes it from the last strobe rise before that
+    edge, and later spans pass it back in, so the pairing is the same in every span.
     """
     if stop - start < PERIOD * (1 - 1e-9):
         raise MeasurementError("the span is shorter than one strobe period")
@@ -37,23 +38,32 @@ def pairs(strobe_rise, strobe_fall, even_rise, odd_rise, start, stop):
     fall = np.asarray(strobe_fall, dtype=float)
     if rise.ndim != 1 or fall.ndim != 1 or not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
         raise MeasurementError("strobe edges must be 1-D lists of finite times")
+    if not len(rise):
+        raise MeasurementError("the strobe has no rising edge")
     spacing, high = [], []
     for edge in even:
         later = odd[odd > edge]
-        earlier = rise[rise < edge]
         if not len(later):
             continue
-        if not len(earlier) or edge - earlier[-1] > PERIOD:
-            raise MeasurementError(f"no strobe edge precedes the ck_even edge at {edge * 1e9:.3f} ns")
-        ends = fall[fall > earlier[-1]]
-        if not len(ends) or ends[0] - earlier[-1] > PERIOD:
+        if lag is None:
+            earlier = rise[rise < edge]
+            # A delay a few picoseconds over a whole number of periods puts the causing pulse just
+            # beyond one period, so a quarter period of slack is allowed before a pulse counts as missing.
+            if not len(earlier) or edge - earlier[-1] > 1.25 * PERIOD:
+                raise MeasurementError(f"no strobe edge precedes the ck_even edge at {edge * 1e9:.3f} ns")
+            lag = edge - earlier[-1]
+        nearest = rise[np.argmin(np.abs(rise - (edge - lag)))]
+        if abs(nearest - (edge - lag)) > PERIOD / 4:
+            raise MeasurementError(f"no strobe pulse rose {lag * 1e12:.0f} ps before the ck_even edge at {edge * 1e9:.3f} ns")
+        ends = fall[fall > nearest]
+        if not len(ends) or ends[0] - nearest > PERIOD:
             raise MeasurementError(f"the strobe pulse before {edge * 1e9:.3f} ns does not end within a period")
         spacing.append(later[0] - edge)
-        high.append(ends[0] - earlier[-1])
+        high.append(ends[0] - nearest)
     if not spacing:
         raise MeasurementError(f"no ck_odd edge follows a ck_even edge between {start * 1e9:.3f} "
                                f"and {stop * 1e9:.3f} ns")
-    return np.array(spacing), np.array(high)
+    return np.array(spacing), np.array(high), lag
 
 
 def probes(log):
@@ -72,17 +82,22 @@ def spacings(strobe_rise, strobe_fall, even_rise, odd_rise, spans):
     """Spacing at every code held, referred to the strobe of the last span.
 
     The strobe's duty cycle may still drift while the codes are stepped, so each code's own
-    offset (its spacing less the high time of the strobe pulse at the delay line's input) is
-    added to that high time in the last span, which is the most settled. Each span gives its
-    first pair after the guard, the one that the search read. Returns (spacing at the first
-    span's code, {code: spacing}).
+    offset (its spacing less the high time of the strobe pulses paired with it) is added to the
+    high time in the last span, which is the most settled. Each span gives its first two pairs
+    after the guard, the ones that the search read. The transmitter repeats its word every two
+    strobe periods, and the high time may alternate by several picoseconds from one period to
+    the next, so both the spacings and the high times are averaged over those two pairs.
+    Returns (spacing at the first span's code, {code: spacing}).
     """
     offsets = {}
     high = None
+    lag = None
     for code, start, stop in spans:
-        spacing, highs = pairs(strobe_rise, strobe_fall, even_rise, odd_rise, start + GUARD, stop)
-        offsets[code] = spacing[0] - highs[0]
-        high = highs[0]
+        spacing, highs, lag = pairs(strobe_rise, strobe_fall, even_rise, odd_rise, start + GUARD, stop, lag)
+        if len(spacing) < 2:
+            raise MeasurementError(f"the span at skew code {code} holds {len(spacing)} pair after the guard, not two")
+        offsets[code] = spacing[:2].mean() - highs[:2].mean()
+        high = highs[:2].mean()
     table = {code: float(offset + high) for code, offset in offsets.items()}
     return table[spans[0][0]], table
 
@@ -91,14 +106,14 @@ def trimmed(table):
     """Skew code whose spacing is closest to one UI, the lower code on a tie, and that spacing.
 
     The search must have found where the spacing crosses one UI (two adjacent codes on either
-    side) or shown that no code reaches it (code 0 already above, or code 15 still below).
+    side) or shown that no code reaches it (code 0 already above, or code 31 still below).
     """
     if not table or not all(code in SKEW_CODES for code in table):
-        raise MeasurementError(f"spacings must be at skew codes 0 to 15, got {sorted(table)}")
+        raise MeasurementError(f"spacings must be at skew codes 0 to 31, got {sorted(table)}")
     if not np.all(np.isfinite(list(table.values()))):
         raise MeasurementError("a spacing is not finite")
     crossed = any(code + 1 in table and (table[code] - UI) * (table[code + 1] - UI) <= 0 for code in table)
-    beyond = (0 in table and table[0] > UI) or (15 in table and table[15] < UI)
+    beyond = (0 in table and table[0] > UI) or (31 in table and table[31] < UI)
     if not (crossed or beyond):
         raise MeasurementError(f"the skew codes held ({sorted(table)}) do not bracket one UI")
     code = min(sorted(table), key=lambda k: abs(table[k] - UI))

@@ -14,7 +14,7 @@ module frontend_model #(
   input  logic [LANES*42-1:0] trim,
   input  logic [LANES*21-1:0] vref,
   input  logic [6:0]          dly,
-  input  logic [3:0]          skew,
+  input  logic [4:0]          skew,
   output logic                ck_even,
   output logic [LANES*6-1:0]  decisions
 );
@@ -34,7 +34,7 @@ module frontend_model #(
   real refdac_uv [0:127];
   real trim_uv [0:63];
   real even_delay_ps [0:127];
-  real odd_spacing_ps [0:15];
+  real odd_spacing_ps [0:31];
   real noise_uv;
   real slicer_offset_uv [0:LANES*6-1];
 
@@ -54,6 +54,7 @@ module frontend_model #(
   real  last_edge_ps;
   int   words_sent = 0;
   int   edges = 0;
+  int   edge_strobe;                          // strobe of the latest ck_even edge, counted from launch_ps
 
   // FILE READING
 
@@ -183,9 +184,9 @@ module frontend_model #(
             even_delay_ps[i] = real'(values[i + 1]);
         end
         7: begin
-          if (count != 16)
-            $fatal(1, "%s: odd_spacing_ps needs 16 values", path);
-          for (int i = 0; i < 16; i++)
+          if (count != 32)
+            $fatal(1, "%s: odd_spacing_ps needs 32 values", path);
+          for (int i = 0; i < 32; i++)
             odd_spacing_ps[i] = real'(values[i + 1]);
         end
         8: begin
@@ -375,6 +376,7 @@ module frontend_model #(
       if (edge_ps < real'($time) + 100.0)
         continue;
       #(longint'(edge_ps) - longint'($time));
+      edge_strobe = strobe - 1;
       ck_even = 1'b1;
       edges++;
       for (int lane = 0; lane < LANES; lane++)

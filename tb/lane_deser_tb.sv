@@ -46,10 +46,11 @@ module lane_deser_tb;
 
   // DESERIALISER, DECODER AND CHECKER
 
+  // The replay has no transmitter, so the word phase output is left open.
   rx_deser #(.LANES(LANES)) deserialiser (
-    .ck_even, .rx_rst_n, .decisions,
+    .ck_even, .rx_rst_n, .decisions, .tx_word(1'b0),
     .core_clk, .rst_n, .slip,
-    .word_valid, .raw, .symbols, .bubbles, .overflow
+    .word_valid, .raw, .symbols, .bubbles, .overflow, .word_phase()
   );
 
   for (genvar g = 0; g < 4; g++) begin : g_group

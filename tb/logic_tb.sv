@@ -9,21 +9,22 @@ module logic_tb;
   localparam real CK0_PERIOD_PS = 1.0e6 / 300.0;
 
   // ADDRESS MAP
-  localparam logic [7:0] CTRL      = 8'h00;
-  localparam logic [7:0] DLY       = 8'h04;
-  localparam logic [7:0] SKEW      = 8'h05;
-  localparam logic [7:0] SLIP      = 8'h06;
-  localparam logic [7:0] CLEAR     = 8'h07;
-  localparam logic [7:0] STATUS    = 8'h08;
-  localparam logic [7:0] STEP_FAIL = 8'h09;
-  localparam logic [7:0] CAL_FAIL  = 8'h0a;
-  localparam logic [7:0] NO_EYE    = 8'h0c;
-  localparam logic [7:0] LOCKED    = 8'h0d;
-  localparam logic [7:0] CYCLES    = 8'h10;
-  localparam logic [7:0] TRIM      = 8'h20;
-  localparam logic [7:0] VREF      = 8'h70;
-  localparam logic [7:0] ERRORS    = 8'ha0;
-  localparam logic [7:0] BUBBLES   = 8'hb0;
+  localparam logic [7:0] CTRL       = 8'h00;
+  localparam logic [7:0] DLY        = 8'h04;
+  localparam logic [7:0] SKEW       = 8'h05;
+  localparam logic [7:0] SLIP       = 8'h06;
+  localparam logic [7:0] CLEAR      = 8'h07;
+  localparam logic [7:0] STATUS     = 8'h08;
+  localparam logic [7:0] STEP_FAIL  = 8'h09;
+  localparam logic [7:0] CAL_FAIL   = 8'h0a;
+  localparam logic [7:0] NO_EYE     = 8'h0c;
+  localparam logic [7:0] LOCKED     = 8'h0d;
+  localparam logic [7:0] WORD_PHASE = 8'h0e;
+  localparam logic [7:0] CYCLES     = 8'h10;
+  localparam logic [7:0] TRIM       = 8'h20;
+  localparam logic [7:0] VREF       = 8'h70;
+  localparam logic [7:0] ERRORS     = 8'ha0;
+  localparam logic [7:0] BUBBLES    = 8'hb0;
 
   // CTRL BITS
   localparam logic [31:0] START   = 32'h01;
@@ -56,12 +57,13 @@ module logic_tb;
   logic [LANES*42-1:0] trim;
   logic [LANES*21-1:0] vref;
   logic [6:0]          dly;
-  logic [3:0]          skew;
+  logic [4:0]          skew;
 
   bit trace_search;
   int release_ps;
   int check_words;
   int confirm_hold;
+  int word_strobe = -1;                 // strobe of the latest edge that took pair 0, modulo 8
 
   // DESIGN AND FRONT END
 
@@ -142,6 +144,9 @@ module logic_tb;
     $display("%sskew = %0d", prefix, value);
     read_register(SLIP, value);
     $display("%sslip = %0d", prefix, value);
+    read_register(WORD_PHASE, value);
+    $display("%sword_phase = %0d", prefix, value);
+    $display("%sword_strobe = %0d", prefix, word_strobe);
 
     line = "";
     for (int lane = 0; lane < LANES; lane++)
@@ -219,6 +224,14 @@ module logic_tb;
     print_codes(prefix);
     check_prbs(prefix);
   endtask
+
+  // WORD START IN THE MODEL
+
+  // The pair count comes from inside the deserialiser and the strobe number from inside the
+  // model, so the word phase the registers report can be checked against both.
+  always @(posedge ck_even)
+    if (rx_rst_n && dut.deserialiser.pair_count == 3'd0)
+      word_strobe = ((frontend.edge_strobe % 8) + 8) % 8;
 
   // SEARCH TRACE
 

@@ -26,7 +26,7 @@ module reset_top_tb;
   logic [LANES*42-1:0] trim;
   logic [LANES*21-1:0] vref;
   logic [6:0]          dly;
-  logic [3:0]          skew;
+  logic [4:0]          skew;
 
   int unknowns = 0;
   int samples = 0;
@@ -44,7 +44,7 @@ module reset_top_tb;
   );
 
   task automatic sample_outputs;
-    logic [32+2*LANES*4+2+3+3+5+LANES*42+LANES*21+7+4-1:0] outputs;
+    logic [32+2*LANES*4+2+3+3+5+LANES*42+LANES*21+7+5-1:0] outputs;
     outputs = {reg_read_data, tx_msb, tx_lsb, tx_en, cal, ctle_boost, lvl_top, lvl_trim,
                trim, vref, dly, skew};
     samples++;

@@ -44,7 +44,7 @@ def synthetic_figures(**changes):
         trim_transfer=1.2e-3 * np.arange(64),
         refdac_transfer=3e-3 * (np.arange(128) - 64),
         even_delay=200e-12 + 12e-12 * np.arange(128),
-        odd_spacing=UI + 6e-12 * (np.arange(16) - 8) + 10e-12,
+        odd_spacing=UI + 6e-12 * (np.arange(32) - 16) + 10e-12,
     )
     values.update(changes)
     return BlockFigures(**values)

@@ -82,11 +82,11 @@ def test_largest_step_in_both_directions():
 
 
 def test_skew_residual_is_half_a_step_inside_the_range():
-    spacing = UI + np.arange(-8, 8) * 6e-12 + 1e-12
+    spacing = UI + np.arange(-16, 16) * 6e-12 + 1e-12
     assert skew_residual(spacing) == pytest.approx(3e-12)
-    early = UI - 200e-12 + np.arange(16) * 6e-12
-    assert skew_residual(early) == pytest.approx(200e-12 - 15 * 6e-12)
-    assert skew_residual(2 * UI - early) == pytest.approx(200e-12 - 15 * 6e-12)
+    early = UI - 200e-12 + np.arange(32) * 6e-12
+    assert skew_residual(early) == pytest.approx(200e-12 - 31 * 6e-12)
+    assert skew_residual(2 * UI - early) == pytest.approx(200e-12 - 31 * 6e-12)
 
 
 def test_budget_sums():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from simulation.calibration import CalibrationError, calibrate, trim_code
-from simulation.offsets import largest_magnitude, ones_count, settling_time, toggle_offset
+from simulation.offsets import Bisection, held_decisions, largest_magnitude, ones_count, settling_time, toggle_offset
 from simulation.waveform import MeasurementError
 
 
@@ -94,30 +94,44 @@ def test_trim_code_is_sign_and_magnitude():
 PERIOD = 1 / 600e6
 
 
-def latch_record(decisions, vdd=1.2):
-    """A clock edge every period and q taking each decision 200 ps after its edge."""
-    edges = 0.5e-9 + PERIOD * np.arange(len(decisions) + 1)
-    time = np.linspace(0, edges[-1] + 0.2e-9, 20001)
+def latch_record(decisions, vdd=1.2, delay=200e-12):
+    """A clock edge every period and q taking each decision `delay` after its edge."""
+    edges = 0.5e-9 + PERIOD * np.arange(len(decisions))
+    time = np.linspace(0, edges[-1] + PERIOD, 20001)
     q = np.zeros_like(time)
     for edge, bit in zip(edges, decisions):
-        q[time >= edge + 200e-12] = vdd * bit
+        q[time >= edge + delay] = vdd * bit
     return time, q, edges
 
 
-def test_ones_count_counts_after_the_skipped_decisions():
+def test_held_decisions_read_each_decision_after_its_edge():
     decided = [1, 0, 1, 1, 0, 1, 1, 1, 0, 0]
     time, q, edges = latch_record(decided)
-    assert ones_count(time, q, edges, 1.2, 0, 10) == 6
-    assert ones_count(time, q, edges, 1.2, 2, 8) == 5
-    assert ones_count(time, q, edges, 1.2, 1, 3) == 2
+    assert list(held_decisions(time, q, edges, 1.2, 0.7 * PERIOD)) == [bool(bit) for bit in decided]
+    assert list(held_decisions(time, 1.2 - q, edges, 1.2, 0.7 * PERIOD)) == [not bit for bit in decided]
+    # read before q moves, each read returns the decision before
+    assert list(held_decisions(time, q, edges[1:], 1.2, 100e-12)) == [bool(bit) for bit in decided[:-1]]
 
 
-def test_ones_count_needs_enough_edges():
-    time, q, edges = latch_record([1] * 4)
+def test_ones_count_counts_the_decisions_at_the_edges_given():
+    decided = [1, 0, 1, 1, 0, 1, 1, 1, 0, 0]
+    time, q, edges = latch_record(decided)
+    assert ones_count(time, q, edges, 1.2, 0.7 * PERIOD) == 6
+    assert ones_count(time, q, edges[2:], 1.2, 0.7 * PERIOD) == 5
+    assert ones_count(time, q, edges[1:4], 1.2, 0.7 * PERIOD) == 2
+
+
+def test_held_decisions_refuse_an_unresolved_or_missing_read():
+    time, q, edges = latch_record([1, 0, 1])
+    q[(time > edges[1] - 0.1e-9) & (time < edges[1] + 1.5e-9)] = 0.6  # metastable after the second edge
+    with pytest.raises(MeasurementError, match="resolved"):
+        held_decisions(time, q, edges, 1.2, 0.7 * PERIOD)
     with pytest.raises(MeasurementError):
-        ones_count(time, q, edges, 1.2, 1, 4)
+        held_decisions(time, q, edges, 1.2, 2 * PERIOD)  # read beyond the record
     with pytest.raises(MeasurementError):
-        ones_count(time, q * np.nan, edges, 1.2, 0, 4)
+        held_decisions(time, q * np.nan, edges, 1.2, 0.7 * PERIOD)
+    with pytest.raises(MeasurementError):
+        held_decisions(time, q, [], 1.2, 0.7 * PERIOD)
 
 
 # TOGGLE LEVEL
@@ -153,6 +167,43 @@ def test_toggle_offset_refuses_a_swapped_sign_or_no_toggle():
         toggle_offset(np.append(levels[:-1], np.nan), levels > 0)
     with pytest.raises(MeasurementError):
         toggle_offset(levels, np.where(levels > 0, 2, 0))
+
+
+# BISECTION ON THE PAD LEVEL
+
+def bisect(toggle, landing=0.0, probes=6):
+    """A noiseless slicer with its toggle at `toggle`, probed where the pad lands `landing` off each aim."""
+    search = Bisection(0.048, 0.008)
+    for _ in range(probes):
+        level = search.aim() + landing
+        search.record(level, level > toggle)
+    return search
+
+
+@pytest.mark.parametrize("toggle", [5.3e-3, -5.3e-3, 21.7e-3, -0.4e-3])
+def test_bisection_brackets_a_known_toggle(toggle):
+    assert bisect(toggle).offset() == pytest.approx(toggle, abs=0.8e-3)
+
+
+@pytest.mark.parametrize("landing", [3e-3, -3e-3])
+def test_bisection_corrects_a_pad_that_lands_off_its_aim(landing):
+    assert bisect(5.3e-3, landing).offset() == pytest.approx(5.3e-3, abs=0.8e-3)
+    assert bisect(-9.1e-3, landing).offset() == pytest.approx(-9.1e-3, abs=0.8e-3)
+
+
+def test_bisection_refuses_a_toggle_beyond_its_span_or_a_bad_record():
+    with pytest.raises(MeasurementError, match="did not toggle"):
+        bisect(60e-3).offset()
+    search = Bisection(0.048, 0.008)
+    with pytest.raises(MeasurementError):
+        search.record(1e-3, True)
+    with pytest.raises(MeasurementError):
+        search.offset()
+    search.aim()
+    with pytest.raises(MeasurementError):
+        search.record(math.nan, True)
+    with pytest.raises(MeasurementError):
+        Bisection(0.0, 0.008)
 
 
 def test_largest_magnitude_in_either_order():
@@ -230,3 +281,112 @@ def test_far_slicer_and_receiver_refuse_a_netlist_without_them():
     text = module.receiver(".subckt dq_rx pad vdd vss\nR1 pad vss 1k\n.ends dq_rx\n")
     assert text.splitlines()[:2] == [".subckt dq_rx_cal pad vdd vss", "+ outp outn vcm refp1 refn1"]
     assert text.rstrip().endswith(".ends dq_rx_cal")
+
+
+def test_rails_set_the_trim_in_sign_and_magnitude():
+    module = bench()
+    values = dict(module.trim_rails(1.2, [5, -3]))
+    assert [values[f"vt0_{i}"] for i in range(7)] == [1.2, 0, 1.2, 0, 0, 0, 0]
+    assert [values[f"vt1_{i}"] for i in range(7)] == [1.2, 1.2, 0, 0, 0, 0, 1.2]
+    values = dict(module.rails(1.2, True, [64, 0, 127], [0] * 7, 4))
+    assert values["vcal"] == 1.2 and [values[f"vb{i}"] for i in range(3)] == [0, 0, 1.2]
+    assert [values[f"vr0_{i}"] for i in range(7)] == [0] * 6 + [1.2]
+    assert sum(values[f"vr2_{i}"] for i in range(7)) == pytest.approx(8.4)
+
+
+# SIMULATOR OUTPUT
+
+def test_session_failures_pass_a_stop_and_catch_a_real_failure():
+    from simulation.session import failures
+
+    stopped = ["stderr 1 : condition met: stop  when time > 5e-09",
+               "stderr doAnalyses: Too many iterations without convergence", "stderr tran simulation interrupted"]
+    assert failures(stopped) == []
+    assert failures(stopped[1:]) == [stopped[1]]
+    assert failures(["stderr Error: no such vector q0"]) == ["stderr Error: no such vector q0"]
+    assert failures(["stdout doAnalyses: TRAN:  Timestep too small; time = 1e-9"])
+    assert failures(["stdout Warning: Model issue on line 233"]) == []
+
+
+# OFFSET SEARCH ON A MODEL RECEIVER
+
+class TailedReceiver:
+    """A receiver model for the bench's offset search. The CTLE passes the pad level to outp - outn
+    at unit gain, its output common mode steps by -0.1 times a pad step and relaxes over 10 ns, and
+    a slicer's toggle moves by 3 times the common-mode error times its threshold, as a shared-tail
+    slicer's gain error does. Settled, slicer s toggles at its threshold plus offsets[s]."""
+
+    STEP, TAIL, VDD, FIRST = 5e-12, 10e-9, 1.2, 1.0e-9
+
+    def __init__(self, module, targets, offsets):
+        self.module, self.targets, self.offsets = module, targets, offsets
+        self.vdd, self.session, self.extremes = self.VDD, self, []
+        self.time = self.pad = self.memory = None
+        self.points = [(0.0, 0.0)]
+
+    def command(self, line):
+        if line.startswith("alter @vfar[pwl]"):
+            values = [float(value) for value in line.split("[")[2].split("]")[0].split()]
+            self.points = list(zip(values[0::2], values[1::2]))
+
+    def set(self, values):
+        pass
+
+    def level(self, at):
+        times, values = zip(*self.points)
+        return float(np.interp(at, times, values))
+
+    def run_until(self, stop, analysis=None):
+        if analysis:
+            start = self.level(0.0)
+            self.time, self.pad, self.memory = [0.0], [start], [start]
+            self.extremes.append([start, start])
+        decay = 1 - math.exp(-self.STEP / self.TAIL)
+        while self.time[-1] < stop:
+            self.time.append(self.time[-1] + self.STEP)
+            self.pad.append(self.level(self.time[-1]))
+            self.memory.append(self.memory[-1] + (self.pad[-1] - self.memory[-1]) * decay)
+            self.extremes[-1] = [min(self.extremes[-1][0], self.pad[-1]), max(self.extremes[-1][1], self.pad[-1])]
+
+    def clock(self, time, delay):
+        phase = np.mod(time - self.FIRST - delay, self.module.PERIOD)
+        return np.where((time >= self.FIRST + delay) & (phase < self.module.PERIOD / 2), self.VDD, 0.0)
+
+    def read(self, names):
+        from simulation.waveform import crossings
+
+        module, time = self.module, np.array(self.time)
+        pad, memory = np.array(self.pad), np.array(self.memory)
+        common = 0.26 - 0.1 * (pad - memory)
+        wave = {"time": time, "rx_outp": common + pad / 2, "rx_outn": common - pad / 2,
+                "ck_even": self.clock(time, 0.0), "ck_odd": self.clock(time, module.PERIOD / 2)}
+        for k, (p, n) in enumerate(module.reference_nodes()):
+            wave[p], wave[n] = 0.26 + self.targets[k] / 2 + 0 * time, 0.26 - self.targets[k] / 2 + 0 * time
+        for s, (clock, k) in enumerate(module.PLACES):
+            q = np.zeros_like(time)
+            for edge in crossings(time, wave[clock], self.VDD / 2):
+                shift = 3 * (np.interp(edge, time, common) - 0.26) * self.targets[k]
+                high = np.interp(edge, time, pad) - self.targets[k] > self.offsets[s] + shift
+                q[time >= edge + 100e-12] = self.VDD * high
+            wave[f"q{s}"] = q
+        return {name: wave[name] for name in names}
+
+    def edges(self, wave, clock):
+        from simulation.waveform import crossings
+
+        return crossings(wave["time"], wave[clock], self.VDD / 2)
+
+
+def test_offset_search_returns_the_settled_offsets_despite_a_common_mode_tail():
+    module = bench()
+    targets, offsets = [-0.1, 0.0, 0.1], [2e-3, -1e-3, -3e-3, 1.5e-3, 0.5e-3, 4e-3]
+    rx = TailedReceiver(module, targets, offsets)
+    line = np.linspace(-0.4, 0.4, 81)
+    search = module.OffsetSearch(rx, {"diff": line, "far": line}, [30, 65, 100], targets, rx.FIRST)
+    before, after = search.run([0] * 6)
+    assert before == pytest.approx(offsets, abs=0.8e-3)
+    assert after == pytest.approx(offsets, abs=0.8e-3)
+    # each transient stays at one threshold, so the tail never builds up
+    assert len(rx.extremes) == 6
+    for (low, high), target in zip(rx.extremes, targets * 2):
+        assert target - 0.05 < low and high < target + 0.05

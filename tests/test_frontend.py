@@ -35,7 +35,7 @@ def test_written_file_reads_back(tmp_path, figures):
     assert np.abs(values["pulse_uv"] - 1e6 * slicer_pulse(figures, "long", 5)).max() <= 0.5
     assert values["weights_milli"].tolist() == [0, 1020, 2010, 3000]
     assert values["refdac_uv"][64] == 0 and values["refdac_uv"][65] == 3000
-    assert values["odd_spacing_ps"][8] == 843
+    assert values["odd_spacing_ps"][16] == 843
     assert values["slicer_offset_uv"] == pytest.approx(1e6 * offsets, abs=0.5)
 
 

@@ -198,7 +198,7 @@ def test_alignment_finds_the_offset_and_counts_bubbles(sent):
 # DECK AND ENERGY
 
 CODES = {"lvl_trim": 21, "lvl_top": 5, "boost": 6, "vref": [17, 64, 111], "trim": [0, 65, 3, 0, 0, 127],
-         "dly": 70, "skew": 9}
+         "dly": 70, "skew": 19}
 
 
 def test_deck_carries_every_code(monkeypatch, tmp_path):
@@ -212,8 +212,8 @@ def test_deck_carries_every_code(monkeypatch, tmp_path):
     assert fields[10:17] == ["vdd_rxd", "0", "0", "0", "vdd_rxd", "0", "0"]  # vref 17
     strobe = next(line for line in text.splitlines() if line.startswith("Xsrx "))
     assert strobe.split()[3:10] == ["0", "vdd_srx", "vdd_srx", "0", "0", "0", "vdd_srx"]  # dly 70
-    assert strobe.split()[10:14] == ["vdd_srx", "0", "0", "vdd_srx"]  # skew 9
-    for name, value in (("boost", 8), ("dly", -1), ("vref", [1, 2])):
+    assert strobe.split()[10:15] == ["vdd_srx", "vdd_srx", "0", "0", "vdd_srx"]  # skew 19
+    for name, value in (("boost", 8), ("dly", -1), ("skew", 32), ("vref", [1, 2])):
         with pytest.raises(ValueError):
             lane.lane_deck(corner, None, words, {**CODES, name: value}, ["v(qe0)"], 10e-9)
     missing = dict(CODES)
@@ -237,8 +237,8 @@ def test_energy_split_and_total():
 
 # TRAINED CODES AND RUN LENGTH
 
-TRAINING = {"done": 1, "timeout": 0, "no_frame": 0, "failure": 0, "dly": 70, "skew": 9, "slip": 6,
-            "vref": [[17, 64, 111]] + [[1, 2, 3]] * 9, "trim": [[0, 65, 3, 0, 0, 127]] + [[5] * 6] * 9}
+TRAINING = {"done": 1, "timeout": 0, "no_frame": 0, "failure": 0, "dly": 70, "skew": 19, "slip": 6,
+            "word_phase": 3, "vref": [[17, 64, 111]] + [[1, 2, 3]] * 9, "trim": [[0, 65, 3, 0, 0, 127]] + [[5] * 6] * 9}
 
 
 def test_lane_takes_lane_zero_and_refuses_unfinished_training():
@@ -262,6 +262,44 @@ def test_first_capture_follows_the_trained_delay():
     assert lane.first_capture(delays, 0, 5e-9)[0] != pytest.approx(edge)
 
 
+def held_word_phase(delay, word_start):
+    """The logic's word phase in a plain model: ck_even edges (2s + 1) UI + delay after the launch of
+    symbol 0 of a transmit word, words starting at strobe word_start, a transmit word toggle
+    through two synchroniser flops and the pair held when the second one changes."""
+    flops = [0, 0, 0]
+    held = None
+    for strobe in range(-40, 40):
+        time = (2 * strobe + 1) * UI + delay
+        toggle = int(np.floor(time / (16 * UI))) % 2
+        if flops[2] != flops[1]:
+            held = (strobe - word_start) % 8
+        flops = [toggle, flops[0], flops[1]]
+    return held
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 2.1e-9, 9.5e-9, 13.9e-9])
+def test_word_phase_names_the_strobe_that_starts_a_word(delay):
+    for word_start in range(8):
+        assert lane.word_start_strobe(held_word_phase(delay, word_start), delay) == word_start
+
+
+def test_word_start_of_a_known_delay():
+    # the first ck_even edge after the launch is strobe -6, 333 ps later, so the held pair is
+    # taken by strobe -4
+    assert lane.word_start_strobe(0, 9.5e-9) == 4
+    assert lane.word_start_strobe(3, 9.5e-9) == 1
+    # one strobe period more delay moves the reference one strobe earlier, half a period none
+    assert lane.word_start_strobe(0, 9.5e-9 + 2 * UI) == 3
+    assert lane.word_start_strobe(0, 9.5e-9 + 0.5 * UI) == 4
+
+
+@pytest.mark.parametrize("word_phase, delay", [(8, 9.5e-9), (-1, 9.5e-9), (2, 11 * UI + 1e-12),
+                                               (2, 11 * UI - 1e-12), (2, 3 * UI)])
+def test_word_phase_out_of_range_or_on_a_launch_fails(word_phase, delay):
+    with pytest.raises(MeasurementError):
+        lane.word_start_strobe(word_phase, delay)
+
+
 def test_run_length_holds_the_checked_words():
     per_ui = 32
     pulse = np.zeros(60 * per_ui)
@@ -273,25 +311,27 @@ def test_run_length_holds_the_checked_words():
 
     delays = np.full(128, 9.5e-9)
     first_edge, before = lane.first_capture(delays, 70, 5e-9)
+    first_strobe = int(round((first_edge - 9.5e-9 - UI) / (2 * UI)))
     sampled = lane.predicted_offset(pulse, per_ui, before) + 16
-    for slip in (1, 7, 15):
-        plan = lane.lane_plan(pulse, per_ui, delays, 70, slip, 5e-9, lead=16)
-        # the word clock starts where the slip puts a word boundary on a multiple of 16 sent symbols
-        assert (slip + plan["offset"]) % 16 == 0
-        assert plan["offset"] == sampled + 2 * plan["pairs"] and 0 <= plan["pairs"] < 8
+    starts = set()
+    for word_start in range(8):
+        word_phase = held_word_phase(9.5e-9, word_start)
+        plan = lane.lane_plan(pulse, per_ui, delays, 70, 1, word_phase, 5e-9, lead=16)
+        # the word clock starts on the first strobe past the release that the logic names
+        assert plan["pairs"] == (word_start - first_strobe) % 8
         assert plan["first_capture"] == pytest.approx(first_edge + 2 * UI * plan["pairs"])
+        assert plan["offset"] == sampled + 2 * plan["pairs"]
+        assert plan["model_frame_offset"] == (1 + plan["offset"]) % 16
+        starts.add(plan["offset"] % 16)
         stream = int(round((plan["stop"] - UI - plan["first_capture"]) / (2 * UI))) * 2 + 2
-        first, count = lane.checked_words(stream, 16 + plan["data_symbols"], slip, plan["offset"])
+        first, count = lane.checked_words(stream, 16 + plan["data_symbols"], 1, plan["offset"])
         assert first == 1 and count >= lane.CHECK_WORDS
         assert plan["data_symbols"] * UI > plan["stop"]
-    assert lane.lane_plan(pulse, per_ui, delays, 70, 7, 5e-9, lead=16)["pairs"] != \
-        lane.lane_plan(pulse, per_ui, delays, 70, 9, 5e-9, lead=16)["pairs"]
-    # an even slip cannot frame a lane whose first sampled symbol is odd
-    with pytest.raises(MeasurementError):
-        lane.lane_plan(pulse, per_ui, delays, 70, 6, 5e-9, lead=16)
+    assert len(starts) == 8
     late = np.roll(pulse, 7 * per_ui)
-    assert lane.lane_plan(late, per_ui, delays, 70, 0, 5e-9, lead=0)["offset"] == 0
-    assert lane.lane_plan(late, per_ui, delays, 70, 0, 5e-9, lead=16)["offset"] == 16
+    phase = held_word_phase(9.5e-9, first_strobe)
+    assert lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, lead=0)["offset"] == \
+        lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, lead=16)["offset"] - 16
 
 
 def test_worst_case_margin_reads_the_coded_eyes_at_the_trained_row():
@@ -305,3 +345,12 @@ def test_worst_case_margin_reads_the_coded_eyes_at_the_trained_row():
     assert lane.worst_case_margin({**analysis, "row": 1}) == pytest.approx(0.0)
     # a threshold pushed against one edge gives that edge's distance
     assert lane.worst_case_margin({**analysis, "thresholds": [0.0, 0.17, 0.4]}) == pytest.approx(0.02)
+
+
+def test_block_figures_refuse_a_strobe_channel_that_does_not_exist(tmp_path):
+    from simulation import blocks
+
+    setting = blocks.Setting(Corner("tt", "tt", 1.2, 27), tmp_path)
+    with pytest.raises(MeasurementError):
+        blocks.measure(setting, strobe_channel="medium")
+    assert not any(tmp_path.iterdir())

@@ -5,6 +5,7 @@ import pytest
 
 from simulation.rtl import (UI_PS, RtlError, build_logic, edge_phase, read_frontend, results, run_binary,
                             start_thresholds, train_on_model, training_dict)
+from test_lane import held_word_phase
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -25,7 +26,7 @@ def rows(**changes):
         "refdac_uv": [(code - 64) * 3000 for code in range(128)],
         "trim_uv": [1200 * magnitude for magnitude in range(64)],
         "even_delay_ps": [2000 + 10 * code for code in range(128)],
-        "odd_spacing_ps": [833 + 6 * (code - 8) for code in range(16)],
+        "odd_spacing_ps": [833 + 6 * (code - 16) for code in range(32)],
         "noise_uv": [1000],
         "slicer_offset_uv": [0] * 60,
     }
@@ -145,7 +146,8 @@ def test_missing_or_garbled_result_line_fails(output):
 
 def lines(prefix="", **changes):
     values = {"status": [1], "done": [1], "timeout": [0], "no_frame": [0], "failure": [0], "step_fail": [0],
-              "cal_fail": [0], "no_eye": [0], "dly": [44], "skew": [9], "slip": [11],
+              "cal_fail": [0], "no_eye": [0], "dly": [44], "skew": [9], "slip": [11], "word_phase": [0],
+              "word_strobe": [0],
               "vref": [44, 64, 84] * 10, "trim": list(range(60)), "cycles": [1, 2, 3, 4],
               "prbs_words": [400], "prbs_errors": [0] * 10, "prbs_bubbles": [0] * 10, "prbs_locked": [255]}
     values.update(changes)
@@ -196,6 +198,19 @@ def clean_found():
     for index in range(len(logic.LATENCIES)):
         found[f"phase{index + 1}"] = lines()
     found["cal_compare"] = lines(trim=reference_trims, cal_fail=[1 << logic.FAULT_SLICER])
+    return phased(found)
+
+
+def phased(found, word_start=5):
+    """Word phases that the lane tests' plain model of the logic holds when words start at one strobe."""
+    for name, corner, plusargs in logic.cases():
+        delays = read_frontend(logic.FRONTENDS[corner])["even_delay_ps"]
+        phase = sum(int(arg.split("=")[1]) for arg in plusargs if arg.startswith("+phase_ps="))
+        for key in [key for key in found[name] if key.endswith("word_phase")]:
+            prefix = key[:-len("word_phase")]
+            delay = 1e-12 * (delays[found[name][prefix + "dly"][0]] + phase)
+            found[name][key] = [held_word_phase(delay, word_start)]
+            found[name][prefix + "word_strobe"] = [word_start]
     return found
 
 
@@ -219,6 +234,10 @@ def test_judge_passes_a_clean_set():
     ("cal_fault", "prbs_bubbles", [0] * 10),
     ("closed_eye", "no_eye", [0]),
     ("phase1", "no_frame", [1]),
+    ("tt", "word_strobe", [6]),
+    ("slow", "sweep3_word_strobe", [4]),
+    ("slow", "alternate_word_phase", [0]),
+    ("phase2", "word_strobe", [5 + 8]),
     ("cal_compare", "trim", [0] * 60),
 ])
 def test_judge_counts_each_wrong_result(case, name, value):
@@ -296,9 +315,23 @@ def test_train_on_model_returns_the_codes(bench, tmp_path):
     assert len(codes["vref"]) == 10 and all(len(lane) == 3 for lane in codes["vref"])
     assert all(low < middle < high for low, middle, high in codes["vref"])
     assert len(codes["trim"]) == 10 and all(0 <= code < 128 for lane in codes["trim"] for code in lane)
-    assert 0 <= codes["dly"] < 128 and 0 <= codes["skew"] < 16 and 0 <= codes["slip"] < 16
+    assert 0 <= codes["dly"] < 128 and 0 <= codes["skew"] < 32 and 0 <= codes["slip"] < 16
     assert all(codes["cycles"][step] > 0 for step in ("calibration", "search", "skew", "framing"))
     assert codes["prbs_errors"][:8] == [0] * 8
+    assert 0 <= codes["word_phase"] < 8 and logic.phase_named(codes["found"], "", read_frontend(TT), 0)
+
+
+def test_word_phase_held_one_edge_early_is_caught(tmp_path):
+    source = (ROOT / "rtl" / "rx_deser.sv").read_text()
+    line = "if (tx_word_sync[2] != tx_word_sync[1])"
+    assert source.count(line) == 1
+    broken = tmp_path / "rx_deser.sv"
+    broken.write_text(source.replace(line, "if (tx_word_sync[1] != tx_word_sync[0])"))
+    sources = [broken if path.name == "rx_deser.sv" else path for path in logic.LOGIC_BENCH]
+    binary = logic.verilate(tmp_path / "build", sources, "logic_tb", "logic_tb")
+    codes = train_on_model(TT, tmp_path, binary=binary)
+    assert codes["done"] == 1
+    assert not logic.phase_named(codes["found"], "", read_frontend(TT), 0)
 
 
 def test_train_on_model_raises_on_a_bench_failure(bench, tmp_path):
