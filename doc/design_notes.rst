@@ -179,8 +179,21 @@ Skew steps misread by the strobe bench
 Skew step spread
    The skew trim adds load to ck_odd in 15 equal steps, and the step spreads from 3.7 ps at fast
    to 8.6 ps at slow_cold, while even a pure RC step spreads 1.49 times over the rppd and MIM
-   corners. Fifteen steps of at most 8 ps reach +-60 ps only at exactly 8 ps a step, so the range
-   needs a wider skew code.
+   corners. Fifteen steps of at most 8 ps reach +-60 ps only at exactly 8 ps a step, and the slow
+   corners needed about +-100 ps (see the strobe spacing above). The skew code is now 5 bits
+   (reset code 16). One node holding 31 units gave steps of 6.95 ps at slow and 7.7 ps at
+   slow_cold, 1.11 apart, so the units are spread over three RC sections with an inverter
+   between them, which brings the ratio to 1.035 and keeps every node's time constant short. The
+   even side carries the same sections with 16 units on and 15 off, so code 16 gives no skew.
+   The step is 3.4 to 7.5 ps over the corners and the range +105/-114 ps at slow (bench
+   dline_sweep). Both clocks gain delay (about 300 ps at dly 64 at slow_cold), which training
+   absorbs. Over 8 samples the spacing after the skew step is within 3.8 ps at every corner
+   (bench strobe).
+
+Strobe search read the reset code too early
+   The strobe bench read the reset skew code at 30.5 to 36 ns, while the strobe's high time at the
+   delay line was still rising by about 1 ps/ns, so the reset code read 3 to 9 ps low against
+   codes read later and one slow sample stopped 5.4 ps from one UI. The search starts at 46 ns.
 
 Strobe receiver stuck at the slow corner and late at tt
    At ss the strobe receiver never toggled, and at tt it took about 12 ns after the first pad
@@ -231,6 +244,16 @@ Long-channel eye short at the slow and fast corners
    - 3.5 kohm with 12 um switches and wire loads (full runs): 41.8 mV, 0.486 UI and 61.3 mV,
      0.565 UI.
    - 5.2 kohm (kept): 37.0 mV, 0.455 UI and 52.7 mV, 0.574 UI.
+
+Model agreement lost at slow_cold with the shelf
+   With the shelf in the CTLE the lane's smallest sampled margin fell below the model's by 3.0,
+   0.6, 5.2 and 5.9 mV at tt, slow, fast and slow_cold (model_agreement 10.7, 2.4, 16.6 and
+   25.2 %, bench lane in CI), where it had been within 9 % at every corner. The worst decision
+   sits at the high threshold. The CTLE's output common mode steps by 10 to 13 mV with a pad step
+   and relaxes over about 10 ns, and the slicer's pairs share one tail, so the outer thresholds
+   move with the data, which the model's differential pulse does not carry. Not fixed yet: the
+   model needs the CTLE's common-mode response to the pad (or the shelf a path that leaves the
+   common mode alone).
 
 eTI-MTA gain falls with a strong shelf
    Better tail equalisation removes the worst-case sequences that the code avoids, so the middle

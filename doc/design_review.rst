@@ -39,10 +39,11 @@ that covers the finding. Where the covering run misses its limit, the row stands
      - major
      - cal opens series switches from the CTLE and ties both slicer inputs to the CTLE's
        common-mode tap.
-     - Built in the slicer and ctle (vcm port). Bench ``slicer_cal`` (``make slicer-cal``)
-       calibrates six slicers with the CTLE and refdacs attached and measures the residual at
-       each pair's operating point. It runs outside CI on two samples of tt and slow_cold,
-       and its residual misses the limit (see signoff/pending).
+     - Built in the slicer and ctle (vcm port), with tie switches as large as the series switches
+       and a centring loop in each refdac that holds the string's midpoint on vcm. Bench
+       ``slicer_cal`` calibrates six slicers with the CTLE and refdacs attached, 8 mismatch
+       samples at every corner in CI, and measures the residual at each pair's operating point.
+       It meets 8 mV at tt, slow and slow_cold and misses it at fast (see signoff/pending).
    * - R4
      - A 6-bit trim sized at one corner reaches only about +-27 mV at ss, 1.14 V, -40 C.
      - major
@@ -73,9 +74,8 @@ that covers the finding. Where the covering run misses its limit, the row stands
      - major
      - strobe_rx refers to the strobe pad's own RC average, and dline has a skew trim on ck_odd.
      - Bench ``strobe``: the strobe path from the real transmitter through the long channel,
-       8 mismatch samples at every corner, spacing before and after the skew step. The
-       trimmed spacing misses its row at the slow corner, where two samples also drop strobe
-       pulses (see signoff/pending).
+       8 mismatch samples at every corner, spacing before and after the skew step. With the
+       5-bit skew trim (L4) the trimmed spacing is within 3.8 ps at every corner.
    * - R8
      - The noise term came from .noise of a clocked latch, which has no valid operating point.
      - major
@@ -187,10 +187,11 @@ A reading of the first lane's netlists, benches and CI run found five more cases
        prints clock-to-q (``signoff sim``; no row uses it, so CI does not run it).
    * - L4
      - The skew trim spans +38 to -45 ps at tt against +-60 ps.
-     - None yet. Fifteen steps of at most 8 ps reach +-60 ps only with exactly 8 ps a step at
-       every corner, and the step spreads from 3.7 ps (fast) to 8.6 ps (slow_cold).
-     - Open (skew_range in signoff/pending). Bench ``dline_sweep`` prints range and step
-       (``signoff sim``, outside CI), and the strobe bench shows where the trim runs out.
+     - The skew code is 5 bits (reset code 16) over three RC sections of the ck_odd path, with
+       a matching fixed load on ck_even. The step stays within 3.4 to 7.5 ps and the range
+       reaches +105/-114 ps at slow and +109/-118 ps at slow_cold.
+     - Fixed. Bench ``dline_sweep`` prints range and step at every corner (``signoff sim``, no
+       row in CI), and the strobe bench trains the code over 8 samples at every corner.
    * - L5
      - Decks and .spiceinit named the kit by an absolute path.
      - The kit comes from PDK_ROOT: signoff's [spice] include for the standard cells, and

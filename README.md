@@ -44,33 +44,33 @@ layout yet. The run that made each figure is named. Rows marked open stand in `s
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 5.4 % | 8.6 % | 5.0 % | 0.6 % | at most 20 % | schematic and model, bench `lane` |
-| smallest sampled margin, transistors and model | 26.2, 27.6 mV | 21.9, 20.0 mV | 27.9, 29.3 mV | 25.5, 25.4 mV | | schematic and model, bench `lane` |
-| codes from training: vref low, middle, high; dly; skew; slip | 43, 66, 89; 12; 8; 1 | 41, 60, 82; 10; 9; 2 | 46, 70, 94; 96; 8; 5 | 34, 64, 94; 102; 8; 2 | | RTL on the model, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) (open) | 10.7 % | 2.4 % | 16.6 % | 25.2 % | at most 20 % | schematic and model, bench `lane` |
+| smallest sampled margin, transistors and model | 28.3, 31.4 mV | 23.5, 24.0 mV | 31.0, 36.1 mV | 23.5, 29.5 mV | | schematic and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 39, 66, 92; 62; 16; 2 | 38, 61, 84; 38; 16; 1 | 44, 70, 96; 64; 16; 5 | 30, 64, 98; 44; 16; 1 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.8 pJ | 8.9 pJ | 15.5 pJ | 9.3 pJ | at most 32 pJ at tt | schematic, bench `lane` |
-| smallest eye, long channel, byte (open) | 33.0 mV | 26.2 mV | 28.4 mV | 39.0 mV | at least 30 mV | model, bench `model` |
-| eye width, long channel (open) | 0.44 UI | 0.10 UI | 0.19 UI | 0.42 UI | at least 0.3 UI | model, bench `model` |
-| eye width, short channel | 0.52 UI | 0.36 UI | 0.76 UI | 0.73 UI | at least 0.3 UI | model, bench `model` |
-| middle eye coded over uncoded, long channel | 27.5 % | 28.7 % | 47.6 % | 31.2 % | at least 10 % (stretch) | model, bench `model` |
-| boost code, long and short channel | 2, 1 | 2, 1 | 2, 1 | 2, 1 | | model, bench `model` |
-| CTLE boost at code 7 | 8.31 dB | 8.38 dB | 8.24 dB | 7.78 dB | at least 6 dB | schematic, bench `ctle_ac` |
-| CTLE boost at code 0 | 0.29 dB | 0.48 dB | 0.18 dB | 0.24 dB | at most 1 dB | schematic, bench `ctle_ac` |
-| slicer trim range | 73.3 mV | 59.4 mV | 85.0 mV | 46.7 mV | at least 45 mV | schematic, bench `slicer_trim` |
-| residual offset after trim (open) | 11.4, 17.6 mV | | | 7.9, 20.6 mV | at most 8 mV | schematic, `make slicer-cal`, two samples |
-| slicer beyond the trim range flagged | 1 of 1 in each sample | | | 1 of 1 in each sample | 1 | schematic, `make slicer-cal` |
+| energy per data bit | 11.9 pJ | 9.0 pJ | 15.6 pJ | 9.3 pJ | at most 32 pJ at tt | schematic, bench `lane` |
+| smallest eye, long channel, byte | 50.1 mV | 37.8 mV | 54.7 mV | 58.4 mV | at least 30 mV | model, bench `model` |
+| eye width, long channel | 0.52 UI | 0.45 UI | 0.54 UI | 0.46 UI | at least 0.3 UI | model, bench `model` |
+| eye width, short channel | 0.76 UI | 0.70 UI | 0.74 UI | 0.71 UI | at least 0.3 UI | model, bench `model` |
+| middle eye coded over uncoded, long channel | 10.6 % | 12.6 % | 13.6 % | 11.8 % | at least 10 % (stretch) | model, bench `model` |
+| boost code, long and short channel | 3, 1 | 3, 1 | 3, 1 | 3, 1 | | model, bench `model` |
+| CTLE boost at code 7 | 8.15 dB | 8.22 dB | 8.09 dB | 7.59 dB | at least 6 dB | schematic, bench `ctle_ac` |
+| CTLE boost at code 0 | 0.43 dB | 0.62 dB | 0.30 dB | 0.38 dB | at most 1 dB | schematic, bench `ctle_ac` |
+| slicer trim range | 76.9 mV | 64.1 mV | 88.0 mV | 51.0 mV | at least 45 mV | schematic, bench `slicer_trim` |
+| residual offset after trim, worst of 8 samples (open) | 6.67 mV | 4.11 mV | 12.25 mV | 6.83 mV | at most 8 mV | schematic, bench `slicer_cal` |
+| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | schematic, bench `slicer_cal` |
 | full scale at the near-end pad | 329.6 mV | 278.8 mV | 383.9 mV | 297.4 mV | at most 400 mV | schematic, bench `driver_levels` |
 | level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
-| refdac kickback, differential | 0.014 mV | 0.013 mV | 0.018 mV | 0.014 mV | at most 2 mV | schematic, bench `refdac_kick` |
-| refdac largest step | 3.10 mV | 3.50 mV | 3.34 mV | 3.29 mV | at most 4 mV | schematic, bench `refdac_dc` |
+| refdac kickback, differential | 0.023 mV | 0.005 mV | 0.036 mV | 0.008 mV | at most 2 mV | schematic, bench `refdac_kick` |
+| refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
-| strobe spacing error after the skew step, 8 samples (open) | at most 4.7 ps | 1.1 to 55.4 ps in 6, no spacing in 2 | | | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 42 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
+| strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
+| logic bench failures, calibration failure reported | 0 of 64 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-The residual offset comes from two mismatch samples at each of two corners, run outside CI
-because one run takes 7 to 14 minutes. At the slow corner the strobe receiver drops pulses in two
-of eight mismatch samples, so the strobe bench measures no spacing there. A short run proves no low error rate, so the lane's bit count is printed with its errors.
+Figures are from the CI run of this version on a clean clone (`signoff run`, every corner, 8 mismatch
+samples where a row has them). A short run proves no low error rate, so the lane's bit count is
+printed with its errors.
 
 ## The link model
 
@@ -90,7 +90,7 @@ then runs the link model:
 
 The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The boost code is the
 one with the largest product of eye height and width. The bench prints a bit error rate only as
-an estimate, with the noise and jitter above (log10 of -56, -18, -38 and -128 at tt, slow, fast
+an estimate, with the noise and jitter above (log10 of -142, -59, -170 and -301 at tt, slow, fast
 and slow_cold on the long channel, worst-case pattern).
 
 ## Training logic
@@ -106,6 +106,43 @@ and both delay solutions, all 16 word alignments, a slicer past its trim range, 
 three strobe phases across a UI, the step status and confirm wait, and equality of the RTL
 calibration with the Python search. The Icarus reset tests cover prbs7, tx_gearbox and the whole
 byte top.
+
+## Receiver
+
+The CTLE is one PMOS source-degenerated stage with a 3-bit MIM boost code. Every boosting code
+also closes a shelf branch across the degeneration (5.2 kohm and 2.4 pF, zero near 11 MHz) that
+lifts the mid band by about 0.5 dB against the long channel's skin-effect tail. Without it the
+long-channel eye was 26.2 mV and 0.10 UI wide at slow. A taller shelf gives more eye but
+equalises away most of the eTI-MTA gain (9.25 % at fast with 3.5 kohm), so the shelf is held at
+0.5 dB. The strobe's skew trim on ck_odd is 5 bits over three RC sections, with steps of 3.4 to
+7.5 ps and a range of about +-110 ps at the slow corners, because strobe transmitter and delay
+line mismatch put the spacing up to about 75 ps from one UI there.
+
+## Offset calibration
+
+Each slicer has a signal pair on the CTLE outputs and a reference pair on its refdac. In
+calibration the series switches open, the signal gates are tied to the CTLE's vcm tap through
+switches as large as the series switches (3 um, about 370 ohm), and every refdac sits at its
+zero-difference code 64. A centring loop in each refdac (an OTA driving the string's sink) holds
+the string's midpoint on vcm, so both pairs of a slicer work at the same common mode in calibration
+and in use.
+
+The `slicer_cal` bench runs the six slicers with the CTLE and refdacs attached, plus a seventh
+whose input transistor is drawn 0.4 um long, at 8 mismatch samples of every corner. It loads the
+receiver once in ngspice's shared library, so the mismatch is drawn once, and runs the RTL's
+bisection as one transient that stops after each step, reads two decisions of every slicer and
+sets the next trims. It then finds each slicer's offset at its working threshold, one threshold
+at a time from its own operating point, by bisection on the far-end level, before and after trim.
+
+| slicer_cal, 8 samples | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| worst offset after trim (limit 8 mV) | 6.67 mV | 4.11 mV | 12.25 mV | 6.83 mV |
+| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | schematic, bench `slicer_cal` |
+
+At fast two samples miss, with both slicers of the high refdac shifted together, and the row stays
+open. The CTLE's output common mode steps by 10 to 13 mV with a 100 to 140 mV pad step and relaxes
+over about 10 ns, so data moves the outer thresholds by a few mV as well. The lane, which runs with
+data, carries that shift.
 
 ## The lane
 
@@ -140,8 +177,12 @@ Energy per data bit is (1.25 x (data driver + receiver + bias) + strobe path) / 
 flag lanes' share charged to the data lane. The strobe driver runs at the full data swing, so it
 costs as much as the data driver.
 
-The short channel (`make lane-short`) is not run yet, because the block figures hold the strobe
-delay of the long channel only.
+The logic reports the word phase its deserialiser ended with (register WORD_PHASE, captured when
+framing succeeds), and the lane starts its word clock on the strobe that it names.
+
+The short channel runs at tt as `make lane-short`, with the strobe path measured through the short
+channel: 153 bits with 0 errors, model_error_pct 1.19 %, boost code 1, vref 39, 66, 93, dly 46,
+skew 8 of the 4-bit trim, slip 13 and 11.95 pJ/bit (schematic, before the 5-bit skew trim).
 
 ## Tools
 
@@ -169,16 +210,18 @@ Other targets, each recorded above where it has run:
 
 | target | what it runs |
 |---|---|
-| `make slicer-cal` | the calibration bench on two samples of tt and slow_cold (`corners/calibration.toml`) |
+| `make slicer-cal` | the calibration bench alone, 8 samples at the four corners |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make channels` | rewrites the two channel ladders and their plot from `model/channel.py` |
 | `make spiceinit` | writes `.spiceinit` from `$PDK_ROOT` for decks run by hand |
 
-`make corners-extra` met every row at ff, 1.26 V, 105 C except the strobe spacing after the skew
-step (7.1 ps at the trim's range end, no samples). `make crossed` missed four rows, listed in
-`signoff/pending`: the skew step at slow_cold, full scale at ff, -40 C with wcs passives, the trim
-step there, and the strobe spacing at ff, 1.14 V, 105 C.
+`make crossed` was run again for every block after the CTLE shelf, the refdac centring loop and
+the 5-bit skew trim went in. It misses one row, listed in `signoff/pending`: full scale at ff,
+1.26 V, -40 C with wcs passives (408.6 mV with lvl_trim at its lowest code). `make corners-extra`
+was last run before those changes, when it met every row at ff, 1.26 V, 105 C except the strobe
+spacing after the skew step (7.1 ps at the old trim's range end, no samples). It has not been run
+since.
 
 ## Open items
 
