@@ -306,6 +306,20 @@ Fault slicer inside the trim range
 Benches and tools
 -----------------
 
+ngspice drops a long PWL given by alter
+   The calibration bench moves the far-end pad by altering a PWL source inside a running session.
+   Past about 40 points ngspice dropped the list without a message and the pad fell to zero. The
+   bench passes only the segment under way and the next move.
+
+Calibration decisions read too early at slow_cold
+   After a near tie the slicer's SR latch kept moving until about 1.5 ns after the edge at
+   slow_cold, so reading the decision at 0.7 of a period failed. Decisions are read 40 ps before
+   the next edge of their clock, and the trims change only after that read.
+
+Refdac settling run stopped on a code edge
+   The settling transient of the calibration bench once stopped with "Timestep too small" just
+   after the code edge. Its step is 0.1 ns instead of 1 ns.
+
 Parallel sign-off runs share one folder
    Two ``signoff sim`` runs of one bench at different corners refuse to share
    build/signoff/NAME.sim.BENCH, so parallel corner runs need ``--out``.
