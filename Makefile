@@ -14,7 +14,16 @@ unit: deps
 signoff: deps
 	signoff run -j $$(nproc) $(CONFIG)
 
-test: unit signoff
+# The unit tests run beside sign-off, which keeps every core busy for most of its run, so the two
+# together take about the time of sign-off alone. Both must pass; the tests' output follows.
+test: deps
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & tests=$$!; \
+	signoff run -j $$(nproc) $(CONFIG); checks=$$?; \
+	wait $$tests; unit=$$?; \
+	echo "--- unit tests (pytest -q tests) ---"; cat build/unit.log; \
+	echo "unit tests exit $$unit, sign-off exit $$checks"; \
+	test $$unit -eq 0 && test $$checks -eq 0
 
 lane: deps
 	signoff sim $(CONFIG) lane --corner tt

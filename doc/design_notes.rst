@@ -248,12 +248,18 @@ Long-channel eye short at the slow and fast corners
 Model agreement lost at slow_cold with the shelf
    With the shelf in the CTLE the lane's smallest sampled margin fell below the model's by 3.0,
    0.6, 5.2 and 5.9 mV at tt, slow, fast and slow_cold (model_agreement 10.7, 2.4, 16.6 and
-   25.2 %, bench lane in CI), where it had been within 9 % at every corner. The worst decision
-   sits at the high threshold. The CTLE's output common mode steps by 10 to 13 mV with a pad step
-   and relaxes over about 10 ns, and the slicer's pairs share one tail, so the outer thresholds
-   move with the data, which the model's differential pulse does not carry. Not fixed yet: the
-   model needs the CTLE's common-mode response to the pad (or the shelf a path that leaves the
-   common mode alone).
+   25.2 %, bench lane in CI). The first guess, the CTLE's output common mode moving with the
+   data, was wrong: the sampled margin is taken on outp - outn against refp - refn, where common
+   mode does not enter. Read sample by sample, the slicer input agreed with the model within
+   about 3 mV, but refp - refn at the outer codes was 105.0 mV on transistors against the model's
+   97.1 mV at slow_cold. The model's refdac run held the chains' centre at a fixed 0.30 V, while
+   the centring loop holds it on the CTLE's tap, 0.25 V at slow_cold, and the chain current, so
+   every step, rises as the centre falls (8 % at slow_cold, 6 % at fast, 3 % at tt). Training
+   then placed the outer thresholds by the wrong transfer. Fix: the model measures the refdac on
+   the receiving slice's own CTLE tap with the pad at the mid level. The slow_cold lane then gave
+   29.58 mV on transistors against the model's 29.26 mV (1.07 %, signoff sim lane at slow_cold),
+   and the transistor margin rose from 23.54 mV, since training now places the thresholds where
+   they are.
 
 eTI-MTA gain falls with a strong shelf
    Better tail equalisation removes the worst-case sequences that the code avoids, so the middle
@@ -305,6 +311,25 @@ Fault slicer inside the trim range
 
 Benches and tools
 -----------------
+
+CI past 30 minutes
+   The CI run before this entry took 42 min 53 s on 8 cores: 4 min 30 s of unit tests, 35 min 27 s
+   of sign-off benches (about 16,700 s of runs side by side, each slowed about 1.4 times by the
+   others) and 3 min 44 s of faults. slicer_cal takes 42 % of the bench time (32 runs), the four
+   lanes 23 %, the strobe bench 21 % (32 runs) and the model 6 %. What was tried, each measured
+   on one calibration run at tt (152 s alone):
+
+   - A longer largest step (100 ps for 50 ps) and looser tolerances (reltol 2e-3, vntol 10 uV,
+     abstol 0.1 nA, trtol 3, gear integration). None saved more than 10 %, since the transient
+     takes about 4 Newton iterations a time point whatever its step, and most moved the trim
+     positions by 2 to 3 codes and the offsets by up to 4 mV, so none is kept.
+   - Profile: 92 % of the run is ngspice's matrix load, the kit's PSP transistors evaluated at
+     every iteration, and the Python side under 3 %.
+   - The unit tests now run beside sign-off rather than before it, which takes their 4.5 minutes
+     off the critical path, and the model's refdac run is one DC sweep (15 s for 18 s).
+
+   Reaching 30 minutes needs about a third less simulation: fewer mismatch samples, shorter
+   transients or no separate model bench, each of which loosens what a row checks. Not done.
 
 ngspice drops a long PWL given by alter
    The calibration bench moves the far-end pad by altering a PWL source inside a running session.

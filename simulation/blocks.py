@@ -546,23 +546,47 @@ def slicer_figures(inputs, after_zero, after_one):
 
 # REFDAC
 
-def refdac(setting):
-    """refp - refn of one refdac at every code, from operating points."""
+def refdac(setting, mid):
+    """refp - refn of one refdac at every code, on the receiving slice's CTLE with the pad at the mid level.
+
+    The refdac centres its chains on the CTLE's common-mode tap, and its chain current, so its
+    step, follows that centre, which moves by tens of mV with corner. So the refdac is measured
+    on the CTLE's own tap as it works in the lane. One DC sweep runs the codes in Gray order, so
+    each point starts from the last.
+    """
     vdd = setting.corner.vdd
-    # The refdac centres its chains on the CTLE's common-mode tap, here a source at 0.30 V.
-    body = [setting.includes(), "Vrx vdd_rx 0 {vdd}", *[f"Vc{index} c{index} 0 0" for index in range(7)],
-            "Vcm vcm 0 0.3", "Xdac c0 c1 c2 c3 c4 c5 c6 refp refn vcm vdd_rx 0 refdac"]
-    control = []
-    previous = 0
-    for code in range(REFDAC_CODES):
-        control += [f"alter vc{index} dc = {vdd if bit else 0:g}"
-                    for index, (bit, old) in enumerate(zip(bits(code, 7), bits(previous, 7))) if bit != old or code == 0]
-        control += ["op", "let difference = v(refp) - v(refn)", f"echo refdac_{code} = $&difference"]
-        previous = code
-    log = spice.run(deck(f"maeslice refdac transfer, corner {setting.corner.name}", body, control),
-                    setting.folder / "refdac", "refdac")
-    found = spice.measures(log, [f"refdac_{code}" for code in range(REFDAC_CODES)])
-    return np.array([found[f"refdac_{code}"] for code in range(REFDAC_CODES)])
+    body = [setting.includes(), "Vrx vdd_rx 0 {vdd}",
+            "Vsource source 0 dc 0.4",
+            "XRsource source pad 0 rppd w=20u l=2.8u b=0 m=1",
+            *receiver_front("pad", "rx", boost=0),
+            "Vcode code 0 0", *[levels.decoder(f"c{bit}", "code", bit) for bit in range(7)],
+            "Xdac c0 c1 c2 c3 c4 c5 c6 refp refn vcm_rx vdd_rx 0 refdac"]
+    # The sweep stops half a step past the last code, because ngspice drops an end point lost to rounding.
+    control = mid_level_lines(mid) + ["op", "echo pad_mid = $&v(pad)",
+                                      f"dc vcode 0 {REFDAC_CODES - 0.5:g} 1",
+                                      "let difference = v(refp) - v(refn)",
+                                      "wrdata refdac.txt difference " + " ".join(f"v(c{bit})" for bit in range(7))]
+    folder = setting.folder / "refdac"
+    log = spice.run(deck(f"maeslice refdac transfer on the CTLE's tap, corner {setting.corner.name}", body, control),
+                    folder, "refdac")
+    found = spice.measures(log, ["pad_mid"])
+    if abs(found["pad_mid"] - mid) > 1e-4:
+        raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
+    sweep = spice.read_table(folder / "refdac.txt", ["difference", *[f"c{bit}" for bit in range(7)]])
+    return transfer_from_sweep(sweep, vdd)
+
+
+def transfer_from_sweep(sweep, vdd):
+    """refp - refn at codes 0..127 from a sweep whose rows carry the code on rails c0..c6."""
+    transfer = {}
+    for row, difference in enumerate(sweep["difference"]):
+        code = sum(int(sweep[f"c{bit}"][row] > vdd / 2) << bit for bit in range(7))
+        if code in transfer:
+            raise MeasurementError(f"the refdac sweep holds code {code} twice")
+        transfer[code] = difference
+    if sorted(transfer) != list(range(REFDAC_CODES)):
+        raise MeasurementError(f"the refdac sweep holds {len(transfer)} codes, not 0 to {REFDAC_CODES - 1}")
+    return np.array([transfer[code] for code in range(REFDAC_CODES)])
 
 
 # DELAY LINE AND STROBE PATH
@@ -761,9 +785,9 @@ def measure(setting, workers=WORKERS, strobe_channel="long"):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         first = pool.submit(timed, front_end, setting)
         lines = [pool.submit(timed, dline, setting, pairs, stop) for pairs, stop in dline_runs()]
-        dac = pool.submit(timed, refdac, setting)
         (codes, far), _ = first.result()
         mid = float(far["long"][0] + far["long"][3]) / 2
+        dac = pool.submit(timed, refdac, setting, mid)
         jobs = {"ctle": pool.submit(timed, ctle, setting, mid),
                 "slicer0": pool.submit(timed, slicer_after, setting, mid, 0),
                 "slicer1": pool.submit(timed, slicer_after, setting, mid, 1),

@@ -84,6 +84,32 @@ def test_dc_gains_refuse_a_short_or_repeated_sweep():
         blocks.dc_gains_from_sweep(dc_sweep(gains, [0, 1, 2, 3, 4, 5, 6, 6]), 1.2)
 
 
+def refdac_sweep(transfer, order, vdd=1.2):
+    """Rows of a refdac sweep in the given code order, the code carried on rails c0..c6."""
+    sweep = {"difference": np.array([transfer[code] for code in order])}
+    for bit in range(7):
+        sweep[f"c{bit}"] = np.array([vdd if code >> bit & 1 else 0.0 for code in order])
+    return sweep
+
+
+def test_refdac_transfer_follows_the_codes_read_back_from_the_rails():
+    transfer = 3e-3 * (np.arange(128) - 64) + 1e-5 * np.arange(128) ** 2
+    gray = [code ^ (code >> 1) for code in range(128)]
+    found = blocks.transfer_from_sweep(refdac_sweep(transfer, gray), 1.2)
+    assert found == pytest.approx(transfer)
+    # the same rows in the reverse order give the same transfer, not its mirror
+    assert blocks.transfer_from_sweep(refdac_sweep(transfer, gray[::-1]), 1.2)[127] == pytest.approx(transfer[127])
+
+
+def test_refdac_transfer_refuses_a_short_or_repeated_sweep():
+    transfer = 3e-3 * (np.arange(128) - 64)
+    gray = [code ^ (code >> 1) for code in range(128)]
+    with pytest.raises(MeasurementError):
+        blocks.transfer_from_sweep(refdac_sweep(transfer, gray[:-1]), 1.2)
+    with pytest.raises(MeasurementError):
+        blocks.transfer_from_sweep(refdac_sweep(transfer, gray[:-1] + [gray[5]]), 1.2)
+
+
 def test_integrated_noise_of_white_noise_follows_the_integrator_bandwidth():
     window, density = 100e-12, 10e-9
     freq = np.linspace(1e6, 2e12, 400001)

@@ -80,6 +80,8 @@ then runs the link model:
 - the far-end pad pulse per channel from one transistor transient of 100 UI, with a second run of
   only symbol 0s subtracted to remove clock feedthrough;
 - the CTLE by its AC response at every boost code, with the true DC gain from a DC sweep;
+- the refdac's transfer at every code on the receiving slice's own CTLE tap with the pad at the
+  mid level, since the centring loop sets the chain current, and so the step, from that tap;
 - peak distortion for uncoded PAM4 and for eTI-MTA, whose worst case is a dynamic program over the
   group position and the sequences the encoder allows;
 - the tail past the record carried on as a t^-3/2 skin-effect tail and taken off every eye;
@@ -181,8 +183,9 @@ The logic reports the word phase its deserialiser ended with (register WORD_PHAS
 framing succeeds), and the lane starts its word clock on the strobe that it names.
 
 The short channel runs at tt as `make lane-short`, with the strobe path measured through the short
-channel: 153 bits with 0 errors, model_error_pct 1.19 %, boost code 1, vref 39, 66, 93, dly 46,
-skew 8 of the 4-bit trim, slip 13 and 11.95 pJ/bit (schematic, before the 5-bit skew trim).
+channel: 153 bits with 0 errors, transistor and model margins 36.19 and 35.69 mV (model_error_pct
+1.39 %), boost code 1, vref 39, 66, 92, dly 30, skew 16, slip 13 and 11.97 pJ/bit (schematic,
+`make lane-short` on the 5-bit skew trim and the model's refdac on the CTLE's tap).
 
 ## Tools
 
@@ -206,6 +209,9 @@ Run the tests and the whole sign-off (the command CI runs):
 
     make test
 
+The unit tests run beside sign-off and print their output once sign-off has ended; the target
+fails if either fails.
+
 Other targets, each recorded above where it has run:
 
 | target | what it runs |
@@ -219,9 +225,19 @@ Other targets, each recorded above where it has run:
 `make crossed` was run again for every block after the CTLE shelf, the refdac centring loop and
 the 5-bit skew trim went in. It misses one row, listed in `signoff/pending`: full scale at ff,
 1.26 V, -40 C with wcs passives (408.6 mV with lvl_trim at its lowest code). `make corners-extra`
-was last run before those changes, when it met every row at ff, 1.26 V, 105 C except the strobe
-spacing after the skew step (7.1 ps at the old trim's range end, no samples). It has not been run
-since.
+was run again after those changes and meets every row at ff, 1.26 V, 105 C on the nominal die
+(schematic, no mismatch):
+
+| bench | figures at ff, 1.26 V, 105 C |
+|---|---|
+| ctle_ac | boost top 8.68 dB, code 0 0.40 dB |
+| slicer_trim | trim range 97.6 mV, largest step 1.81 mV |
+| driver_levels | full scale 359.6 mV, level ratio 0.943 (lvl_trim 4, lvl_top 3) |
+| refdac_kick | kickback 0.024 mV, settling 102.3 ns |
+| ser4_timing | margin 407 ps, no bit errors |
+| strobe | spacing error 16.67 ps at the reset skew code, 0.46 ps after the skew step (code 21) |
+| slicer_timing | clock-to-q at 5 mV 356.7 ps |
+| dline_sweep | range 1017 ps, largest step 9.70 ps, skew range +48.7/-52.6 ps, largest skew step 3.32 ps |
 
 ## Open items
 
