@@ -329,7 +329,10 @@ CI past 30 minutes
      off the critical path, and the model's refdac run is one DC sweep (15 s for 18 s).
 
    Reaching 30 minutes needs about a third less simulation: fewer mismatch samples, shorter
-   transients or no separate model bench, each of which loosens what a row checks. Not done.
+   transients or no separate model bench, each of which loosens what a row checks. Not done. The
+   next CI run, with the unit tests beside sign-off and other work on the machine, took 48.5
+   minutes: every run was about a quarter slower than before (a lane 1160 s for 920 s, a
+   calibration run 317 s for 255 s), so runs beyond the core count cost more than they save.
 
 ngspice drops a long PWL given by alter
    The calibration bench moves the far-end pad by altering a PWL source inside a running session.

@@ -44,9 +44,9 @@ layout yet. The run that made each figure is named. Rows marked open stand in `s
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) (open) | 10.7 % | 2.4 % | 16.6 % | 25.2 % | at most 20 % | schematic and model, bench `lane` |
-| smallest sampled margin, transistors and model | 28.3, 31.4 mV | 23.5, 24.0 mV | 31.0, 36.1 mV | 23.5, 29.5 mV | | schematic and model, bench `lane` |
-| codes from training: vref low, middle, high; dly; skew; slip | 39, 66, 92; 62; 16; 2 | 38, 61, 84; 38; 16; 1 | 44, 70, 96; 64; 16; 5 | 30, 64, 98; 44; 16; 1 | | RTL on the model, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 11.0 % | 11.7 % | 9.8 % | 1.1 % | at most 20 % | schematic and model, bench `lane` |
+| smallest sampled margin, transistors and model | 29.4, 32.7 mV | 21.0, 18.6 mV | 33.7, 37.0 mV | 29.6, 29.3 mV | | schematic and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 92; 64; 16; 2 | 38, 61, 84; 36; 16; 1 | 45, 70, 95; 64; 16; 5 | 32, 64, 96; 44; 16; 1 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
 | energy per data bit | 11.9 pJ | 9.0 pJ | 15.6 pJ | 9.3 pJ | at most 32 pJ at tt | schematic, bench `lane` |
 | smallest eye, long channel, byte | 50.1 mV | 37.8 mV | 54.7 mV | 58.4 mV | at least 30 mV | model, bench `model` |
@@ -211,6 +211,10 @@ Run the tests and the whole sign-off (the command CI runs):
 
 The unit tests run beside sign-off and print their output once sign-off has ended; the target
 fails if either fails.
+
+The last CI run on a clean clone took 48.5 minutes on 8 cores (benches 44.3 minutes, faults
+4.2 minutes), with other work running on the machine beside it. CI aims at 30 minutes, and
+the design notes (Benches and tools, CI past 30 minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
 
