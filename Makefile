@@ -1,42 +1,56 @@
 PYTHON ?= python3
 CONFIG := signoff/maeslice.toml
-TOOLS := ngspice iverilog vvp verilator signoff
+TOOLS := ngspice iverilog vvp verilator magic signoff
+SLICER := signoff/slicer.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: deps test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
+.PHONY: deps layout test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The drawn slicer, from its script
+layout: build/layout/slicer.gds
+
+build/layout/slicer.gds: layout/slicer.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build
+	$(MAGIC) layout/slicer.tcl > build/magic.log 2>&1 || { cat build/magic.log; exit 1; }
+	@test -s $@ || { cat build/magic.log; echo "Magic wrote no $@"; exit 1; }
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
+	signoff run -j $$(nproc) $(SLICER)
 	signoff run -j $$(nproc) $(CONFIG)
 
-# The unit tests run beside sign-off, which keeps every core busy for most of its run, so the two
-# together take about the time of sign-off alone. Both must pass; the tests' output follows.
-test: deps
-	@mkdir -p build
+# The unit tests and the drawn slicer's sign-off run beside the slice's sign-off, which keeps every
+# core busy for most of its run, so together they take about the time of the slice alone. All
+# three must pass; the others' output follows.
+test: deps layout
 	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & tests=$$!; \
+	signoff run -j 2 $(SLICER) > build/slicer_signoff.log 2>&1 & slicer=$$!; \
 	signoff run -j $$(nproc) $(CONFIG); checks=$$?; \
-	wait $$tests; unit=$$?; \
+	wait $$tests; unit=$$?; wait $$slicer; drawn=$$?; \
+	echo "--- drawn slicer (signoff run $(SLICER)) ---"; cat build/slicer_signoff.log; \
 	echo "--- unit tests (pytest -q tests) ---"; cat build/unit.log; \
-	echo "unit tests exit $$unit, sign-off exit $$checks"; \
-	test $$unit -eq 0 && test $$checks -eq 0
+	echo "unit tests exit $$unit, drawn slicer sign-off exit $$drawn, sign-off exit $$checks"; \
+	test $$unit -eq 0 && test $$drawn -eq 0 && test $$checks -eq 0
 
-lane: deps
+lane: deps layout
 	signoff sim $(CONFIG) lane --corner tt
 
-lane-short: deps
+lane-short: deps layout
 	LANE_CHANNEL=short signoff sim $(CONFIG) lane --corner tt
 
-slicer-cal: deps
+slicer-cal: deps layout
 	signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) --out build/slicer_cal
 
 # Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.
 EXTRA_BENCHES := ctle_ac slicer_trim driver_levels refdac_kick ser4_timing strobe slicer_timing dline_sweep
-corners-extra: deps
+corners-extra: deps layout
 	$(PYTHON) corners/run.py $(CONFIG) --corner fast --at temp=105 --samples 0 $(addprefix --bench ,$(EXTRA_BENCHES)) \
 		--out build/corners_extra --title "Block benches at ff, 1.26 V, 105 C" \
 		--conditions "Corner fast (ff, 1.26 V, bcs passives) at 105 C, schematic netlists, no mismatch."
@@ -44,7 +58,7 @@ corners-extra: deps
 # Each block's shortest bench at the crossings of process, supply, temperature and passives.
 CROSSED_BENCHES := ser4_timing driver_levels ctle_ac refdac_dc slicer_trim dline_sweep bias_startup strobe
 CROSSED_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
-crossed: deps
+crossed: deps layout
 	$(PYTHON) corners/run.py corners/crossed.toml $(addprefix --corner ,$(CROSSED_CORNERS)) \
 		$(addprefix --bench ,$(CROSSED_BENCHES)) --out build/crossed --title "Blocks at crossed corners" \
 		--conditions "The corners of corners/crossed.toml, schematic netlists, no mismatch."

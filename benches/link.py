@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.frontend import drawn_offsets, write_frontend  # noqa: E402
 from model.link import analyse, analyse_channel  # noqa: E402
-from simulation import blocks, lane  # noqa: E402
+from simulation import blocks, lane, spice  # noqa: E402
 from simulation.rtl import RtlError  # noqa: E402
 from simulation.spice import Corner, SimulationError  # noqa: E402
 from simulation.waveform import MeasurementError  # noqa: E402
@@ -45,6 +45,14 @@ def lane_mode():
     started = time.time()
     setting = blocks.Setting.from_env()
     channel = os.environ.get("LANE_CHANNEL", "long")
+
+    # DRAWN SLICER
+    # The lane must hold the extracted slicer, and its wiring capacitance shows which one ran.
+    wiring = spice.wiring_ff(spice.cells_netlist(["slicer"], setting.netlist), "slicer")
+    print(f"slicer_wiring_ff = {wiring:.2f}")
+    if wiring <= 0:
+        raise SimulationError("the lane's slicer carries no extracted wiring, so it is not the drawn slicer")
+
     figures, extra = blocks.measure(setting, strobe_channel=channel)
     show(analyse(figures))
     print(f"strobe_path_ps = {1e12 * extra['strobe_path']:.6g}")

@@ -42,7 +42,7 @@ PLACES = [("ck_even", k) for k in range(3)] + [("ck_odd", k) for k in range(3)]
 # The slicer beyond the trim range sits on the middle refdac beside the even middle slicer, with a
 # clock buffer of its own so that it can be stopped while the product slicers are probed.
 FAR_PLACE = ("ck_far", 1)
-FAR_DEVICE = "XMSP"
+FAR_NETS = ("dp", "gn", "tail")  # the signal transistor XMSP: drain, gate, source
 FAR_LENGTH = "0.4u"  # 0.13u in the product slicer
 MAX_STEP = 50e-12
 MOVE_AFTER = 0.3e-9  # pad moves this long after a decision edge, once the latch has integrated
@@ -51,6 +51,9 @@ SEARCH_SPAN = 0.048
 # Untrimmed slicers reach about 47 mV at the fast corner, so their search spans twice as far
 # with one more round for the same resolution.
 BEFORE_SPAN = 0.096
+# The untrimmed offsets are for the datasheet and gate nothing, so they are searched at the typical
+# corner alone. They take a third of a run.
+BEFORE_CORNERS = ("tt",)
 SEARCH_RUNS = 6
 CORRECTION = 0.008  # largest shift of an aim from the level read in the round before
 # Search one threshold at a time, each from its own operating point. A pad that visits all three
@@ -69,17 +72,18 @@ def bits(value, width=7):
 # NETLIST
 
 def far_slicer(netlist):
-    """A copy of the slicer whose signal transistor XMSP is drawn FAR_LENGTH long, which weakens
-    one side of the pair by far more than the trim can restore."""
-    found = re.search(r"^\.subckt\s+slicer\s.*?^\.ends\b[^\n]*", netlist, re.S | re.M | re.I)
-    if not found:
-        raise SimulationError("the netlist holds no slicer subcircuit")
-    text = re.sub(r"^(\.subckt\s+)slicer\b", r"\1slicer_far", found.group(0), flags=re.I | re.M)
-    device = re.search(rf"^{FAR_DEVICE}\s[^\n]*", text, re.M | re.I)
-    if not device or not re.search(r"\sl\s*=\s*\S+", device.group(0)):
-        raise SimulationError(f"the slicer has no device {FAR_DEVICE} with a length")
-    line = re.sub(r"(\sl\s*=\s*)\S+", rf"\g<1>{FAR_LENGTH}", device.group(0).split("$")[0].rstrip())
-    return text.replace(device.group(0), line)
+    """A copy of the slicer whose signal transistor on dp (gate gn, source tail) is drawn FAR_LENGTH
+    long, which weakens one side of the pair by far more than the trim can restore."""
+    text = re.sub(r"^(\.subckt\s+)slicer\b", r"\1slicer_far", spice.subcircuit(netlist, "slicer"), flags=re.I | re.M)
+    names = set(spice.transistors_on(text, *FAR_NETS))
+    lines = []
+    for line in text.splitlines():
+        if line.split() and line.split()[0] in names:
+            line, count = re.subn(r"(\sl\s*=\s*)\S+", rf"\g<1>{FAR_LENGTH}", line.split("$")[0].rstrip())
+            if count != 1:
+                raise SimulationError(f"the slicer's device {line.split()[0]} has no length")
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def receiver(dq_rx):
@@ -346,16 +350,18 @@ class OffsetSearch:
         names += [node for pair in reference_nodes() for node in pair]
         self.wave = self.rx.read(names)
 
-    def run(self, positions):
+    def run(self, positions, before=True):
         rx = self.rx
         rx.session.command(f"alter @vckf[sin] = [ 0 0 {1 / PERIOD:.6e} 0 0 0 ]")
         # Each threshold's operating point goes straight to gmin stepping. At the slow cold corner
         # the plain Newton pass can stop on a singular matrix at the CTLE's shelf_mid node, which
         # voids the run even though gmin stepping then converges.
         rx.session.command("option noopiter")
-        results = []
-        for label, trims, span, rounds in (("before", [0] * 7, BEFORE_SPAN, SEARCH_RUNS + 1),
-                                           ("after", list(positions) + [0], SEARCH_SPAN, SEARCH_RUNS)):
+        searches = [("after", list(positions) + [0], SEARCH_SPAN, SEARCH_RUNS)]
+        if before:
+            searches.insert(0, ("before", [0] * 7, BEFORE_SPAN, SEARCH_RUNS + 1))
+        results = [] if before else [None]
+        for label, trims, span, rounds in searches:
             rx.set(rails(rx.vdd, False, self.codes, trims, 0))
             found = {}
             for k in range(3):
@@ -442,10 +448,11 @@ def main():
     if evaluate.first_edge is None:
         raise MeasurementError("the calibration steps gave no ck_even edge")
     search = OffsetSearch(rx, table, codes, targets, evaluate.first_edge)
-    before, after = search.run(positions[:6])
+    before, after = search.run(positions[:6], before=corner.name in BEFORE_CORNERS)
 
-    for name, position, dead, old, new in zip(SLICERS, positions, failed, before, after):
-        print(f"offset_before_{name}_mv = {old * 1e3:.2f}")
+    for index, (name, position, dead, new) in enumerate(zip(SLICERS, positions, failed, after)):
+        if before is not None:
+            print(f"offset_before_{name}_mv = {before[index] * 1e3:.2f}")
         print(f"offset_after_{name}_mv = {new * 1e3:.2f}")
         print(f"position_{name} = {position}")
         print(f"trim_{name} = {trim_code(position)}")

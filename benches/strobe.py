@@ -18,11 +18,14 @@ LEVELS = ["dq_tx", "dqs_rx"]
 RESET_DELAY_CODE = 64
 RESET_SKEW_CODE = 16
 
-# The strobe reaches the receiver about 11 ns in, and its high time at the delay line still rises
-# by about 1 ps/ns until 40 ns. The delay line passes that drift on about twofold, so
-# a reset code read before 40 ns lands several picoseconds off the codes read later. The reset code
-# is read just before START, and each code of the search is then held for HOLD, which leaves two
-# whole ck_even to ck_odd pairs after the guard, one for each strobe pulse of the two-period word.
+# The strobe reaches the receiver about 11 ns in. Its arrival kicks the receiver's coupling
+# capacitor, which relaxes with a time constant of 5 ns at tt and 7 ns at slow_cold, and the
+# bottom plates of the delay line's switched-off load units have no DC path and charge for tens of
+# nanoseconds. The spacing still drifts by 0.1 ps/ns at 40 ns at tt and by 0.2 ps/ns at 46 ns at
+# slow_cold, so a START of 40 ns would move the reset code's spacing by 3.5 ps at slow_cold. The
+# reset code is read just before START, and each code of the search is then held for HOLD, which
+# leaves two whole ck_even to ck_odd pairs after the guard, one for each strobe pulse of the
+# two-period word.
 START = 46e-9
 HOLD = 3.3 * PERIOD
 PROBES = 9

@@ -34,18 +34,21 @@ XMRDN dn ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 * OFFSET TRIM
 XMSGN t6b t6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, t6 is static
 XMSGP t6b t6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, t6 is static
-XMS1 tn t6 dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sign switch, wide enough that the trim load is not hidden behind it
-XMS2 tn t6b dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
+XMS1 tn t6 dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ sign switch, wide enough that the trim load is not hidden behind it
+XMS2 tn t6b dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ same as MS1
 * The dummy node gives the other side the same switch and off-state load, so codes +0 and -0 agree.
-XMS3 td t6 dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
-XMS4 td t6b dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as MS1
-XMC0 t0 tn t0 vdd sg13_lv_pmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, inverted while t0 is high
-XMC1 t1 tn t1 vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2 units, inverted while t1 is high
-XMC2 t2 tn t2 vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 4 units, inverted while t2 is high
-XMC3 t3 tn t3 vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 8 units, inverted while t3 is high
-XMC4 t4 tn t4 vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 16 units, inverted while t4 is high
-XMC5 t5 tn t5 vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ 32 units, inverted while t5 is high
-XMCD vss td vss vdd sg13_lv_pmos w=9.41u l=0.2u ng=1 ad=3.199p as=3.199p pd=19.5u ps=19.5u $ one finger matches the off array within 0.5 % at every corner
+* The four switches share one row (tn t6 dp t6b td t6 dn t6b tn), so tn has both end diffusions.
+XMS3 td t6 dn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ same as MS1
+XMS4 td t6b dp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ same as MS1
+* The capacitors are 0.24 um long, because at 0.2 um the drawn wiring on dp and dn left 41 mV of
+* trim range at slow_cold.
+XMC0 t0 tn t0 vdd sg13_lv_pmos w=0.15u l=0.24u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, inverted while t0 is high
+XMC1 t1 tn t1 vdd sg13_lv_pmos w=0.3u l=0.24u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2 units, inverted while t1 is high
+XMC2 t2 tn t2 vdd sg13_lv_pmos w=0.6u l=0.24u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 4 units, inverted while t2 is high
+XMC3 t3 tn t3 vdd sg13_lv_pmos w=1.2u l=0.24u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 8 units, inverted while t3 is high
+XMC4 t4 tn t4 vdd sg13_lv_pmos w=2.4u l=0.24u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 16 units, inverted while t4 is high
+XMC5 t5 tn t5 vdd sg13_lv_pmos w=4.8u l=0.24u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ 32 units, inverted while t5 is high
+XMCD vss td vss vdd sg13_lv_pmos w=9.72u l=0.24u ng=1 ad=3.305p as=3.305p pd=20.12u ps=20.12u $ one finger, matching the off array plus the end diffusion that tn has over td in the drawn sign switch row
 
 * SR LATCH
 XMQP1 sq on vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ small load on the latch outputs
@@ -57,17 +60,4 @@ XMBP2 qb q sqb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u p
 XMBN1 qb op vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
 XMBN2 qb q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as MQP1
 
-* WIRE LOADS
-XCW1 gp vss cparasitic c=2f
-XCW2 gn vss cparasitic c=2f
-XCW3 tail vss cparasitic c=1f
-XCW4 dp vss cparasitic c=2f
-XCW5 dn vss cparasitic c=2f
-XCW6 op vss cparasitic c=1.5f
-XCW7 on vss cparasitic c=1.5f
-XCW8 ckb vss cparasitic c=2f
-XCW9 tn vss cparasitic c=1f
-XCW10 td vss cparasitic c=1f
-XCW11 q vss cparasitic c=2f
-XCW12 qb vss cparasitic c=2f
 .ends

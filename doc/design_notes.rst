@@ -86,6 +86,41 @@ Slicer decision memory
    trim steps irregular (up to 3.6 mV, and a 0.26 mV reversal from +15 to +16 at fast). The block
    benches hold the latch state with a nodeset and take the offset between the two histories.
 
+Trim range of the drawn slicer
+   The first drawing of the slicer left 41.3 mV of trim range at slow_cold on its extracted
+   netlist (47.8 mV on the other side), against 58 mV for the schematic without wire loads.
+   Extraction puts 7.6 fF of wiring on each integrating node (dp, dn) where 2 fF was estimated,
+   and 3.7 fF on the array's own node tn, so the array's share of the node's capacitance fell. The
+   trim capacitors are now 0.24 um long for 0.2 um, which raises their inverted capacitance by a
+   fifth for little more off-state load. The extracted slicer then reaches 54.0 mV at slow_cold
+   (``signoff run signoff/slicer.toml``).
+
+Zero-code offset of the drawn slicer
+   The first drawing had 7.0 mV of offset at code 0 at tt and 10.1 mV at fast, so the
+   clock-to-q bench, which drives 5 mV of overdrive at code +0, saw no decision change at all.
+   The op and on tracks ran as a straight pair on metal 3 between the sign-switch gate lines, which
+   gave on about 0.15 fF more load than op and more coupling to dp than op had to dn. The offset
+   moves by about 11 mV for each fF on op (16 mV at fast). The two tracks now swap over at the
+   centre, with op crossing on metal 4, and the offset at code 0 is -0.17 mV at tt and 0.12 mV at
+   fast.
+
+   Codes +0 and -0 also differed by 2.8 mV at slow_cold. In the row of sign switches (tn t6 dp
+   t6b td t6 dn t6b tn) tn takes both end diffusions and td one shared one. The dummy is now
+   9.72 um wide for 9.41 um, and the schematic's sign switches carry the drawn junction areas.
+   The step is then under 0.5 mV at slow_cold and fast on the extracted slicer, and under 1.3 mV
+   at every corner on the schematic. This
+   balance holds only at the corners it was set at, because junction and gate capacitance scale
+   differently. Two rows of two fingers each would match at every corner.
+
+Cost of the drawn slicer
+   The extracted slicer carries 91 fF of wiring, about 10 fF each on op and on, against 16.5 fF in
+   all of the schematic's wire-load estimates. Clock-to-q at 5 mV rises from 461 to 542 ps at tt
+   and from 778 to 948 ps at slow_cold, and the slicer's power from 90 to 108 uW at tt. At
+   slow_cold the latch's decision memory reaches about 0.5 mV, so the offset search on the drawn
+   slicer saw a 1 at 0.1 mV and later a 0 at 0.3 mV, and its toggle rule, which took the end of
+   the levels when an end and an inner split tied, reported no toggle. It now takes the inner
+   split.
+
 Residual offset after trim
    The first calibration bench measured 11.4 and 17.6 mV at tt and 7.9 and 20.6 mV at slow_cold
    (two samples each) against 8 mV. Four causes were found, three in the circuit and one in the
@@ -333,6 +368,27 @@ CI past 30 minutes
    next CI run, with the unit tests beside sign-off and other work on the machine, took 48.5
    minutes: every run was about a quarter slower than before (a lane 1160 s for 920 s, a
    calibration run 317 s for 255 s), so runs beyond the core count cost more than they save.
+
+   Later measures:
+
+   - The calibration bench searches the untrimmed offsets at tt alone, which takes a third off
+     each of the 24 runs at the other corners. Those offsets are for the datasheet and gate
+     nothing.
+   - A 25 ps largest step in the lane transient (10 ps now) cut it from 577 to 378 s at tt with
+     no decision changed, but moved the ck_even and ck_odd edges by up to 14 ps, as the delay
+     line's own runs found at 20 ps. Not kept.
+   - The strobe bench's 46 ns wait cannot be shortened by starting the slow nodes near their
+     final values. The receiver's coupling capacitor is kicked when the strobe arrives, after
+     the operating point, and relaxes over 5 to 7 ns, and the bottom plates of the delay line's
+     switched-off load units have no DC path and charge for tens of nanoseconds. Seeding the
+     channel or the plates moved the spacing by 0.5 to 1 ps, and a 40 ns wait moves the reset
+     code's spacing by 3.5 ps at slow_cold.
+
+Slicer gm read from a schematic device name
+   The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction
+   renumbers, so the lane stopped on the extracted slicer. The run finds the pair's transistors by
+   their nets (drain dp, gate gn, source tail, and the mirror) and adds their fingers, as the
+   calibration bench does for the slicer that it draws beyond the trim range.
 
 ngspice drops a long PWL given by alter
    The calibration bench moves the far-end pad by altering a PWL source inside a running session.

@@ -132,7 +132,10 @@ A second reading of the plan found six more cases. Each is kept here with its st
        LVS never run.
      - A configuration of kind analog for the slicer with its trim DAC, its extracted netlist
        in all six lane positions, and a lane that fails without it.
-     - not built (slicer_layout in signoff/pending).
+     - ``signoff run signoff/slicer.toml`` (DRC, LVS, extraction, trim_range on the extracted
+       netlist at every corner, and the two slicer faults); the layout key of the slicer in
+       signoff/maeslice.toml; the lane's slicer_wiring_ff figure and its refusal of a slicer
+       without extracted wiring (``tests/test_lane.py``).
    * - S4
      - Offset calibration ties the signal inputs to vcm but leaves the threshold on the
        reference pair, so the outer slicers never flip.

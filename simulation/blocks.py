@@ -498,7 +498,12 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
     for magnitude in magnitudes:
         control += [f"alter vt{bit} dc = {vdd if value else 0:g}" for bit, value in enumerate(bits(magnitude, 6))]
         control += bisection_lines(f"magnitude{magnitude}")
-    vectors = "v(xdut.ckb) v(xdut.op) v(xdut.on) @n.xdut.xmsp.nsg13_lv_pmos[gm] @n.xdut.xmsn.nsg13_lv_pmos[gm]"
+    # The signal pair's transistors by their nets, each finger of an extracted slicer on its own
+    slicer = spice.subcircuit(spice.cells_netlist(["slicer"], setting.netlist), "slicer")
+    pair = [spice.transistors_on(slicer, "dp", "gn", "tail"), spice.transistors_on(slicer, "dn", "gp", "tail")]
+    gm_names = [[f"gm_{side}{index}" for index in range(len(names))] for side, names in zip("pn", pair)]
+    vectors = "v(xdut.ckb) v(xdut.op) v(xdut.on) " + " ".join(
+        f"@n.xdut.{name.lower()}.nsg13_lv_pmos[gm]" for names in pair for name in names)
     if integration:
         control += [f"alter vt{bit} dc = 0" for bit in range(6)]
         control += ["let plus = $vc + ($trip_zero + 0.002) / 2", "let minus = $vc - ($trip_zero + 0.002) / 2",
@@ -515,9 +520,9 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
     trips = {0: found["trip_zero"], **{magnitude: found[f"trip_magnitude{magnitude}"] for magnitude in magnitudes}}
     if not integration:
         return trips, None
-    table = spice.read_table(folder / "integration.txt", ["ckb", "op", "on", "gm_p", "gm_n"])
+    table = spice.read_table(folder / "integration.txt", ["ckb", "op", "on", *gm_names[0], *gm_names[1]])
     start, end = integration_window(table["time"], table["ckb"], table["op"], table["on"], vdd, SLICER_EDGE)
-    gm = (window_mean(table["time"], table["gm_p"], start, end) + window_mean(table["time"], table["gm_n"], start, end)) / 2
+    gm = sum(window_mean(table["time"], table[name], start, end) for names in gm_names for name in names) / 2
     return trips, (gm, end - start)
 
 

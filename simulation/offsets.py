@@ -29,7 +29,8 @@ def toggle_offset(levels, decisions, tolerance=0.1):
     The slicer decides 1 above its offset and 0 below it. Near the offset its decisions can mix
     (kickback and the previous decision move it by a fraction of a millivolt), so the offset is
     taken at the split of the sorted levels that leaves the fewest decisions on the wrong side,
-    midway between the levels on either side of it. Decisions that are all alike, or more than
+    midway between the levels on either side of it. Where an end of the levels ties with a split
+    inside them, the inside one is taken, because the decisions do toggle. Decisions that are all alike, or more than
     `tolerance` of them on the wrong side (a swapped sign), cannot give an offset and raise.
     """
     levels = np.asarray(levels, dtype=float)
@@ -48,6 +49,9 @@ def toggle_offset(levels, decisions, tolerance=0.1):
     # ones below the split plus zeros above it, for every split
     wrong = np.concatenate(([0], np.cumsum(decisions))) + np.concatenate((np.cumsum((1 - decisions)[::-1])[::-1], [0]))
     best = np.flatnonzero(wrong == wrong.min())
+    inside = best[(best > 0) & (best < len(levels))]
+    if len(inside):
+        best = inside
     split = int(best[len(best) // 2])
     if split in (0, len(levels)):
         raise MeasurementError("the slicer did not toggle within the levels applied")

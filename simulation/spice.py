@@ -85,6 +85,54 @@ def cells_netlist(names, signoff_netlist=None):
     return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number with its scale letters (1.5f, 2meg, 3e-15); trailing unit letters are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def subcircuit(netlist, cell):
+    """The text of subcircuit `cell`, from its .subckt line to its .ends line."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", netlist, re.S | re.M | re.I)
+    if not found:
+        raise SimulationError(f"the netlist holds no subcircuit {cell}")
+    return found.group(0)
+
+
+def transistors_on(text, drain, gate, source):
+    """Names of the transistor instances in `text` on these nets, drain and source either way round.
+    An extracted netlist renumbers its devices and gives each finger its own line, so a device of the
+    schematic is found by its nets."""
+    names = []
+    for line in text.splitlines():
+        fields = line.split()
+        if (len(fields) > 4 and fields[0][0] in "xXmM" and fields[2] == gate
+                and {fields[1], fields[3]} == {drain, source}):
+            names.append(fields[0])
+    if not names:
+        raise SimulationError(f"no transistor has drain {drain}, gate {gate} and source {source}")
+    return names
+
+
+def wiring_ff(netlist, cell):
+    """Total of the plain capacitors inside subcircuit `cell`, in fF. Extraction writes the wiring
+    as such capacitors, and the schematics carry their estimated loads as cparasitic instances, so
+    a schematic cell gives zero."""
+    total = 0.0
+    for line in subcircuit(netlist, cell).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "cC":
+            if len(fields) < 4:
+                raise SimulationError(f"capacitor line without a value in {cell}: {line}")
+            total += spice_number(fields[3])
+    return total * 1e15
+
+
 def run(deck_text, folder, name, minutes=60):
     """Runs one ngspice deck in batch mode and returns its output.
 

@@ -155,6 +155,16 @@ def test_toggle_offset_takes_the_majority_split_of_mixed_decisions():
     assert toggle_offset(-levels, ~mixed) == pytest.approx(-1.5e-3, abs=0.4e-3)
 
 
+def test_toggle_offset_takes_the_inside_split_when_an_end_ties_with_it():
+    # a slicer with decision memory: 1 at 0.1 mV after a run of zeros, then 0 at 0.3 mV
+    levels = np.array([-23.5, -13.1, -7.7, -1.7, 0.1, 0.3]) * 1e-3
+    decisions = np.array([0, 0, 0, 0, 1, 0])
+    assert toggle_offset(levels, decisions, 0.3) == pytest.approx(-0.8e-3, abs=1e-6)
+    assert toggle_offset(-levels, 1 - decisions, 0.3) == pytest.approx(0.8e-3, abs=1e-6)
+    # the order of the probes does not matter
+    assert toggle_offset(levels[::-1], decisions[::-1], 0.3) == pytest.approx(-0.8e-3, abs=1e-6)
+
+
 def test_toggle_offset_refuses_a_swapped_sign_or_no_toggle():
     levels = np.arange(-10e-3, 10e-3, 0.8e-3)
     with pytest.raises(MeasurementError):
@@ -268,6 +278,28 @@ def test_far_slicer_lengthens_one_input_transistor_only():
     assert "l=0.13u" in lines["XMSN"]
 
 
+EXTRACTED = """* slicer, extracted by Magic
+.subckt slicer inp inn refp refn vcm clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd vss
+X4 tail gp dn vdd sg13_lv_pmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+X6 tail tail tail vdd sg13_lv_pmos ad=0.51p pd=3.68u as=4.3p ps=34u w=1.5u l=0.13u pre_layout=0
+X9 dp gn tail vdd sg13_lv_pmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+X20 dp refp tail vdd sg13_lv_pmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+X31 tail gn dp vdd sg13_lv_pmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+Cw0 dp gn 1.2e-16
+.ends
+"""
+
+
+def test_far_slicer_finds_both_fingers_of_the_extracted_device_by_their_nets():
+    module = bench()
+    text = module.far_slicer(EXTRACTED)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert f"l={module.FAR_LENGTH}" in lines["X9"] and f"l={module.FAR_LENGTH}" in lines["X31"]
+    for name in ("X4", "X6", "X20"):
+        assert "l=0.13u" in lines[name]
+    assert "Cw0 dp gn 1.2e-16" in text
+
+
 def test_far_slicer_and_receiver_refuse_a_netlist_without_them():
     from simulation.spice import SimulationError
 
@@ -275,7 +307,7 @@ def test_far_slicer_and_receiver_refuse_a_netlist_without_them():
     with pytest.raises(SimulationError):
         module.far_slicer(SLICER.replace("slicer", "latch"))
     with pytest.raises(SimulationError):
-        module.far_slicer(SLICER.replace("XMSP", "XMSQ"))
+        module.far_slicer(SLICER.replace("XMSP dp gn", "XMSP dx gn"))
     with pytest.raises(SimulationError):
         module.receiver(".subckt dq_tx a b\n.ends dq_tx\n")
     text = module.receiver(".subckt dq_rx pad vdd vss\nR1 pad vss 1k\n.ends dq_rx\n")
@@ -377,16 +409,31 @@ class TailedReceiver:
         return crossings(wave["time"], wave[clock], self.VDD / 2)
 
 
+OFFSETS = [2e-3, -1e-3, -3e-3, 1.5e-3, 0.5e-3, 4e-3]
+
+
+def tailed_search(module, targets=(-0.1, 0.0, 0.1)):
+    rx = TailedReceiver(module, list(targets), OFFSETS)
+    line = np.linspace(-0.4, 0.4, 81)
+    return rx, module.OffsetSearch(rx, {"diff": line, "far": line}, [30, 65, 100], list(targets), rx.FIRST)
+
+
 def test_offset_search_returns_the_settled_offsets_despite_a_common_mode_tail():
     module = bench()
-    targets, offsets = [-0.1, 0.0, 0.1], [2e-3, -1e-3, -3e-3, 1.5e-3, 0.5e-3, 4e-3]
-    rx = TailedReceiver(module, targets, offsets)
-    line = np.linspace(-0.4, 0.4, 81)
-    search = module.OffsetSearch(rx, {"diff": line, "far": line}, [30, 65, 100], targets, rx.FIRST)
+    rx, search = tailed_search(module)
     before, after = search.run([0] * 6)
-    assert before == pytest.approx(offsets, abs=0.8e-3)
-    assert after == pytest.approx(offsets, abs=0.8e-3)
+    assert before == pytest.approx(OFFSETS, abs=0.8e-3)
+    assert after == pytest.approx(OFFSETS, abs=0.8e-3)
     # each transient stays at one threshold, so the tail never builds up
     assert len(rx.extremes) == 6
-    for (low, high), target in zip(rx.extremes, targets * 2):
+    for (low, high), target in zip(rx.extremes, [-0.1, 0.0, 0.1] * 2):
         assert target - 0.05 < low and high < target + 0.05
+
+
+def test_offset_search_after_trim_alone():
+    module = bench()
+    rx, search = tailed_search(module)
+    before, after = search.run([0] * 6, before=False)
+    assert before is None
+    assert after == pytest.approx(OFFSETS, abs=0.8e-3)
+    assert len(rx.extremes) == 3

@@ -354,3 +354,46 @@ def test_block_figures_refuse_a_strobe_channel_that_does_not_exist(tmp_path):
     with pytest.raises(MeasurementError):
         blocks.measure(setting, strobe_channel="medium")
     assert not any(tmp_path.iterdir())
+
+
+# DRAWN SLICER IN THE LANE
+
+WIRED = """.subckt ctle inp outp vdd vss
+C1 inp vss 9f
+.ends
+* slicer, extracted by Magic
+.subckt slicer inp inn q vdd vss
+X0 q inp vss vss sg13_lv_nmos w=1u l=0.13u
+Cw0 inp inn 1.5f
+Cw1 q vss 2.5e-16
+.ends
+"""
+
+
+def test_wiring_sums_only_the_slicers_own_capacitors():
+    from simulation.spice import wiring_ff
+
+    assert wiring_ff(WIRED, "slicer") == pytest.approx(1.75)
+    assert wiring_ff(WIRED, "ctle") == pytest.approx(9.0)
+
+
+def test_a_schematic_slicer_has_no_wiring_and_a_missing_one_fails():
+    from simulation.spice import SimulationError, wiring_ff
+
+    schematic = ".subckt slicer inp q vdd vss\nXCW1 inp vss cparasitic c=2f\n.ends\n"
+    assert wiring_ff(schematic, "slicer") == 0.0
+    with pytest.raises(SimulationError):
+        wiring_ff(WIRED, "latch")
+    with pytest.raises(SimulationError):
+        wiring_ff(WIRED.replace("1.5f", "one"), "slicer")
+    with pytest.raises(SimulationError):
+        wiring_ff(WIRED.replace("Cw1 q vss 2.5e-16", "Cw1 q vss"), "slicer")
+
+
+def test_spice_numbers_keep_their_scale():
+    from simulation.spice import spice_number
+
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("3.3pF") == pytest.approx(3.3e-12)
+    assert spice_number("1e-15") == pytest.approx(1e-15)
+    assert spice_number("4m") == pytest.approx(4e-3)

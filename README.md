@@ -26,7 +26,8 @@ from -40 to 105 C.
 ```
 
 Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the
-device, junction areas and estimated wire loads (the kit's `cparasitic`). `dq_tx`, `dq_rx` and
+device, junction areas and estimated wire loads (the kit's `cparasitic`). The slicer is also drawn
+(`layout/slicer.tcl`, below), and every bench that holds it simulates its extracted netlist. `dq_tx`, `dq_rx` and
 `dqs_rx` are the pin levels above them, included by the benches. The logic of the byte is
 SystemVerilog under `rtl/` (coding, PRBS7, gearbox, `rx_deser`, `regs`, `train_seq` and the
 top `byte_top`), with its benches under `tb/`. The Python package `model/` is the link model
@@ -36,9 +37,10 @@ measurements, the level search), and `channels/` holds the generated board chann
 
 ## Results
 
-Every figure below is from schematic netlists with estimated wire loads, or from the link model
-fed by block simulations of those netlists at the same corner. Nothing is from an extracted
-layout yet. The run that made each figure is named. Rows marked open stand in `signoff/pending`.
+Every figure below is from schematic netlists with estimated wire loads and the extracted
+netlist of the drawn slicer, or from the link model fed by block simulations of those netlists at
+the same corner. The source column says "extracted slicer" where the slicer takes part. The run
+that made each figure is named. Rows marked open stand in `signoff/pending`.
 
 | figure | tt | slow | fast | slow_cold | limit | source and run |
 |---|---|---|---|---|---|---|
@@ -119,6 +121,43 @@ equalises away most of the eTI-MTA gain (9.25 % at fast with 3.5 kohm), so the s
 0.5 dB. The strobe's skew trim on ck_odd is 5 bits over three RC sections, with steps of 3.4 to
 7.5 ps and a range of about +-110 ps at the slow corners, because strobe transmitter and delay
 line mismatch put the spacing up to about 75 ps from one UI there.
+
+## The drawn slicer
+
+The slicer with its trim DAC is drawn by `layout/slicer.tcl`, a Magic script that places the
+kit's devices and wires them by hand (`make layout` writes `build/layout/slicer.gds`). The two
+input pairs share one row of ten fingers (dummy SP RP SN RN RN SN RP SP dummy) with a common
+centroid, the trim array faces its dummy across the latch's axis, and the op and on tracks swap
+over at the centre so that both meet the same neighbours. The cell is 14.0 x 29.4 um
+(411.6 um2).
+
+![slicer layout](doc/plots/slicer_layout.png)
+
+The plot is generated from the GDS by `doc/plots/slicer_layout.py` (KLayout's Python module).
+
+`signoff/slicer.toml` (kind analog) runs the kit's KLayout DRC deck, netgen LVS and Magic's
+extraction (capacitance only), and holds the extracted slicer to the trim range at every corner.
+`signoff/maeslice.toml` names the same layout for the slicer, so the lane, the calibration, trim,
+timing and refdac benches and the model's slicer runs all simulate the extracted netlist, and the
+lane prints its slicer's wiring capacitance and stops if it finds none. Other blocks keep their
+estimated wire loads.
+
+| figure | schematic | extracted layout | run |
+|---|---|---|---|
+| wiring capacitance | 16.5 fF estimated (before the layout) | 91.2 fF | `signoff run signoff/slicer.toml` |
+| trim range, smaller side, tt / slow / fast / slow_cold | 104.6 / 88.6 / 118.9 / 71.6 mV | 81.5 / 68.1 / 93.8 / 54.0 mV | bench `slicer_trim` |
+| offset at code 0, tt / slow_cold / fast | -0.42 / -1.05 / -0.90 mV | -0.17 / -0.37 / 0.12 mV | bench `slicer_trim` |
+| clock-to-q at 5 mV, tt / slow_cold | 461 / 778 ps | 542 / 948 ps | bench `slicer_timing` |
+| slicer power at 600 MHz, tt | 90 uW | 108 uW | bench `slicer_timing` |
+| offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 27.3 / 9.8 mV | bench `slicer_cal` |
+| offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.18 / 2.70 mV | bench `slicer_cal` |
+
+The schematic column is the slicer as it stands without wire loads, which the layout replaced.
+The offsets come from the same seeds, but the extracted netlist splits every finger into a device
+of its own, so each sample draws other mismatch there and only the statistics compare. The
+offset rows were run on the first drawing, before the op and on tracks were swapped over (see the
+design notes). What the layout costs is speed: the extracted wiring puts about 10 fF on each of
+op and on, and clock-to-q at slow_cold grows by a fifth.
 
 ## Offset calibration
 
@@ -209,8 +248,10 @@ Run the tests and the whole sign-off (the command CI runs):
 
     make test
 
-The unit tests run beside sign-off and print their output once sign-off has ended; the target
-fails if either fails.
+It draws the slicer (`make layout`), then runs the unit tests and the drawn slicer's sign-off
+(`signoff run signoff/slicer.toml`) beside the slice's (`signoff run signoff/maeslice.toml`), and
+prints their output once the slice's sign-off has ended. The target fails if any of the three
+fails.
 
 The last CI run on a clean clone took 48.5 minutes on 8 cores (benches 44.3 minutes, faults
 4.2 minutes), with other work running on the machine beside it. CI aims at 30 minutes, and
@@ -220,6 +261,7 @@ Other targets, each recorded above where it has run:
 
 | target | what it runs |
 |---|---|
+| `make layout` | draws the slicer from `layout/slicer.tcl` into `build/layout/slicer.gds` |
 | `make slicer-cal` | the calibration bench alone, 8 samples at the four corners |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
