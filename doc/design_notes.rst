@@ -261,6 +261,16 @@ Eye centre at the edge of a flat eye
    closes 200 ps before it). The training step now takes the middle of the run of phases within
    90 % of the best height.
 
+Training phase on a narrow spike
+   Once the slicer lost its estimated wire loads (in the schematic, and again with the drawn
+   wiring), the CTLE's load changed, and the short channel's eye at slow with boost code 1 grew
+   a narrow spike of 47.1 mV beside a broad eye of 45.3 mV that stays open for most of a UI. The
+   model took the row of the largest smallest eye, so its thresholds came from the spike, the
+   high eye was 0.18 UI wide there, and the boost search fell back to code 0 with 0.23 UI
+   (eye_width_short missed at slow in CI). The logic's joint search counts windows within one
+   refdac code of the best as tied and takes the middle of the longest run, which lands in the
+   broad eye. The model now chooses its row by the same rule and gives code 1 with 0.68 UI.
+
 Long-channel eye short at the slow and fast corners
    With one high-frequency zero the long-channel eye was 26.2 mV and 0.10 UI wide at slow and
    28.4 mV and 0.19 UI at fast (bench model), against 30 mV and 0.3 UI. At slow, boost code 2, the
@@ -377,6 +387,11 @@ CI past 30 minutes
    - A 25 ps largest step in the lane transient (10 ps now) cut it from 577 to 378 s at tt with
      no decision changed, but moved the ck_even and ck_odd edges by up to 14 ps, as the delay
      line's own runs found at 20 ps. Not kept.
+   - With the drawn slicer and these measures a clean-clone CI run took 38.7 minutes: 34.2
+     minutes of benches, 4.4 minutes of faults, with the unit tests and the drawn slicer's own
+     sign-off beside the benches. The benches need about 11,000 CPU seconds on an idle core, and
+     the lanes and the model start three block runs each, so the first minutes run about twice
+     over the core count.
    - The strobe bench's 46 ns wait cannot be shortened by starting the slow nodes near their
      final values. The receiver's coupling capacitor is kicked when the strobe arrives, after
      the operating point, and relaxes over 5 to 7 ns, and the bottom plates of the delay line's

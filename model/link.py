@@ -23,6 +23,7 @@ from simulation.waveform import UI, MeasurementError
 
 PULSE_UI = 55
 TAIL_POWER = 1.5  # a skin-effect pulse falls as t^-3/2 once the line has settled
+TIE_CODES = 1  # the joint search in train_seq takes windows within one refdac code of the best as tied
 
 
 def slicer_pulse(figures, channel, boost_code):
@@ -78,11 +79,16 @@ def channel_eyes(figures, channel, boost_code):
                        with_tail(coded_eyes(pulse, figures.per_ui, weights, positions), tail, weights))
 
 
+def refdac_lsb(figures):
+    transfer = np.asarray(figures.refdac_transfer, dtype=float)
+    return float(abs(transfer[-1] - transfer[0]) / (len(transfer) - 1))
+
+
 def trained_width(figures, eyes, items):
     """Trained sampling row, the eye middles there, and the smallest eye width of coded and uncoded
     data at those thresholds, less the timing impairments, in UI."""
     # training runs with coding bypassed, so the uncoded eye sets the phase and thresholds
-    row = trained_phase(eyes.uncoded)
+    row = trained_phase(eyes.uncoded, TIE_CODES * refdac_lsb(figures))
     thresholds = eye_middles(eyes.uncoded, row)
     widths = [eye_widths(scheme, thresholds, row, items.voltage, figures.per_ui)
               for scheme in (eyes.uncoded, eyes.coded)]
@@ -90,8 +96,9 @@ def trained_width(figures, eyes, items):
 
 
 def choose_boost(figures, channel):
-    """Boost code with the largest product of the byte's smallest eye and its width, ties to the
-    lower code. Returns the code and the smallest eye at each code.
+    """Boost code with the largest product of the byte's smallest eye and its width, both at the
+    row that training would pick, ties to the lower code. Returns the code and the smallest eye at
+    each code.
 
     The tallest eye alone is the wrong choice, because the code above the best one often adds a
     few percent of height while the sharper pulse halves the width.
@@ -99,8 +106,8 @@ def choose_boost(figures, channel):
     heights, scores = {}, {}
     for code in BOOST_CODES:
         eyes = channel_eyes(figures, channel, code)
-        _, _, width = trained_width(figures, eyes, budget(figures, code))
-        heights[code] = float(eyes.byte_smallest.max())
+        row, _, width = trained_width(figures, eyes, budget(figures, code))
+        heights[code] = float(eyes.byte_smallest[row])
         scores[code] = max(heights[code], 0.0) * max(width, 0.0)
     best = min(BOOST_CODES, key=lambda code: (-scores[code], -heights[code], code))
     return best, heights

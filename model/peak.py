@@ -247,14 +247,24 @@ def coded_eyes(pulse, per_ui, weights, positions=None, groups=None):
 
 # PHASE, THRESHOLDS AND WIDTH
 
-def trained_phase(eyes):
-    """Row of the largest smallest eye; a tie takes the middle of the first tied run."""
+def trained_phase(eyes, tie=0.0):
+    """Row that training settles on: the middle of the longest run of rows whose smallest eye lies
+    within `tie` of the best one, the first of equal runs. The logic's joint search counts
+    windows within one refdac code of the best as tied in the same way, so a tall but narrow
+    spike beside a broad eye does not draw the phase."""
+    if tie < 0 or not np.isfinite(tie):
+        raise MeasurementError("the tie must be finite and not negative")
     smallest = eyes.smallest
-    best = smallest.max()
-    tied = np.flatnonzero(smallest == best)
-    run_end = np.flatnonzero(np.diff(tied) > 1)
-    run = tied[: run_end[0] + 1] if len(run_end) else tied
-    return int(run[len(run) // 2])
+    near = np.append(smallest >= smallest.max() - tie, False)
+    best_start, best_length, start = 0, 0, None
+    for row, inside in enumerate(near):
+        if inside and start is None:
+            start = row
+        elif not inside and start is not None:
+            if row - start > best_length:
+                best_start, best_length = start, row - start
+            start = None
+    return int(best_start + (best_length - 1) // 2)
 
 
 def eye_middles(eyes, row):

@@ -173,6 +173,25 @@ def test_trained_phase_of_a_flat_top_is_its_middle():
     assert eyes.positions[trained_phase(eyes)] == 3 * per_ui + 2
 
 
+def test_trained_phase_prefers_a_broad_eye_within_the_tie_to_a_taller_spike():
+    per_ui = 8
+    pulse = np.zeros(8 * per_ui)
+    pulse[3 * per_ui + 1] = 1.0                  # a spike one sample wide
+    pulse[3 * per_ui + 3:3 * per_ui + 8] = 0.95  # a broad top five samples wide, 5 % lower
+    eyes = uncoded_eyes(pulse, per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes)] == 3 * per_ui + 1
+    tie = 0.06 * (eyes.smallest.max())
+    assert eyes.positions[trained_phase(eyes, tie)] == 3 * per_ui + 5
+    # the same shape the other way round in time
+    mirrored = np.zeros_like(pulse)
+    mirrored[3 * per_ui + 7] = 1.0
+    mirrored[3 * per_ui:3 * per_ui + 5] = 0.95
+    eyes = uncoded_eyes(mirrored, per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, tie)] == 3 * per_ui + 2
+    with pytest.raises(MeasurementError):
+        trained_phase(eyes, -1e-3)
+
+
 def test_eye_widths_of_a_triangle():
     # eye 0 margin is 0.5 - 3x, the middle eye 0.5 - 2x, eye 2 again 0.5 - 3x
     per_ui = 32

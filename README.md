@@ -58,9 +58,9 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | boost code, long and short channel | 3, 1 | 3, 1 | 3, 1 | 3, 1 | | model, bench `model` |
 | CTLE boost at code 7 | 8.15 dB | 8.22 dB | 8.09 dB | 7.59 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.43 dB | 0.62 dB | 0.30 dB | 0.38 dB | at most 1 dB | schematic, bench `ctle_ac` |
-| slicer trim range | 76.9 mV | 64.1 mV | 88.0 mV | 51.0 mV | at least 45 mV | schematic, bench `slicer_trim` |
-| residual offset after trim, worst of 8 samples (open) | 6.67 mV | 4.11 mV | 12.25 mV | 6.83 mV | at most 8 mV | schematic, bench `slicer_cal` |
-| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | schematic, bench `slicer_cal` |
+| slicer trim range | 81.5 mV | 68.1 mV | 93.8 mV | 54.0 mV | at least 45 mV | extracted slicer, bench `slicer_trim` |
+| residual offset after trim, worst of 8 samples (open) | 7.06 mV | 5.10 mV | 12.27 mV | 9.03 mV | at most 8 mV | extracted slicer, bench `slicer_cal` |
+| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | extracted slicer, bench `slicer_cal` |
 | full scale at the near-end pad | 329.6 mV | 278.8 mV | 383.9 mV | 297.4 mV | at most 400 mV | schematic, bench `driver_levels` |
 | level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
 | refdac kickback, differential | 0.023 mV | 0.005 mV | 0.036 mV | 0.008 mV | at most 2 mV | schematic, bench `refdac_kick` |
@@ -92,8 +92,10 @@ then runs the link model:
   the delay and skew steps, the duty error and 2 ps rms of assumed random jitter, with Q = 7.03
   for 1e-12.
 
-The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The boost code is the
-one with the largest product of eye height and width. The bench prints a bit error rate only as
+The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The model samples
+where training would: in the middle of the longest run of phases whose smallest eye lies within
+one refdac code of the best, as the joint search in `train_seq` does. The boost code is the one
+with the largest product of eye height and width at that phase. The bench prints a bit error rate only as
 an estimate, with the noise and jitter above (log10 of -142, -59, -170 and -301 at tt, slow, fast
 and slow_cold on the long channel, worst-case pattern).
 
@@ -149,15 +151,16 @@ estimated wire loads.
 | offset at code 0, tt / slow_cold / fast | -0.42 / -1.05 / -0.90 mV | -0.17 / -0.37 / 0.12 mV | bench `slicer_trim` |
 | clock-to-q at 5 mV, tt / slow_cold | 461 / 778 ps | 542 / 948 ps | bench `slicer_timing` |
 | slicer power at 600 MHz, tt | 90 uW | 108 uW | bench `slicer_timing` |
-| offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 27.3 / 9.8 mV | bench `slicer_cal` |
-| offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.18 / 2.70 mV | bench `slicer_cal` |
+| offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 20.1 / 8.8 mV | bench `slicer_cal` |
+| offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.06 / 2.96 mV | bench `slicer_cal` |
 
 The schematic column is the slicer as it stands without wire loads, which the layout replaced.
 The offsets come from the same seeds, but the extracted netlist splits every finger into a device
-of its own, so each sample draws other mismatch there and only the statistics compare. The
-offset rows were run on the first drawing, before the op and on tracks were swapped over (see the
-design notes). What the layout costs is speed: the extracted wiring puts about 10 fF on each of
-op and on, and clock-to-q at slow_cold grows by a fifth.
+of its own, so each sample draws other mismatch there and only the statistics compare. What the
+layout costs is speed: the extracted wiring puts about 10 fF on each of op and on, and
+clock-to-q at slow_cold grows by a fifth. The extracted figures of `slicer_cal` and
+`slicer_trim` are from the CI run named under Results, the others from `signoff sim` runs of the
+same netlists at the corners named.
 
 ## Offset calibration
 
@@ -173,15 +176,17 @@ whose input transistor is drawn 0.4 um long, at 8 mismatch samples of every corn
 receiver once in ngspice's shared library, so the mismatch is drawn once, and runs the RTL's
 bisection as one transient that stops after each step, reads two decisions of every slicer and
 sets the next trims. It then finds each slicer's offset at its working threshold, one threshold
-at a time from its own operating point, by bisection on the far-end level, before and after trim.
+at a time from its own operating point, by bisection on the far-end level, after trim at every
+corner and before trim at tt.
 
-| slicer_cal, 8 samples | tt | slow | fast | slow_cold |
+| slicer_cal, extracted slicer, 8 samples | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| worst offset after trim (limit 8 mV) | 6.67 mV | 4.11 mV | 12.25 mV | 6.83 mV |
-| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | schematic, bench `slicer_cal` |
+| worst offset after trim (limit 8 mV) | 7.06 mV | 5.10 mV | 12.27 mV | 9.03 mV |
+| slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 |
 
-At fast two samples miss, with both slicers of the high refdac shifted together, and the row stays
-open. The CTLE's output common mode steps by 10 to 13 mV with a 100 to 140 mV pad step and relaxes
+At fast and slow_cold some samples miss, and the row stays open. The misses sit on the outer
+thresholds (the high refdac's slicers at fast), where calibration at the zero threshold cannot
+see a gain difference between a slicer's signal and reference pairs. The CTLE's output common mode steps by 10 to 13 mV with a 100 to 140 mV pad step and relaxes
 over about 10 ns, so data moves the outer thresholds by a few mV as well. The lane, which runs with
 data, carries that shift.
 
