@@ -387,11 +387,14 @@ CI past 30 minutes
    - A 25 ps largest step in the lane transient (10 ps now) cut it from 577 to 378 s at tt with
      no decision changed, but moved the ck_even and ck_odd edges by up to 14 ps, as the delay
      line's own runs found at 20 ps. Not kept.
-   - With the drawn slicer and these measures a clean-clone CI run took 38.7 minutes: 34.2
-     minutes of benches, 4.4 minutes of faults, with the unit tests and the drawn slicer's own
-     sign-off beside the benches. The benches need about 11,000 CPU seconds on an idle core, and
-     the lanes and the model start three block runs each, so the first minutes run about twice
-     over the core count.
+   - With the drawn slicer and these measures two clean-clone CI runs took 38.7 and 34.6
+     minutes (31.4 minutes of benches and 3.1 of faults in the second), with the unit tests and
+     the drawn slicer's own sign-off beside the benches. The benches need about 11,000 CPU
+     seconds on an idle core, and the lanes and the model start three block runs each, so the
+     first minutes run about twice over the core count. Left to try: the lane and the model
+     bench both run the model's block simulations at each corner (about 220 s each), the strobe
+     bench repeats a level search that has one answer a process in all 32 runs (15 s each), and
+     the untrimmed offsets at tt could move to a make target.
    - The strobe bench's 46 ns wait cannot be shortened by starting the slow nodes near their
      final values. The receiver's coupling capacitor is kicked when the strobe arrives, after
      the operating point, and relaxes over 5 to 7 ns, and the bottom plates of the delay line's

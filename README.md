@@ -44,18 +44,18 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 
 | figure | tt | slow | fast | slow_cold | limit | source and run |
 |---|---|---|---|---|---|---|
-| lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, bench `lane` |
-| lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 11.0 % | 11.7 % | 9.8 % | 1.1 % | at most 20 % | schematic and model, bench `lane` |
-| smallest sampled margin, transistors and model | 29.4, 32.7 mV | 21.0, 18.6 mV | 33.7, 37.0 mV | 29.6, 29.3 mV | | schematic and model, bench `lane` |
-| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 92; 64; 16; 2 | 38, 61, 84; 36; 16; 1 | 45, 70, 95; 64; 16; 5 | 32, 64, 96; 44; 16; 1 | | RTL on the model, bench `lane` |
+| lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
+| lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 3.3 % | 1.8 % | 6.0 % | 1.7 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
+| smallest sampled margin, transistors and model | 30.7, 31.7 mV | 23.3, 22.9 mV | 33.5, 35.6 mV | 34.0, 33.4 mV | | schematic, extracted slicer and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 41, 66, 91; 64; 16; 2 | 38, 61, 85; 40; 16; 1 | 43, 70, 96; 62; 17; 5 | 32, 64, 95; 46; 16; 1 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.9 pJ | 9.0 pJ | 15.6 pJ | 9.3 pJ | at most 32 pJ at tt | schematic, bench `lane` |
-| smallest eye, long channel, byte | 50.1 mV | 37.8 mV | 54.7 mV | 58.4 mV | at least 30 mV | model, bench `model` |
-| eye width, long channel | 0.52 UI | 0.45 UI | 0.54 UI | 0.46 UI | at least 0.3 UI | model, bench `model` |
-| eye width, short channel | 0.76 UI | 0.70 UI | 0.74 UI | 0.71 UI | at least 0.3 UI | model, bench `model` |
-| middle eye coded over uncoded, long channel | 10.6 % | 12.6 % | 13.6 % | 11.8 % | at least 10 % (stretch) | model, bench `model` |
-| boost code, long and short channel | 3, 1 | 3, 1 | 3, 1 | 3, 1 | | model, bench `model` |
+| energy per data bit | 11.95 pJ | 9.06 pJ | 15.58 pJ | 9.30 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
+| smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 51.7 mV | 58.9 mV | at least 30 mV | model, bench `model` |
+| eye width, long channel | 0.50 UI | 0.42 UI | 0.54 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
+| eye width, short channel | 0.73 UI | 0.68 UI | 0.72 UI | 0.69 UI | at least 0.3 UI | model, bench `model` |
+| middle eye coded over uncoded, long channel | 12.8 % | 15.3 % | 18.1 % | 11.5 % | at least 10 % (stretch) | model, bench `model` |
+| boost code, long and short channel | 3, 1 | 3, 1 | 4, 1 | 3, 1 | | model, bench `model` |
 | CTLE boost at code 7 | 8.15 dB | 8.22 dB | 8.09 dB | 7.59 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.43 dB | 0.62 dB | 0.30 dB | 0.38 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 81.5 mV | 68.1 mV | 93.8 mV | 54.0 mV | at least 45 mV | extracted slicer, bench `slicer_trim` |
@@ -63,14 +63,14 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 | 1 | extracted slicer, bench `slicer_cal` |
 | full scale at the near-end pad | 329.6 mV | 278.8 mV | 383.9 mV | 297.4 mV | at most 400 mV | schematic, bench `driver_levels` |
 | level ratio | 0.947 | 0.935 | 0.939 | 0.949 | at least 0.92 | schematic, bench `driver_levels` |
-| refdac kickback, differential | 0.023 mV | 0.005 mV | 0.036 mV | 0.008 mV | at most 2 mV | schematic, bench `refdac_kick` |
+| refdac kickback, differential | 0.020 mV | 0.021 mV | 0.020 mV | 0.021 mV | at most 2 mV | schematic, extracted slicer, bench `refdac_kick` |
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
 | logic bench failures, calibration failure reported | 0 of 64 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-Figures are from the CI run of this version on a clean clone (`signoff run`, every corner, 8 mismatch
+Figures are from the CI run of a548703 on a clean clone (`make test`, every corner, 8 mismatch
 samples where a row has them). A short run proves no low error rate, so the lane's bit count is
 printed with its errors.
 
@@ -96,7 +96,7 @@ The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The m
 where training would: in the middle of the longest run of phases whose smallest eye lies within
 one refdac code of the best, as the joint search in `train_seq` does. The boost code is the one
 with the largest product of eye height and width at that phase. The bench prints a bit error rate only as
-an estimate, with the noise and jitter above (log10 of -142, -59, -170 and -301 at tt, slow, fast
+an estimate, with the noise and jitter above (log10 of -125, -54, -155 and -248 at tt, slow, fast
 and slow_cold on the long channel, worst-case pattern).
 
 ## Training logic
@@ -205,18 +205,19 @@ and the transistor receiver with its strobe path. Decisions are read just before
 edge and replayed into `rx_deser` with the trained slip, then the decoder and checker. The flag
 lane rides in logic with the data lane's latency, and the bench fails if the trained slip frames
 the lane off the transmitter's words. The lane runs without mismatch, so its trims are those
-that calibration finds for the nominal slicer. Four words let the strobe receiver settle before
-five checked words (153 bits after the checker's synchronisation).
+that calibration finds for the nominal slicer. All six slicers are the extracted netlist of the
+drawn slicer, and the bench prints its wiring (slicer_wiring_ff, 91.15 fF). Four words let the
+strobe receiver settle before five checked words (153 bits after the checker's synchronisation).
 
 The bench compares the smallest sampled margin of the checked symbols on the transistor waveform
 with the model's margin for the very same symbols, sampling times and thresholds.
 
-| power at tt | mW |
+| power at tt (CI run of a548703) | mW |
 |---|---|
 | data driver | 10.89 |
-| receiver (termination, CTLE, refdacs, six slicers) | 2.34 |
-| strobe driver | 10.50 |
-| strobe receiver and delay line | 1.15 |
+| receiver (termination, CTLE, refdacs, six slicers) | 2.41 |
+| strobe driver | 10.46 |
+| strobe receiver and delay line | 1.52 |
 | bias | 0.07 |
 
 Energy per data bit is (1.25 x (data driver + receiver + bias) + strobe path) / 2.4 Gb/s, with the
@@ -229,7 +230,8 @@ framing succeeds), and the lane starts its word clock on the strobe that it name
 The short channel runs at tt as `make lane-short`, with the strobe path measured through the short
 channel: 153 bits with 0 errors, transistor and model margins 36.19 and 35.69 mV (model_error_pct
 1.39 %), boost code 1, vref 39, 66, 92, dly 30, skew 16, slip 13 and 11.97 pJ/bit (schematic,
-`make lane-short` on the 5-bit skew trim and the model's refdac on the CTLE's tap).
+`make lane-short` on the 5-bit skew trim and the model's refdac on the CTLE's tap, before the
+slicer was drawn; not run again on the extracted slicer).
 
 ## Tools
 
@@ -258,9 +260,10 @@ It draws the slicer (`make layout`), then runs the unit tests and the drawn slic
 prints their output once the slice's sign-off has ended. The target fails if any of the three
 fails.
 
-The last CI run on a clean clone took 48.5 minutes on 8 cores (benches 44.3 minutes, faults
-4.2 minutes), with other work running on the machine beside it. CI aims at 30 minutes, and
-the design notes (Benches and tools, CI past 30 minutes) record where the time goes.
+The last CI run on a clean clone (a548703) took 34.6 minutes on 8 cores: 31.4 minutes of the
+slice's benches and 3.1 minutes of its faults, with the unit tests and the drawn slicer's
+sign-off beside them. CI aims at 30 minutes, and the design notes (Benches and tools, CI past 30
+minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
 
