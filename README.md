@@ -156,7 +156,10 @@ estimated wire loads.
 
 The schematic column is the slicer as it stands without wire loads, which the layout replaced.
 The offsets come from the same seeds, but the extracted netlist splits every finger into a device
-of its own, so each sample draws other mismatch there and only the statistics compare. What the
+of its own, so each sample draws other mismatch there and only the statistics compare. Even so
+the untrimmed offsets of the extracted slicer are smaller (8.8 against 15.1 mV rms over 48
+slicers), which is not explained yet; the kit's mismatch may scale differently for one device of
+two fingers than for two devices of one, and we have not checked it. What the
 layout costs is speed: the extracted wiring puts about 10 fF on each of op and on, and
 clock-to-q at slow_cold grows by a fifth. The extracted figures of `slicer_cal` and
 `slicer_trim` are from the CI run named under Results, the others from `signoff sim` runs of the
