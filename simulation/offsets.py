@@ -30,8 +30,9 @@ def toggle_offset(levels, decisions, tolerance=0.1):
     (kickback and the previous decision move it by a fraction of a millivolt), so the offset is
     taken at the split of the sorted levels that leaves the fewest decisions on the wrong side,
     midway between the levels on either side of it. Where an end of the levels ties with a split
-    inside them, the inside one is taken, because the decisions do toggle. Decisions that are all alike, or more than
-    `tolerance` of them on the wrong side (a swapped sign), cannot give an offset and raise.
+    inside them, the inside one is taken, because the decisions do toggle. Decisions that are all
+    alike, or more than `tolerance` of them on the wrong side (a swapped sign), cannot give an
+    offset and raise.
     """
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from link_figures import synthetic_figures
-from model.link import analyse, choose_boost, cut_tail
+from model.link import analyse, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
 from simulation.waveform import MeasurementError
 
@@ -67,6 +67,15 @@ def test_byte_eye_is_the_smaller_of_coded_and_uncoded(printed):
         chosen = printed[f"boost_{channel}"]
         assert printed[f"eye_{channel}_mv"] == pytest.approx(printed[f"eye_{channel}_code{chosen}_mv"])
     assert printed["eye_short_mv"] > printed["eye_long_mv"]
+
+
+def test_refdac_lsb_is_the_mean_step_in_either_direction():
+    class Figures:
+        refdac_transfer = -0.19 + 0.003 * np.arange(128)
+
+    assert refdac_lsb(Figures) == pytest.approx(3e-3)
+    Figures.refdac_transfer = Figures.refdac_transfer[::-1]
+    assert refdac_lsb(Figures) == pytest.approx(3e-3)
 
 
 def test_margin_follows_the_budget(printed):
