@@ -263,8 +263,8 @@ It draws the slicer (`make layout`), then runs the unit tests and the drawn slic
 prints their output once the slice's sign-off has ended. The target fails if any of the three
 fails.
 
-The last CI run on a clean clone (a548703) took 34.6 minutes on 8 cores: 31.4 minutes of the
-slice's benches and 3.1 minutes of its faults, with the unit tests and the drawn slicer's
+The CI run of a548703 on a clean clone took 34.6 minutes on 8 cores: 31.4 minutes of the
+slice's benches and 3.1 minutes of its faults (the next, of ac4e57a, 37.7 minutes), with the unit tests and the drawn slicer's
 sign-off beside them. CI aims at 30 minutes, and the design notes (Benches and tools, CI past 30
 minutes) record where the time goes.
 
