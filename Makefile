@@ -4,7 +4,7 @@ TOOLS := ngspice iverilog vvp verilator magic signoff
 SLICER := signoff/slicer.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: deps layout test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
+.PHONY: deps layout logic test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -19,17 +19,23 @@ build/layout/slicer.gds: layout/slicer.tcl
 	$(MAGIC) layout/slicer.tcl > build/magic.log 2>&1 || { cat build/magic.log; exit 1; }
 	@test -s $@ || { cat build/magic.log; echo "Magic wrote no $@"; exit 1; }
 
-unit: deps
+# The logic bench around the front-end model, which the lane, the logic bench and the tests run
+logic: build/logic/logic_tb.obj/logic_tb
+
+build/logic/logic_tb.obj/logic_tb: $(wildcard rtl/*.sv) tb/frontend_model.sv tb/logic_tb.sv
+	$(PYTHON) -m simulation.rtl build/logic
+
+unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout
+signoff: deps layout logic
 	signoff run -j $$(nproc) $(SLICER)
 	signoff run -j $$(nproc) $(CONFIG)
 
 # The unit tests and the drawn slicer's sign-off run beside the slice's sign-off, which keeps every
 # core busy for most of its run, so together they take about the time of the slice alone. All
 # three must pass; the others' output follows.
-test: deps layout
+test: deps layout logic
 	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & tests=$$!; \
 	signoff run -j 2 $(SLICER) > build/slicer_signoff.log 2>&1 & slicer=$$!; \
 	signoff run -j $$(nproc) $(CONFIG); checks=$$?; \
@@ -39,14 +45,16 @@ test: deps layout
 	echo "unit tests exit $$unit, drawn slicer sign-off exit $$drawn, sign-off exit $$checks"; \
 	test $$unit -eq 0 && test $$drawn -eq 0 && test $$checks -eq 0
 
-lane: deps layout
+lane: deps layout logic
 	signoff sim $(CONFIG) lane --corner tt
 
-lane-short: deps layout
+lane-short: deps layout logic
 	LANE_CHANNEL=short signoff sim $(CONFIG) lane --corner tt
 
+# Calibration with the untrimmed offsets, which sign-off leaves out
 slicer-cal: deps layout
-	signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) --out build/slicer_cal
+	SLICER_CAL_UNTRIMMED=1 signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) \
+		--out build/slicer_cal
 
 # Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.
 EXTRA_BENCHES := ctle_ac slicer_trim driver_levels refdac_kick ser4_timing strobe slicer_timing dline_sweep

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from simulation.calibration import calibrate, trim_code  # noqa: E402
 from simulation.lane import word_start_strobe  # noqa: E402
-from simulation.rtl import (LANES, LOGIC_BENCH, RTL, TB, UI_PS, RtlError, build, edge_phase,  # noqa: E402
+from simulation.rtl import (LANES, RTL, TB, UI_PS, RtlError, build, built_logic, edge_phase,  # noqa: E402
                             figure, read_frontend, results, run, run_binary, start_thresholds,
                             training_dict, verilate)
 from simulation.waveform import MeasurementError  # noqa: E402
@@ -214,7 +214,7 @@ def judge(found):
 
 
 def model_bench(folder, sources=None):
-    binary = verilate(folder, sources or LOGIC_BENCH, "logic_tb", "logic_tb")
+    binary = verilate(folder, sources, "logic_tb", "logic_tb") if sources else built_logic()
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_case, binary, corner, plusargs) for name, corner, plusargs in cases()}
         found = {name: future.result() for name, future in futures.items()}

@@ -51,9 +51,9 @@ SEARCH_SPAN = 0.048
 # Untrimmed slicers reach about 47 mV at the fast corner, so their search spans twice as far
 # with one more round for the same resolution.
 BEFORE_SPAN = 0.096
-# The untrimmed offsets are for the datasheet and gate nothing, so they are searched at the typical
-# corner alone. They take a third of a run.
-BEFORE_CORNERS = ("tt",)
+# The untrimmed offsets are for the datasheet and gate nothing, and they take half of a run, so
+# sign-off leaves them out and `make slicer-cal` asks for them.
+UNTRIMMED = "SLICER_CAL_UNTRIMMED"
 SEARCH_RUNS = 6
 CORRECTION = 0.008  # largest shift of an aim from the level read in the round before
 # Search one threshold at a time, each from its own operating point. A pad that visits all three
@@ -448,7 +448,7 @@ def main():
     if evaluate.first_edge is None:
         raise MeasurementError("the calibration steps gave no ck_even edge")
     search = OffsetSearch(rx, table, codes, targets, evaluate.first_edge)
-    before, after = search.run(positions[:6], before=corner.name in BEFORE_CORNERS)
+    before, after = search.run(positions[:6], before=os.environ.get(UNTRIMMED) == "1")
 
     for index, (name, position, dead, new) in enumerate(zip(SLICERS, positions, failed, after)):
         if before is not None:

@@ -528,7 +528,7 @@ def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, rele
     write_frontend(frontend_path, figures, channel, boost, nominal_offsets(figures),
                    comments=[f"written by the lane bench from the block simulations of corner {corner.name}",
                              f"{channel} channel, boost code {boost}, nominal slicer offset on every slicer"])
-    training = rtl.train_on_model(frontend_path, folder / "training", release_ps=int(round(release * 1e12)))
+    training = rtl.train_on_model(frontend_path, release_ps=int(round(release * 1e12)))
     for name in ("done", "timeout", "no_frame", "failure"):
         if name in training:
             print(f"training_{name} = {int(training[name])}")

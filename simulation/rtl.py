@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -86,6 +87,7 @@ def lane_rx(symbols, flags, folder):
 LOGIC_RTL = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "tx_gearbox.sv",
              RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv"]
 LOGIC_BENCH = [*LOGIC_RTL, TB / "frontend_model.sv", TB / "logic_tb.sv"]
+BUILT_LOGIC = ROOT / "build" / "logic"
 LANES = 10
 UI_PS = 1e12 / 1.2e9
 FRONTEND_KEYS = [("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1),
@@ -136,8 +138,8 @@ def read_frontend(path):
     return rows
 
 
-def verilate(folder, sources, top, name):
-    """Build a Verilator binary of `top`; returns its path."""
+def verilate(folder, sources, top, name, jobs=2):
+    """Build a Verilator binary of `top` with `jobs` compiler processes; returns its path."""
     verilator = shutil.which("verilator")
     if not verilator:
         raise RtlError("verilator is not installed")
@@ -145,7 +147,7 @@ def verilate(folder, sources, top, name):
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / f"{name}.obj"
     command = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
-               "--top-module", top, "--Mdir", str(work), "-o", name, "-j", "2", *map(str, sources)]
+               "--top-module", top, "--Mdir", str(work), "-o", name, "-j", str(jobs), *map(str, sources)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=900)
     except subprocess.TimeoutExpired as failure:
@@ -209,11 +211,23 @@ def training_dict(found, prefix=""):
     return codes
 
 
-def build_logic(folder):
-    return verilate(folder, LOGIC_BENCH, "logic_tb", "logic_tb")
+def build_logic(folder, jobs=2):
+    return verilate(folder, LOGIC_BENCH, "logic_tb", "logic_tb", jobs)
 
 
-def train_on_model(frontend_path, folder, latency=0, seed=1, release_ps=5000, phase_ps=0, binary=None,
+def built_logic(folder=BUILT_LOGIC):
+    """The logic bench that `make logic` built; raises if it is missing or older than a source."""
+    binary = Path(folder) / "logic_tb.obj" / "logic_tb"
+    if not binary.exists():
+        raise RtlError(f"{binary} is missing; build it with 'make logic'")
+    built = binary.stat().st_mtime
+    newer = [path.name for path in LOGIC_BENCH if path.stat().st_mtime > built]
+    if newer:
+        raise RtlError(f"{binary} is older than {', '.join(newer)}; build it again with 'make logic'")
+    return binary
+
+
+def train_on_model(frontend_path, latency=0, seed=1, release_ps=5000, phase_ps=0, binary=None,
                    extra=(), timeout=600):
     """Train the byte logic on the front-end model through its registers; returns interface C's dict.
 
@@ -222,7 +236,7 @@ def train_on_model(frontend_path, folder, latency=0, seed=1, release_ps=5000, ph
     if not 0 <= latency <= 15:
         raise RtlError(f"latency {latency} is outside 0 to 15 symbols")
     frontend = read_frontend(frontend_path)
-    binary = binary or build_logic(folder)
+    binary = binary or built_logic()
     starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
     plusargs = [f"+frontend={Path(frontend_path).resolve()}", f"+latency={latency}", f"+noise_seed={seed}",
                 f"+release_ps={release_ps}", f"+phase_ps={phase_ps}", *starts, *extra]
@@ -258,3 +272,13 @@ def edge_phase(frontend, code=64):
     pulse = frontend["pulse_uv"]
     peak_ps = pulse.index(max(pulse)) / frontend["per_ui"][0] * UI_PS
     return (peak_ps + UI_PS / 2 - frontend["even_delay_ps"][code]) % UI_PS
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        print(build_logic(sys.argv[1] if len(sys.argv) > 1 else BUILT_LOGIC, os.cpu_count()))
+    except RtlError as failure:
+        print(failure, file=sys.stderr)
+        sys.exit(1)

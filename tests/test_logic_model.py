@@ -1,10 +1,11 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
 
-from simulation.rtl import (UI_PS, RtlError, build_logic, edge_phase, read_frontend, results, run_binary,
-                            start_thresholds, train_on_model, training_dict)
+from simulation.rtl import (LOGIC_BENCH, UI_PS, RtlError, built_logic, edge_phase, read_frontend, results,
+                            run_binary, start_thresholds, train_on_model, training_dict)
 from test_lane import held_word_phase
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,11 +98,24 @@ def test_comment_after_data_and_missing_file_are_refused(tmp_path):
         read_frontend(tmp_path / "missing.txt")
 
 
-def test_train_on_model_refuses_a_garbled_file_before_building(tmp_path):
+def test_train_on_model_refuses_a_garbled_file_before_running(tmp_path):
     path = write(tmp_path / "fe.txt", rows()[:-1])
-    with pytest.raises(RtlError):
-        train_on_model(path, tmp_path / "build")
-    assert not (tmp_path / "build").exists()
+    with pytest.raises(RtlError, match="fe.txt"):
+        train_on_model(path, binary=tmp_path / "no_bench")
+
+
+def test_built_logic_bench_must_exist(tmp_path):
+    with pytest.raises(RtlError, match="make logic"):
+        built_logic(tmp_path)
+
+
+def test_built_logic_bench_older_than_a_source_is_refused(tmp_path):
+    binary = tmp_path / "logic_tb.obj" / "logic_tb"
+    binary.parent.mkdir()
+    binary.write_text("")
+    os.utime(binary, (0, 0))
+    with pytest.raises(RtlError, match="older than"):
+        built_logic(tmp_path)
 
 
 # START THRESHOLDS
@@ -274,8 +288,8 @@ def test_python_calibration_flags_the_slicer_beyond_range():
 # SV FRONT-END MODEL
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return build_logic(tmp_path_factory.mktemp("logic"))
+def bench():
+    return built_logic()
 
 
 @pytest.mark.parametrize("garble", [
@@ -309,7 +323,7 @@ def test_rtl_calibration_matches_python(bench):
 
 
 def test_train_on_model_returns_the_codes(bench, tmp_path):
-    codes = train_on_model(TT, tmp_path, latency=3, release_ps=7000, binary=bench)
+    codes = train_on_model(TT, latency=3, release_ps=7000, binary=bench)
     assert codes["done"] == 1 and codes["timeout"] == 0 and codes["no_frame"] == 0
     assert codes["cal_fail"] == 0 and codes["no_eye"] == 0
     assert len(codes["vref"]) == 10 and all(len(lane) == 3 for lane in codes["vref"])
@@ -327,16 +341,16 @@ def test_word_phase_held_one_edge_early_is_caught(tmp_path):
     assert source.count(line) == 1
     broken = tmp_path / "rx_deser.sv"
     broken.write_text(source.replace(line, "if (tx_word_sync[1] != tx_word_sync[0])"))
-    sources = [broken if path.name == "rx_deser.sv" else path for path in logic.LOGIC_BENCH]
+    sources = [broken if path.name == "rx_deser.sv" else path for path in LOGIC_BENCH]
     binary = logic.verilate(tmp_path / "build", sources, "logic_tb", "logic_tb")
-    codes = train_on_model(TT, tmp_path, binary=binary)
+    codes = train_on_model(TT, binary=binary)
     assert codes["done"] == 1
     assert not logic.phase_named(codes["found"], "", read_frontend(TT), 0)
 
 
 def test_train_on_model_raises_on_a_bench_failure(bench, tmp_path):
     with pytest.raises(RtlError):
-        train_on_model(TT, tmp_path, binary=bench, extra=["+fault_slicer=60"])
+        train_on_model(TT, binary=bench, extra=["+fault_slicer=60"])
 
 
 # FILES FROM THE MODEL'S WRITER
@@ -359,6 +373,6 @@ def test_reader_takes_the_model_writer_output(model_file):
 
 
 def test_training_closes_on_the_model_writer_output(bench, model_file, tmp_path):
-    codes = train_on_model(model_file, tmp_path, binary=bench)
+    codes = train_on_model(model_file, binary=bench)
     assert (codes["done"], codes["cal_fail"], codes["no_eye"]) == (1, 0, 0)
     assert codes["prbs_errors"][:8] == [0] * 8
