@@ -111,7 +111,8 @@ link model from block simulations at tt and slow (`tests/cases/`, made by
 and both delay solutions, all 16 word alignments, a slicer past its trim range, a closed lane,
 three strobe phases across a UI, the step status and confirm wait, and equality of the RTL
 calibration with the Python search. The Icarus reset tests cover prbs7, tx_gearbox and the whole
-byte top.
+byte top. `make logic` builds the Verilator bench once, and the lane, the logic bench and the
+tests run that build and refuse one older than its sources.
 
 ## Receiver
 
@@ -151,7 +152,7 @@ estimated wire loads.
 | offset at code 0, tt / slow_cold / fast | -0.42 / -1.05 / -0.90 mV | -0.17 / -0.37 / 0.12 mV | bench `slicer_trim` |
 | clock-to-q at 5 mV, tt / slow_cold | 461 / 778 ps | 542 / 948 ps | bench `slicer_timing` |
 | slicer power at 600 MHz, tt | 90 uW | 108 uW | bench `slicer_timing` |
-| offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 20.1 / 8.8 mV | bench `slicer_cal` |
+| offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 20.1 / 8.8 mV | bench `slicer_cal`, CI run of a548703 |
 | offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.06 / 2.96 mV | bench `slicer_cal` |
 
 The schematic column is the slicer as it stands without wire loads, which the layout replaced.
@@ -180,7 +181,8 @@ receiver once in ngspice's shared library, so the mismatch is drawn once, and ru
 bisection as one transient that stops after each step, reads two decisions of every slicer and
 sets the next trims. It then finds each slicer's offset at its working threshold, one threshold
 at a time from its own operating point, by bisection on the far-end level, after trim at every
-corner and before trim at tt.
+corner. The offsets before trim gate nothing and take half of a run, so sign-off leaves them out
+and `make slicer-cal` searches them as well.
 
 | slicer_cal, extracted slicer, 8 samples | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
@@ -273,7 +275,8 @@ Other targets, each recorded above where it has run:
 | target | what it runs |
 |---|---|
 | `make layout` | draws the slicer from `layout/slicer.tcl` into `build/layout/slicer.gds` |
-| `make slicer-cal` | the calibration bench alone, 8 samples at the four corners |
+| `make logic` | builds the Verilator logic bench into `build/logic`, which the lane, the logic bench and the tests run |
+| `make slicer-cal` | the calibration bench alone with the offsets before trim, 8 samples at the four corners |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make channels` | rewrites the two channel ladders and their plot from `model/channel.py` |
