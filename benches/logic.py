@@ -8,24 +8,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from simulation.calibration import calibrate, trim_code  # noqa: E402
 from simulation.lane import word_start_strobe  # noqa: E402
-from simulation.rtl import (LANES, RTL, TB, UI_PS, RtlError, build, built_logic, edge_phase,  # noqa: E402
-                            figure, read_frontend, results, run, run_binary, start_thresholds,
-                            training_dict, verilate)
+from simulation.rtl import (LANES, LOGIC_RTL, RESET_CODES, RTL, TB, UI_PS, RtlError, build, built_logic,  # noqa: E402
+                            edge_phase, figure, read_frontend, results, run, run_binary, training_dict,
+                            verilate)
 from simulation.waveform import MeasurementError  # noqa: E402
 
 ENCODER = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", TB / "enc_exhaustive_tb.sv"]
-RESET = [RTL / "prbs7.sv", RTL / "tx_gearbox.sv", TB / "reset_tb.sv"]
-RESET_TOP = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "tx_gearbox.sv",
-             RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv",
-             TB / "reset_top_tb.sv"]
+RESET = [RTL / "prbs7.sv", RTL / "reset_sync.sv", RTL / "tx_gearbox.sv", TB / "reset_tb.sv"]
+RESET_TOP = [*LOGIC_RTL, TB / "reset_top_tb.sv"]
 CASES_DIR = Path(__file__).resolve().parent.parent / "tests" / "cases"
 FRONTENDS = {"tt": CASES_DIR / "frontend_tt_long.txt", "slow": CASES_DIR / "frontend_slow_long.txt"}
 
 DATA_LANES = 8
 FAULT_SLICER = 19            # lane 3, even phase, middle threshold
+ESCAPE_SLICER = 34           # lane 5, odd phase, high threshold, beyond its trim range in calibration alone
 FAULT_BEYOND_UV = 40000      # past the end of the trim range
 CLOSED_LANE = 6
 LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
+RESTARTS = {"restart_early": "12", "restart_late": "34"}   # steps that time out, in order
 
 
 def fault_uv(frontend):
@@ -34,6 +34,11 @@ def fault_uv(frontend):
     A fixed offset is not enough, because the trim range of the corner's slicer may exceed it.
     """
     return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][FAULT_SLICER]
+
+
+def escape_uv(frontend):
+    """Offset that puts the escaping slicer 40 mV past the trim's reach while cal is set."""
+    return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][ESCAPE_SLICER]
 
 
 def cases():
@@ -51,7 +56,10 @@ def cases():
         ("slow", "slow", ["+alternate", "+sweep"]),
         ("tt", "tt", []),
         ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
-        ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}"]),
+        ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={escape_uv(frontend)}"]),
+        ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
+        ("core_reset", "tt", ["+core_reset"]),
+        *[(name, "tt", [f"+restarts={steps}"]) for name, steps in RESTARTS.items()],
         *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
         ("cal_compare", "tt", ["+cal_only", "+noise_percent=0", f"+fault_slicer={FAULT_SLICER}",
                                f"+fault_uv={fault}"]),
@@ -70,9 +78,7 @@ class Checks:
 
 
 def run_case(binary, corner, plusargs):
-    frontend = read_frontend(FRONTENDS[corner])
-    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
-    result = run_binary(binary, f"+frontend={FRONTENDS[corner]}", *starts, *plusargs, timeout=900)
+    result = run_binary(binary, f"+frontend={FRONTENDS[corner]}", *plusargs, timeout=1800)
     if result.returncode != 0:
         raise RtlError(f"logic bench case failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
     return results(result.stdout, ("bench_end",))
@@ -102,6 +108,18 @@ def phase_named(found, prefix, frontend, phase_ps):
     except MeasurementError:
         return False
     return found[prefix + "word_strobe"] == [start]
+
+
+def host_codes_kept(codes, before):
+    """Thresholds, delay, skew and slip as the host's registers held them before the start."""
+    return codes["vref"] == before["vref"] and all(codes[name] == before[name] for name in ("dly", "skew", "slip"))
+
+
+def timed_out_in(found, prefix, step):
+    """The status showed `step` last before training stopped with a time-out."""
+    codes = training_dict(found, prefix)
+    trace = str(found[prefix + "steps"][0])
+    return codes["timeout"] == 1 and codes["done"] == 0 and trace.endswith(f"{step}0")
 
 
 def near(codes, reference, skip):
@@ -135,7 +153,7 @@ def python_trims(frontend):
 
 def judge(found):
     checks = Checks()
-    codes = {name: training_dict(lines) for name, lines in found.items() if name != "cal_compare"}
+    codes = {name: training_dict(lines) for name, lines in found.items() if name != "cal_compare" and name not in RESTARTS}
     frontends = {corner: read_frontend(path) for corner, path in FRONTENDS.items()}
 
     # NOMINAL TRAINING
@@ -164,7 +182,7 @@ def judge(found):
 
     # REPORTED WORD PHASE
     for name, corner, plusargs in cases():
-        if name in ("cal_fault", "closed_eye", "cal_compare"):
+        if name in ("cal_fault", "cal_escape", "closed_eye", "core_reset", "cal_compare", *RESTARTS):
             continue
         phase = next((int(arg.split("=")[1]) for arg in plusargs if arg.startswith("+phase_ps=")), 0)
         prefixes = [""]
@@ -189,13 +207,66 @@ def judge(found):
     checks.expect("cal_fault", "the stuck middle slicer shows up as bubbles on its lane",
                   fault["prbs_bubbles"][fault_lane] > 0 and fault["prbs_errors"][fault_lane] > 0)
 
+    checks.expect("cal_fault", "the failure bit set", fault["failure"] == 1 and fault["step_fail"] & 1 == 1)
+
+    # CALIBRATION FAILURE ALONE
+    # The slicer decides data well, so its lane trains, and done must stay low on its flag alone.
+    escape = codes["cal_escape"]
+    escape_lane = ESCAPE_SLICER // 6
+    checks.expect("cal_escape", "only the slicer that failed calibration flagged",
+                  escape["cal_fail"] == 1 << ESCAPE_SLICER)
+    checks.expect("cal_escape", "every lane has an eye and framing passed",
+                  escape["no_eye"] == 0 and escape["no_frame"] == 0 and escape["timeout"] == 0)
+    checks.expect("cal_escape", "done not raised", escape["done"] == 0)
+    checks.expect("cal_escape", "the failure bit and the calibration step's bit set",
+                  escape["failure"] == 1 and escape["step_fail"] & 1 == 1)
+    checks.expect("cal_escape", "other nine lanes within one code of the fault-free run",
+                  near(escape, codes["tt"], {escape_lane}))
+    checks.expect("cal_escape", "other nine lanes pass PRBS7", clean_prbs(escape, {escape_lane}))
+
     # CLOSED EYE
     closed = codes["closed_eye"]
     checks.expect("closed_eye", "no_eye names the closed lane alone", closed["no_eye"] == 1 << CLOSED_LANE)
     checks.expect("closed_eye", "done not raised", closed["done"] == 0 and closed["timeout"] == 0)
+    checks.expect("closed_eye", "the failure bit set", closed["failure"] == 1)
     checks.expect("closed_eye", "other nine lanes within one code of the fault-free run",
                   near(closed, codes["tt"], {CLOSED_LANE}))
     checks.expect("closed_eye", "other nine lanes pass PRBS7", clean_prbs(closed, {CLOSED_LANE}))
+    reopened = training_dict(found["closed_eye"], "reopened_")
+    checks.expect("closed_eye", "a start after the failure, with the lane open again, ends in done",
+                  trained_clean(reopened) and clean_prbs(reopened))
+
+    # RESTARTS
+    for name, steps in RESTARTS.items():
+        before = RESET_CODES
+        for step in steps:
+            stopped = training_dict(found[name], f"timeout{step}_")
+            checks.expect(name, f"a stalled step {step} timed out", timed_out_in(found[name], f"timeout{step}_", step))
+            checks.expect(name, f"the time-out in step {step} left the host's thresholds, delay, skew and slip",
+                          host_codes_kept(stopped, before))
+            after = training_dict(found[name], f"after{step}_")
+            checks.expect(name, f"a start after the time-out in step {step} ends in done",
+                          trained_clean(after) and clean_prbs(after))
+            before = after
+        again = training_dict(found[name], "again_")
+        checks.expect(name, "a start after done ends in done", trained_clean(again) and clean_prbs(again))
+
+    # CORE RESET ALONE
+    reset = found["core_reset"]
+    checks.expect("core_reset", "both sides of the deserialiser restart with the core",
+                  reset["reset_lag"][0] <= 2 and reset["reset_overflow"] == [0])
+    restarted = training_dict(reset, "core_reset_")
+    checks.expect("core_reset", "training after the core reset ends in done",
+                  trained_clean(restarted) and clean_prbs(restarted))
+
+    # WORD PHASE CROSSING
+    wraps = 0
+    for name in found:
+        if "phase_multi_bit" in found[name]:
+            checks.expect(name, "the word phase crossed one bit a change", found[name]["phase_multi_bit"] == [0])
+            wraps += found[name]["phase_wraps"][0]
+    checks.expect("slow", "the word phase moved while training", found["slow"]["phase_changes"][0] > 0)
+    checks.expect("all", "the word phase crossed 3 to 4 or 7 to 0 at least once", wraps > 0)
 
     # START PHASES ACROSS A UI
     for index, latency in enumerate(LATENCIES):

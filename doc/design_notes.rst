@@ -354,6 +354,30 @@ Fault slicer inside the trim range
    simulations the trim reaches 83 mV at tt, so training trimmed it and the case failed. The
    planted offset is now the trim's own reach plus 40 mV.
 
+Read side two words behind
+   The first four-word memory was written a column at a time and read at the oldest word pending.
+   The read side leaves reset two core cycles after the write side, so it started two words
+   behind and stayed there, reading each slot after the write side had begun to fill it again:
+   the first columns of every word were wrong and no lane locked. The words now gather in a
+   building register and enter their slot whole, the write count's first synchroniser flop takes
+   the falling core edge, and the read side drops the words written before its synchroniser has
+   filled. It then reads each word one and a half to two and a half core cycles after its write,
+   and a slot is written again four core cycles after.
+
+Slip lost at the first words
+   The slip first crossed to the strobe side with a toggle from a core register that reset to 0,
+   so a slip set before the release reached the strobe side only after its first words, and the
+   lane's deserialiser framed its words two symbols off. The strobe side now holds its columns back
+   one edge for each pair of slip difference, whenever the slip arrives, and the lane checks the
+   words from the third on.
+
+Typical start codes at the slow corner
+   With the register block's start thresholds (the typical corner's level middles, 38, 66, 93)
+   the slow front end's high threshold sat near the top of its eye. The search found windows at
+   most delays, but the relock at the start codes before centring failed at random on two lanes,
+   which kept their start codes, and framing failed. A coarse pass over every eighth delay code
+   now centres the start codes at its best delay before the fine pass.
+
 Benches and tools
 -----------------
 

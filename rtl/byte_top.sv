@@ -55,11 +55,22 @@ module byte_top #(
 
   localparam logic [31:0] MARKER = marker_stream();
 
+  // The generator's state is the last seven bits before its word, found from the word itself.
+  function automatic logic [6:0] state_before(input logic [31:0] word);
+    logic [38:0] stream;
+    stream[38:7] = word;
+    for (int i = 6; i >= 0; i--)
+      stream[i] = stream[i + 7] ^ stream[i + 1];
+    return stream[6:0];
+  endfunction
+
   // CONTROL
   logic                   start, prbs, bypass, marker, confirm, clear_errors, timing_write;
   logic [3:0]             slip;
   logic                   train_drive, train_clear;
-  logic [LANES*42-1:0]    train_trim;
+  logic                   cal_busy, finished;
+  logic [4:0]             cal_pair;
+  logic [13:0]            cal_trim;
   logic [LANES*21-1:0]    train_vref;
   logic [6:0]             train_dly;
   logic [4:0]             train_skew;
@@ -75,26 +86,25 @@ module byte_top #(
   logic                   started;
   logic [3:0]             word_count;
   logic                   marker_slot;
-  logic [6:0]             held [0:LANES-1];
   logic [31:0]            source [0:LANES-1];
   logic [31:0]            coded [0:DATA_LANES-1];
   logic [7:0]             flag_pairs [0:DATA_LANES-1];   // {F2, F4} of group g in bits 2g+1:2g
   logic [31:0]            sent [0:LANES-1];
   logic                   core_word;
+  logic                   ck0_rst_n;
   logic [2:0]             core_word_sync;
   logic                   tx_word;            // ck0 side, flips as symbol 0 of each word leaves
 
   // RECEIVE
   logic                   rx_valid;
-  logic [LANES*48-1:0]    rx_raw;
   logic [LANES*32-1:0]    rx_symbols;
-  logic [LANES*16-1:0]    rx_bubbles;
+  logic [LANES*2-1:0]     rx_bubbles;
   logic                   rx_overflow;
   logic [2:0]             rx_word_phase;
-  logic [LANES-1:0]       marker_seen, bubble_seen;
+  logic [LANES-1:0]       marker_seen;
   logic [31:0]            decoded [0:DATA_LANES-1];
   wire  [LANES*16-1:0]    errors;
-  wire  [LANES*16-1:0]    bubble_count;
+  logic [LANES-1:0]       bubbles_seen;
   wire  [LANES-1:0]       locked;
 
   // REGISTERS AND TRAINING
@@ -104,19 +114,21 @@ module byte_top #(
     .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
     .start, .prbs, .bypass, .tx_en, .marker, .confirm, .clear_errors, .timing_write,
     .ctle_boost, .lvl_trim, .lvl_top, .trim, .vref, .dly, .skew, .slip,
-    .train_drive, .train_trim, .train_vref, .train_dly, .train_skew, .train_slip, .framed,
+    .train_drive, .train_vref, .train_dly, .train_skew, .train_slip,
+    .cal_busy, .cal_pair, .cal_trim, .finished, .framed,
     .status, .step_fail, .cal_fail, .no_eye, .step_cycles,
-    .errors, .bubble_count, .locked, .overflow(rx_overflow), .rx_word_phase
+    .errors, .bubbles(bubbles_seen), .locked, .overflow(rx_overflow), .rx_word_phase
   );
 
   train_seq #(.LANES(LANES), .DATA_LANES(DATA_LANES)) training (
     .core_clk, .rst_n,
     .start, .confirm, .timing_write,
-    .word_valid(rx_valid), .raw(rx_raw), .marker_seen, .bubble_seen,
+    .word_valid(rx_valid), .symbols(rx_symbols), .bubbles(rx_bubbles), .marker_seen,
     .checker_errors(errors), .checker_locked(locked), .checker_clear(train_clear),
-    .trim_in(trim), .vref_in(vref), .dly_in(dly), .skew_in(skew), .slip_in(slip),
-    .drive(train_drive), .cal, .trim(train_trim), .vref(train_vref),
-    .dly(train_dly), .skew(train_skew), .slip(train_slip), .framed,
+    .vref_in(vref), .dly_in(dly), .skew_in(skew), .slip_in(slip),
+    .drive(train_drive), .cal, .vref(train_vref),
+    .dly(train_dly), .skew(train_skew), .slip(train_slip),
+    .cal_busy, .cal_pair, .cal_trim, .finished, .framed,
     .status, .step_fail, .cal_fail, .no_eye, .step_cycles
   );
 
@@ -139,20 +151,12 @@ module byte_top #(
   for (genvar lane = 0; lane < LANES; lane++) begin : g_source
     logic [31:0] bits;
 
+    // the marker slot reloads the state the generator holds, so it pauses for a word
     prbs7 #(.WIDTH(32)) generator (
       .clk(core_clk), .rst_n,
-      .load(!started || marker_slot), .seed(started ? held[lane] : SEEDS[lane*7 +: 7]), .gen_data(bits),
+      .load(!started || marker_slot), .seed(started ? state_before(bits) : SEEDS[lane*7 +: 7]), .gen_data(bits),
       .clear(1'b1), .check_valid(1'b0), .check_data(32'd0), .locked(), .errors()
     );
-
-    always_ff @(posedge core_clk or negedge rst_n) begin
-      if (!rst_n)
-        held[lane] <= 7'h7f;
-      else if (!started)
-        held[lane] <= SEEDS[lane*7 +: 7];
-      else if (!marker_slot)
-        held[lane] <= bits[31:25];
-    end
 
     assign source[lane] = prbs ? bits : 32'd0;
   end
@@ -219,8 +223,10 @@ module byte_top #(
       core_word <= ~core_word;
   end
 
-  always_ff @(posedge ck0 or negedge rst_n) begin
-    if (!rst_n) begin
+  reset_sync ck0_reset (.clk(ck0), .rst_n, .synced_n(ck0_rst_n));
+
+  always_ff @(posedge ck0 or negedge ck0_rst_n) begin
+    if (!ck0_rst_n) begin
       core_word_sync <= 3'b000;
       tx_word        <= 1'b0;
     end else begin
@@ -235,13 +241,12 @@ module byte_top #(
   rx_deser #(.LANES(LANES)) deserialiser (
     .ck_even, .rx_rst_n, .decisions, .tx_word,
     .core_clk, .rst_n, .slip,
-    .word_valid(rx_valid), .raw(rx_raw), .symbols(rx_symbols), .bubbles(rx_bubbles),
+    .word_valid(rx_valid), .symbols(rx_symbols), .bubbles(rx_bubbles),
     .overflow(rx_overflow), .word_phase(rx_word_phase)
   );
 
   for (genvar lane = 0; lane < LANES; lane++) begin : g_frame
-    assign bubble_seen[lane] = rx_valid && (rx_bubbles[lane*16 +: 16] != '0);
-    assign marker_seen[lane] = rx_valid && (rx_bubbles[lane*16 +: 16] == '0)
+    assign marker_seen[lane] = rx_valid && (rx_bubbles[lane*2 +: 2] == '0)
                                && (rx_symbols[lane*32 +: 32] == MARKER);
   end
 
@@ -269,12 +274,9 @@ module byte_top #(
     logic [31:0] check_data;
     logic        lane_locked;
     logic [15:0] lane_errors;
-    logic [15:0] lane_bubbles;
-    logic [16:0] bubble_sum;
 
     assign locked[lane]                = lane_locked;
     assign errors[lane*16 +: 16]       = lane_errors;
-    assign bubble_count[lane*16 +: 16] = lane_bubbles;
 
     if (lane < DATA_LANES) begin : g_data
       assign check_data = bypass ? rx_symbols[lane*32 +: 32] : decoded[lane];
@@ -283,7 +285,8 @@ module byte_top #(
     end
 
     // flag lanes are checked only while they carry PRBS7 with coding bypassed
-    prbs7 #(.WIDTH(32)) lane_checker (
+    // the checkers count words with an error, which saves a 32-bit popcount a lane
+    prbs7 #(.WIDTH(32), .WORD_ERRORS(1'b1)) lane_checker (
       .clk(core_clk), .rst_n,
       .load(1'b0), .seed(7'h7f), .gen_data(),
       .clear(clear_errors || train_clear),
@@ -291,15 +294,13 @@ module byte_top #(
       .check_data, .locked(lane_locked), .errors(lane_errors)
     );
 
-    assign bubble_sum = {1'b0, lane_bubbles} + 17'($countones(rx_bubbles[lane*16 +: 16]));
-
     always_ff @(posedge core_clk or negedge rst_n) begin
       if (!rst_n)
-        lane_bubbles <= '0;
+        bubbles_seen[lane] <= 1'b0;
       else if (clear_errors || train_clear)
-        lane_bubbles <= '0;
-      else if (rx_valid)
-        lane_bubbles <= bubble_sum[16] ? 16'hffff : bubble_sum[15:0];
+        bubbles_seen[lane] <= 1'b0;
+      else if (rx_valid && rx_bubbles[lane*2 +: 2] != '0)
+        bubbles_seen[lane] <= 1'b1;
     end
 
   end

@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module prbs7 #(
-  parameter int WIDTH = 32  // bit 0 is first in time, symbol k = {bit 2k, bit 2k+1}
+  parameter int WIDTH       = 32,    // bit 0 is first in time, symbol k = {bit 2k, bit 2k+1}
+  parameter bit WORD_ERRORS = 1'b0   // count a word with any mismatch as one error
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -18,7 +19,7 @@ module prbs7 #(
   input  logic             check_valid,
   input  logic [WIDTH-1:0] check_data,
   output logic             locked,
-  output logic [15:0]      errors        // saturating
+  output logic [15:0]      errors        // saturating, of bits or of words
 );
 
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
@@ -27,6 +28,7 @@ module prbs7 #(
   logic [WIDTH+6:0]      gen_stream;      // state then new bits, oldest first
   logic [6:0]            check_state;
   logic [WIDTH+6:0]      check_stream;
+  logic [WIDTH-1:0]      recursion;       // a bit that breaks x^7 + x^6 + 1
   logic [WIDTH-1:0]      mismatch;
   logic [WIDTH-1:0]      counted;
   logic [2:0]            fill;            // bits seen since clear, up to 7
@@ -61,15 +63,18 @@ module prbs7 #(
   // dead input cannot pass. One flipped bit is counted three times, once itself and once at
   // each tap.
   for (genvar i = 0; i < WIDTH; i++) begin : g_check
-    assign mismatch[i] = (check_stream[i + 7] != (check_stream[i] ^ check_stream[i + 1]))
-                         || (check_stream[i +: 7] == 7'd0);
+    assign recursion[i] = check_stream[i + 7] != (check_stream[i] ^ check_stream[i + 1]);
+    assign mismatch[i]  = recursion[i] || (check_stream[i +: 7] == 7'd0);
 
     // the first seven bits after a clear only fill the history
     assign counted[i] = (32'(fill) + i >= 7);
   end
 
   assign fill_next   = (32'(fill) + WIDTH >= 7) ? 3'd7 : 3'(32'(fill) + WIDTH);
-  assign word_errors = COUNT_BITS'($countones(mismatch & counted));
+  // A word count needs no zero check at every bit: PRBS7 never holds eight equal bits, so a dead
+  // stretch breaks the recursion where it starts, and only a word of zeros throughout is tested.
+  assign word_errors = WORD_ERRORS ? COUNT_BITS'(|(recursion & counted) || check_data == '0)
+                                   : COUNT_BITS'($countones(mismatch & counted));
   assign error_sum   = {1'b0, errors} + 17'(word_errors);
   assign locked      = (fill == 3'd7);
 

@@ -1,14 +1,13 @@
-// Receive deserialiser for the byte: slicer decisions to slipped 16-symbol words on the core clock.
+// Receive deserialiser for the byte: slicer decisions to slipped words of binary symbols on the core clock.
 
 `timescale 1ns / 1ps
 
 module rx_deser #(
-  parameter int LANES = 10,
-  parameter int DEPTH = 8                     // FIFO entries, a power of two
+  parameter int LANES = 10
 ) (
   // STROBE SIDE
   input  logic                  ck_even,      // 600 MHz from the delay line
-  input  logic                  rx_rst_n,     // asynchronous; the word clock starts at the first ck_even edge after release
+  input  logic                  rx_rst_n,     // asynchronous; pair 0 is taken at the third ck_even edge after release
   input  logic [LANES*6-1:0]    decisions,    // slicer lane*6 + phase*3 + threshold, phase 0 even
   input  logic                  tx_word,      // ck0 side, flips as symbol 0 of each transmit word leaves
 
@@ -16,207 +15,234 @@ module rx_deser #(
   input  logic                  core_clk,
   input  logic                  rst_n,
   input  logic [3:0]            slip,         // symbols dropped from the start of the stream
-  output logic                  word_valid,
-  output logic [LANES*48-1:0]   raw,          // unslipped, lane*48 + symbol*3 + threshold, even slicers on even symbols
-  output logic [LANES*32-1:0]   symbols,      // slipped, lane*32: bit 2k is the MSB of symbol k, bit 2k+1 its LSB
-  output logic [LANES*16-1:0]   bubbles,      // slipped, lane*16 + symbol
-  output logic                  overflow,     // sticky, a word was lost at a full FIFO
+  output logic                  word_valid,   // symbols and bubbles hold a new word this cycle
+  output logic [LANES*32-1:0]   symbols,      // lane*32: bit 2k is the MSB of symbol k, bit 2k+1 its LSB
+  output logic [LANES*2-1:0]    bubbles,      // lane*2 + parity: a bubble at an even or an odd symbol of the word
+  output logic                  overflow,     // sticky, the write side overtook the read side
   output logic [2:0]            word_phase    // pair taken at the third ck_even edge after a transmit word leaves
 );
 
-  localparam int WORD_BITS = LANES * 48;
-  localparam int POINTER_BITS = $clog2(DEPTH) + 1;
+  localparam int DEPTH = 4;                   // words, a power of two
 
-  logic [2:0]             pair_count;
-  logic [WORD_BITS-1:0]   building;
-  logic [WORD_BITS-1:0]   building_next;
-  logic [WORD_BITS-1:0]   assembled;
-  logic                   assembled_ready;
-  logic                   word_clk;
+  // RESETS
+  logic                       strobe_rst_n, read_rst_n;
 
-  logic [WORD_BITS-1:0]   memory [0:DEPTH-1];
-  logic [POINTER_BITS-1:0] write_binary, write_gray;
-  logic [POINTER_BITS-1:0] read_binary, read_gray;
-  logic [POINTER_BITS-1:0] read_gray_sync1, read_gray_sync2;
-  logic [POINTER_BITS-1:0] write_gray_sync1, write_gray_sync2;
-  logic [POINTER_BITS-1:0] write_binary_next, read_binary_next;
-  logic                   full, empty;
-  logic                   overflow_write;
-  logic [1:0]             overflow_sync;
-  logic                   read_rst_n;
-  logic [1:0]             reset_sync;
+  // STROBE SIDE
+  logic [2:0]                 pair_count;     // index of the pair taken at the next edge
+  logic [LANES*3-1:0]         odd_previous;   // odd decisions of the pair before
+  logic [LANES*6-1:0]         pair;           // slipped pair, first symbol in the lower half
+  logic [2:0]                 column;         // of the pair taken at this edge
+  logic [2:0]                 column_shift;   // pairs the column was held, modulo 8
+  logic [7:0]                 column_enable;  // one-hot, the column of the pair in `pair`
+  logic [DEPTH-1:0]           slot_select;    // one-hot, the slot of the pair in `pair`
+  logic                       word_done;      // `pair` ends its word
+  logic [1:0]                 write_slot;
+  logic [LANES*4-1:0]         converted;      // `pair` as two binary symbols a lane
+  logic [LANES*2-1:0]         pair_bubbles;
+  logic [2:0]                 write_count, write_gray;
+  logic [3:0]                 slip_sync1, slip_sync2, slip_taken;
+  logic [2:0]                 slip_pairs;     // pairs the slip holds back, (slip + 1) / 2
+  logic                       slip_odd;
+  logic [2:0]                 tx_word_sync;
+  logic [2:0]                 phase_gray;
 
-  logic                   fifo_valid;
-  logic [WORD_BITS-1:0]   fifo_word;
-  logic [WORD_BITS-1:0]   previous;
+  // WORD MEMORY, written on ck_even and read on the core clock
+  logic [LANES*32-1:0]        memory_symbols [0:DEPTH-1];
+  logic [LANES*2-1:0]         memory_bubbles [0:DEPTH-1];
 
-  logic [2:0]             tx_word_sync;
-  logic [2:0]             phase_held;
-  logic [2:0]             phase_sync1, phase_sync2;
+  // CORE SIDE
+  logic [2:0]                 write_gray_sync1, write_gray_sync2;
+  logic [2:0]                 phase_sync1, phase_sync2;
+  logic [2:0]                 write_seen, read_count;
+  logic [1:0]                 newest;
+  logic [1:0]                 warm;           // core cycles since the read side's release, up to 3
+  logic                       primed;
 
-  // STROBE SIDE: PAIRS INTO WORDS
+  function automatic logic [2:0] to_gray(input logic [2:0] value);
+    return value ^ (value >> 1);
+  endfunction
 
-  // At a ck_even edge the even slicers still hold the decision of the previous ck_even edge and
-  // the odd slicers that of the ck_odd edge between, so each edge takes one even-odd pair.
-  always_comb begin
-    building_next = building;
-    for (int lane = 0; lane < LANES; lane++) begin
-      building_next[lane*48 + 6*pair_count +: 3]     = decisions[lane*6 +: 3];
-      building_next[lane*48 + 6*pair_count + 3 +: 3] = decisions[lane*6 + 3 +: 3];
+  function automatic logic [2:0] from_gray(input logic [2:0] value);
+    return {value[2], value[2] ^ value[1], value[2] ^ value[1] ^ value[0]};
+  endfunction
+
+  // RESETS
+
+  // Both sides restart from either reset, each through its own synchroniser.
+  reset_sync strobe_reset (.clk(ck_even), .rst_n(rst_n & rx_rst_n), .synced_n(strobe_rst_n));
+  reset_sync read_reset (.clk(core_clk), .rst_n(rst_n & rx_rst_n), .synced_n(read_rst_n));
+
+  // SLIP TO THE STROBE SIDE
+
+  // The slip changes a core cycle apart at the closest, so the strobe side takes a synchronised
+  // value once two samples agree, which passes over a value torn by the crossing.
+  always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+    if (!strobe_rst_n) begin
+      slip_sync1 <= '0;
+      slip_sync2 <= '0;
+      slip_taken <= '0;
+      slip_pairs <= '0;
+      slip_odd   <= 1'b0;
+    end else begin
+      slip_sync1 <= slip;
+      slip_sync2 <= slip_sync1;
+      if (slip_sync1 == slip_sync2)
+        slip_taken <= slip_sync2;
+      slip_pairs <= 3'((32'(slip_taken) + 1) >> 1);
+      slip_odd   <= slip_taken[0];
     end
   end
 
-  always_ff @(posedge ck_even or negedge rx_rst_n) begin
-    if (!rx_rst_n) begin
-      pair_count      <= '0;
-      building        <= '0;
-      assembled       <= '0;
-      assembled_ready <= 1'b0;
+  // STROBE SIDE: PAIRS INTO COLUMNS
+
+  // At a ck_even edge the even slicers still hold the decision of the previous ck_even edge and
+  // the odd slicers that of the ck_odd edge between, so each edge takes one even-odd pair. An odd
+  // slip pairs the odd decision of the pair before with the even one of this pair.
+  //
+  // Column c of a word holds its symbols 2c and 2c + 1, stream symbols 2c + slip and 2c + slip + 1
+  // counted from the word's start. A new slip is taken by holding the column for one edge per
+  // pair of difference, so a word only ever grows and the read side never loses one. From the
+  // third word on, word w holds stream symbols 16 w + slip to 16 w + slip + 15, counted from the
+  // first pair after the release.
+  always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+    if (!strobe_rst_n) begin
+      pair_count    <= '0;
+      column        <= '0;
+      column_shift  <= '0;
+      odd_previous  <= '0;
+      pair          <= '0;
+      column_enable <= '0;
+      slot_select   <= '0;
+      word_done     <= 1'b0;
+      write_slot    <= '0;
     end else begin
       pair_count <= pair_count + 3'd1;
-      building   <= building_next;
-      if (pair_count == 3'd7) begin
-        assembled       <= building_next;
-        assembled_ready <= 1'b1;
+      for (int lane = 0; lane < LANES; lane++) begin
+        odd_previous[lane*3 +: 3] <= decisions[lane*6 + 3 +: 3];
+        pair[lane*6 +: 6] <= slip_odd ? {decisions[lane*6 +: 3], odd_previous[lane*3 +: 3]}
+                                      : decisions[lane*6 +: 6];
+      end
+      column_enable <= 8'(1) << column;
+      slot_select   <= DEPTH'(1) << write_slot;
+      word_done     <= 1'b0;
+      if (column_shift != slip_pairs) begin
+        column_shift <= column_shift + 3'd1;
+      end else begin
+        column <= column + 3'd1;
+        if (column == 3'd7) begin
+          word_done  <= 1'b1;
+          write_slot <= write_slot + 2'd1;
+        end
       end
     end
   end
 
-  // The word clock rises four ck_even cycles after each new word, halfway through its hold.
-  assign word_clk = pair_count[2];
+  // STROBE SIDE: WORDS
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
+    wire [2:0] first  = pair[lane*6 +: 3];      // {high, middle, low}
+    wire [2:0] second = pair[lane*6 + 3 +: 3];
+
+    assign converted[lane*4 +: 4]    = {^second, second[1], ^first, first[1]};
+    assign pair_bubbles[lane*2 +: 2] = {(second[2] && !second[1]) || (second[1] && !second[0]),
+                                        (first[2] && !first[1]) || (first[1] && !first[0])};
+  end
+
+  // Each pair is written into its column of its word's slot. The write side never waits for the
+  // read side: with the clocks mesochronous the read side takes each word one and a half to two
+  // and a half core cycles after its last column, and the slot's first column is written again
+  // three core cycles and one pair after that.
+  for (genvar slot = 0; slot < DEPTH; slot++) begin : g_slot
+    always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+      if (!strobe_rst_n) begin
+        memory_symbols[slot] <= '0;
+        memory_bubbles[slot] <= '0;
+      end else if (slot_select[slot]) begin
+        for (int lane = 0; lane < LANES; lane++) begin
+          for (int c = 0; c < 8; c++)
+            if (column_enable[c])
+              memory_symbols[slot][lane*32 + 4*c +: 4] <= converted[lane*4 +: 4];
+          memory_bubbles[slot][lane*2 +: 2] <= (column_enable[0] ? 2'b00 : memory_bubbles[slot][lane*2 +: 2])
+                                               | pair_bubbles[lane*2 +: 2];
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+    if (!strobe_rst_n) begin
+      write_count <= '0;
+      write_gray  <= '0;
+    end else if (word_done) begin
+      write_count <= write_count + 3'd1;
+      write_gray  <= to_gray(write_count + 3'd1);
+    end
+  end
 
   // WORD PHASE AGAINST THE TRANSMITTER
 
   // ck0 and ck_even are mesochronous at a phase set by the channel and the delay line, so a
   // transmit word edge within a flop's aperture of a ck_even edge can move the held pair by one.
-  always_ff @(posedge ck_even or negedge rx_rst_n) begin
-    if (!rx_rst_n) begin
+  // The pair is held in Gray code, because it moves by one when the word clock loses an edge.
+  always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+    if (!strobe_rst_n) begin
       tx_word_sync <= '0;
-      phase_held   <= '0;
+      phase_gray   <= '0;
     end else begin
       tx_word_sync <= {tx_word_sync[1:0], tx_word};
       if (tx_word_sync[2] != tx_word_sync[1])
-        phase_held <= pair_count;
+        phase_gray <= to_gray(pair_count);
     end
   end
 
-  // The held pair changes only when the word clock loses an edge while the delay moves, and
-  // the core side reads it words after the delay last moved, so plain synchroniser flops serve.
-  always_ff @(posedge core_clk or negedge read_rst_n) begin
-    if (!read_rst_n) begin
-      phase_sync1 <= '0;
-      phase_sync2 <= '0;
-    end else begin
-      phase_sync1 <= phase_held;
-      phase_sync2 <= phase_sync1;
-    end
-  end
+  // CORE SIDE
 
-  assign word_phase = phase_sync2;
-
-  // FIFO WRITE SIDE
-
-  assign write_binary_next = write_binary + 1'b1;
-  assign full = (write_gray == {~read_gray_sync2[POINTER_BITS-1:POINTER_BITS-2],
-                                read_gray_sync2[POINTER_BITS-3:0]});
-
-  always_ff @(posedge word_clk or negedge rx_rst_n) begin
-    if (!rx_rst_n) begin
-      write_binary    <= '0;
-      write_gray      <= '0;
-      read_gray_sync1 <= '0;
-      read_gray_sync2 <= '0;
-      overflow_write  <= 1'b0;
-    end else begin
-      read_gray_sync1 <= read_gray;
-      read_gray_sync2 <= read_gray_sync1;
-      if (assembled_ready && !full) begin
-        write_binary <= write_binary_next;
-        write_gray   <= write_binary_next ^ (write_binary_next >> 1);
-      end
-      if (assembled_ready && full)
-        overflow_write <= 1'b1;
-    end
-  end
-
-  always_ff @(posedge word_clk) begin
-    if (assembled_ready && !full)
-      memory[write_binary[POINTER_BITS-2:0]] <= assembled;
-  end
-
-  // FIFO READ SIDE
-
-  // The read side is held in reset with the strobe side, so both pointers restart together.
-  always_ff @(posedge core_clk or negedge rst_n or negedge rx_rst_n) begin
-    if (!rst_n || !rx_rst_n)
-      reset_sync <= 2'b00;
-    else
-      reset_sync <= {reset_sync[0], 1'b1};
-  end
-
-  assign read_rst_n = reset_sync[1];
-  assign read_binary_next = read_binary + 1'b1;
-  assign empty = (read_gray == write_gray_sync2);
-
-  always_ff @(posedge core_clk or negedge read_rst_n) begin
-    if (!read_rst_n) begin
-      read_binary      <= '0;
-      read_gray        <= '0;
+  // The write count's first synchroniser flop takes the falling core edge, which gives it half a
+  // core cycle to settle and brings each word to the read side half a cycle sooner.
+  always_ff @(negedge core_clk or negedge read_rst_n) begin
+    if (!read_rst_n)
       write_gray_sync1 <= '0;
-      write_gray_sync2 <= '0;
-      fifo_valid       <= 1'b0;
-      fifo_word        <= '0;
-      overflow_sync    <= 2'b00;
-    end else begin
+    else
       write_gray_sync1 <= write_gray;
-      write_gray_sync2 <= write_gray_sync1;
-      overflow_sync    <= {overflow_sync[0], overflow_write};
-      fifo_valid       <= !empty;
-      if (!empty) begin
-        fifo_word   <= memory[read_binary[POINTER_BITS-2:0]];
-        read_binary <= read_binary_next;
-        read_gray   <= read_binary_next ^ (read_binary_next >> 1);
-      end
-    end
   end
-
-  // SLIP AND THERMOMETER TO BINARY
-
-  function automatic logic [2:0] stream_symbol(input logic [WORD_BITS-1:0] older,
-                                               input logic [WORD_BITS-1:0] newer,
-                                               input int lane, input int index);
-    if (index < 16)
-      return older[lane*48 + 3*index +: 3];
-    return newer[lane*48 + 3*(index - 16) +: 3];
-  endfunction
 
   always_ff @(posedge core_clk or negedge read_rst_n) begin
     if (!read_rst_n) begin
-      previous   <= '0;
-      word_valid <= 1'b0;
-      raw        <= '0;
-      symbols    <= '0;
-      bubbles    <= '0;
+      write_gray_sync2 <= '0;
+      phase_sync1      <= '0;
+      phase_sync2      <= '0;
+    end else begin
+      write_gray_sync2 <= write_gray_sync1;
+      phase_sync1      <= phase_gray;
+      phase_sync2      <= phase_sync1;
+    end
+  end
+
+  assign word_phase = from_gray(phase_sync2);
+  assign write_seen = from_gray(write_gray_sync2);
+  assign newest     = 2'(write_seen - 3'd1);
+  assign word_valid = primed && write_seen != read_count;
+  assign symbols    = memory_symbols[newest];
+  assign bubbles    = memory_bubbles[newest];
+
+  // The read side always takes the newest word, so it never lags into a slot being written again.
+  // Two new words at once lose the older one, which sets overflow. The read side also leaves
+  // reset up to two words after the write side, so it drops the words written until its
+  // synchroniser has filled.
+  always_ff @(posedge core_clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      warm       <= '0;
+      read_count <= '0;
       overflow   <= 1'b0;
     end else begin
-      word_valid <= fifo_valid;
-      overflow   <= overflow | overflow_sync[1];
-      if (fifo_valid) begin
-        previous <= fifo_word;
-        raw      <= fifo_word;
-        for (int lane = 0; lane < LANES; lane++) begin
-          for (int k = 0; k < 16; k++) begin
-            logic [2:0] level;  // {high, middle, low}
-            level = stream_symbol(previous, fifo_word, lane, 32'(slip) + k);
-            symbols[lane*32 + 2*k]     <= level[1];
-            symbols[lane*32 + 2*k + 1] <= level[0] ^ level[1] ^ level[2];
-            // a bubble is flagged and its symbol counted as an error, never trusted as a level
-            bubbles[lane*16 + k] <= (level != 3'b000) && (level != 3'b001)
-                                    && (level != 3'b011) && (level != 3'b111);
-          end
-        end
-      end
+      if (!primed)
+        warm <= warm + 2'd1;
+      if (primed && word_valid && write_seen - read_count != 3'd1)
+        overflow <= 1'b1;
+      read_count <= write_seen;
     end
   end
+
+  assign primed = warm == 2'd3;
 
 endmodule

@@ -10,14 +10,14 @@ module train_seq #(
   parameter int CAL_WORDS      = 2,         // 16 decisions a slicer
   parameter int LOCK_WORDS     = 8,
   parameter int COUNT_WORDS    = 16,        // one PRBS7 period of decisions a slicer, per code
-  parameter int DELAY_STEP     = 2,         // delay codes between searched delays
+  parameter int COARSE_STEP    = 8,         // delay codes between delays of the coarse pass
+  parameter int DELAY_STEP     = 2,         // delay codes between delays of the fine pass
   parameter int MIN_WINDOW     = 6,         // narrowest window that counts, in refdac codes
-  parameter int TIE_CODES      = 1,         // windows this close to the best count as a tie
   parameter int FRAME_WORDS    = 48,        // three markers at one marker every 16 words
   parameter int MIN_MARKERS    = 2,
-  parameter int CAL_LIMIT      = 4096,      // time-outs in core cycles
-  parameter int SEARCH_LIMIT   = 1 << 19,
-  parameter int SKEW_LIMIT     = 1 << 18,
+  parameter int CAL_LIMIT      = 1 << 14,   // time-outs in core cycles
+  parameter int SEARCH_LIMIT   = 1 << 18,
+  parameter int SKEW_LIMIT     = 1 << 16,
   parameter int FRAME_LIMIT    = 1 << 14,
   parameter int CONFIRM_LIMIT  = 1 << 20
 ) (
@@ -31,26 +31,28 @@ module train_seq #(
 
   // RECEIVED WORDS
   input  logic                  word_valid,
-  input  logic [LANES*48-1:0]   raw,             // unslipped thermometer decisions
+  input  logic [LANES*32-1:0]   symbols,         // slipped, bit 2k the MSB of symbol k
+  input  logic [LANES*2-1:0]    bubbles,         // lane*2 + parity of the symbol position
   input  logic [LANES-1:0]      marker_seen,     // slipped word is the marker
-  input  logic [LANES-1:0]      bubble_seen,     // slipped word has a bubble
   input  logic [LANES*16-1:0]   checker_errors,
   input  logic [LANES-1:0]      checker_locked,
   output logic                  checker_clear,
 
   // CODES
-  input  logic [LANES*42-1:0]   trim_in,         // register values, taken at the start
-  input  logic [LANES*21-1:0]   vref_in,
+  input  logic [LANES*21-1:0]   vref_in,         // the host's registers, the start table
   input  logic [6:0]            dly_in,
   input  logic [4:0]            skew_in,
   input  logic [3:0]            slip_in,
-  output logic                  drive,
+  output logic                  drive,           // training's vref, dly, skew and slip reach the front end
   output logic                  cal,
-  output logic [LANES*42-1:0]   trim,
   output logic [LANES*21-1:0]   vref,
   output logic [6:0]            dly,
   output logic [4:0]            skew,
   output logic [3:0]            slip,
+  output logic                  cal_busy,        // the registers take cal_trim for pair cal_pair
+  output logic [4:0]            cal_pair,        // lane*3 + threshold
+  output logic [13:0]           cal_trim,        // {odd, even}
+  output logic                  finished,        // the registers take vref, dly, skew and slip
   output logic                  framed,          // one cycle, exactly one slip passed
 
   // STATUS
@@ -63,34 +65,29 @@ module train_seq #(
 
   localparam int PAIRS   = LANES * 3;
   localparam int SLICERS = LANES * 6;
-  localparam int DELAYS  = 128 / DELAY_STEP;
 
   typedef enum logic [5:0] {
     IDLE,
-    CAL_SETTLE, CAL_APPLY, CAL_COUNT, CAL_UPDATE, CAL_NEXT, CAL_FINISH,
-    SEARCH_MEASURE, SEARCH_STORE, CHOOSE_VALUE, CHOOSE_RUN, CHOOSE_DONE, CENTRE_SET,
+    CAL_SETTLE, CAL_APPLY, CAL_COUNT, CAL_UPDATE, CAL_NEXT, CAL_STORE, CAL_WRITE,
+    SEARCH_NEXT, CHOOSE, CENTRE_SET,
     SKEW_SETTLE, SKEW_SEED, SKEW_LOCK, SKEW_SKIP, SKEW_COUNT, SKEW_STEP, SKEW_DECIDE, SKEW_CENTRE,
     FRAME_WAIT, FRAME_SKIP, FRAME_OBSERVE, FRAME_DECIDE, FRAME_CHOOSE,
     FINISH,
-    MEASURE_SETTLE, MEASURE_SEED, MEASURE_LOCK, MEASURE_SKIP, MEASURE_COUNT, MEASURE_STEP
+    MEASURE_SETTLE, MEASURE_SEED, MEASURE_LOCK, SCAN_START, SCAN_SKIP, SCAN_COUNT, SCAN_STEP, SCAN_END
   } state_t;
 
   state_t state;
-  state_t measure_return;
 
   // STEP BOOKKEEPING
   logic [2:0]  step;                 // 0 idle, 1 calibration, 2 search, 3 skew, 4 framing
-  logic [31:0] step_counter;
-  logic [31:0] cycles [0:3];
+  logic [20:0] step_counter;
+  logic [20:0] cycles [0:3];
   logic        done, timed_out, no_frame, trained;
   logic        search_failed, skew_failed;
   logic [15:0] wait_count;           // settle cycles or words, per state
-  logic [31:0] confirm_count;
 
   // WORKING CODES
-  logic [6:0]  work_trim  [0:SLICERS-1];
-  logic [6:0]  work_vref  [0:PAIRS-1];
-  logic [6:0]  start_vref [0:PAIRS-1];
+  logic [6:0]  work_vref [0:PAIRS-1];  // start codes until a final measurement centres them
   logic [6:0]  work_dly;
   logic [4:0]  work_skew;
   logic [3:0]  work_slip;
@@ -99,40 +96,46 @@ module train_seq #(
   logic [6:0]  reference [0:LANES-1];
   logic        seed_reference;
 
-  // CALIBRATION
-  logic [SLICERS-1:0] cal_failed;
-  logic signed [7:0]  cal_low [0:SLICERS-1];
-  logic signed [7:0]  cal_high [0:SLICERS-1];
-  logic signed [7:0]  cal_position [0:SLICERS-1];
-  logic [4:0]         cal_low_count [0:SLICERS-1];
-  logic [4:0]         cal_high_count [0:SLICERS-1];
-  logic [4:0]         cal_count [0:SLICERS-1];
-  logic [4:0]         cal_end_count [0:SLICERS-1];
+  // CALIBRATION, one pair of slicers at a time
+  logic [LANES*6-1:0] cal_failed;
+  logic [4:0]         cal_lane_pair;          // lane*3 + threshold
+  logic [3:0]         cal_lane;
+  logic [1:0]         cal_threshold;
   logic [3:0]         cal_round;
-  logic [SLICERS-1:0] cal_busy;
+  logic [1:0]         cal_searching;          // {odd, even}
+  logic [1:0]         cal_dead;
+  logic signed [7:0]  cal_low [0:1];
+  logic signed [7:0]  cal_high [0:1];
+  logic signed [7:0]  cal_position [0:1];
+  logic [4:0]         cal_low_count [0:1];
+  logic [4:0]         cal_high_count [0:1];
+  logic [4:0]         cal_count [0:1];
+  logic [4:0]         cal_end_count [0:1];
 
-  // MEASUREMENT AT ONE DELAY
-  logic               scan_up;
+  // MEASUREMENT AT ONE DELAY, one threshold of every lane at a time
+  logic               measure_final;          // centre the thresholds, else measure windows
+  state_t             measure_return;
   logic [LANES-1:0]   lane_locked;
-  logic [PAIRS-1:0]   done_even, done_odd, error_even, error_odd;
-  logic signed [8:0]  low_even [0:PAIRS-1];
-  logic signed [8:0]  high_even [0:PAIRS-1];
-  logic signed [8:0]  low_odd [0:PAIRS-1];
-  logic signed [8:0]  high_odd [0:PAIRS-1];
-  logic [6:0]         scan_code [0:PAIRS-1];
+  logic [1:0]         scan_threshold;
+  logic               scan_up;
+  logic signed [7:0]  scan_offset;            // from the start code, common to every lane
+  logic [LANES-1:0]   scan_done, scan_error, scan_passed;
+  logic signed [8:0]  scan_count [0:LANES-1]; // codes passed, or up less down when centring
+  logic [6:0]         lane_width [0:LANES-1];
 
-  // SEARCH
+  // SEARCH WITH A RUNNING BEST
+  logic               coarse;                 // the first pass, which re-centres the start codes
   logic [6:0]         search_index;
-  logic [6:0]         lane_min [0:DELAYS*LANES-1];
-  logic [6:0]         delay_value [0:DELAYS-1];
-  logic [LANES-1:0]   has_window;
+  logic [LANES-1:0]   window_lanes;           // lanes with a window in this pass so far
+  logic [LANES-1:0]   has_window;             // the fine pass's, shown as no_eye
   logic [6:0]         best_value;
-  logic [6:0]         run_start, run_length, best_start, best_length;
+  logic [6:0]         tie_start, tie_length, tie_best_start, tie_best_length;  // runs within one code of the best
+  logic [6:0]         top_start, top_length, top_best_start, top_best_length;  // runs at the best
   logic [6:0]         best_dly;
 
   // SKEW
   logic [5:0]         skew_iterations;
-  logic               edge_down, found_even, found_odd, any_error_even, any_error_odd;
+  logic               edge_down, found_even, found_odd, error_even, error_odd;
   logic signed [8:0]  left_even, right_even, left_odd, right_odd;
 
   // FRAMING
@@ -140,14 +143,6 @@ module train_seq #(
   logic [15:0]        frame_pass;
   logic [1:0]         marker_count [0:LANES-1];
   logic [LANES-1:0]   frame_bubble;
-
-  // WORD DECODING
-
-  logic [31:0]        received [0:LANES-1];
-  logic [LANES-1:0]   received_bubble;
-  logic [31:0]        expected [0:LANES-1];
-  logic [SLICERS-1:0] mismatch;
-  logic [3:0]         ones [0:SLICERS-1];
 
   function automatic logic [31:0] prbs7_word(input logic [6:0] state_bits);
     logic [38:0] stream;
@@ -160,135 +155,174 @@ module train_seq #(
   function automatic logic [6:0] trim_word(input logic signed [7:0] position);
     logic signed [7:0] magnitude;
     magnitude = (position < 0) ? -position : position;
-    return {position < 0, magnitude[5:0]};
+    trim_word = {position < 0, magnitude[5:0]};
   endfunction
 
-  function automatic logic signed [8:0] larger(input logic signed [8:0] a, input logic signed [8:0] b);
-    return (a > b) ? a : b;
+  function automatic logic [6:0] clamp_code(input logic signed [8:0] code);
+    if (code < 0)
+      clamp_code = 7'd0;
+    else if (code > 9'sd127)
+      clamp_code = 7'd127;
+    else
+      clamp_code = code[6:0];
   endfunction
 
-  function automatic logic signed [8:0] smaller(input logic signed [8:0] a, input logic signed [8:0] b);
-    return (a < b) ? a : b;
-  endfunction
+  // WORD DECODING
 
-  function automatic logic [6:0] width(input logic signed [8:0] low, input logic signed [8:0] high);
-    logic signed [8:0] span;
-    span = high - low + 9'sd1;
-    return (high >= low) ? span[6:0] : 7'd0;
-  endfunction
+  logic [31:0]        expected [0:LANES-1];
+  logic [LANES-1:0]   word_clean;             // received word equals the reference, no bubble
+  logic [LANES-1:0]   miss_even, miss_odd;    // a wrong or bubbled symbol from the even or odd slicers
+  logic [LANES-1:0]   cal_slicers_failed;     // a slicer of the scanned threshold failed calibration
+  logic [LANES-1:0]   lane_good;              // no slicer failed and a window found
+  logic [LANES-1:0]   lanes_failed;           // a slicer failed calibration
+  logic [4:0]         ones_even, ones_odd;    // decisions of the calibrated pair that are ones
 
   always_comb begin
     for (int lane = 0; lane < LANES; lane++) begin
-      received_bubble[lane] = 1'b0;
+      logic [1:0] wrong;      // by symbol position parity
+      logic       bubble_any;
       expected[lane] = prbs7_word(reference[lane]);
-      for (int k = 0; k < 16; k++) begin
-        logic [2:0] level;  // {high, middle, low}
-        level = raw[lane*48 + 3*k +: 3];
-        received[lane][2*k]     = level[1];
-        received[lane][2*k + 1] = level[0] ^ level[1] ^ level[2];
-        if (level != 3'b000 && level != 3'b001 && level != 3'b011 && level != 3'b111)
-          received_bubble[lane] = 1'b1;
-      end
-      for (int phase = 0; phase < 2; phase++) begin
-        for (int threshold = 0; threshold < 3; threshold++) begin
-          int slicer;
-          slicer = lane*6 + phase*3 + threshold;
-          mismatch[slicer] = 1'b0;
-          ones[slicer] = 4'd0;
-          for (int i = 0; i < 8; i++) begin
-            int k;
-            logic [1:0] level;
-            logic bit_expected;
-            k = 2*i + phase;
-            level = {expected[lane][2*k], expected[lane][2*k + 1]};
-            bit_expected = (threshold == 0) ? (level != 2'd0)
-                         : (threshold == 1) ? level[1] : (level == 2'd3);
-            if (raw[lane*48 + 3*k + threshold] != bit_expected)
-              mismatch[slicer] = 1'b1;
-            ones[slicer] = ones[slicer] + 4'(raw[lane*48 + 3*k + threshold]);
-          end
-        end
-      end
+      wrong = bubbles[lane*2 +: 2];
+      for (int k = 0; k < 16; k++)
+        if (symbols[lane*32 + 2*k +: 2] != expected[lane][2*k +: 2])
+          wrong[k % 2] = 1'b1;
+      bubble_any = |bubbles[lane*2 +: 2];
+      word_clean[lane] = (symbols[lane*32 +: 32] == expected[lane]) && !bubble_any;
+      // an odd slip puts the odd slicers' symbols at even positions
+      miss_even[lane] = work_slip[0] ? wrong[1] : wrong[0];
+      miss_odd[lane]  = work_slip[0] ? wrong[0] : wrong[1];
+      lanes_failed[lane] = cal_failed[lane*6 +: 6] != '0;
+      lane_good[lane] = has_window[lane] && !lanes_failed[lane];
     end
   end
 
-  // PAIRS AND LANES IN USE
-
-  logic [PAIRS-1:0]   pair_good;        // neither slicer failed calibration
-  logic [LANES-1:0]   lane_good;        // every pair good and a window found
-  logic [LANES-1:0]   frame_lane;       // lanes framing must see clean
-  logic [6:0]         lane_min_now [0:LANES-1];
-  logic [6:0]         value_now;
-  logic               any_window;
-
+  // With the other two thresholds of the lane held at the ends of the refdac range, every
+  // decision is a valid thermometer, so the symbol carries the calibrated slicer's decision.
   always_comb begin
-    for (int p = 0; p < PAIRS; p++)
-      pair_good[p] = !cal_failed[(p / 3)*6 + p % 3] && !cal_failed[(p / 3)*6 + 3 + p % 3];
-
-    for (int lane = 0; lane < LANES; lane++) begin
-      lane_good[lane] = has_window[lane] && (&pair_good[lane*3 +: 3]);
-      lane_min_now[lane] = 7'd127;
-      for (int threshold = 0; threshold < 3; threshold++) begin
-        int p;
-        logic [6:0] joint;
-        p = lane*3 + threshold;
-        joint = width(larger(low_even[p], low_odd[p]), smaller(high_even[p], high_odd[p]));
-        if (pair_good[p] && joint < lane_min_now[lane])
-          lane_min_now[lane] = joint;
-      end
-      if (!lane_locked[lane] || !(|pair_good[lane*3 +: 3]))
-        lane_min_now[lane] = 7'd0;
-    end
-
-    // a flag lane carries the flags of four data lanes
+    logic [31:0] word;
+    word = '0;
     for (int lane = 0; lane < LANES; lane++)
-      frame_lane[lane] = lane_good[lane]
-                         && (lane >= DATA_LANES || lane_good[DATA_LANES + lane / 4]);
-
-    value_now = 7'd127;
-    any_window = |has_window;
-    for (int lane = 0; lane < LANES; lane++) begin
-      logic [6:0] entry;
-      entry = lane_min[32'(search_index)*LANES + lane];
-      if (entry < 7'(MIN_WINDOW))
-        entry = 7'd0;
-      if (has_window[lane] && entry < value_now)
-        value_now = entry;
+      if (cal_lane == 4'(lane))
+        word = symbols[lane*32 +: 32];
+    ones_even = '0;
+    ones_odd  = '0;
+    for (int k = 0; k < 16; k++) begin
+      logic [1:0] level;
+      logic       decision;
+      level = {word[2*k], word[2*k + 1]};
+      decision = (cal_threshold == 2'd0) ? (level != 2'd0)
+               : (cal_threshold == 2'd1) ? level[1] : (level == 2'd3);
+      if ((k % 2 == 0) != work_slip[0])
+        ones_even = ones_even + 5'(decision);
+      else
+        ones_odd = ones_odd + 5'(decision);
     end
-    if (!any_window)
-      value_now = 7'd0;
   end
 
-  // per-word errors of the slicers in use, for the skew step
+  // per-word errors of the lanes in use, for the skew step
+  logic any_miss_even, any_miss_odd;
+  assign any_miss_even = |(miss_even & lane_good);
+  assign any_miss_odd  = |(miss_odd & lane_good);
+
+  // SCANNED THRESHOLD
+
+  logic [LANES-1:0]   scan_miss;              // errors of the scanned threshold's working slicers
+  logic [LANES-1:0]   pair_skipped;           // both slicers of the scanned pair failed
+  logic [LANES-1:0]   pair_good;              // neither failed
+  logic [LANES-1:0]   lane_measured;          // locked with a pair whose slicers both work
+  logic [6:0]         scan_start [0:LANES-1];
+  logic [6:0]         scan_code [0:LANES-1];
+
   always_comb begin
-    any_error_even = 1'b0;
-    any_error_odd  = 1'b0;
-    for (int p = 0; p < PAIRS; p++) begin
-      if (lane_good[p / 3]) begin
-        if (mismatch[(p / 3)*6 + p % 3])
-          any_error_even = 1'b1;
-        if (mismatch[(p / 3)*6 + 3 + p % 3])
-          any_error_odd = 1'b1;
+    for (int lane = 0; lane < LANES; lane++) begin
+      logic even_failed, odd_failed;
+      case (scan_threshold)
+        2'd0:    {odd_failed, even_failed, scan_start[lane]} = {cal_failed[lane*6 + 3], cal_failed[lane*6], work_vref[lane*3]};
+        2'd1:    {odd_failed, even_failed, scan_start[lane]} = {cal_failed[lane*6 + 4], cal_failed[lane*6 + 1], work_vref[lane*3 + 1]};
+        default: {odd_failed, even_failed, scan_start[lane]} = {cal_failed[lane*6 + 5], cal_failed[lane*6 + 2], work_vref[lane*3 + 2]};
+      endcase
+      scan_miss[lane]    = (miss_even[lane] && !even_failed) || (miss_odd[lane] && !odd_failed);
+      pair_skipped[lane] = even_failed && odd_failed;
+      pair_good[lane]    = !even_failed && !odd_failed;
+      cal_slicers_failed[lane] = even_failed || odd_failed;
+      scan_code[lane] = clamp_code(9'(scan_start[lane]) + 9'(scan_offset));
+      lane_measured[lane] = 1'b0;
+      for (int t = 0; t < 3; t++)
+        if (!cal_failed[lane*6 + t] && !cal_failed[lane*6 + 3 + t])
+          lane_measured[lane] = lane_locked[lane];
+    end
+  end
+
+  // VALUE OF THE DELAY JUST MEASURED
+
+  // A delay counts only where every lane that has a window anywhere has one, so the union of
+  // the lanes with a window decides: a delay that widens it clears what came before. The lanes'
+  // windows and the smallest of them gather while the last threshold's scan is closed.
+  logic [LANES-1:0]   window_now, window_union;
+  logic [6:0]         smallest_window, value_now;
+
+  assign window_union = window_lanes | window_now;
+  assign value_now    = (window_now != '0 && window_now == window_union) ? smallest_window : 7'd0;
+
+  // LANE VISITED WHILE A SCAN IS CLOSED
+
+  logic [3:0]         visit;
+  logic signed [8:0]  visit_count;
+  logic [6:0]         visit_start, visit_width, visit_lane_width, visit_new_width;
+  logic               visit_good, visit_measured, visit_centre;
+  logic signed [8:0]  visit_middle;
+
+  always_comb begin
+    visit_count = '0;
+    visit_start = '0;
+    visit_lane_width = '0;
+    visit_good = 1'b0;
+    visit_measured = 1'b0;
+    visit_centre = 1'b0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      if (visit == 4'(lane)) begin
+        visit_count = scan_count[lane];
+        visit_start = scan_start[lane];
+        visit_lane_width = lane_width[lane];
+        visit_good = pair_good[lane];
+        visit_measured = lane_measured[lane];
+        visit_centre = window_lanes[lane] && lane_locked[lane] && scan_passed[lane] && !pair_skipped[lane];
       end
     end
+    visit_middle = 9'(visit_start) + ((visit_count - 9'sd1) >>> 1);
+    visit_width  = (visit_count > 9'sd127) ? 7'd127 : visit_count[6:0];
+    visit_new_width = visit_lane_width;
+    if (scan_threshold == 2'd2 && !visit_measured)
+      visit_new_width = '0;
+    else if (visit_good && visit_width < visit_lane_width)
+      visit_new_width = visit_width;
   end
 
   // OUTPUTS
 
   always_comb begin
-    for (int s = 0; s < SLICERS; s++)
-      trim[s*7 +: 7] = work_trim[s];
-    for (int p = 0; p < PAIRS; p++)
-      vref[p*7 +: 7] = work_vref[p];
+    for (int p = 0; p < PAIRS; p++) begin
+      logic [1:0] threshold;
+      threshold = 2'(p % 3);
+      if (cal)
+        vref[p*7 +: 7] = (threshold < cal_threshold) ? 7'd0 : (threshold == cal_threshold) ? 7'd64 : 7'd127;
+      else if ((state == SCAN_SKIP || state == SCAN_COUNT || state == SCAN_STEP) && threshold == scan_threshold)
+        vref[p*7 +: 7] = scan_code[p / 3];
+      else
+        vref[p*7 +: 7] = work_vref[p];
+    end
     dly  = work_dly;
     skew = work_skew;
     slip = work_slip;
+    cal_pair = cal_lane_pair;
+    cal_trim = {trim_word(cal_position[1]), trim_word(cal_position[0])};
+    finished = state == FINISH;
     cal_fail = cal_failed;
     no_eye = ~has_window;
-    step_fail = {no_frame, skew_failed, search_failed, |cal_failed};
+    step_fail = {no_frame, skew_failed, search_failed || no_eye != '0, |cal_failed};
     status = {state == FRAME_WAIT, step, |step_fail, no_frame, timed_out, done};
     for (int k = 0; k < 4; k++)
-      step_cycles[32*k +: 32] = cycles[k];
+      step_cycles[32*k +: 32] = 32'(cycles[k]);
   end
 
   // REFERENCE
@@ -301,7 +335,7 @@ module train_seq #(
         reference[lane] <= 7'h7f;
     end else if (word_valid) begin
       for (int lane = 0; lane < LANES; lane++)
-        reference[lane] <= seed_reference ? received[lane][31:25] : expected[lane][31:25];
+        reference[lane] <= seed_reference ? symbols[lane*32 + 25 +: 7] : expected[lane][31:25];
     end
   end
 
@@ -314,41 +348,31 @@ module train_seq #(
     step_counter <= '0;
   endtask
 
-  task automatic begin_measure(input logic [6:0] delay_code, input state_t return_state);
+  task automatic begin_measure(input logic [6:0] delay_code, input logic final_measure, input state_t return_state);
     measure_return <= return_state;
+    measure_final  <= final_measure;
     work_dly       <= delay_code;
-    for (int p = 0; p < PAIRS; p++)
-      work_vref[p] <= start_vref[p];
     wait_count     <= '0;
     state          <= MEASURE_SETTLE;
   endtask
 
-  task automatic set_centres;
-    for (int p = 0; p < PAIRS; p++) begin
-      logic signed [8:0] low, high;
-      low  = larger(low_even[p], low_odd[p]);
-      high = smaller(high_even[p], high_odd[p]);
-      if (!cal_failed[(p / 3)*6 + p % 3] && cal_failed[(p / 3)*6 + 3 + p % 3]) begin
-        low  = low_even[p];
-        high = high_even[p];
-      end else if (cal_failed[(p / 3)*6 + p % 3] && !cal_failed[(p / 3)*6 + 3 + p % 3]) begin
-        low  = low_odd[p];
-        high = high_odd[p];
-      end
-      if (has_window[p / 3] && lane_locked[p / 3] && high >= low) begin
-        logic signed [8:0] middle;
-        middle = (low + high) >>> 1;
-        work_vref[p] <= middle[6:0];
-      end else begin
-        work_vref[p] <= start_vref[p];
-      end
-    end
+  task automatic begin_pass(input logic coarse_pass);
+    coarse          <= coarse_pass;
+    search_index    <= '0;
+    window_lanes    <= '0;
+    best_value      <= '0;
+    tie_length      <= '0;
+    tie_best_length <= '0;
+    top_length      <= '0;
+    top_best_length <= '0;
+    begin_measure('0, 1'b0, SEARCH_NEXT);
   endtask
 
   always_ff @(posedge core_clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
       measure_return  <= IDLE;
+      measure_final   <= 1'b0;
       step            <= '0;
       step_counter    <= '0;
       for (int k = 0; k < 4; k++)
@@ -360,13 +384,24 @@ module train_seq #(
       search_failed   <= 1'b0;
       skew_failed     <= 1'b0;
       wait_count      <= '0;
-      confirm_count   <= '0;
       drive           <= 1'b0;
       cal             <= 1'b0;
+      cal_busy        <= 1'b0;
       checker_clear   <= 1'b0;
       framed          <= 1'b0;
-      for (int s = 0; s < SLICERS; s++) begin
-        work_trim[s]      <= '0;
+      for (int p = 0; p < PAIRS; p++)
+        work_vref[p] <= '0;
+      work_dly        <= '0;
+      work_skew       <= '0;
+      work_slip       <= '0;
+      cal_failed      <= '0;
+      cal_lane_pair   <= '0;
+      cal_lane        <= '0;
+      cal_threshold   <= '0;
+      cal_round       <= '0;
+      cal_searching   <= '0;
+      cal_dead        <= '0;
+      for (int s = 0; s < 2; s++) begin
         cal_low[s]        <= '0;
         cal_high[s]       <= '0;
         cal_position[s]   <= '0;
@@ -375,45 +410,41 @@ module train_seq #(
         cal_count[s]      <= '0;
         cal_end_count[s]  <= '0;
       end
-      for (int p = 0; p < PAIRS; p++) begin
-        work_vref[p]  <= '0;
-        start_vref[p] <= '0;
-        low_even[p]   <= '0;
-        high_even[p]  <= '0;
-        low_odd[p]    <= '0;
-        high_odd[p]   <= '0;
-        scan_code[p]  <= '0;
-      end
-      for (int i = 0; i < DELAYS*LANES; i++)
-        lane_min[i] <= '0;
-      for (int i = 0; i < DELAYS; i++)
-        delay_value[i] <= '0;
-      for (int lane = 0; lane < LANES; lane++)
-        marker_count[lane] <= '0;
-      work_dly        <= '0;
-      work_skew       <= '0;
-      work_slip       <= '0;
-      cal_failed      <= '0;
-      cal_round       <= '0;
-      cal_busy        <= '0;
-      scan_up         <= 1'b0;
       lane_locked     <= '0;
-      done_even       <= '0;
-      done_odd        <= '0;
-      error_even      <= '0;
-      error_odd       <= '0;
+      scan_threshold  <= '0;
+      scan_up         <= 1'b0;
+      scan_offset     <= '0;
+      scan_done       <= '0;
+      scan_error      <= '0;
+      scan_passed     <= '0;
+      for (int lane = 0; lane < LANES; lane++) begin
+        scan_count[lane]   <= '0;
+        lane_width[lane]   <= '0;
+        marker_count[lane] <= '0;
+      end
+      coarse          <= 1'b0;
+      visit           <= '0;
+      window_now      <= '0;
+      smallest_window <= '0;
       search_index    <= '0;
-      has_window      <= '1;
+      window_lanes    <= '0;
+      has_window      <= '0;
       best_value      <= '0;
-      run_start       <= '0;
-      run_length      <= '0;
-      best_start      <= '0;
-      best_length     <= '0;
+      tie_start       <= '0;
+      tie_length      <= '0;
+      tie_best_start  <= '0;
+      tie_best_length <= '0;
+      top_start       <= '0;
+      top_length      <= '0;
+      top_best_start  <= '0;
+      top_best_length <= '0;
       best_dly        <= '0;
       skew_iterations <= '0;
       edge_down       <= 1'b0;
       found_even      <= 1'b0;
       found_odd       <= 1'b0;
+      error_even      <= 1'b0;
+      error_odd       <= 1'b0;
       left_even       <= '0;
       right_even      <= '0;
       left_odd        <= '0;
@@ -426,16 +457,22 @@ module train_seq #(
       framed        <= 1'b0;
 
       // TIME-OUT
-      if (step != 3'd0 && state != FRAME_WAIT) begin
-        step_counter <= step_counter + 1;
-        cycles[2'(step - 3'd1)] <= step_counter + 1;
+      // The counter times the wait for the confirm bit, and framing restarts it.
+      if (step != 3'd0) begin
+        step_counter <= step_counter + 1'b1;
+        for (int k = 0; k < 4; k++)
+          if (step == 3'(k + 1) && state != FRAME_WAIT)
+            cycles[k] <= step_counter + 1'b1;
       end
-      if ((step == 3'd1 && step_counter >= CAL_LIMIT) || (step == 3'd2 && step_counter >= SEARCH_LIMIT)
-          || (step == 3'd3 && step_counter >= SKEW_LIMIT) || (step == 3'd4 && step_counter >= FRAME_LIMIT)
-          || (state == FRAME_WAIT && confirm_count >= CONFIRM_LIMIT)) begin
+      if ((step == 3'd1 && step_counter >= 21'(CAL_LIMIT)) || (step == 3'd2 && step_counter >= 21'(SEARCH_LIMIT))
+          || (step == 3'd3 && step_counter >= 21'(SKEW_LIMIT))
+          || (step == 3'd4 && state != FRAME_WAIT && step_counter >= 21'(FRAME_LIMIT))
+          || (state == FRAME_WAIT && step_counter >= 21'(CONFIRM_LIMIT))) begin
+        // The host's registers never held training's codes, so dropping drive restores them.
         timed_out <= 1'b1;
         done      <= 1'b0;
         cal       <= 1'b0;
+        cal_busy  <= 1'b0;
         drive     <= 1'b0;
         step      <= '0;
         state     <= IDLE;
@@ -445,22 +482,18 @@ module train_seq #(
           // IDLE
           IDLE: begin
             if (start || (trained && timing_write)) begin
-              for (int s = 0; s < SLICERS; s++)
-                work_trim[s] <= trim_in[s*7 +: 7];
               for (int p = 0; p < PAIRS; p++)
                 work_vref[p] <= vref_in[p*7 +: 7];
-              work_dly  <= dly_in;
-              work_skew <= skew_in;
-              work_slip <= slip_in;
-              drive     <= 1'b1;
-              done      <= 1'b0;
-              timed_out <= 1'b0;
-              no_frame  <= 1'b0;
+              work_dly   <= dly_in;
+              work_skew  <= skew_in;
+              work_slip  <= slip_in;
+              drive      <= 1'b1;
+              done       <= 1'b0;
+              timed_out  <= 1'b0;
+              no_frame   <= 1'b0;
               wait_count <= '0;
             end
             if (start) begin
-              for (int p = 0; p < PAIRS; p++)
-                start_vref[p] <= vref_in[p*7 +: 7];
               for (int k = 0; k < 4; k++)
                 cycles[k] <= '0;
               trained       <= 1'b0;
@@ -468,28 +501,27 @@ module train_seq #(
               skew_failed   <= 1'b0;
               cal_failed    <= '0;
               has_window    <= '1;
+              cal_lane_pair <= '0;
+              cal_lane      <= '0;
+              cal_threshold <= '0;
               enter_step(3'd1);
               state <= CAL_SETTLE;
             end else if (trained && timing_write) begin
               cycles[3] <= '0;
               enter_step(3'd4);
-              confirm_count <= '0;
               state <= FRAME_WAIT;
             end
           end
 
-          // OFFSET CALIBRATION
+          // OFFSET CALIBRATION, one pair at a time, the refdacs settled again for each threshold
           CAL_SETTLE: begin
             cal <= 1'b1;
-            for (int p = 0; p < PAIRS; p++)
-              work_vref[p] <= 7'd64;
             wait_count <= wait_count + 1'b1;
             if (wait_count == 16'(SETTLE_CYCLES)) begin
               cal_round <= '0;
-              for (int s = 0; s < SLICERS; s++) begin
+              cal_busy  <= 1'b1;
+              for (int s = 0; s < 2; s++)
                 cal_position[s] <= -8'sd63;
-                work_trim[s]    <= trim_word(-8'sd63);
-              end
               wait_count <= '0;
               state <= CAL_APPLY;
             end
@@ -499,8 +531,8 @@ module train_seq #(
             if (word_valid) begin
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(PIPE_WORDS - 1)) begin
-                for (int s = 0; s < SLICERS; s++)
-                  cal_count[s] <= '0;
+                cal_count[0] <= '0;
+                cal_count[1] <= '0;
                 wait_count <= '0;
                 state <= CAL_COUNT;
               end
@@ -509,8 +541,8 @@ module train_seq #(
 
           CAL_COUNT: begin
             if (word_valid) begin
-              for (int s = 0; s < SLICERS; s++)
-                cal_count[s] <= cal_count[s] + 5'(ones[s]);
+              cal_count[0] <= cal_count[0] + ones_even;
+              cal_count[1] <= cal_count[1] + ones_odd;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(CAL_WORDS - 1)) begin
                 wait_count <= '0;
@@ -520,17 +552,17 @@ module train_seq #(
           end
 
           CAL_UPDATE: begin
-            for (int s = 0; s < SLICERS; s++) begin
+            for (int s = 0; s < 2; s++) begin
               if (cal_round == 4'd0) begin
                 cal_end_count[s] <= cal_count[s];
               end else if (cal_round == 4'd1) begin
-                cal_failed[s]     <= ((2*cal_end_count[s] >= CAL_WORDS*8) == (2*cal_count[s] >= CAL_WORDS*8));
+                cal_dead[s]       <= ((2*cal_end_count[s] >= 5'(CAL_WORDS*8)) == (2*cal_count[s] >= 5'(CAL_WORDS*8)));
                 cal_low[s]        <= -8'sd63;
                 cal_high[s]       <= 8'sd63;
                 cal_low_count[s]  <= cal_end_count[s];
                 cal_high_count[s] <= cal_count[s];
-              end else if (cal_busy[s]) begin
-                if ((2*cal_count[s] >= CAL_WORDS*8) == (2*cal_low_count[s] >= CAL_WORDS*8)) begin
+              end else if (cal_searching[s]) begin
+                if ((2*cal_count[s] >= 5'(CAL_WORDS*8)) == (2*cal_low_count[s] >= 5'(CAL_WORDS*8))) begin
                   cal_low[s]       <= cal_position[s];
                   cal_low_count[s] <= cal_count[s];
                 end else begin
@@ -544,134 +576,189 @@ module train_seq #(
 
           CAL_NEXT: begin
             if (cal_round == 4'd0) begin
-              for (int s = 0; s < SLICERS; s++) begin
+              for (int s = 0; s < 2; s++)
                 cal_position[s] <= 8'sd63;
-                work_trim[s]    <= trim_word(8'sd63);
-              end
               cal_round <= 4'd1;
               state <= CAL_APPLY;
             end else begin
-              logic [SLICERS-1:0] busy;
-              for (int s = 0; s < SLICERS; s++) begin
+              logic [1:0] searching;
+              for (int s = 0; s < 2; s++) begin
                 logic signed [7:0] middle;
-                busy[s] = !cal_failed[s] && (cal_high[s] - cal_low[s] > 8'sd1);
+                searching[s] = !cal_dead[s] && (cal_high[s] - cal_low[s] > 8'sd1);
                 middle = (cal_low[s] + cal_high[s]) >>> 1;
-                cal_position[s] <= busy[s] ? middle : cal_low[s];
-                work_trim[s]    <= trim_word(busy[s] ? middle : cal_low[s]);
+                cal_position[s] <= searching[s] ? middle : cal_low[s];
               end
-              cal_busy  <= busy;
+              cal_searching <= searching;
               cal_round <= cal_round + 1'b1;
-              if (busy == '0 || cal_round == 4'd15) begin
-                wait_count <= '0;
-                state <= CAL_FINISH;
-              end else begin
+              if (searching == '0 || cal_round == 4'd15)
+                state <= CAL_STORE;
+              else
                 state <= CAL_APPLY;
-              end
             end
           end
 
-          CAL_FINISH: begin
-            if (wait_count == '0) begin
-              for (int s = 0; s < SLICERS; s++) begin
-                logic [4:0] low_distance, high_distance;
-                low_distance  = (cal_low_count[s] >= 5'(CAL_WORDS*4)) ? cal_low_count[s] - 5'(CAL_WORDS*4)
-                                                                      : 5'(CAL_WORDS*4) - cal_low_count[s];
-                high_distance = (cal_high_count[s] >= 5'(CAL_WORDS*4)) ? cal_high_count[s] - 5'(CAL_WORDS*4)
-                                                                       : 5'(CAL_WORDS*4) - cal_high_count[s];
-                if (cal_failed[s])
-                  work_trim[s] <= 7'd0;
-                else if (low_distance < high_distance)
-                  work_trim[s] <= trim_word(cal_low[s]);
-                else
-                  work_trim[s] <= trim_word(cal_high[s]);
-              end
-              for (int p = 0; p < PAIRS; p++)
-                work_vref[p] <= start_vref[p];
-              cal <= 1'b0;
+          // The end of the last bisection step whose count lies nearer half ones is the trim.
+          CAL_STORE: begin
+            for (int s = 0; s < 2; s++) begin
+              logic [4:0] low_distance, high_distance;
+              low_distance  = (cal_low_count[s] >= 5'(CAL_WORDS*4)) ? cal_low_count[s] - 5'(CAL_WORDS*4)
+                                                                    : 5'(CAL_WORDS*4) - cal_low_count[s];
+              high_distance = (cal_high_count[s] >= 5'(CAL_WORDS*4)) ? cal_high_count[s] - 5'(CAL_WORDS*4)
+                                                                     : 5'(CAL_WORDS*4) - cal_high_count[s];
+              if (cal_dead[s])
+                cal_position[s] <= '0;
+              else if (low_distance < high_distance)
+                cal_position[s] <= cal_low[s];
+              else
+                cal_position[s] <= cal_high[s];
             end
-            wait_count <= wait_count + 1'b1;
-            if (wait_count == 16'(SETTLE_CYCLES)) begin
-              enter_step(3'd2);
-              search_index <= '0;
-              has_window   <= '0;
-              begin_measure(7'd0, SEARCH_STORE);
-            end
-          end
-
-          // JOINT SEARCH
-          SEARCH_STORE: begin
             for (int lane = 0; lane < LANES; lane++) begin
-              lane_min[32'(search_index)*LANES + lane] <= lane_min_now[lane];
-              if (lane_min_now[lane] >= 7'(MIN_WINDOW))
-                has_window[lane] <= 1'b1;
+              for (int t = 0; t < 3; t++) begin
+                if (cal_lane == 4'(lane) && cal_threshold == 2'(t)) begin
+                  cal_failed[lane*6 + t]     <= cal_dead[0];
+                  cal_failed[lane*6 + 3 + t] <= cal_dead[1];
+                end
+              end
             end
-            if (search_index == 7'(DELAYS - 1)) begin
-              search_index <= '0;
-              best_value   <= '0;
-              state <= CHOOSE_VALUE;
-            end else begin
-              search_index <= search_index + 1'b1;
-              begin_measure(7'(32'(search_index + 1'b1) * DELAY_STEP), SEARCH_STORE);
-            end
+            state <= CAL_WRITE;
           end
 
-          CHOOSE_VALUE: begin
-            delay_value[search_index] <= value_now;
-            if (value_now > best_value)
-              best_value <= value_now;
-            if (search_index == 7'(DELAYS - 1)) begin
-              search_index <= '0;
-              run_length   <= '0;
-              best_length  <= '0;
-              best_start   <= '0;
-              state <= CHOOSE_RUN;
-            end else begin
-              search_index <= search_index + 1'b1;
-            end
-          end
-
-          // Ties go to the middle of the longest run of delays that reach the best value, so a
-          // flat top never lands on one of its ends. A window measured with noise moves by a code
-          // from run to run, so windows within TIE_CODES of the best tie.
-          CHOOSE_RUN: begin
-            if (delay_value[search_index] + 7'(TIE_CODES) >= best_value
-                && delay_value[search_index] >= 7'(MIN_WINDOW)) begin
-              if (run_length == '0)
-                run_start <= search_index;
-              run_length <= run_length + 1'b1;
-              if (run_length + 1'b1 > best_length) begin
-                best_length <= run_length + 1'b1;
-                best_start  <= (run_length == '0) ? search_index : run_start;
+          CAL_WRITE: begin
+            cal_round <= '0;
+            for (int s = 0; s < 2; s++)
+              cal_position[s] <= -8'sd63;
+            if (cal_lane == 4'(LANES - 1)) begin
+              cal_lane   <= '0;
+              wait_count <= '0;
+              if (cal_threshold == 2'd2) begin
+                cal      <= 1'b0;
+                cal_busy <= 1'b0;
+                enter_step(3'd2);
+                begin_pass(1'b1);
+              end else begin
+                cal_threshold <= cal_threshold + 1'b1;
+                cal_lane_pair <= 5'(32'(cal_threshold) + 1);
+                state <= CAL_SETTLE;
               end
             end else begin
-              run_length <= '0;
+              cal_lane      <= cal_lane + 1'b1;
+              cal_lane_pair <= cal_lane_pair + 5'd3;
+              state <= CAL_APPLY;
             end
-            if (search_index == 7'(DELAYS - 1))
-              state <= CHOOSE_DONE;
-            else
-              search_index <= search_index + 1'b1;
           end
 
-          CHOOSE_DONE: begin
-            logic [6:0] chosen;
-            chosen = best_start + (best_length - 1'b1) / 2;
-            if (best_value < 7'(MIN_WINDOW)) begin
-              search_failed <= 1'b1;
-              best_dly <= 7'd64;
-              begin_measure(7'd64, CENTRE_SET);
+          // JOINT SEARCH: a coarse pass that centres the start codes, then the fine pass
+          SEARCH_NEXT: begin
+            logic [6:0] tie_now, top_now;
+            window_lanes <= window_union;
+            if (window_union != window_lanes || value_now < 7'(MIN_WINDOW)) begin
+              // nothing before this delay counts, or this delay does not count
+              if (window_union != window_lanes) begin
+                best_value      <= '0;
+                tie_best_length <= '0;
+                top_best_length <= '0;
+              end
+              tie_length <= '0;
+              top_length <= '0;
+              if (value_now >= 7'(MIN_WINDOW)) begin
+                best_value      <= value_now;
+                tie_start       <= search_index;
+                tie_length      <= 7'd1;
+                tie_best_start  <= search_index;
+                tie_best_length <= 7'd1;
+                top_start       <= search_index;
+                top_length      <= 7'd1;
+                top_best_start  <= search_index;
+                top_best_length <= 7'd1;
+              end
+            end else if (best_value == '0 || value_now > best_value + 7'd1) begin
+              best_value      <= value_now;
+              tie_start       <= search_index;
+              tie_length      <= 7'd1;
+              tie_best_start  <= search_index;
+              tie_best_length <= 7'd1;
+              top_start       <= search_index;
+              top_length      <= 7'd1;
+              top_best_start  <= search_index;
+              top_best_length <= 7'd1;
+            end else if (value_now == best_value + 7'd1) begin
+              // the runs at the old best are the runs within one code of the new one
+              best_value <= value_now;
+              tie_now = top_length + 7'd1;
+              tie_start  <= (top_length == '0) ? search_index : top_start;
+              tie_length <= tie_now;
+              if (tie_now > top_best_length) begin
+                tie_best_start  <= (top_length == '0) ? search_index : top_start;
+                tie_best_length <= tie_now;
+              end else begin
+                tie_best_start  <= top_best_start;
+                tie_best_length <= top_best_length;
+              end
+              top_start       <= search_index;
+              top_length      <= 7'd1;
+              top_best_start  <= search_index;
+              top_best_length <= 7'd1;
             end else begin
-              best_dly <= 7'(32'(chosen) * DELAY_STEP);
-              begin_measure(7'(32'(chosen) * DELAY_STEP), CENTRE_SET);
+              if (value_now + 7'd1 >= best_value) begin
+                tie_now = tie_length + 7'd1;
+                if (tie_length == '0)
+                  tie_start <= search_index;
+                tie_length <= tie_now;
+                if (tie_now > tie_best_length) begin
+                  tie_best_start  <= (tie_length == '0) ? search_index : tie_start;
+                  tie_best_length <= tie_now;
+                end
+              end else begin
+                tie_length <= '0;
+              end
+              if (value_now == best_value) begin
+                top_now = top_length + 7'd1;
+                if (top_length == '0)
+                  top_start <= search_index;
+                top_length <= top_now;
+                if (top_now > top_best_length) begin
+                  top_best_start  <= (top_length == '0) ? search_index : top_start;
+                  top_best_length <= top_now;
+                end
+              end else begin
+                top_length <= '0;
+              end
+            end
+
+            if (32'(search_index) == (coarse ? 128 / COARSE_STEP : 128 / DELAY_STEP) - 1) begin
+              state <= CHOOSE;
+            end else begin
+              search_index <= search_index + 1'b1;
+              begin_measure(7'(32'(search_index + 1'b1) * (coarse ? COARSE_STEP : DELAY_STEP)), 1'b0, SEARCH_NEXT);
+            end
+          end
+
+          // Ties go to the middle of the longest run of delays within one code of the best, so a
+          // flat top never lands on one of its ends and a window measured a code narrower by noise
+          // still counts.
+          CHOOSE: begin
+            logic [6:0] chosen;
+            chosen = tie_best_start + (tie_best_length - 1'b1) / 2;
+            if (best_value < 7'(MIN_WINDOW)) begin
+              if (!coarse)
+                search_failed <= 1'b1;
+              best_dly <= 7'd64;
+              begin_measure(7'd64, 1'b1, CENTRE_SET);
+            end else begin
+              best_dly <= 7'(32'(chosen) * (coarse ? COARSE_STEP : DELAY_STEP));
+              begin_measure(7'(32'(chosen) * (coarse ? COARSE_STEP : DELAY_STEP)), 1'b1, CENTRE_SET);
             end
           end
 
           CENTRE_SET: begin
-            set_centres();
-            if (step == 3'd2) begin
+            wait_count <= '0;
+            if (step == 3'd2 && coarse) begin
+              begin_pass(1'b0);
+            end else if (step == 3'd2) begin
+              has_window <= window_lanes;
               enter_step(3'd3);
               skew_iterations <= '0;
-              wait_count <= '0;
-              if (search_failed || lane_good == '0) begin
+              if (search_failed || (window_lanes & ~lanes_failed) == '0) begin
                 skew_failed <= 1'b1;
                 state <= SKEW_CENTRE;
               end else begin
@@ -680,7 +767,6 @@ module train_seq #(
             end else begin
               work_dly <= best_dly;
               enter_step(3'd4);
-              confirm_count <= '0;
               state <= FRAME_WAIT;
             end
           end
@@ -707,10 +793,7 @@ module train_seq #(
           SKEW_LOCK: begin
             if (word_valid) begin
               logic [LANES-1:0] locked_now;
-              locked_now = lane_locked;
-              for (int lane = 0; lane < LANES; lane++)
-                if (received[lane] != expected[lane] || received_bubble[lane])
-                  locked_now[lane] = 1'b0;
+              locked_now = lane_locked & word_clean;
               lane_locked <= locked_now;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(LOCK_WORDS - 1) && (lane_good & ~locked_now) != '0) begin
@@ -723,10 +806,10 @@ module train_seq #(
                 found_even <= 1'b0;
                 found_odd  <= 1'b0;
                 if (best_dly == 7'd0) begin
-                  left_even  <= '0;
-                  left_odd   <= '0;
-                  edge_down  <= 1'b0;
-                  work_dly   <= best_dly + 1'b1;
+                  left_even <= '0;
+                  left_odd  <= '0;
+                  edge_down <= 1'b0;
+                  work_dly  <= best_dly + 1'b1;
                 end else begin
                   work_dly <= best_dly - 1'b1;
                 end
@@ -740,8 +823,8 @@ module train_seq #(
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(PIPE_WORDS - 1)) begin
                 wait_count <= '0;
-                error_even <= '0;
-                error_odd  <= '0;
+                error_even <= 1'b0;
+                error_odd  <= 1'b0;
                 state <= SKEW_COUNT;
               end
             end
@@ -749,8 +832,8 @@ module train_seq #(
 
           SKEW_COUNT: begin
             if (word_valid) begin
-              error_even[0] <= error_even[0] | any_error_even;
-              error_odd[0]  <= error_odd[0] | any_error_odd;
+              error_even <= error_even | any_miss_even;
+              error_odd  <= error_odd | any_miss_odd;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(COUNT_WORDS - 1)) begin
                 wait_count <= '0;
@@ -764,14 +847,14 @@ module train_seq #(
             finished_even = found_even;
             finished_odd  = found_odd;
             if (edge_down) begin
-              if (!found_even && error_even[0]) begin
+              if (!found_even && error_even) begin
                 left_even <= 9'(work_dly) + 9'sd1;
                 finished_even = 1'b1;
               end else if (!found_even && work_dly == 7'd0) begin
                 left_even <= '0;
                 finished_even = 1'b1;
               end
-              if (!found_odd && error_odd[0]) begin
+              if (!found_odd && error_odd) begin
                 left_odd <= 9'(work_dly) + 9'sd1;
                 finished_odd = 1'b1;
               end else if (!found_odd && work_dly == 7'd0) begin
@@ -779,14 +862,14 @@ module train_seq #(
                 finished_odd = 1'b1;
               end
             end else begin
-              if (!found_even && error_even[0]) begin
+              if (!found_even && error_even) begin
                 right_even <= 9'(work_dly) - 9'sd1;
                 finished_even = 1'b1;
               end else if (!found_even && work_dly == 7'd127) begin
                 right_even <= 9'sd127;
                 finished_even = 1'b1;
               end
-              if (!found_odd && error_odd[0]) begin
+              if (!found_odd && error_odd) begin
                 right_odd <= 9'(work_dly) - 9'sd1;
                 finished_odd = 1'b1;
               end else if (!found_odd && work_dly == 7'd127) begin
@@ -838,13 +921,13 @@ module train_seq #(
           end
 
           SKEW_CENTRE: begin
-            begin_measure(best_dly, CENTRE_SET);
+            begin_measure(best_dly, 1'b1, CENTRE_SET);
           end
 
           // FRAMING
           FRAME_WAIT: begin
-            confirm_count <= confirm_count + 1;
             if (confirm) begin
+              step_counter <= '0;
               slip_try   <= '0;
               work_slip  <= '0;
               frame_pass <= '0;
@@ -870,10 +953,12 @@ module train_seq #(
 
           FRAME_OBSERVE: begin
             if (word_valid && !checker_clear) begin
-              for (int lane = 0; lane < LANES; lane++)
+              for (int lane = 0; lane < LANES; lane++) begin
                 if (marker_seen[lane] && marker_count[lane] != 2'd3)
                   marker_count[lane] <= marker_count[lane] + 1'b1;
-              frame_bubble <= frame_bubble | bubble_seen;
+                if (bubbles[lane*2 +: 2] != '0)
+                  frame_bubble[lane] <= 1'b1;
+              end
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(FRAME_WORDS - 1)) begin
                 wait_count <= '0;
@@ -882,11 +967,12 @@ module train_seq #(
             end
           end
 
+          // a flag lane carries the flags of four data lanes
           FRAME_DECIDE: begin
             logic pass;
             pass = 1'b1;
             for (int lane = 0; lane < LANES; lane++) begin
-              if (frame_lane[lane]) begin
+              if (lane_good[lane] && (lane >= DATA_LANES || lane_good[DATA_LANES + lane / 4])) begin
                 if (marker_count[lane] < 2'(MIN_MARKERS) || frame_bubble[lane])
                   pass = 1'b0;
                 if (lane < DATA_LANES && (!checker_locked[lane] || checker_errors[lane*16 +: 16] != '0))
@@ -915,7 +1001,7 @@ module train_seq #(
                 first  = 4'(s);
               end
             end
-            if (passes == 5'd1 && frame_lane != '0) begin
+            if (passes == 5'd1 && lane_good != '0) begin
               work_slip <= first;
               no_frame  <= 1'b0;
               framed    <= 1'b1;
@@ -926,17 +1012,18 @@ module train_seq #(
             state <= FINISH;
           end
 
+          // The registers take training's codes, so drive can drop.
           FINISH: begin
             checker_clear <= 1'b1;
-            drive   <= 1'b0;
-            trained <= 1'b1;
-            done    <= !no_frame && !search_failed && !skew_failed && !(|cal_failed) && (&has_window);
-            step    <= '0;
-            state   <= IDLE;
+            drive    <= 1'b0;
+            trained  <= 1'b1;
+            done     <= !no_frame && !search_failed && !skew_failed && !(|cal_failed) && (&has_window);
+            step     <= '0;
+            state    <= IDLE;
           end
 
-          // MEASUREMENT AT ONE DELAY: relock at the start thresholds, then scan every threshold up
-          // from its start code and down from below it, even and odd slicers judged apart.
+          // MEASUREMENT AT ONE DELAY: lock at the start codes, then scan each threshold of every
+          // lane up from its start code and down from below it.
           MEASURE_SETTLE: begin
             wait_count <= wait_count + 1'b1;
             if (wait_count == 16'(SETTLE_CYCLES))
@@ -953,122 +1040,116 @@ module train_seq #(
 
           MEASURE_LOCK: begin
             if (word_valid) begin
-              logic [LANES-1:0] locked_now;
-              locked_now = lane_locked;
-              for (int lane = 0; lane < LANES; lane++)
-                if (received[lane] != expected[lane] || received_bubble[lane])
-                  locked_now[lane] = 1'b0;
-              lane_locked <= locked_now;
+              lane_locked <= lane_locked & word_clean;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(LOCK_WORDS - 1)) begin
-                wait_count <= '0;
-                scan_up    <= 1'b1;
-                for (int p = 0; p < PAIRS; p++) begin
-                  done_even[p] <= !locked_now[p / 3];
-                  done_odd[p]  <= !locked_now[p / 3];
-                  low_even[p]  <= 9'sd127;
-                  low_odd[p]   <= 9'sd127;
-                  high_even[p] <= -9'sd1;
-                  high_odd[p]  <= -9'sd1;
-                  scan_code[p] <= start_vref[p];
-                  work_vref[p] <= start_vref[p];
-                end
-                state <= MEASURE_SKIP;
+                for (int lane = 0; lane < LANES; lane++)
+                  lane_width[lane] <= 7'd127;
+                scan_threshold  <= '0;
+                visit           <= '0;
+                window_now      <= '0;
+                smallest_window <= 7'd127;
+                state <= SCAN_START;
               end
             end
           end
 
-          MEASURE_SKIP: begin
+          SCAN_START: begin
+            scan_up     <= 1'b1;
+            scan_offset <= '0;
+            for (int lane = 0; lane < LANES; lane++) begin
+              scan_done[lane]   <= !lane_locked[lane] || pair_skipped[lane];
+              scan_count[lane]  <= '0;
+              scan_passed[lane] <= 1'b0;
+            end
+            wait_count <= '0;
+            state      <= SCAN_SKIP;
+          end
+
+          SCAN_SKIP: begin
             if (word_valid) begin
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(PIPE_WORDS - 1)) begin
                 wait_count <= '0;
-                error_even <= '0;
-                error_odd  <= '0;
-                state <= MEASURE_COUNT;
+                scan_error <= '0;
+                state <= SCAN_COUNT;
               end
             end
           end
 
-          MEASURE_COUNT: begin
+          SCAN_COUNT: begin
             if (word_valid) begin
-              for (int p = 0; p < PAIRS; p++) begin
-                if (mismatch[(p / 3)*6 + p % 3])
-                  error_even[p] <= 1'b1;
-                if (mismatch[(p / 3)*6 + 3 + p % 3])
-                  error_odd[p] <= 1'b1;
-              end
+              scan_error <= scan_error | scan_miss;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(COUNT_WORDS - 1)) begin
                 wait_count <= '0;
-                state <= MEASURE_STEP;
+                state <= SCAN_STEP;
               end
             end
           end
 
-          MEASURE_STEP: begin
-            logic [PAIRS-1:0] next_even, next_odd;
-            next_even = done_even;
-            next_odd  = done_odd;
-            for (int p = 0; p < PAIRS; p++) begin
-              logic signed [8:0] code;
-              code = 9'(scan_code[p]);
-              if (scan_up) begin
-                if (!done_even[p] && (error_even[p] || scan_code[p] == 7'd127)) begin
-                  high_even[p] <= error_even[p] ? code - 9'sd1 : code;
-                  next_even[p] = 1'b1;
-                end
-                if (!done_odd[p] && (error_odd[p] || scan_code[p] == 7'd127)) begin
-                  high_odd[p] <= error_odd[p] ? code - 9'sd1 : code;
-                  next_odd[p] = 1'b1;
-                end
-              end else begin
-                if (!done_even[p] && (error_even[p] || scan_code[p] == 7'd0)) begin
-                  low_even[p] <= error_even[p] ? code + 9'sd1 : code;
-                  next_even[p] = 1'b1;
-                end
-                if (!done_odd[p] && (error_odd[p] || scan_code[p] == 7'd0)) begin
-                  low_odd[p] <= error_odd[p] ? code + 9'sd1 : code;
-                  next_odd[p] = 1'b1;
+          // A centring scan counts down on the way down, so its count ends as the codes passed
+          // above the start less those below it.
+          SCAN_STEP: begin
+            logic [LANES-1:0] next_done;
+            next_done = scan_done;
+            for (int lane = 0; lane < LANES; lane++) begin
+              if (!scan_done[lane]) begin
+                if (scan_error[lane]) begin
+                  next_done[lane] = 1'b1;
+                end else begin
+                  scan_passed[lane] <= 1'b1;
+                  scan_count[lane] <= (measure_final && !scan_up) ? scan_count[lane] - 9'sd1 : scan_count[lane] + 9'sd1;
+                  if (scan_code[lane] == (scan_up ? 7'd127 : 7'd0))
+                    next_done[lane] = 1'b1;
                 end
               end
             end
-
-            if ((&next_even) && (&next_odd)) begin
-              if (scan_up) begin
-                // down from just below the start code, or nothing below code 0
-                scan_up <= 1'b0;
-                for (int p = 0; p < PAIRS; p++) begin
-                  logic locked_pair;
-                  locked_pair = lane_locked[p / 3];
-                  if (start_vref[p] == 7'd0) begin
-                    done_even[p] <= 1'b1;
-                    done_odd[p]  <= 1'b1;
-                    low_even[p]  <= '0;
-                    low_odd[p]   <= '0;
-                  end else begin
-                    done_even[p] <= !locked_pair;
-                    done_odd[p]  <= !locked_pair;
-                    scan_code[p] <= start_vref[p] - 1'b1;
-                    work_vref[p] <= start_vref[p] - 1'b1;
-                  end
-                end
-                state <= MEASURE_SKIP;
-              end else begin
-                for (int p = 0; p < PAIRS; p++)
-                  work_vref[p] <= start_vref[p];
-                state <= measure_return;
-              end
+            scan_done <= next_done;
+            wait_count <= '0;
+            if (next_done != '1) begin
+              scan_offset <= scan_up ? scan_offset + 8'sd1 : scan_offset - 8'sd1;
+              state <= SCAN_SKIP;
+            end else if (scan_up) begin
+              // down from just below the start code, or nothing below code 0
+              scan_up     <= 1'b0;
+              scan_offset <= -8'sd1;
+              for (int lane = 0; lane < LANES; lane++)
+                scan_done[lane] <= !lane_locked[lane] || pair_skipped[lane]
+                                   || scan_start[lane] == 7'd0;
+              state <= SCAN_SKIP;
             end else begin
-              for (int p = 0; p < PAIRS; p++) begin
-                if (!(next_even[p] && next_odd[p])) begin
-                  scan_code[p] <= scan_up ? scan_code[p] + 1'b1 : scan_code[p] - 1'b1;
-                  work_vref[p] <= scan_up ? scan_code[p] + 1'b1 : scan_code[p] - 1'b1;
+              state <= SCAN_END;
+            end
+          end
+
+          // Close the threshold just scanned one lane a cycle, then start the next threshold.
+          SCAN_END: begin
+            for (int lane = 0; lane < LANES; lane++) begin
+              if (visit == 4'(lane)) begin
+                if (!measure_final) begin
+                  lane_width[lane] <= visit_new_width;
+                  if (scan_threshold == 2'd2) begin
+                    window_now[lane] <= visit_new_width >= 7'(MIN_WINDOW);
+                    if (visit_new_width >= 7'(MIN_WINDOW) && visit_new_width < smallest_window)
+                      smallest_window <= visit_new_width;
+                  end
+                end else if (visit_centre) begin
+                  for (int t = 0; t < 3; t++)
+                    if (scan_threshold == 2'(t))
+                      work_vref[lane*3 + t] <= visit_middle[6:0];
                 end
               end
-              done_even <= next_even;
-              done_odd  <= next_odd;
-              state <= MEASURE_SKIP;
+            end
+            visit <= visit + 4'd1;
+            if (visit == 4'(LANES - 1)) begin
+              visit <= '0;
+              if (scan_threshold == 2'd2) begin
+                state <= measure_return;
+              end else begin
+                scan_threshold <= scan_threshold + 2'd1;
+                state <= SCAN_START;
+              end
             end
           end
 

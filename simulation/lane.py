@@ -24,9 +24,11 @@ SETTLE_WORDS = 4       # sent while the strobe receiver settles, ahead of the wo
 CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
+RESET_EDGES = 2        # ck_even edges after the release that clock the strobe side's reset synchroniser
+SLIP_WORDS = 2         # deserialiser words that may hold pairs taken while the slip settles
 PHASE_GUARD = 2e-12    # the model places its strobe edges to the whole ps
-DESER_SOURCES = [rtl.RTL / "rx_deser.sv", rtl.RTL / "eti_mta_dec.sv", rtl.RTL / "prbs7.sv",
-                 rtl.TB / "lane_deser_tb.sv"]
+DESER_SOURCES = [rtl.RTL / "reset_sync.sv", rtl.RTL / "rx_deser.sv", rtl.RTL / "eti_mta_dec.sv",
+                 rtl.RTL / "prbs7.sv", rtl.TB / "lane_deser_tb.sv"]
 
 # supply name in the deck, figure name
 SUPPLIES = (("txd", "data_driver"), ("rxd", "receiver"), ("stx", "strobe_driver"),
@@ -142,10 +144,12 @@ def run_lane(corner, netlist_path, folder, words, codes, stop, channel="long"):
 class Capture:
     """What the receive deserialiser takes at each ck_even edge after its reset release.
 
-    At edge k the even slicers still hold the decision of the ck_even edge before it and the odd
-    slicers that of the ck_odd edge between, so pair k is stream symbols 2k and 2k + 1.
+    The first RESET_EDGES edges after the release clock the strobe side's reset synchroniser. At
+    each later edge k the even slicers still hold the decision of the ck_even edge before it and
+    the odd slicers that of the ck_odd edge between, so pair k is stream symbols 2k and 2k + 1.
     """
 
+    reset_edges: np.ndarray  # ck_even edges that release the strobe side
     edges: np.ndarray      # ck_even edges that take a pair
     decisions: np.ndarray  # edges x 6, slicer phase*3 + threshold, read just before each edge
     sampled: np.ndarray    # edges x 2, sampling instants of the even and the odd decision
@@ -171,10 +175,11 @@ def capture(table, vdd, release, guard=30e-12):
     time = table["time"]
     even = crossings(time, table["even"], vdd / 2)
     odd = crossings(time, table["odd"], vdd / 2)
-    taking = np.flatnonzero(even > release)
+    after = np.flatnonzero(even > release)
+    taking = after[RESET_EDGES:]
     taking = taking[taking > 0]
     if len(taking) < 2:
-        raise MeasurementError("fewer than two ck_even edges follow the receiver's reset release")
+        raise MeasurementError("fewer than two ck_even edges take a pair after the receiver's reset release")
     sampled = []
     for index in taking:
         between = odd[(odd > even[index - 1]) & (odd < even[index])]
@@ -184,7 +189,7 @@ def capture(table, vdd, release, guard=30e-12):
         sampled.append((even[index - 1], between[0]))
     edges = even[taking]
     decisions = np.column_stack([sample(time, table[name], edges - guard) > vdd / 2 for name in DECISIONS[:6]])
-    return Capture(edges, decisions, np.array(sampled))
+    return Capture(even[after[:RESET_EDGES]], edges, decisions, np.array(sampled))
 
 
 def best_alignment(received, sent, latest):
@@ -211,15 +216,15 @@ def best_alignment(received, sent, latest):
 def checked_words(stream_length, sent_length, slip, offset):
     """First deserialiser word and word count whose symbols are all sent data and all captured.
 
-    Word w holds stream symbols 16 (w - 1) + slip to 16 w + slip - 1, because the slip takes its
-    first symbols from the word before. Stream symbol i is sent symbol i + offset.
+    From word SLIP_WORDS on, word w holds stream symbols 16 w + slip to 16 w + slip + 15, because
+    the slip holds back the deserialiser's first columns. Stream symbol i is sent symbol i + offset.
     """
-    first = 1
-    while 16 * (first - 1) + slip + offset < 0:
+    first = SLIP_WORDS
+    while 16 * first + slip + offset < 0:
         first += 1
     count = 0
     while True:
-        end = 16 * (first + count) + slip
+        end = 16 * (first + count + 1) + slip
         if end > stream_length or end + offset > sent_length:
             break
         count += 1
@@ -253,7 +258,7 @@ def deser_check(captured, flag_stream, release, slip, first_word, count, folder)
     folder.mkdir(parents=True, exist_ok=True)
     if len(flag_stream) < 2 * len(captured.edges):
         raise MeasurementError("the flag lane has fewer symbols than the data lane's stream")
-    lines = []
+    lines = [f"{edge * 1e12:.3f} 0 0\n" for edge in captured.reset_edges]
     for index, edge in enumerate(captured.edges):
         data = sum(1 << bit for bit in range(6) if captured.decisions[index, bit])
         flag = thermometer_value(flag_stream[2 * index], 0) | thermometer_value(flag_stream[2 * index + 1], 1)
@@ -293,7 +298,7 @@ def check_lane(table, vdd, sent, flags, release, slip, folder, align_symbols=64)
     flag_stream = np.where(positions < len(flagged), flagged[np.clip(positions, 0, len(flagged) - 1)], 0)
     outcome = deser_check(captured, flag_stream, release, slip, first, count, folder)
 
-    checked = np.concatenate([16 * (word - 1) + slip + np.arange(16) for word in range(first, first + count)])
+    checked = np.concatenate([16 * word + slip + np.arange(16) for word in range(first, first + count)])
     received = outcome["words"].ravel()
     outcome.update(first_word=first, words_checked=count, offset=offset,
                    symbols=len(checked), symbol_errors=int(np.count_nonzero(received != sent[checked + offset])),
@@ -306,7 +311,7 @@ def check_lane(table, vdd, sent, flags, release, slip, folder, align_symbols=64)
 # TRAINED CODES AND RUN LENGTH
 
 def lane_codes(training, boost, level_codes, lane_index=0):
-    """The lane's codes: boost from the model, level codes from the level search, the rest from training."""
+    """The lane's codes: the board's boost, level codes from the level search, the rest from training."""
     if not training.get("done") or training.get("timeout") or training.get("no_frame"):
         status = {name: training.get(name) for name in ("done", "timeout", "no_frame", "failure")}
         raise MeasurementError(f"training on the model did not finish cleanly: {status}")
@@ -319,16 +324,18 @@ def lane_codes(training, boost, level_codes, lane_index=0):
 
 
 def first_capture(even_delay, dly, release):
-    """The model's first ck_even edge after the release and the edge before it, from the launch of symbol 0.
+    """The model's first ck_even edge that takes a pair after the release, and the edge before it,
+    from the launch of symbol 0.
 
     A rising strobe transition leaves with every odd-numbered symbol and ck_even follows it by
-    the delay line's delay at the trained code.
+    the delay line's delay at the trained code. The first RESET_EDGES edges after the release
+    clock the reset synchroniser.
     """
     delay = float(np.asarray(even_delay, dtype=float)[dly])
     strobe = int(np.floor((release - delay - UI) / (2 * UI)))
     while (2 * strobe + 1) * UI + delay <= release:
         strobe += 1
-    edge = (2 * strobe + 1) * UI + delay
+    edge = (2 * (strobe + RESET_EDGES) + 1) * UI + delay
     return edge, edge - 2 * UI
 
 
@@ -379,10 +386,10 @@ def lane_plan(pulse, per_ui, even_delay, dly, slip, word_phase, release, lead=4 
     pairs = (word_start_strobe(word_phase, delay) - strobe) % 8
     capture_edge += pairs * 2 * UI
     offset += 2 * pairs
-    first = 1
-    while 16 * (first - 1) + slip + offset < 0:
+    first = SLIP_WORDS
+    while 16 * first + slip + offset < 0:
         first += 1
-    stream = 16 * (first + CHECK_WORDS - 1) + slip + SPARE_SYMBOLS
+    stream = 16 * (first + CHECK_WORDS) + slip + SPARE_SYMBOLS
     last_edge = capture_edge + (-(-stream // 2) - 1) * 2 * UI
     return {"offset": offset, "first_capture": capture_edge, "pairs": pairs, "stop": last_edge + UI,
             "data_symbols": int(np.ceil(last_edge / UI)) + 8, "model_frame_offset": (slip + offset) % 16}
@@ -475,10 +482,10 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     launch = launch_time(table, vdd)
 
     # DESERIALISER, DECODER AND CHECKER
-    # The receiver is released one UI ahead of the ck_even edge that starts the model's word, so
-    # the word clock starts on the same strobe edge even where the transistor edges sit up to a
-    # UI from the model's.
-    lane_release = plan["first_capture"] - UI
+    # The receiver is released one UI ahead of the first synchroniser edge before the ck_even edge
+    # that starts the model's word, so the word clock starts on the same strobe edge even where
+    # the transistor edges sit up to a UI from the model's.
+    lane_release = plan["first_capture"] - (2 * RESET_EDGES + 1) * UI
     outcome = check_lane(table, vdd, sent, flags, launch + lane_release, slip, folder / "rtl_rx")
 
     # SAMPLED MARGINS
@@ -516,7 +523,7 @@ def worst_case_margin(analysis):
 def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, release=RELEASE, channel="long"):
     """Trains the logic on the model of this corner and runs the transistor lane on its codes.
 
-    `analysis` is the model's result for the channel (its boost code and eyes). Prints the lane's
+    `analysis` is the model's result for the channel at its board's boost code. Prints the lane's
     figures and returns them; a closed transistor margin raises after everything else is printed.
     """
     folder = Path(folder)

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
-LANE_RTL = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "prbs7.sv", RTL / "tx_gearbox.sv"]
+LANE_RTL = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "prbs7.sv", RTL / "reset_sync.sv",
+            RTL / "tx_gearbox.sv"]
 
 
 class RtlError(RuntimeError):
@@ -84,8 +85,8 @@ def lane_rx(symbols, flags, folder):
 
 # BYTE LOGIC ON THE FRONT-END MODEL
 
-LOGIC_RTL = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "tx_gearbox.sv",
-             RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv"]
+LOGIC_RTL = [RTL / "prbs7.sv", RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", RTL / "reset_sync.sv",
+             RTL / "tx_gearbox.sv", RTL / "rx_deser.sv", RTL / "regs.sv", RTL / "train_seq.sv", RTL / "byte_top.sv"]
 LOGIC_BENCH = [*LOGIC_RTL, TB / "frontend_model.sv", TB / "logic_tb.sv"]
 BUILT_LOGIC = ROOT / "build" / "logic"
 LANES = 10
@@ -228,18 +229,18 @@ def built_logic(folder=BUILT_LOGIC):
 
 
 def train_on_model(frontend_path, latency=0, seed=1, release_ps=5000, phase_ps=0, binary=None,
-                   extra=(), timeout=600):
+                   extra=(), timeout=900):
     """Train the byte logic on the front-end model through its registers; returns interface C's dict.
 
-    The rx reset is released `release_ps` after the launch of symbol 0 of the first word sent.
+    Training starts from the registers' reset codes, the same at every corner. The rx reset is
+    released `release_ps` after the launch of symbol 0 of the first word sent.
     """
     if not 0 <= latency <= 15:
         raise RtlError(f"latency {latency} is outside 0 to 15 symbols")
-    frontend = read_frontend(frontend_path)
+    read_frontend(frontend_path)
     binary = binary or built_logic()
-    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
     plusargs = [f"+frontend={Path(frontend_path).resolve()}", f"+latency={latency}", f"+noise_seed={seed}",
-                f"+release_ps={release_ps}", f"+phase_ps={phase_ps}", *starts, *extra]
+                f"+release_ps={release_ps}", f"+phase_ps={phase_ps}", *extra]
     result = run_binary(binary, *plusargs, timeout=timeout)
     if result.returncode != 0:
         raise RtlError(f"logic bench failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
@@ -249,8 +250,29 @@ def train_on_model(frontend_path, latency=0, seed=1, release_ps=5000, phase_ps=0
     return codes
 
 
+def reset_codes(source=RTL / "regs.sv"):
+    """Thresholds, delay, skew and slip that the register block holds after reset."""
+    text = Path(source).read_text()
+    values = {}
+    for name, pattern in (("low", r"VREF_LOW\s*=\s*7'd(\d+)"), ("middle", r"VREF_MID\s*=\s*7'd(\d+)"),
+                          ("high", r"VREF_HIGH\s*=\s*7'd(\d+)"), ("dly", r"dly_held\s*<=\s*7'd(\d+);"),
+                          ("skew", r"skew_held\s*<=\s*5'd(\d+);"), ("slip", r"slip_held\s*<=\s*4'd(\d+);")):
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise RtlError(f"{Path(source).name} holds {len(found)} reset values for {name}, not one")
+        values[name] = int(found[0])
+    return {"vref": [[values["low"], values["middle"], values["high"]]] * LANES,
+            "dly": values["dly"], "skew": values["skew"], "slip": values["slip"]}
+
+
+RESET_CODES = reset_codes()
+
+
 def start_thresholds(frontend):
-    """Refdac codes nearest the middles between the four levels at the pulse's peak."""
+    """Refdac codes nearest the middles between the four levels at the pulse's peak.
+
+    The register block's reset thresholds are these codes of the typical corner's front end.
+    """
     peak = max(frontend["pulse_uv"])
     weights = frontend["weights_milli"]
     middle = (weights[0] + weights[3]) / 2

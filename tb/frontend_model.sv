@@ -43,6 +43,8 @@ module frontend_model #(
   real phase_ps;                              // added to every strobe edge
   real noise_scale;
   real extra_offset_uv [0:LANES*6-1];
+  real cal_offset_uv [0:LANES*6-1];           // added only while cal is set
+  bit  strobe_stopped = 1'b0;                 // no strobe edges while set
   real lane_gain [0:LANES];
   int unsigned random_state;
 
@@ -275,7 +277,7 @@ module frontend_model #(
       trim_code = trim[slicer*7 +: 7];
       shift = trim_code[6] ? -trim_uv[trim_code[5:0]] : trim_uv[trim_code[5:0]];
       level_uv = input_uv + slicer_offset_uv[slicer] + extra_offset_uv[slicer] + shift
-                 + noise_scale * noise_uv * gaussian();
+                 + (cal ? cal_offset_uv[slicer] : 0.0) + noise_scale * noise_uv * gaussian();
       result[threshold] = level_uv > refdac_uv[vref[(lane*3 + threshold)*7 +: 7]];
     end
     return result;
@@ -308,8 +310,10 @@ module frontend_model #(
     if ($value$plusargs("noise_seed=%d", value))
       random_state = (value == 0) ? 32'h2545f491 : value;
 
-    for (int s = 0; s < LANES * 6; s++)
+    for (int s = 0; s < LANES * 6; s++) begin
       extra_offset_uv[s] = 0.0;
+      cal_offset_uv[s] = 0.0;
+    end
     for (int lane = 0; lane <= LANES; lane++)
       lane_gain[lane] = 1.0;
     if ($value$plusargs("fault_slicer=%d", value)) begin
@@ -319,6 +323,15 @@ module frontend_model #(
       if (!$value$plusargs("fault_uv=%d", shift_uv))
         $fatal(1, "fault_slicer needs +fault_uv=N");
       extra_offset_uv[value] = real'(shift_uv);
+    end
+    // a slicer that misses its trim range in calibration alone, so its lane still trains
+    if ($value$plusargs("cal_fault_slicer=%d", value)) begin
+      int shift_uv;
+      if (value < 0 || value >= LANES * 6)
+        $fatal(1, "cal_fault_slicer %0d is not a slicer", value);
+      if (!$value$plusargs("cal_fault_uv=%d", shift_uv))
+        $fatal(1, "cal_fault_slicer needs +cal_fault_uv=N");
+      cal_offset_uv[value] = real'(shift_uv);
     end
     // a closed eye: the lane's signal nearly gone, as with an open input
     if ($value$plusargs("closed_lane=%d", value)) begin
@@ -371,6 +384,8 @@ module frontend_model #(
     wait (launched);
     strobe = -4;
     forever begin
+      if (strobe_stopped)
+        wait (!strobe_stopped);
       edge_ps = launch_ps + real'(2*strobe + 1) * UI_PS + even_delay_ps[dly] + phase_ps;
       strobe++;
       if (edge_ps < real'($time) + 100.0)

@@ -19,9 +19,8 @@ module lane_deser_tb;
   logic [3:0]         slip;
 
   logic               word_valid;
-  logic [LANES*48-1:0] raw;
   logic [LANES*32-1:0] symbols;
-  logic [LANES*16-1:0] bubbles;
+  logic [LANES*2-1:0] bubbles;
   logic               overflow;
 
   logic [31:0]        decoded;
@@ -36,7 +35,9 @@ module lane_deser_tb;
   real                release_ps;
   int                 first_word;
   int                 check_words;
-  int                 word_index;
+  int                 word_index;           // words written since the release, of the word read now
+  int                 word_count;
+  bit                 reading;
   int                 bubble_count;
   string              edges_path;
   string              words_path;
@@ -50,7 +51,7 @@ module lane_deser_tb;
   rx_deser #(.LANES(LANES)) deserialiser (
     .ck_even, .rx_rst_n, .decisions, .tx_word(1'b0),
     .core_clk, .rst_n, .slip,
-    .word_valid, .raw, .symbols, .bubbles, .overflow, .word_phase()
+    .word_valid, .symbols, .bubbles, .overflow, .word_phase()
   );
 
   for (genvar g = 0; g < 4; g++) begin : g_group
@@ -69,6 +70,10 @@ module lane_deser_tb;
     assign decoded[8*g +: 8] = {s4[0], s4[1], s3[0], s3[1], s2[0], s2[1], s1[0], s1[1]};
   end
 
+  // The read side drops the words written before its own release and takes the newest word, so
+  // each word read takes its number from the deserialiser's count of words written.
+  assign word_index  = reading ? word_count + int'(3'(deserialiser.write_seen - deserialiser.read_count)) - 1
+                               : int'(3'(deserialiser.write_seen - 3'd1));
   assign check_valid = word_valid && word_index >= first_word && word_index < first_word + check_words;
 
   prbs7 #(.WIDTH(32)) prbs_check (
@@ -77,14 +82,18 @@ module lane_deser_tb;
     .clear(1'b0), .check_valid, .check_data(decoded), .locked, .errors
   );
 
+  // The deserialiser flags a bubble for the even or the odd symbols of a word, so every symbol
+  // of a flagged half is written as unknown.
   always @(posedge core_clk) begin
     if (check_valid) begin
-      bubble_count <= bubble_count + $countones(bubbles[15:0]);
+      bubble_count <= bubble_count + $countones(bubbles[1:0]);
       for (int k = 0; k < 16; k++)
-        $fwrite(words_file, "%0d%s", bubbles[k] ? -1 : int'({symbols[2*k], symbols[2*k + 1]}), k == 15 ? "\n" : " ");
+        $fwrite(words_file, "%0d%s", bubbles[k % 2] ? -1 : int'({symbols[2*k], symbols[2*k + 1]}), k == 15 ? "\n" : " ");
     end
-    if (word_valid)
-      word_index <= word_index + 1;
+    if (word_valid) begin
+      reading    <= 1'b1;
+      word_count <= word_index + 1;
+    end
   end
 
   // EDGE FILE
@@ -127,7 +136,8 @@ module lane_deser_tb;
     real tail_ps;
 
     edge_count = 0;
-    word_index = 0;
+    reading = 1'b0;
+    word_count = 0;
     bubble_count = 0;
     if (!$value$plusargs("edges=%s", edges_path))
       $fatal(1, "no +edges=PATH given");
@@ -151,6 +161,7 @@ module lane_deser_tb;
       $fatal(1, "cannot write %s", words_path);
 
     // Both resets fall at 1 ns, because the strobe side sees no ck_even edge before its release.
+    // The first two edges after the release clock the strobe side's reset synchroniser.
     #1 {rst_n, rx_rst_n} = 2'b00;
     #1 rst_n = 1'b1;
 

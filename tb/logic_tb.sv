@@ -191,11 +191,12 @@ module logic_tb;
     $display("%sprbs_locked = %0d", prefix, value);
   endtask
 
-  // Polls until training stops or waits for the confirm bit, and notes each step shown.
+  // Polls until training stops or waits for the confirm bit, and notes each step shown. The
+  // strobe stops once the status shows step `stall_step`, so that step times out.
   string step_trace = "";
   int    last_step = 0;
 
-  task automatic wait_training(output bit waiting);
+  task automatic wait_training(output bit waiting, input int stall_step);
     logic [31:0] value;
     waiting = 1'b0;
     for (int poll = 0; poll < MAX_POLLS; poll++) begin
@@ -205,6 +206,8 @@ module logic_tb;
         last_step = int'(value[6:4]);
         step_trace = {step_trace, $sformatf("%0d", last_step)};
       end
+      if (stall_step != 0 && int'(value[6:4]) == stall_step)
+        frontend.strobe_stopped = 1'b1;
       if (value[7]) begin
         waiting = 1'b1;
         return;
@@ -215,10 +218,45 @@ module logic_tb;
     $fatal(1, "training neither finished nor waited within %0d polls", MAX_POLLS);
   endtask
 
+  // Trains on uncoded PRBS7 and sends coded data with markers once framing waits for the
+  // confirm bit, which framing must wait for. Then prints the codes and checks PRBS7.
+  task automatic train(string prefix, int stall_step);
+    bit waiting;
+    logic [31:0] value;
+    step_trace = "";
+    last_step = 0;
+    write_register(CTRL, PRBS | BYPASS | TX_EN);
+    repeat (20) @(posedge core_clk);
+    write_register(CTRL, PRBS | BYPASS | TX_EN | START);
+    wait_training(waiting, stall_step);
+
+    if (waiting) begin
+      logic [31:0] slip_before, slip_after;
+      read_register(SLIP, slip_before);
+      repeat (confirm_hold) @(posedge core_clk);
+      read_register(STATUS, value);
+      read_register(SLIP, slip_after);
+      $display("%sframe_waited = %0d", prefix,
+               value[7] && value[6:4] == 3'd4 && !value[0] && slip_before == slip_after);
+      write_register(CTRL, PRBS | TX_EN | MARKER);
+      repeat (20) @(posedge core_clk);
+      write_register(CTRL, PRBS | TX_EN | MARKER | CONFIRM);
+      wait_training(waiting, stall_step);
+      if (waiting)
+        $fatal(1, "framing still waits after the confirm bit");
+    end else begin
+      $display("%sframe_waited = 0", prefix);
+    end
+    frontend.strobe_stopped = 1'b0;
+    $display("%ssteps = %s", prefix, step_trace);
+    print_codes(prefix);
+    check_prbs(prefix);
+  endtask
+
   task automatic reframe(string prefix, input logic [31:0] delay_code);
     bit waiting;
     write_register(DLY, delay_code);
-    wait_training(waiting);
+    wait_training(waiting, 0);
     if (waiting)
       $fatal(1, "framing waited for the confirm bit although it was set");
     print_codes(prefix);
@@ -230,36 +268,67 @@ module logic_tb;
   // The pair count comes from inside the deserialiser and the strobe number from inside the
   // model, so the word phase the registers report can be checked against both.
   always @(posedge ck_even)
-    if (rx_rst_n && dut.deserialiser.pair_count == 3'd0)
+    if (dut.deserialiser.strobe_rst_n && dut.deserialiser.pair_count == 3'd0)
       word_strobe = ((frontend.edge_strobe % 8) + 8) % 8;
+
+  // WORD PHASE CROSSING
+
+  // The held pair crosses to the core clock through plain synchroniser flops, so each change of
+  // the crossing register must flip one bit, also where the pair wraps from 3 to 4 and 7 to 0.
+  int phase_changes = 0;
+  int phase_multi_bit = 0;
+  int phase_wraps = 0;
+  bit phase_held = 1'b0;
+  logic [2:0] phase_seen = 3'd0;
+
+  always @(posedge ck_even) begin
+    logic [2:0] old_pair, new_pair;
+    // a stopped strobe lets the transmit words run on, so the pair may move by any amount
+    if (!dut.deserialiser.strobe_rst_n || frontend.strobe_stopped) begin
+      phase_held = 1'b0;
+    end else if (dut.deserialiser.tx_word_sync[2] != dut.deserialiser.tx_word_sync[1]) begin
+      #1;
+      if (phase_held && dut.deserialiser.phase_gray != phase_seen) begin
+        phase_changes++;
+        if ($countones(dut.deserialiser.phase_gray ^ phase_seen) != 1)
+          phase_multi_bit++;
+        old_pair = phase_seen ^ (phase_seen >> 1) ^ (phase_seen >> 2);
+        new_pair = dut.deserialiser.phase_gray ^ (dut.deserialiser.phase_gray >> 1) ^ (dut.deserialiser.phase_gray >> 2);
+        if ((old_pair[1:0] == 2'd3 && new_pair[1:0] == 2'd0) || (old_pair[1:0] == 2'd0 && new_pair[1:0] == 2'd3))
+          phase_wraps++;
+      end
+      phase_seen = dut.deserialiser.phase_gray;
+      phase_held = 1'b1;
+    end
+  end
 
   // SEARCH TRACE
 
   always @(posedge core_clk) begin
-    if (trace_search && dut.training.state == dut.training.SEARCH_STORE) begin
+    if (trace_search && dut.training.state == dut.training.SEARCH_NEXT) begin
       string line;
       line = "";
       for (int lane = 0; lane < LANES; lane++)
-        line = {line, $sformatf(" %0d", dut.training.lane_min_now[lane])};
-      $display("trace dly %0d skew %0d windows%s", dly, skew, line);
+        line = {line, $sformatf(" %0d", dut.training.lane_width[lane])};
+      $display("trace %s dly %0d skew %0d windows%s", dut.training.coarse ? "coarse" : "fine", dly, skew, line);
     end
   end
 
   // WATCHDOG
 
-  // The longest run, with the latency sweep, ends at about 0.8 ms, so 5 ms means a hang.
+  // The longest run, five trainings and four time-outs, ends at about 15 ms, so 40 ms means a hang.
   initial begin
-    #(64'd5_000_000_000);
-    $fatal(1, "the bench ran past 5 ms of simulated time");
+    #(64'd40_000_000_000);
+    $fatal(1, "the bench ran past 40 ms of simulated time");
   end
 
   // RUN
 
   initial begin
-    bit waiting;
     logic [31:0] value;
     int alternate;
     int sweep;
+    string restarts;
 
     trace_search = $test$plusargs("trace_search");
     if (!$value$plusargs("release_ps=%d", release_ps))
@@ -268,6 +337,8 @@ module logic_tb;
       check_words = 400;
     if (!$value$plusargs("confirm_hold=%d", confirm_hold))
       confirm_hold = 400;
+    if (!$value$plusargs("restarts=%s", restarts))
+      restarts = "";
 
     // RESET
     repeat (3) @(posedge core_clk);
@@ -280,7 +351,7 @@ module logic_tb;
     #(longint'(release_ps));
     rx_rst_n = 1'b1;
 
-    // START THRESHOLDS FOR THIS FRONT END
+    // START THRESHOLDS OTHER THAN THE RESET TABLE
     for (int k = 0; k < 3; k++) begin
       int code;
       if ($value$plusargs($sformatf("vref%0d=%%d", k), code))
@@ -288,13 +359,11 @@ module logic_tb;
           write_register(VREF + 8'(lane*4 + k), 32'(code));
     end
 
-    // TRAINING ON UNCODED PRBS7
-    write_register(CTRL, PRBS | BYPASS | TX_EN);
-    repeat (20) @(posedge core_clk);
-    write_register(CTRL, PRBS | BYPASS | TX_EN | START);
-
     // CALIBRATION ALONE
     if ($test$plusargs("cal_only")) begin
+      write_register(CTRL, PRBS | BYPASS | TX_EN);
+      repeat (20) @(posedge core_clk);
+      write_register(CTRL, PRBS | BYPASS | TX_EN | START);
       for (int poll = 0; poll < MAX_POLLS; poll++) begin
         repeat (POLL_CYCLES) @(posedge core_clk);
         read_register(STATUS, value);
@@ -306,34 +375,33 @@ module logic_tb;
       $finish;
     end
 
-    wait_training(waiting);
-
-    // Framing must hold until the confirm bit, so the bench waits before it sends coded data.
-    if (waiting) begin
-      logic [31:0] slip_before, slip_after;
-      read_register(SLIP, slip_before);
-      repeat (confirm_hold) @(posedge core_clk);
-      read_register(STATUS, value);
-      read_register(SLIP, slip_after);
-      $display("frame_waited = %0d", value[7] && value[6:4] == 3'd4 && !value[0] && slip_before == slip_after);
-      write_register(CTRL, PRBS | TX_EN | MARKER);
-      repeat (20) @(posedge core_clk);
-      write_register(CTRL, PRBS | TX_EN | MARKER | CONFIRM);
-      wait_training(waiting);
-      if (waiting)
-        $fatal(1, "framing still waits after the confirm bit");
-    end else begin
-      $display("frame_waited = 0");
+    // RESTARTS
+    // Each listed step times out with the strobe stopped, and the next start must end in done.
+    // The first time-out comes before any training, as a start before the strobe runs would.
+    if (restarts != "") begin
+      for (int index = 0; index < restarts.len(); index++) begin
+        int step;
+        step = restarts[index] - "0";
+        if (step < 1 || step > 4)
+          $fatal(1, "restarts holds %0d, not a step 1 to 4", step);
+        train($sformatf("timeout%0d_", step), step);
+        train($sformatf("after%0d_", step), 0);
+      end
+      train("again_", 0);
+      $display("phase_changes = %0d", phase_changes);
+      $display("phase_multi_bit = %0d", phase_multi_bit);
+      $display("phase_wraps = %0d", phase_wraps);
+      $display("bench_end = 1");
+      $finish;
     end
-    $display("steps = %s", step_trace);
 
-    print_codes("");
-    check_prbs("");
+    train("", 0);
 
     // OTHER DELAY SOLUTION
     // Where the delay line spans more than a UI, the code one UI away samples the other symbol
     // parity with the same thresholds, and only the frame may change.
     if ($test$plusargs("alternate")) begin
+      bit waiting;
       real target, error, best_error;
       read_register(DLY, value);
       alternate = -1;
@@ -355,7 +423,7 @@ module logic_tb;
       if (alternate >= 0)
         reframe("alternate_", 32'(alternate));
       write_register(DLY, value);
-      wait_training(waiting);
+      wait_training(waiting, 0);
     end
 
     // LATENCY SWEEP BY REFRAMING
@@ -367,6 +435,31 @@ module logic_tb;
       end
     end
 
+    // START AGAIN ONCE THE FAULT IS GONE
+    if ($test$plusargs("reopen")) begin
+      for (int lane = 0; lane <= LANES; lane++)
+        frontend.lane_gain[lane] = 1.0;
+      train("reopened_", 0);
+    end
+
+    // CORE RESET ALONE
+    // Both sides of the deserialiser restart with the core, so their word counts agree again.
+    if ($test$plusargs("core_reset")) begin
+      @(posedge core_clk);
+      #1000 rst_n = 1'b0;
+      repeat (10) @(posedge core_clk);
+      #1000 rst_n = 1'b1;
+      repeat (20) @(posedge core_clk);
+      #1;
+      $display("reset_lag = %0d", 3'(dut.deserialiser.write_count - dut.deserialiser.read_count));
+      read_register(STATUS, value);
+      $display("reset_overflow = %0d", value[8]);
+      train("core_reset_", 0);
+    end
+
+    $display("phase_changes = %0d", phase_changes);
+    $display("phase_multi_bit = %0d", phase_multi_bit);
+    $display("phase_wraps = %0d", phase_wraps);
     $display("edges = %0d", frontend.edges);
     $display("bench_end = 1");
     $finish;

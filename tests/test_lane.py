@@ -126,15 +126,17 @@ def lane_table(whole, release_edges=0, odd_spacing=UI, end=None):
 
 
 def test_capture_takes_the_pair_before_each_edge():
-    whole = np.array([0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 1, 1])
+    whole = np.array([0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 1, 1, 3, 0, 0, 3])
     table = lane_table(whole)
     release = FIRST + LATENCY + 2 * UI + UI / 2
     captured = lane.capture(table, 1.2, release)
-    assert captured.edges[0] == pytest.approx(FIRST + LATENCY + 4 * UI, abs=6e-12)
-    assert list(captured.stream) == list(whole[2:10])
-    assert captured.sampling_times[:2] == pytest.approx([FIRST + LATENCY + 2 * UI, FIRST + LATENCY + 3 * UI], abs=6e-12)
+    # the edges at 4 and 6 UI release the strobe side, the one at 8 UI takes the first pair
+    assert captured.reset_edges == pytest.approx([FIRST + LATENCY + 4 * UI, FIRST + LATENCY + 6 * UI], abs=6e-12)
+    assert captured.edges[0] == pytest.approx(FIRST + LATENCY + 8 * UI, abs=6e-12)
+    assert list(captured.stream) == list(whole[6:14])
+    assert captured.sampling_times[:2] == pytest.approx([FIRST + LATENCY + 6 * UI, FIRST + LATENCY + 7 * UI], abs=6e-12)
     late = lane.capture(table, 1.2, release + 2 * UI)
-    assert list(late.stream) == list(whole[4:10])
+    assert list(late.stream) == list(whole[8:14])
 
 
 def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
@@ -149,23 +151,26 @@ def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
 
 
 def test_checked_words_start_on_sent_data_and_end_with_the_record():
-    # stream symbol i is sent symbol i - 7: word 1 starts at sent -7 + slip
-    assert lane.checked_words(200, 128, slip=3, offset=-7) == (2, 7)
-    assert lane.checked_words(200, 128, slip=9, offset=-7) == (1, 7)
-    assert lane.checked_words(89, 128, slip=9, offset=-7) == (1, 5)
-    assert lane.checked_words(88, 128, slip=9, offset=-7) == (1, 4)
+    # stream symbol i is sent symbol i - 40: word 2 starts at sent -8 + slip, and the first two
+    # words never count
+    assert lane.checked_words(200, 128, slip=3, offset=-40) == (3, 7)
+    assert lane.checked_words(200, 128, slip=9, offset=-40) == (2, 7)
+    assert lane.checked_words(89, 128, slip=9, offset=-40) == (2, 3)
+    assert lane.checked_words(88, 128, slip=9, offset=-40) == (2, 2)
+    assert lane.checked_words(200, 200, slip=9, offset=0) == (2, 9)
     with pytest.raises(MeasurementError):
-        lane.checked_words(20, 128, slip=3, offset=-7)
+        lane.checked_words(40, 128, slip=3, offset=-7)
 
 
 def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
-    words, flags = rtl.lane_tx(32, tmp_path / "tx")
+    words, flags = rtl.lane_tx(40, tmp_path / "tx")
     sent = np.array([symbol for word in words for symbol in word])
     table = lane_table(sent)
     release = FIRST + 5e-9
-    # the first edge after the release takes the pair sampled one strobe period before it
+    # the first two edges after the release clock the reset synchroniser, and the third takes the
+    # pair sampled one strobe period before it
     first_edge = int(np.ceil((release - FIRST - LATENCY) / (2 * UI)))
-    offset = 2 * (max(first_edge, 1) - 1)
+    offset = 2 * (max(first_edge, 0) + lane.RESET_EDGES - 1)
     right = (-offset) % 16
     outcome = lane.check_lane(table, 1.2, sent, flags, release, right, tmp_path / "right")
     assert outcome["offset"] == offset and outcome["frame_offset"] == 0
@@ -255,10 +260,11 @@ def test_first_capture_follows_the_trained_delay():
     delays = np.linspace(8e-9, 10e-9, 128)
     delays[70] = 9.5e-9
     edge, before = lane.first_capture(delays, 70, 5e-9)
-    assert edge == pytest.approx(-5 * UI + 9.5e-9)
+    # the first edge after the release is at -5 UI, and two edges clock the reset synchroniser
+    assert edge == pytest.approx(-UI + 9.5e-9)
     assert before == pytest.approx(edge - 2 * UI)
     later, _ = lane.first_capture(delays, 70, edge + 1e-12)
-    assert later == pytest.approx(edge + 2 * UI)
+    assert later == pytest.approx(edge + 6 * UI)
     assert lane.first_capture(delays, 0, 5e-9)[0] != pytest.approx(edge)
 
 
@@ -325,7 +331,7 @@ def test_run_length_holds_the_checked_words():
         starts.add(plan["offset"] % 16)
         stream = int(round((plan["stop"] - UI - plan["first_capture"]) / (2 * UI))) * 2 + 2
         first, count = lane.checked_words(stream, 16 + plan["data_symbols"], 1, plan["offset"])
-        assert first == 1 and count >= lane.CHECK_WORDS
+        assert first == lane.SLIP_WORDS and count >= lane.CHECK_WORDS
         assert plan["data_symbols"] * UI > plan["stop"]
     assert len(starts) == 8
     late = np.roll(pulse, 7 * per_ui)

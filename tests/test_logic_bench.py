@@ -22,11 +22,12 @@ def test_logic_bench_prints_its_figures(tmp_path, capsys):
 
 def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
     source = (RTL / "tx_gearbox.sv").read_text()
-    marker = "  always_ff @(posedge ck0 or negedge rst_n) begin\n    if (!rst_n) begin"
+    marker = "  always_ff @(posedge ck0 or negedge ck0_rst_n) begin\n    if (!ck0_rst_n) begin"
     assert source.count(marker) == 1
     broken = tmp_path / "tx_gearbox.sv"
     broken.write_text(source.replace(marker, "  always_ff @(posedge ck0) begin\n    if (1'b0) begin"))
-    logic.main(tmp_path, {"reset": [RTL / "prbs7.sv", broken, TB / "reset_tb.sv"]}, parts=("reset",))
+    sources = [broken if path.name == "tx_gearbox.sv" else path for path in logic.RESET]
+    logic.main(tmp_path, {"reset": sources}, parts=("reset",))
     printed = capsys.readouterr().out
     unknowns = int(printed.split("reset_unknowns = ")[1].split()[0])
     assert unknowns > 0
@@ -39,7 +40,7 @@ def test_logic_bench_fails_on_a_missing_source(tmp_path):
 
 def test_reset_test_covers_the_registers_of_the_top(tmp_path, capsys):
     source = (RTL / "regs.sv").read_text()
-    line = "      dly          <= 7'd64;\n"
+    line = "      dly_held     <= 7'd64;\n"
     assert source.count(line) == 1
     broken = tmp_path / "regs.sv"
     broken.write_text(source.replace(line, ""))

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from simulation.rtl import (LOGIC_BENCH, UI_PS, RtlError, built_logic, edge_phase, read_frontend, results,
-                            run_binary, start_thresholds, train_on_model, training_dict)
+from simulation.rtl import (LOGIC_BENCH, RESET_CODES, RTL, UI_PS, RtlError, built_logic, edge_phase, read_frontend,
+                            reset_codes, results, run_binary, start_thresholds, train_on_model, training_dict)
 from test_lane import held_word_phase
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,6 +134,19 @@ def test_start_thresholds_follow_offset_and_gain(tmp_path):
     assert start_thresholds(smaller) == [54, 64, 74]
 
 
+def test_reset_thresholds_are_the_typical_corners_start_codes():
+    assert RESET_CODES["vref"] == [start_thresholds(read_frontend(TT))] * 10
+    assert (RESET_CODES["dly"], RESET_CODES["skew"], RESET_CODES["slip"]) == (64, 16, 0)
+
+
+def test_reset_codes_need_one_value_each(tmp_path):
+    source = (RTL / "regs.sv").read_text()
+    broken = tmp_path / "regs.sv"
+    broken.write_text(source.replace("VREF_MID  = 7'd", "VREF_MIDDLE = 7'd"))
+    with pytest.raises(RtlError):
+        reset_codes(broken)
+
+
 def test_edge_phase_lies_half_a_ui_from_the_peak(tmp_path):
     # peak 2.5 UI after launch, dly 64 at 2640 ps: the edge needs -140 ps, so 693 ps within the UI
     frontend = read_frontend(write(tmp_path / "fe.txt", rows()))
@@ -161,7 +174,7 @@ def test_missing_or_garbled_result_line_fails(output):
 def lines(prefix="", **changes):
     values = {"status": [1], "done": [1], "timeout": [0], "no_frame": [0], "failure": [0], "step_fail": [0],
               "cal_fail": [0], "no_eye": [0], "dly": [44], "skew": [9], "slip": [11], "word_phase": [0],
-              "word_strobe": [0],
+              "word_strobe": [0], "steps": [12340], "frame_waited": [1],
               "vref": [44, 64, 84] * 10, "trim": list(range(60)), "cycles": [1, 2, 3, 4],
               "prbs_words": [400], "prbs_errors": [0] * 10, "prbs_bubbles": [0] * 10, "prbs_locked": [255]}
     values.update(changes)
@@ -191,11 +204,14 @@ def test_training_dict_needs_every_line():
 
 # BENCH JUDGEMENT
 
+PHASES = {"phase_changes": [3], "phase_multi_bit": [0], "phase_wraps": [1]}
+
+
 def clean_found():
     reference_trims, _ = logic.python_trims(read_frontend(TT))
     fault_lane = logic.FAULT_SLICER // 6
-    found = {"tt": lines(steps=[12340], frame_waited=[1])}
-    slow = lines(steps=[12340], frame_waited=[1], alternate_code=[102])
+    found = {"tt": lines(**PHASES)}
+    slow = lines(alternate_code=[102], **PHASES)
     slow.update(lines("alternate_", dly=[102]))
     for latency in range(16):
         slow.update(lines(f"sweep{latency}_", slip=[latency]))
@@ -206,9 +222,25 @@ def clean_found():
     bubbles[fault_lane] = 8
     found["cal_fault"] = lines(done=[0], failure=[1], cal_fail=[1 << logic.FAULT_SLICER],
                                no_eye=[1 << fault_lane], prbs_errors=errors, prbs_bubbles=bubbles)
+    found["cal_fault"]["step_fail"] = [1]
+    found["cal_escape"] = lines(done=[0], failure=[1], step_fail=[1], cal_fail=[1 << logic.ESCAPE_SLICER])
     errors = [0] * 10
     errors[logic.CLOSED_LANE] = 500
     found["closed_eye"] = lines(done=[0], failure=[1], no_eye=[1 << logic.CLOSED_LANE], prbs_errors=errors)
+    found["closed_eye"].update(lines("reopened_"))
+    found["core_reset"] = lines(reset_lag=[1], reset_overflow=[0], **PHASES)
+    found["core_reset"].update(lines("core_reset_"))
+    for name, steps in logic.RESTARTS.items():
+        restart = dict(PHASES)
+        before = {"vref": sum(RESET_CODES["vref"], []), "dly": [RESET_CODES["dly"]], "skew": [RESET_CODES["skew"]],
+                  "slip": [RESET_CODES["slip"]]}
+        for step in steps:
+            trace = int("1234"[:int(step)] + "0")
+            restart.update(lines(f"timeout{step}_", done=[0], timeout=[1], steps=[trace], **before))
+            restart.update(lines(f"after{step}_", dly=[50 + int(step)]))
+            before = {"vref": [44, 64, 84] * 10, "dly": [50 + int(step)], "skew": [9], "slip": [11]}
+        restart.update(lines("again_"))
+        found[name] = restart
     for index in range(len(logic.LATENCIES)):
         found[f"phase{index + 1}"] = lines()
     found["cal_compare"] = lines(trim=reference_trims, cal_fail=[1 << logic.FAULT_SLICER])
@@ -220,7 +252,7 @@ def phased(found, word_start=5):
     for name, corner, plusargs in logic.cases():
         delays = read_frontend(logic.FRONTENDS[corner])["even_delay_ps"]
         phase = sum(int(arg.split("=")[1]) for arg in plusargs if arg.startswith("+phase_ps="))
-        for key in [key for key in found[name] if key.endswith("word_phase")]:
+        for key in [key for key in found.get(name, {}) if key.endswith("word_phase")]:
             prefix = key[:-len("word_phase")]
             delay = 1e-12 * (delays[found[name][prefix + "dly"][0]] + phase)
             found[name][key] = [held_word_phase(delay, word_start)]
@@ -246,7 +278,24 @@ def test_judge_passes_a_clean_set():
     ("cal_fault", "done", [1]),
     ("cal_fault", "vref", [44, 64, 84] * 9 + [46, 64, 84]),
     ("cal_fault", "prbs_bubbles", [0] * 10),
+    ("cal_fault", "failure", [0]),
+    ("cal_escape", "done", [1]),
+    ("cal_escape", "failure", [0]),
+    ("cal_escape", "no_eye", [1 << (logic.ESCAPE_SLICER // 6)]),
+    ("cal_escape", "cal_fail", [0]),
     ("closed_eye", "no_eye", [0]),
+    ("closed_eye", "failure", [0]),
+    ("closed_eye", "reopened_done", [0]),
+    ("core_reset", "reset_lag", [7]),
+    ("core_reset", "reset_overflow", [1]),
+    ("core_reset", "core_reset_prbs_errors", [0, 0, 0, 9, 0, 0, 0, 0, 0, 0]),
+    ("restart_early", "timeout1_vref", [64] * 30),
+    ("restart_early", "timeout1_timeout", [0]),
+    ("restart_early", "timeout2_steps", [1230]),
+    ("restart_early", "after2_done", [0]),
+    ("restart_late", "timeout4_dly", [50]),
+    ("restart_late", "again_prbs_errors", [0, 1, 0, 0, 0, 0, 0, 0, 0, 0]),
+    ("tt", "phase_multi_bit", [1]),
     ("phase1", "no_frame", [1]),
     ("tt", "word_strobe", [6]),
     ("slow", "sweep3_word_strobe", [4]),
@@ -259,6 +308,15 @@ def test_judge_counts_each_wrong_result(case, name, value):
     found[case][name] = value
     checks, _, _ = logic.judge(found)
     assert len(checks.failed) >= 1
+
+
+def test_judge_needs_the_word_phase_to_wrap_somewhere():
+    found = clean_found()
+    for case in found.values():
+        if "phase_wraps" in case:
+            case["phase_wraps"] = [0]
+    checks, _, _ = logic.judge(found)
+    assert checks.failed == ["all: the word phase crossed 3 to 4 or 7 to 0 at least once"]
 
 
 def test_judge_reports_no_cal_fail_when_done_is_raised():
@@ -373,6 +431,9 @@ def test_reader_takes_the_model_writer_output(model_file):
 
 
 def test_training_closes_on_the_model_writer_output(bench, model_file, tmp_path):
-    codes = train_on_model(model_file, binary=bench)
+    # the made-up front end's levels lie far from the register block's start table, so the host
+    # writes the file's own level middles first
+    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(read_frontend(model_file)))]
+    codes = train_on_model(model_file, binary=bench, extra=starts)
     assert (codes["done"], codes["cal_fail"], codes["no_eye"]) == (1, 0, 0)
     assert codes["prbs_errors"][:8] == [0] * 8
