@@ -24,6 +24,7 @@ from simulation.waveform import UI, MeasurementError
 PULSE_UI = 55
 TAIL_POWER = 1.5  # a skin-effect pulse falls as t^-3/2 once the line has settled
 TIE_CODES = 1  # the joint search in train_seq takes windows within one refdac code of the best as tied
+BOARD_BOOST = {"long": 3, "short": 1}  # ctle_boost of each board build, the same at every corner
 
 
 def slicer_pulse(figures, channel, boost_code):
@@ -127,9 +128,11 @@ def refdac_codes(figures, eyes, row, thresholds):
 
 
 def analyse_channel(figures, channel):
-    """Boost choice, eyes, widths, margins and error-rate estimate of one channel, in SI units."""
+    """Eyes, widths, margins and error-rate estimate of one channel at its board's boost code, in SI
+    units, with the code the model itself would choose beside them."""
     per_ui = figures.per_ui
-    code, scores = choose_boost(figures, channel)
+    best, scores = choose_boost(figures, channel)
+    code = BOARD_BOOST[channel]
     eyes = channel_eyes(figures, channel, code)
     items = budget(figures, code)
     row, thresholds, width_ui = trained_width(figures, eyes, items)
@@ -144,6 +147,7 @@ def analyse_channel(figures, channel):
 
     return {
         "boost": code,
+        "best_boost": best,
         "scores": scores,
         "eyes": eyes,
         "budget": items,
@@ -184,6 +188,7 @@ def analyse(figures):
     for channel, result in results.items():
         items = result["budget"]
         printed[f"boost_{channel}"] = result["boost"]
+        printed[f"best_boost_{channel}"] = result["best_boost"]
         for code, score in result["scores"].items():
             printed[f"eye_{channel}_code{code}_mv"] = 1e3 * score
         for scheme in ("uncoded", "coded"):

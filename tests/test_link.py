@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from link_figures import synthetic_figures
-from model.link import analyse, choose_boost, cut_tail, refdac_lsb
+from model.link import BOARD_BOOST, analyse, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
 from simulation.waveform import MeasurementError
 
@@ -57,6 +57,14 @@ def test_analyse_prints_every_figure(printed):
         for scheme in ("uncoded", "coded"):
             for eye in ("low", "middle", "high"):
                 assert f"eye_{channel}_{scheme}_{eye}_mv" in printed
+
+
+def test_eye_rows_are_at_the_boards_boost_code(printed):
+    assert (printed["boost_long"], printed["boost_short"]) == (BOARD_BOOST["long"], BOARD_BOOST["short"])
+    for channel in ("long", "short"):
+        assert printed[f"best_boost_{channel}"] == choose_boost(synthetic_figures(), channel)[0]
+        board = BOARD_BOOST[channel]
+        assert printed[f"eye_{channel}_mv"] == pytest.approx(printed[f"eye_{channel}_code{board}_mv"])
 
 
 def test_byte_eye_is_the_smaller_of_coded_and_uncoded(printed):
