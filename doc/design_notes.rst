@@ -373,10 +373,16 @@ Slip lost at the first words
 
 Typical start codes at the slow corner
    With the register block's start thresholds (the typical corner's level middles, 38, 66, 93)
-   the slow front end's high threshold sat near the top of its eye. The search found windows at
-   most delays, but the relock at the start codes before centring failed at random on two lanes,
-   which kept their start codes, and framing failed. A coarse pass over every eighth delay code
-   now centres the start codes at its best delay before the fine pass.
+   the slow front end's high threshold sat at the top of its eye. The relock at the start codes
+   before centring failed at random on two lanes, which kept their start codes, and framing
+   failed. A coarse pass over every eighth delay code now centres the start codes at its best
+   delay before the fine pass. On the lane bench's own slow front end that was not enough:
+   scanning one threshold at a time took every wrong symbol as the scanned threshold's, so the
+   high slicer's errors at its start code shrank the other windows to 3 to 15 codes, and training
+   at noise seed 1 found no frame. The relock and the reference now use the middle slicers alone
+   (a symbol's MSB, which for PRBS7 is PRBS7 itself), and a wrong LSB under a right MSB counts for
+   the low threshold below the middle level and for the high one above it. The same front end then
+   gave windows of 13 to 16 codes at every delay of the coarse pass that locked, and trained.
 
 Benches and tools
 -----------------

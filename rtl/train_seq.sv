@@ -152,6 +152,16 @@ module train_seq #(
     return stream[38:7];
   endfunction
 
+  // The MSBs of PRBS7 taken two bits a symbol are PRBS7 itself, so the reference's seven bits,
+  // the word's stream bits 25 to 31, follow from the MSBs of symbols 9 to 15.
+  function automatic logic [6:0] middle_seed(input logic [31:0] word);
+    logic [15:0] m;
+    for (int k = 0; k < 16; k++)
+      m[k] = word[2*k];
+    return {m[9] ^ m[10] ^ m[12] ^ m[13], m[15], m[11] ^ m[12] ^ m[15], m[14],
+            m[10] ^ m[11] ^ m[14], m[13], m[9] ^ m[10] ^ m[13]};
+  endfunction
+
   function automatic logic [6:0] trim_word(input logic signed [7:0] position);
     logic signed [7:0] magnitude;
     magnitude = (position < 0) ? -position : position;
@@ -171,26 +181,44 @@ module train_seq #(
 
   logic [31:0]        expected [0:LANES-1];
   logic [LANES-1:0]   word_clean;             // received word equals the reference, no bubble
+  logic [LANES-1:0]   middle_clean;           // the middle slicers' decisions equal the reference
   logic [LANES-1:0]   miss_even, miss_odd;    // a wrong or bubbled symbol from the even or odd slicers
+  logic [LANES-1:0]   scan_even, scan_odd;    // an error of the scanned threshold's even or odd slicer
   logic [LANES-1:0]   cal_slicers_failed;     // a slicer of the scanned threshold failed calibration
   logic [LANES-1:0]   lane_good;              // no slicer failed and a window found
   logic [LANES-1:0]   lanes_failed;           // a slicer failed calibration
   logic [4:0]         ones_even, ones_odd;    // decisions of the calibrated pair that are ones
 
+  // A symbol's MSB is its middle slicer's decision and its LSB the parity of all three. A wrong
+  // LSB under a right MSB comes from the low slicer below the middle level and from the high one
+  // above it, so each threshold's errors are told apart while the others sit off their eyes.
   always_comb begin
     for (int lane = 0; lane < LANES; lane++) begin
-      logic [1:0] wrong;      // by symbol position parity
-      logic       bubble_any;
+      logic [1:0] wrong, scanned;     // by symbol position parity
+      logic       middle_wrong;
       expected[lane] = prbs7_word(reference[lane]);
       wrong = bubbles[lane*2 +: 2];
-      for (int k = 0; k < 16; k++)
-        if (symbols[lane*32 + 2*k +: 2] != expected[lane][2*k +: 2])
+      scanned = '0;
+      middle_wrong = 1'b0;
+      for (int k = 0; k < 16; k++) begin
+        logic msb_error, lsb_error, outer_error;
+        msb_error = symbols[lane*32 + 2*k] != expected[lane][2*k];
+        lsb_error = symbols[lane*32 + 2*k + 1] != expected[lane][2*k + 1];
+        outer_error = !msb_error && lsb_error && (expected[lane][2*k] == (scan_threshold == 2'd2));
+        if (msb_error || lsb_error)
           wrong[k % 2] = 1'b1;
-      bubble_any = |bubbles[lane*2 +: 2];
-      word_clean[lane] = (symbols[lane*32 +: 32] == expected[lane]) && !bubble_any;
+        if (msb_error)
+          middle_wrong = 1'b1;
+        if (scan_threshold == 2'd1 ? msb_error : outer_error)
+          scanned[k % 2] = 1'b1;
+      end
+      word_clean[lane] = wrong == '0;
+      middle_clean[lane] = !middle_wrong;
       // an odd slip puts the odd slicers' symbols at even positions
       miss_even[lane] = work_slip[0] ? wrong[1] : wrong[0];
       miss_odd[lane]  = work_slip[0] ? wrong[0] : wrong[1];
+      scan_even[lane] = work_slip[0] ? scanned[1] : scanned[0];
+      scan_odd[lane]  = work_slip[0] ? scanned[0] : scanned[1];
       lanes_failed[lane] = cal_failed[lane*6 +: 6] != '0;
       lane_good[lane] = has_window[lane] && !lanes_failed[lane];
     end
@@ -241,7 +269,7 @@ module train_seq #(
         2'd1:    {odd_failed, even_failed, scan_start[lane]} = {cal_failed[lane*6 + 4], cal_failed[lane*6 + 1], work_vref[lane*3 + 1]};
         default: {odd_failed, even_failed, scan_start[lane]} = {cal_failed[lane*6 + 5], cal_failed[lane*6 + 2], work_vref[lane*3 + 2]};
       endcase
-      scan_miss[lane]    = (miss_even[lane] && !even_failed) || (miss_odd[lane] && !odd_failed);
+      scan_miss[lane]    = (scan_even[lane] && !even_failed) || (scan_odd[lane] && !odd_failed);
       pair_skipped[lane] = even_failed && odd_failed;
       pair_good[lane]    = !even_failed && !odd_failed;
       cal_slicers_failed[lane] = even_failed || odd_failed;
@@ -335,7 +363,7 @@ module train_seq #(
         reference[lane] <= 7'h7f;
     end else if (word_valid) begin
       for (int lane = 0; lane < LANES; lane++)
-        reference[lane] <= seed_reference ? symbols[lane*32 + 25 +: 7] : expected[lane][31:25];
+        reference[lane] <= seed_reference ? middle_seed(symbols[lane*32 +: 32]) : expected[lane][31:25];
     end
   end
 
@@ -1038,9 +1066,11 @@ module train_seq #(
             end
           end
 
+          // The relock needs only the middle thresholds right, so an outer start code off its eye
+          // still lets the lane measure every threshold.
           MEASURE_LOCK: begin
             if (word_valid) begin
-              lane_locked <= lane_locked & word_clean;
+              lane_locked <= lane_locked & middle_clean;
               wait_count <= wait_count + 1'b1;
               if (wait_count == 16'(LOCK_WORDS - 1)) begin
                 for (int lane = 0; lane < LANES; lane++)
