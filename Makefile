@@ -4,7 +4,7 @@ TOOLS := ngspice iverilog vvp verilator magic signoff
 SLICER := signoff/slicer.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: deps layout logic test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
+.PHONY: deps layout logic flow test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -24,6 +24,10 @@ logic: build/logic/logic_tb.obj/logic_tb
 
 build/logic/logic_tb.obj/logic_tb: $(wildcard rtl/*.sv) tb/frontend_model.sv tb/logic_tb.sv
 	$(PYTHON) -m simulation.rtl build/logic
+
+# The byte logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
+flow:
+	$(PYTHON) flow/run.py
 
 unit: deps logic
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,94 @@
+# CLOCKS
+# The core clock is ck0 divided by 4, and ck_even runs at twice ck0's rate.
+set ck0_period 3.333
+set core_period [expr {4 * $ck0_period}]
+set strobe_period [expr {$ck0_period / 2}]
+
+create_clock -name core_clk -period $core_period [get_ports core_clk]
+create_clock -name ck0 -period $ck0_period [get_ports ck0]
+create_clock -name ck_even -period $strobe_period [get_ports ck_even]
+
+set_clock_uncertainty -setup 0.05 [all_clocks]
+set_clock_uncertainty -hold 0.02 [all_clocks]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# Every cell and net is derated by 5 % both ways at each Liberty corner.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORTS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
+set_load 0.010 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# Port budgets count from the mean clock arrival at the registers, once the tree is built.
+source /opt/signoff/sdc.tcl
+set core_edge [at_mean_arrival core_clk]
+set ck0_edge [at_mean_arrival ck0]
+set strobe_edge [at_mean_arrival ck_even]
+
+# Host port and front-end codes on the core clock
+set host_inputs [get_ports {reg_address* reg_write reg_write_data*}]
+set_input_delay {*}$core_edge -max [expr {0.2 * $core_period}] $host_inputs
+set_input_delay {*}$core_edge -min 0.0 $host_inputs
+set core_outputs {}
+foreach port [all_outputs] {
+  if {![string match {tx_[ml]sb*} [get_name $port]]} { lappend core_outputs $port }
+}
+set_output_delay {*}$core_edge -max [expr {0.2 * $core_period}] $core_outputs
+set_output_delay {*}$core_edge -min 0.0 $core_outputs
+
+# rst_n is released just after a core_clk edge, so its release is timed on the core clock.
+set_input_delay {*}$core_edge -max 0.5 [get_ports rst_n]
+set_input_delay {*}$core_edge -min 0.1 [get_ports rst_n]
+
+# Serialiser words leave on ck0.
+set_output_delay {*}$ck0_edge -max 1.0 [get_ports {tx_msb* tx_lsb*}]
+set_output_delay {*}$ck0_edge -min 0.0 [get_ports {tx_msb* tx_lsb*}]
+
+# Slicer decisions follow ck_even by the slicers' clock-to-output delay.
+set_input_delay {*}$strobe_edge -max 0.5 [get_ports decisions*]
+set_input_delay {*}$strobe_edge -min 0.1 [get_ports decisions*]
+
+# TRANSMIT WORD CROSSING
+# The gearbox copies a core word three ck0 cycles after the core edge that launched it, and the
+# core clock is ck0 divided by 4, so every core to ck0 path is a three-cycle path. The hold check
+# stays at the launching edge.
+set_multicycle_path 3 -setup -end -from [get_clocks core_clk] -to [get_clocks ck0]
+set_multicycle_path 2 -hold -end -from [get_clocks core_clk] -to [get_clocks ck0]
+
+# STROBE CROSSINGS
+# ck_even is mesochronous to ck0 and the core clock at a phase set by the channel and the delay
+# line, so its crossings are timed as asynchronous: a bound on the longest delay and no hold
+# check. Clock groups are not used, because they would remove the bounds too.
+#
+# Into the strobe side (transmit word mark, slip) every path ends at a
+# synchroniser and is held to one ck_even period.
+foreach from {core_clk ck0} {
+  set_max_delay $strobe_period -ignore_clock_latency -from [get_clocks $from] -to [get_clocks ck_even]
+  set_false_path -hold -from [get_clocks $from] -to [get_clocks ck_even]
+}
+
+# Out of the strobe side the core reads a word one and a half core cycles or more after its
+# write, once the write count has passed its synchroniser, so the words are held to one core
+# period. The write count and the word phase cross in Gray code and are held to one ck_even
+# period, which keeps the skew between their bits far under one step.
+set_max_delay $core_period -ignore_clock_latency -from [get_clocks ck_even] -to [get_clocks {core_clk ck0}]
+set_false_path -hold -from [get_clocks ck_even] -to [get_clocks {core_clk ck0}]
+set gray_sync [get_cells {deserialiser.write_gray_sync1* deserialiser.phase_sync1*}]
+if {[llength $gray_sync] != 6} {
+  error "expected the six first flops of the Gray synchronisers, found [llength $gray_sync]"
+}
+set_max_delay $strobe_period -ignore_clock_latency -from [get_clocks ck_even] -to $gray_sync
+
+# rst_n reaches the strobe side's reset synchroniser through the core's reset tree. Its release
+# passes that synchroniser, so it is held to the core cycle that released it.
+set_max_delay $core_period -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks ck_even]
+
+# rx_rst_n is asynchronous to every clock and passes a reset synchroniser on each side.
+set_input_delay -clock ck_even 0.0 [get_ports rx_rst_n]
+set_max_delay $strobe_period -ignore_clock_latency -from [get_ports rx_rst_n]
+set_false_path -hold -from [get_ports rx_rst_n]

@@ -1,0 +1,28 @@
+# Timing of the routed layout at one Liberty corner, from a fresh extraction.
+set work $::env(FLOW_CORNER_DIR)
+
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIB)
+
+# EXTRACTION
+# Capacitance and resistance of the corner's wires are the rules' nominal ones scaled by FLOW_RC_SCALE.
+set scale $::env(FLOW_RC_SCALE)
+define_process_corner -ext_model_index 0 X
+adjust_rc -res_factor $scale -cc_factor $scale -gndc_factor $scale
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+write_spef $work/routed.spef
+
+# The port budgets in the constraints measure the tree with the wires annotated, and a load that
+# the constraints set is timed only once the parasitics are read again.
+read_spef $work/routed.spef
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+read_spef $work/routed.spef
+
+# REPORTS
+report_worst_slack -max -digits 4 > $work/slack.rpt
+report_worst_slack -min -digits 4 >> $work/slack.rpt
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 4 > $work/setup.rpt
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 4 > $work/hold.rpt
+check_setup -verbose > $work/check_setup.rpt
+report_parasitic_annotation > $work/annotation.rpt

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "byte_top"
+STAGES = ("synth", "floorplan", "place", "cts", "route")
+CORES = 2
+
+# Liberty corner, its file in the platform, and the wires' scale against the nominal rules
+CORNERS = {
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.12),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.88),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowError(Exception):
+    pass
+
+
+# REPORT PARSERS
+
+def parse_slack_report(text):
+    """Worst setup and hold slack in ns from report_worst_slack -max and -min."""
+    slacks = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*worst slack (max|min) ({NUMBER})\s*", line)
+        if not match:
+            raise FlowError(f"unparsed line in the slack report: {line!r}")
+        kind = "setup" if match[1] == "max" else "hold"
+        if kind in slacks:
+            raise FlowError(f"two {kind} slacks in the slack report")
+        slacks[kind] = float(match[2])
+    for kind in ("setup", "hold"):
+        if kind not in slacks:
+            raise FlowError(f"no {kind} slack in the slack report")
+    return slacks["setup"], slacks["hold"]
+
+
+def parse_route_violations(metrics):
+    """Violations left by the detailed router, from the metrics of its stage."""
+    key = "detailedroute__route__drc_errors"
+    if key not in metrics:
+        raise FlowError(f"no {key} in the detailed-route metrics")
+    value = metrics[key]
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise FlowError(f"{key} is {value!r}, not a count")
+    return value
+
+
+def parse_cell_count(text):
+    """Standard cells of the top after synthesis, from Yosys's stat report."""
+    counts = re.findall(rf"^\s*(\d+)(?:\s+{NUMBER})?\s+cells\s*$", text, flags=re.MULTILINE)
+    if len(counts) != 1:
+        raise FlowError(f"expected one cell count in the synthesis report, found {len(counts)}")
+    return int(counts[0])
+
+
+# FLOW
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the OpenROAD flow's Makefile")
+    return Path(home)
+
+
+def work_folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    return ROOT / "build" / "flow"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_logged(command, log, env=None, cwd=None):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    if result.returncode != 0:
+        tail = "".join(Path(log).read_text(errors="replace").splitlines(keepends=True)[-40:])
+        raise FlowError(f"{' '.join(map(str, command[:2]))} ... failed with exit {result.returncode}, "
+                        f"log {log}:\n{tail}")
+
+
+def make_stage(stage, work, rtl, cores, timings):
+    command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={work}", f"RTL_DIR={rtl}", f"NUM_CORES={cores}", stage]
+    wall, cpu = time.monotonic(), cpu_seconds()
+    run_logged(command, work / f"make_{stage}.log", cwd=work)
+    timings.append((stage, time.monotonic() - wall, cpu_seconds() - cpu))
+
+
+def corner_timing(corner, work, cores, timings):
+    library, scale = CORNERS[corner]
+    folder = work / "sta" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.rpt"):
+        stale.unlink()
+    platform = flow_home() / "platforms" / PLATFORM
+    env = dict(os.environ,
+               FLOW_CORNER_DIR=str(folder),
+               FLOW_ODB=str(results(work) / "5_route.odb"),
+               FLOW_LIB=str(platform / "lib" / library),
+               FLOW_RC_SCALE=str(scale),
+               FLOW_RCX_RULES=str(platform / "rcx_patterns.rules"),
+               FLOW_SDC=str(FLOW / "constraints.sdc"))
+    command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(cores),
+               str(FLOW / "corner_sta.tcl")]
+    wall, cpu = time.monotonic(), cpu_seconds()
+    run_logged(command, folder / "sta.log", env=env)
+    timings.append((f"sta_{corner}", time.monotonic() - wall, cpu_seconds() - cpu))
+    return read_slack_report(folder / "slack.rpt", corner)
+
+
+def read_slack_report(path, corner):
+    if not path.is_file():
+        raise FlowError(f"no slack report at the {corner} corner")
+    return parse_slack_report(path.read_text())
+
+
+def results(work):
+    return work / "results" / PLATFORM / DESIGN / "base"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the RTL (*.sv)")
+    parser.add_argument("--work", type=Path, help="work folder, emptied first")
+    parser.add_argument("--cores", type=int, choices=range(1, CORES + 1), default=CORES)
+    args = parser.parse_args(argv)
+
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"missing tool: {tool}")
+    rtl = args.rtl.resolve()
+    if not list(rtl.glob("*.sv")):
+        raise FlowError(f"no RTL in {rtl}")
+    work = (args.work or work_folder()).resolve()
+    if work.is_relative_to(flow_home().resolve()):
+        raise FlowError("the work folder lies inside FLOW_HOME")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    timings = []
+    start = cpu_seconds()
+    for stage in STAGES:
+        make_stage(stage, work, rtl, args.cores, timings)
+
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    for needed in (reports / "synth_stat.txt", logs / "5_2_route.json"):
+        if not needed.is_file():
+            raise FlowError(f"the flow wrote no {needed.name}")
+    cells = parse_cell_count((reports / "synth_stat.txt").read_text())
+    violations = parse_route_violations(json.loads((logs / "5_2_route.json").read_text()))
+    slacks = {corner: corner_timing(corner, work, args.cores, timings) for corner in CORNERS}
+    cpu = cpu_seconds() - start
+
+    with open(work / "stage_times.txt", "w") as stream:
+        for stage, wall, stage_cpu in timings:
+            line = f"stage {stage}: {wall:.1f} s wall, {stage_cpu:.1f} s CPU"
+            print(line)
+            stream.write(line + "\n")
+
+    print(f"cell_count = {cells}")
+    print(f"route_violations = {violations}")
+    for corner, (setup, hold) in slacks.items():
+        print(f"setup_slack_{corner}_ns = {setup:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"flow_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,110 @@
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+STAT = """
+=== byte_top ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+     9120        - wires
+       15        - ports
+     8731 1.21E+05 cells
+       56  711.245   sg13g2_a21o_1
+     1506 7.38E+04   sg13g2_dfrbpq_1
+
+   Chip area for top module '\\byte_top': 120893.644800
+"""
+
+
+# SLACK REPORT
+
+def test_slack_report_gives_setup_and_hold():
+    assert flow.parse_slack_report("worst slack max 0.4123\nworst slack min 0.0871\n") == (0.4123, 0.0871)
+
+
+def test_negative_slack_keeps_its_sign():
+    assert flow.parse_slack_report("worst slack max -1.2500\nworst slack min 0.0300\n") == (-1.25, 0.03)
+    assert flow.parse_slack_report("worst slack min -0.0420\nworst slack max 2.5000\n") == (2.5, -0.042)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "worst slack max 0.4123\n",
+    "worst slack min 0.0871\n",
+    "worst slack max INF\nworst slack min 0.0871\n",
+    "worst slack max 0.4123\nworst slack min 0.0871\nError: no clocks\n",
+    "worst slack max 0.4123\nworst slack max 0.5000\nworst slack min 0.0871\n",
+    "worst slack max 0.41 ns\nworst slack min 0.0871\n",
+])
+def test_missing_or_garbled_slack_report_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_slack_report(text)
+
+
+def test_missing_slack_report_file_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_slack_report(tmp_path / "slack.rpt", "slow")
+
+
+# ROUTE VIOLATIONS
+
+def test_route_violations_come_from_the_router_metrics():
+    assert flow.parse_route_violations({"detailedroute__route__drc_errors": 0}) == 0
+    assert flow.parse_route_violations({"detailedroute__route__drc_errors": 17}) == 17
+
+
+@pytest.mark.parametrize("metrics", [
+    {},
+    {"detailedroute__route__drc_errors": "0"},
+    {"detailedroute__route__drc_errors": None},
+    {"detailedroute__route__drc_errors": -1},
+    {"detailedroute__route__drc_errors": 1.5},
+])
+def test_missing_or_garbled_route_violations_fail(metrics):
+    with pytest.raises(flow.FlowError):
+        flow.parse_route_violations(metrics)
+
+
+# CELL COUNT
+
+def test_cell_count_is_the_top_total():
+    assert flow.parse_cell_count(STAT) == 8731
+
+
+def test_cell_count_without_area_column():
+    assert flow.parse_cell_count("=== byte_top ===\n     8731 cells\n     1506   sg13g2_dfrbpq_1\n") == 8731
+
+
+@pytest.mark.parametrize("text", ["", STAT.replace("cells", "cell"), STAT + STAT])
+def test_missing_or_ambiguous_cell_count_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_cell_count(text)
+
+
+# RUNS
+
+def test_failed_step_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run_logged(["false"], tmp_path / "step.log")
+
+
+def test_folder_without_rtl_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.main(["--rtl", str(tmp_path), "--work", str(tmp_path / "work")])
+
+
+def test_work_folder_inside_the_flow_fails(tmp_path):
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set")
+    with pytest.raises(flow.FlowError):
+        flow.main(["--work", str(Path(home) / "byte_top_work")])
