@@ -364,6 +364,15 @@ Read side two words behind
    filled. It then reads each word one and a half to two and a half core cycles after its write,
    and a slot is written again four core cycles after.
 
+Word lost as the strobe phase moved
+   To save the building register, the memory was written a column at a time and the read side
+   took the newest word, which a slot refilled a column at a time allows only one core cycle
+   behind. In the fast corner's lane the transistor strobe's edges drifted against the bench's
+   core clock, a word's last column crossed the synchroniser's edge, the count moved by two and
+   one word was lost. The building register is back, so a slot is written whole, and the read
+   side keeps every word with up to two pending. A unit test wanders the strobe by 8 ns both ways
+   and requires every word in order.
+
 Slip lost at the first words
    The slip first crossed to the strobe side with a toggle from a core register that reset to 0,
    so a slip set before the release reached the strobe side only after its first words, and the

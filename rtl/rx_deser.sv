@@ -39,6 +39,10 @@ module rx_deser #(
   logic [1:0]                 write_slot;
   logic [LANES*4-1:0]         converted;      // `pair` as two binary symbols a lane
   logic [LANES*2-1:0]         pair_bubbles;
+  logic [LANES*28-1:0]        building;       // columns 0 to 6
+  logic [LANES*2-1:0]         building_bubbles;
+  logic [LANES*32-1:0]        complete;
+  logic [LANES*2-1:0]         complete_bubbles;
   logic [2:0]                 write_count, write_gray;
   logic [3:0]                 slip_sync1, slip_sync2, slip_taken;
   logic [2:0]                 slip_pairs;     // pairs the slip holds back, (slip + 1) / 2
@@ -53,8 +57,7 @@ module rx_deser #(
   // CORE SIDE
   logic [2:0]                 write_gray_sync1, write_gray_sync2;
   logic [2:0]                 phase_sync1, phase_sync2;
-  logic [2:0]                 write_seen, read_count;
-  logic [1:0]                 newest;
+  logic [2:0]                 write_seen, read_count, pending;
   logic [1:0]                 warm;           // core cycles since the read side's release, up to 3
   logic                       primed;
 
@@ -146,25 +149,38 @@ module rx_deser #(
     assign converted[lane*4 +: 4]    = {^second, second[1], ^first, first[1]};
     assign pair_bubbles[lane*2 +: 2] = {(second[2] && !second[1]) || (second[1] && !second[0]),
                                         (first[2] && !first[1]) || (first[1] && !first[0])};
+    assign complete[lane*32 +: 32]   = {converted[lane*4 +: 4], building[lane*28 +: 28]};
+    assign complete_bubbles[lane*2 +: 2] = building_bubbles[lane*2 +: 2] | pair_bubbles[lane*2 +: 2];
   end
 
-  // Each pair is written into its column of its word's slot. The write side never waits for the
-  // read side: with the clocks mesochronous the read side takes each word one and a half to two
-  // and a half core cycles after its last column, and the slot's first column is written again
-  // three core cycles and one pair after that.
+  // Columns 0 to 6 gather in the building register, and the last column goes straight into the
+  // word's slot with them.
+  always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+    if (!strobe_rst_n) begin
+      building         <= '0;
+      building_bubbles <= '0;
+    end else begin
+      for (int lane = 0; lane < LANES; lane++) begin
+        for (int c = 0; c < 7; c++)
+          if (column_enable[c])
+            building[lane*28 + 4*c +: 4] <= converted[lane*4 +: 4];
+        building_bubbles[lane*2 +: 2] <= (column_enable[0] ? 2'b00 : building_bubbles[lane*2 +: 2])
+                                         | pair_bubbles[lane*2 +: 2];
+      end
+    end
+  end
+
+  // The write side never waits for the read side. The clocks are mesochronous, so the read side
+  // takes each word one and a half to three and a half core cycles after it is written, and the
+  // slot is written again four core cycles after it.
   for (genvar slot = 0; slot < DEPTH; slot++) begin : g_slot
     always_ff @(posedge ck_even or negedge strobe_rst_n) begin
       if (!strobe_rst_n) begin
         memory_symbols[slot] <= '0;
         memory_bubbles[slot] <= '0;
-      end else if (slot_select[slot]) begin
-        for (int lane = 0; lane < LANES; lane++) begin
-          for (int c = 0; c < 8; c++)
-            if (column_enable[c])
-              memory_symbols[slot][lane*32 + 4*c +: 4] <= converted[lane*4 +: 4];
-          memory_bubbles[slot][lane*2 +: 2] <= (column_enable[0] ? 2'b00 : memory_bubbles[slot][lane*2 +: 2])
-                                               | pair_bubbles[lane*2 +: 2];
-        end
+      end else if (word_done && slot_select[slot]) begin
+        memory_symbols[slot] <= complete;
+        memory_bubbles[slot] <= complete_bubbles;
       end
     end
   end
@@ -220,26 +236,29 @@ module rx_deser #(
 
   assign word_phase = from_gray(phase_sync2);
   assign write_seen = from_gray(write_gray_sync2);
-  assign newest     = 2'(write_seen - 3'd1);
-  assign word_valid = primed && write_seen != read_count;
-  assign symbols    = memory_symbols[newest];
-  assign bubbles    = memory_bubbles[newest];
+  assign pending    = write_seen - read_count;
+  assign word_valid = primed && pending != '0 && pending < 3'(DEPTH - 1);
+  assign symbols    = memory_symbols[read_count[1:0]];
+  assign bubbles    = memory_bubbles[read_count[1:0]];
 
-  // The read side always takes the newest word, so it never lags into a slot being written again.
-  // Two new words at once lose the older one, which sets overflow. The read side also leaves
-  // reset up to two words after the write side, so it drops the words written until its
-  // synchroniser has filled.
+  // The read side leaves reset up to two words after the write side, so it drops the words
+  // written until its synchroniser has filled and then reads each word one or two core cycles
+  // after it is written. A count that moves by two at once, with the strobe's phase at the
+  // synchroniser's edge, leaves a word pending for a cycle; three pending means the slot being
+  // read may already be written again, so the read side drops them and flags the loss.
   always_ff @(posedge core_clk or negedge read_rst_n) begin
     if (!read_rst_n) begin
       warm       <= '0;
       read_count <= '0;
       overflow   <= 1'b0;
-    end else begin
-      if (!primed)
-        warm <= warm + 2'd1;
-      if (primed && word_valid && write_seen - read_count != 3'd1)
-        overflow <= 1'b1;
+    end else if (!primed) begin
+      warm       <= warm + 2'd1;
       read_count <= write_seen;
+    end else if (pending >= 3'(DEPTH - 1)) begin
+      read_count <= write_seen;
+      overflow   <= 1'b1;
+    end else if (word_valid) begin
+      read_count <= read_count + 3'd1;
     end
   end
 

@@ -70,10 +70,9 @@ module lane_deser_tb;
     assign decoded[8*g +: 8] = {s4[0], s4[1], s3[0], s3[1], s2[0], s2[1], s1[0], s1[1]};
   end
 
-  // The read side drops the words written before its own release and takes the newest word, so
-  // each word read takes its number from the deserialiser's count of words written.
-  assign word_index  = reading ? word_count + int'(3'(deserialiser.write_seen - deserialiser.read_count)) - 1
-                               : int'(3'(deserialiser.write_seen - 3'd1));
+  // The read side drops the words written before its own release, so the first word it reads
+  // takes its number from the deserialiser's read count.
+  assign word_index  = reading ? word_count : int'(deserialiser.read_count);
   assign check_valid = word_valid && word_index >= first_word && word_index < first_word + check_words;
 
   prbs7 #(.WIDTH(32)) prbs_check (

@@ -188,6 +188,24 @@ def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
     assert lane.check_lane(table, 1.2, sent, flipped, release, right, tmp_path / "flags")["errors"] > 0
 
 
+def test_rtl_deserialiser_keeps_every_word_while_the_strobe_phase_wanders(tmp_path):
+    # The strobe edges wander by 8 ns, more than half a core cycle, and come back, so each word's
+    # last column crosses the read side's synchroniser edges both ways while no word is gained.
+    words, flags = rtl.lane_tx(100, tmp_path / "tx")
+    sent = np.array([symbol for word in words for symbol in word])
+    pairs = len(sent) // 2
+    release = 5e-9
+    edges = release + 1e-9 + 2 * UI * np.arange(pairs + 2) + 8e-9 * np.sin(2 * np.pi * np.arange(pairs + 2) / 320)
+    assert np.all(np.diff(edges) > 1.4e-9)
+    decisions = np.array([[sent[2 * j + phase] > threshold for phase in (0, 1) for threshold in range(3)]
+                          for j in range(pairs)])
+    captured = lane.Capture(edges[:2], edges[2:], decisions, np.zeros((pairs, 2)))
+    first, count = 2, (pairs - 40) // 8
+    outcome = lane.deser_check(captured, lane.flag_symbols(flags), release, 0, first, count, tmp_path / "rx")
+    assert outcome["overflow"] == 0 and outcome["bubbles"] == 0
+    assert outcome["words"].ravel().tolist() == sent[16 * first:16 * (first + count)].tolist()
+
+
 def test_alignment_finds_the_offset_and_counts_bubbles(sent):
     received = sent[5:25].copy()
     assert lane.best_alignment(received, sent, 15) == (5, 0)
