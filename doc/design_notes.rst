@@ -393,6 +393,17 @@ Typical start codes at the slow corner
    the low threshold below the middle level and for the high one above it. The same front end then
    gave windows of 13 to 16 codes at every delay of the coarse pass that locked, and trained.
 
+Logic twice the size aimed at
+   The first version that synthesised mapped to 28,409 standard cells with 4,390 flops. Counting
+   words with an error in the checkers (a 32-bit popcount a lane less), calibration writing its
+   trims straight into the registers, closing each scan one lane a cycle and removing indexed
+   part-selects brought it to 21,724. The memory for four words and the building register hold
+   1,700 of the 4,241 flops left, the thresholds 630 (the host's and training's own copies, which
+   the restart after a time-out needs) and the trims 420. The design maps to 23,339 cells, about
+   twice the 10,000 aimed at. What is left to try: one checker that visits the lanes in turn,
+   which checks a tenth of the words, and scanning one lane at a time, which makes the search ten
+   times longer.
+
 Benches and tools
 -----------------
 

@@ -25,7 +25,7 @@ CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
 RESET_EDGES = 2        # ck_even edges after the release that clock the strobe side's reset synchroniser
-SLIP_WORDS = 2         # deserialiser words that may hold pairs taken while the slip settles
+FIRST_WORD = 5         # words the deserialiser may drop or fill while its read side leaves reset and the slip settles
 PHASE_GUARD = 2e-12    # the model places its strobe edges to the whole ps
 DESER_SOURCES = [rtl.RTL / "reset_sync.sv", rtl.RTL / "rx_deser.sv", rtl.RTL / "eti_mta_dec.sv",
                  rtl.RTL / "prbs7.sv", rtl.TB / "lane_deser_tb.sv"]
@@ -216,10 +216,12 @@ def best_alignment(received, sent, latest):
 def checked_words(stream_length, sent_length, slip, offset):
     """First deserialiser word and word count whose symbols are all sent data and all captured.
 
-    From word SLIP_WORDS on, word w holds stream symbols 16 w + slip to 16 w + slip + 15, because
-    the slip holds back the deserialiser's first columns. Stream symbol i is sent symbol i + offset.
+    From word FIRST_WORD on, word w holds stream symbols 16 w + slip to 16 w + slip + 15, counted
+    from the first pair after the release: the slip holds back the deserialiser's first columns,
+    and its read side drops the words written before it leaves reset. Stream symbol i is sent
+    symbol i + offset.
     """
-    first = SLIP_WORDS
+    first = FIRST_WORD
     while 16 * first + slip + offset < 0:
         first += 1
     count = 0
@@ -386,7 +388,7 @@ def lane_plan(pulse, per_ui, even_delay, dly, slip, word_phase, release, lead=4 
     pairs = (word_start_strobe(word_phase, delay) - strobe) % 8
     capture_edge += pairs * 2 * UI
     offset += 2 * pairs
-    first = SLIP_WORDS
+    first = FIRST_WORD
     while 16 * first + slip + offset < 0:
         first += 1
     stream = 16 * (first + CHECK_WORDS) + slip + SPARE_SYMBOLS

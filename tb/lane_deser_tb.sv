@@ -90,6 +90,8 @@ module lane_deser_tb;
         $fwrite(words_file, "%0d%s", bubbles[k % 2] ? -1 : int'({symbols[2*k], symbols[2*k + 1]}), k == 15 ? "\n" : " ");
     end
     if (word_valid) begin
+      if (!reading && word_index > first_word)
+        $fatal(1, "the read side started at word %0d, past the first checked word %0d", word_index, first_word);
       reading    <= 1'b1;
       word_count <= word_index + 1;
     end

@@ -151,19 +151,19 @@ def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
 
 
 def test_checked_words_start_on_sent_data_and_end_with_the_record():
-    # stream symbol i is sent symbol i - 40: word 2 starts at sent -8 + slip, and the first two
+    # stream symbol i is sent symbol i - 88: word 5 starts at sent -8 + slip, and the first five
     # words never count
-    assert lane.checked_words(200, 128, slip=3, offset=-40) == (3, 7)
-    assert lane.checked_words(200, 128, slip=9, offset=-40) == (2, 7)
-    assert lane.checked_words(89, 128, slip=9, offset=-40) == (2, 3)
-    assert lane.checked_words(88, 128, slip=9, offset=-40) == (2, 2)
-    assert lane.checked_words(200, 200, slip=9, offset=0) == (2, 9)
+    assert lane.checked_words(248, 176, slip=3, offset=-88) == (6, 9)
+    assert lane.checked_words(248, 176, slip=9, offset=-88) == (5, 9)
+    assert lane.checked_words(248, 120, slip=9, offset=-88) == (5, 7)
+    assert lane.checked_words(137, 176, slip=9, offset=-88) == (5, 3)
+    assert lane.checked_words(136, 176, slip=9, offset=-88) == (5, 2)
     with pytest.raises(MeasurementError):
-        lane.checked_words(40, 128, slip=3, offset=-7)
+        lane.checked_words(88, 176, slip=3, offset=-7)
 
 
 def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
-    words, flags = rtl.lane_tx(40, tmp_path / "tx")
+    words, flags = rtl.lane_tx(56, tmp_path / "tx")
     sent = np.array([symbol for word in words for symbol in word])
     table = lane_table(sent)
     release = FIRST + 5e-9
@@ -200,7 +200,7 @@ def test_rtl_deserialiser_keeps_every_word_while_the_strobe_phase_wanders(tmp_pa
     decisions = np.array([[sent[2 * j + phase] > threshold for phase in (0, 1) for threshold in range(3)]
                           for j in range(pairs)])
     captured = lane.Capture(edges[:2], edges[2:], decisions, np.zeros((pairs, 2)))
-    first, count = 2, (pairs - 40) // 8
+    first, count = lane.FIRST_WORD, (pairs - 64) // 8
     outcome = lane.deser_check(captured, lane.flag_symbols(flags), release, 0, first, count, tmp_path / "rx")
     assert outcome["overflow"] == 0 and outcome["bubbles"] == 0
     assert outcome["words"].ravel().tolist() == sent[16 * first:16 * (first + count)].tolist()
@@ -349,7 +349,7 @@ def test_run_length_holds_the_checked_words():
         starts.add(plan["offset"] % 16)
         stream = int(round((plan["stop"] - UI - plan["first_capture"]) / (2 * UI))) * 2 + 2
         first, count = lane.checked_words(stream, 16 + plan["data_symbols"], 1, plan["offset"])
-        assert first == lane.SLIP_WORDS and count >= lane.CHECK_WORDS
+        assert first == lane.FIRST_WORD and count >= lane.CHECK_WORDS
         assert plan["data_symbols"] * UI > plan["stop"]
     assert len(starts) == 8
     late = np.roll(pulse, 7 * per_ui)
