@@ -168,6 +168,19 @@ module train_seq #(
     trim_word = {position < 0, magnitude[5:0]};
   endfunction
 
+  // A run of delays grows by this one while they qualify, and the first longest one is kept:
+  // {start, length, best start, best length}.
+  function automatic logic [27:0] next_run(input logic qualifies, input logic [6:0] index,
+                                           input logic [6:0] start, input logic [6:0] length,
+                                           input logic [6:0] best_start, input logic [6:0] best_length);
+    logic [6:0] run_start, run_length;
+    run_start  = (length == '0) ? index : start;
+    run_length = qualifies ? length + 7'd1 : 7'd0;
+    if (qualifies && run_length > best_length)
+      return {run_start, run_length, run_start, run_length};
+    return {run_start, run_length, best_start, best_length};
+  endfunction
+
   function automatic logic [6:0] clamp_code(input logic signed [8:0] code);
     if (code < 0)
       clamp_code = 7'd0;
@@ -677,7 +690,6 @@ module train_seq #(
 
           // JOINT SEARCH: a coarse pass that centres the start codes, then the fine pass
           SEARCH_NEXT: begin
-            logic [6:0] tie_now, top_now;
             window_lanes <= window_union;
             if (window_union != window_lanes || value_now < 7'(MIN_WINDOW)) begin
               // nothing before this delay counts, or this delay does not count
@@ -689,68 +701,27 @@ module train_seq #(
               tie_length <= '0;
               top_length <= '0;
               if (value_now >= 7'(MIN_WINDOW)) begin
-                best_value      <= value_now;
-                tie_start       <= search_index;
-                tie_length      <= 7'd1;
-                tie_best_start  <= search_index;
-                tie_best_length <= 7'd1;
-                top_start       <= search_index;
-                top_length      <= 7'd1;
-                top_best_start  <= search_index;
-                top_best_length <= 7'd1;
+                best_value <= value_now;
+                {tie_start, tie_length, tie_best_start, tie_best_length} <= {2{search_index, 7'd1}};
+                {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
               end
             end else if (best_value == '0 || value_now > best_value + 7'd1) begin
-              best_value      <= value_now;
-              tie_start       <= search_index;
-              tie_length      <= 7'd1;
-              tie_best_start  <= search_index;
-              tie_best_length <= 7'd1;
-              top_start       <= search_index;
-              top_length      <= 7'd1;
-              top_best_start  <= search_index;
-              top_best_length <= 7'd1;
+              best_value <= value_now;
+              {tie_start, tie_length, tie_best_start, tie_best_length} <= {2{search_index, 7'd1}};
+              {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
             end else if (value_now == best_value + 7'd1) begin
               // the runs at the old best are the runs within one code of the new one
               best_value <= value_now;
-              tie_now = top_length + 7'd1;
-              tie_start  <= (top_length == '0) ? search_index : top_start;
-              tie_length <= tie_now;
-              if (tie_now > top_best_length) begin
-                tie_best_start  <= (top_length == '0) ? search_index : top_start;
-                tie_best_length <= tie_now;
-              end else begin
-                tie_best_start  <= top_best_start;
-                tie_best_length <= top_best_length;
-              end
-              top_start       <= search_index;
-              top_length      <= 7'd1;
-              top_best_start  <= search_index;
-              top_best_length <= 7'd1;
+              {tie_start, tie_length, tie_best_start, tie_best_length}
+                <= next_run(1'b1, search_index, top_start, top_length, top_best_start, top_best_length);
+              {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
             end else begin
-              if (value_now + 7'd1 >= best_value) begin
-                tie_now = tie_length + 7'd1;
-                if (tie_length == '0)
-                  tie_start <= search_index;
-                tie_length <= tie_now;
-                if (tie_now > tie_best_length) begin
-                  tie_best_start  <= (tie_length == '0) ? search_index : tie_start;
-                  tie_best_length <= tie_now;
-                end
-              end else begin
-                tie_length <= '0;
-              end
-              if (value_now == best_value) begin
-                top_now = top_length + 7'd1;
-                if (top_length == '0)
-                  top_start <= search_index;
-                top_length <= top_now;
-                if (top_now > top_best_length) begin
-                  top_best_start  <= (top_length == '0) ? search_index : top_start;
-                  top_best_length <= top_now;
-                end
-              end else begin
-                top_length <= '0;
-              end
+              {tie_start, tie_length, tie_best_start, tie_best_length}
+                <= next_run(value_now + 7'd1 >= best_value, search_index, tie_start, tie_length, tie_best_start,
+                            tie_best_length);
+              {top_start, top_length, top_best_start, top_best_length}
+                <= next_run(value_now == best_value, search_index, top_start, top_length, top_best_start,
+                            top_best_length);
             end
 
             if (32'(search_index) == (coarse ? 128 / COARSE_STEP : 128 / DELAY_STEP) - 1) begin

@@ -285,6 +285,18 @@ module frontend_model #(
 
   // SETTINGS
 
+  // An offset in uV on one slicer, from +NAME=slicer and +OFFSET_NAME=uV.
+  task automatic planted_offset(string name, string offset_name, ref real offsets [0:LANES*6-1]);
+    int slicer, shift_uv;
+    if (!$value$plusargs({name, "=%d"}, slicer))
+      return;
+    if (slicer < 0 || slicer >= LANES * 6)
+      $fatal(1, "%s %0d is not a slicer", name, slicer);
+    if (!$value$plusargs({offset_name, "=%d"}, shift_uv))
+      $fatal(1, "%s needs +%s=N", name, offset_name);
+    offsets[slicer] = real'(shift_uv);
+  endtask
+
   initial begin
     string path;
     int    value;
@@ -316,23 +328,9 @@ module frontend_model #(
     end
     for (int lane = 0; lane <= LANES; lane++)
       lane_gain[lane] = 1.0;
-    if ($value$plusargs("fault_slicer=%d", value)) begin
-      int shift_uv;
-      if (value < 0 || value >= LANES * 6)
-        $fatal(1, "fault_slicer %0d is not a slicer", value);
-      if (!$value$plusargs("fault_uv=%d", shift_uv))
-        $fatal(1, "fault_slicer needs +fault_uv=N");
-      extra_offset_uv[value] = real'(shift_uv);
-    end
+    planted_offset("fault_slicer", "fault_uv", extra_offset_uv);
     // a slicer that misses its trim range in calibration alone, so its lane still trains
-    if ($value$plusargs("cal_fault_slicer=%d", value)) begin
-      int shift_uv;
-      if (value < 0 || value >= LANES * 6)
-        $fatal(1, "cal_fault_slicer %0d is not a slicer", value);
-      if (!$value$plusargs("cal_fault_uv=%d", shift_uv))
-        $fatal(1, "cal_fault_slicer needs +cal_fault_uv=N");
-      cal_offset_uv[value] = real'(shift_uv);
-    end
+    planted_offset("cal_fault_slicer", "cal_fault_uv", cal_offset_uv);
     // a closed eye: the lane's signal nearly gone, as with an open input
     if ($value$plusargs("closed_lane=%d", value)) begin
       if (value < 0 || value >= LANES)
