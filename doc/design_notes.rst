@@ -451,6 +451,20 @@ CI past 30 minutes
      switched-off load units have no DC path and charge for tens of nanoseconds. Seeding the
      channel or the plates moved the spacing by 0.5 to 1 ps, and a 40 ns wait moves the reset
      code's spacing by 3.5 ps at slow_cold.
+   - A clean-clone CI run of 8d2a0e0 on an idle machine took 27.7 minutes (24.9 of benches, 2.4
+     of faults), so the earlier runs of the same netlists were slowed by other work on the
+     machine. The run folders show where the slice's bench time went: slicer_cal 4,490 s over
+     its 32 runs (about 250 s each at tt with the untrimmed search, 100 to 160 s elsewhere), the
+     four lanes 3,470 s, the strobe bench 2,045 s over 32 runs and the model 690 s. The drawn
+     slicer's trim bench takes 71 s alone and 145 s beside the others, and it runs twelve times
+     (both configurations and the trim fault). A 20 or 50 ps largest step in it saved a third
+     but moved the trim range by up to 1.5 mV, so it was not kept.
+   - The untrimmed offsets moved to ``make slicer-cal``, which halves the tt calibration runs.
+   - The Verilator logic bench is built once by ``make logic`` (20 s on 8 cores) rather than by
+     every lane, the logic bench and two tests (about 70 CPU seconds each).
+   - A second run with two other jobs on the machine (an OpenROAD flow and Verilator builds)
+     took 38.1 minutes, every run slower by a quarter to a half, which again shows how much the
+     figure depends on the machine being idle.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction
