@@ -399,7 +399,7 @@ Logic twice the size aimed at
    trims straight into the registers, closing each scan one lane a cycle and removing indexed
    part-selects brought it to 21,724. The memory for four words and the building register hold
    1,700 of the 4,241 flops left, the thresholds 630 (the host's and training's own copies, which
-   the restart after a time-out needs) and the trims 420. The design maps to 23,339 cells, about
+   the restart after a time-out needs) and the trims 420. The design maps to 22,647 cells, about
    twice the 10,000 aimed at. What is left to try: one checker that visits the lanes in turn,
    which checks a tenth of the words, and scanning one lane at a time, which makes the search ten
    times longer.

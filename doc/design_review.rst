@@ -200,3 +200,72 @@ A reading of the first lane's netlists, benches and CI run found five more cases
      - The kit comes from PDK_ROOT: signoff's [spice] include for the standard cells, and
        ``make spiceinit`` writes .spiceinit for decks run by hand.
      - Fixed. No committed file names the kit's install path.
+
+Review of the trained lane and the drawn slicer
+-----------------------------------------------
+
+A reading of the trained lane, the drawn slicer and the byte logic found eleven more cases. The
+rows below are those of the logic and of the codes that training starts from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Ref
+     - Failing case
+     - Fix
+     - State
+   * - M6
+     - A flop of rx_deser had both resets in its event list, which read_slang rejects, and its
+       FIFO was written on a flop's output, which the clock-tree builder and the timer do not
+       follow. Synthesis took 12 minutes and 8 GB for 125,574 generic gates with 18,580 flops.
+     - One reset net a flop and no clock from logic: the deserialiser writes on ck_even, each
+       clock domain leaves reset through its own synchroniser, and the word count and word phase
+       cross in Gray code. Binary symbols with a bubble flag for each half of a word gather in
+       a building register and enter a four-word memory whole, the slip is applied on the strobe
+       side, the search scans one threshold of every lane at a time and keeps a running best over
+       the delays, and the checkers count words with an error.
+     - Synthesises, above the size aimed at. Yosys reads the top with read_slang and ``synth
+       -top byte_top`` takes about 30 s and 0.3 GB for 24,689 generic cells with 4,241 flops;
+       mapped onto the kit's standard cells the design is 22,647 cells, about twice the 10,000
+       aimed at for the flow beside CI. The logic bench holds every case it held before.
+   * - M7
+     - Training wrote its codes into the host's registers while it drove, and a time-out dropped
+       drive without restoring them, so a calibration time-out left 64, 64, 64 as the next start.
+     - Training keeps its thresholds, delay, skew and slip in its own registers, which reach the
+       front end through a mux while it drives, and the host's registers take them only when
+       training ends without a time-out. Calibration writes each trim, which it owns.
+     - Fixed. Logic bench cases restart_early and restart_late stall the strobe in each step in
+       turn; every time-out must leave the host's thresholds, delay, skew and slip, and the next
+       start, and a start after done, must end in done with clean PRBS7.
+   * - M8
+     - With a slicer past its trim range its lane never locks, so done stayed low through the
+       window term and not through the calibration flags, and the failure bit left no_eye out.
+     - no_eye joins the search step's failure bit, and with it the status failure bit.
+     - Fixed. Logic bench case cal_escape gives one slicer an offset beyond its trim range while
+       cal is set only, so its lane trains: done must stay low with no_eye clear and the slicer's
+       cal_fail bit and the failure bit set. The fault logic_done_cal_gate (done without the
+       calibration flags) is caught by it, and logic_cal_tie stays caught.
+   * - M9
+     - A core reset alone left the FIFO's write side running (write count 8 against read count
+       0, overflow latched), and the word phase crossed as three binary bits that could be read
+       torn at 3 to 4 and 7 to 0.
+     - Both sides of the deserialiser leave reset from either reset through their own
+       synchronisers, and the word phase crosses in Gray code.
+     - Fixed. Logic bench case core_reset resets the core alone after training and requires the
+       read side within two words of the write side, no overflow and a clean training after it.
+       Every case counts the changes of the word phase's crossing register and requires one bit a
+       change, with wraps from 3 to 4 or 7 to 0 seen.
+   * - M10
+     - The lane's boost code was the model's choice at each corner (4 at fast), and training
+       started from thresholds computed from each corner's own model.
+     - One boost code a board (long 3, short 1, the model's choices at tt) at every corner, and
+       one start table, the reset values of the vref registers (38, 66, 93, the typical corner's
+       level middles). A coarse pass over every eighth delay code centres the start codes before
+       the fine search.
+     - Fixed. The lane bench trains from the reset table on boost 3 at slow and fast: 153 bits
+       with no error at each, model_error_pct 0.73 % at slow and 6.48 % at fast, codes vref 37,
+       60, 85 and dly 84 at slow and 45, 70, 95 and dly 66 at fast (``signoff sim`` of bench lane
+       at each corner). The logic bench trains its slow front end from the typical corner's
+       table, and the model bench judges its eye rows at the board's boost and prints its own best
+       code beside them. The lanes at tt and slow_cold were not run again.

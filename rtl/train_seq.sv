@@ -64,7 +64,6 @@ module train_seq #(
 );
 
   localparam int PAIRS   = LANES * 3;
-  localparam int SLICERS = LANES * 6;
 
   typedef enum logic [5:0] {
     IDLE,
@@ -197,7 +196,6 @@ module train_seq #(
   logic [LANES-1:0]   middle_clean;           // the middle slicers' decisions equal the reference
   logic [LANES-1:0]   miss_even, miss_odd;    // a wrong or bubbled symbol from the even or odd slicers
   logic [LANES-1:0]   scan_even, scan_odd;    // an error of the scanned threshold's even or odd slicer
-  logic [LANES-1:0]   cal_slicers_failed;     // a slicer of the scanned threshold failed calibration
   logic [LANES-1:0]   lane_good;              // no slicer failed and a window found
   logic [LANES-1:0]   lanes_failed;           // a slicer failed calibration
   logic [4:0]         ones_even, ones_odd;    // decisions of the calibrated pair that are ones
@@ -285,7 +283,6 @@ module train_seq #(
       scan_miss[lane]    = (scan_even[lane] && !even_failed) || (scan_odd[lane] && !odd_failed);
       pair_skipped[lane] = even_failed && odd_failed;
       pair_good[lane]    = !even_failed && !odd_failed;
-      cal_slicers_failed[lane] = even_failed || odd_failed;
       scan_code[lane] = clamp_code(9'(scan_start[lane]) + 9'(scan_offset));
       lane_measured[lane] = 1'b0;
       for (int t = 0; t < 3; t++)
