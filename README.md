@@ -94,25 +94,52 @@ then runs the link model:
 
 The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The model samples
 where training would: in the middle of the longest run of phases whose smallest eye lies within
-one refdac code of the best, as the joint search in `train_seq` does. The boost code is the one
-with the largest product of eye height and width at that phase. The bench prints a bit error rate only as
+one refdac code of the best, as the joint search in `train_seq` does. The eye rows are judged at
+the board's boost code, and the bench also prints the code with the largest product of eye height
+and width at that phase (best_boost_long, best_boost_short). The bench prints a bit error rate only as
 an estimate, with the noise and jitter above (log10 of -125, -54, -155 and -248 at tt, slow, fast
 and slow_cold on the long channel, worst-case pattern).
 
 ## Training logic
 
 `train_seq` runs offset calibration, the joint search of the three thresholds and the delay, the
-skew step and framing, each with a time-out in core cycles, and raises done only when every step
-passed. Framing accepts only the slip that puts a marker word at symbol 0, and waits for the
-coded-data confirm bit. The `logic` bench trains the byte through its registers around an SV
-model of the front end (`tb/frontend_model.sv`), which reads a front-end file written by the
-link model from block simulations at tt and slow (`tests/cases/`, made by
-`python3 benches/link.py frontend CORNER PATH`). Its cases cover both corners, front-end latency
-and both delay solutions, all 16 word alignments, a slicer past its trim range, a closed lane,
-three strobe phases across a UI, the step status and confirm wait, and equality of the RTL
-calibration with the Python search. The Icarus reset tests cover prbs7, tx_gearbox and the whole
-byte top. `make logic` builds the Verilator bench once, and the lane, the logic bench and the
-tests run that build and refuse one older than its sources.
+skew step and framing, each with a time-out in core cycles (calibration 2^14, search 2^18, skew
+2^16, framing 2^14, confirm wait 2^20), and raises done only when every step passed and no slicer
+failed calibration. Training starts from the host's thresholds, whose reset values 38, 66 and 93
+(the typical corner's level middles) serve every corner, and a coarse pass over every eighth delay
+code centres them before the fine search. The search relocks its checkers on the middle slicers
+alone at each delay, scans one threshold of every lane at a time and keeps a running best over the
+delays. Training holds its thresholds, delay, skew and slip in registers of its own, which reach
+the front end through a mux while it drives, and the host's registers take them only when it ends
+without a time-out, so a start after a time-out begins from the host's codes. Framing accepts only
+the slip that puts a marker word at symbol 0, and waits for the coded-data confirm bit.
+
+The boost code is a board setting, 3 on the long channel and 1 on the short one at every corner
+(the model's choices at tt). The model prints its own best code beside it as information.
+
+`rx_deser` takes an even-odd pair of decisions at each ck_even edge, gathers binary symbols with a
+bubble flag for each half word in a building register and writes whole words into a four-word
+memory on ck_even with a word enable. The write count and the word phase cross to the core clock in
+Gray code, and each side leaves reset through its own synchroniser from either reset. The error
+registers count 16-symbol words with an error, and BUBBLES is one flag a lane.
+
+The `logic` bench trains the byte through its registers around an SV model of the front end
+(`tb/frontend_model.sv`), which reads a front-end file written by the link model from block
+simulations at tt and slow (`tests/cases/`, made by `python3 benches/link.py frontend CORNER
+PATH`). Its cases cover both corners (the slow one from the typical start table), front-end latency
+and both delay solutions, all 16 word alignments, a slicer past its trim range, a slicer that fails
+calibration alone, a closed lane, three strobe phases across a UI, restarts after done, after a
+time-out in each step and after a failure, a core reset alone, the word phase's Gray crossing, the
+step status and confirm wait, and equality of the RTL calibration with the Python search (102
+checks). The Icarus reset tests cover prbs7, tx_gearbox and the whole byte top. `make logic`
+builds the Verilator bench once, and the lane, the logic bench and the tests run that build and
+refuse one older than its sources.
+
+Yosys reads the whole logic through read_slang and `synth -top byte_top` takes about 30 s for
+24,689 generic cells with 4,241 flops. Mapped onto the kit's standard cells the byte is 22,647
+cells, about twice the 10,000 aimed at for a flow that fits beside the rest of CI (open in
+`signoff/pending`). The four-word memory and its building register hold 1,700 of the flops, the
+host's and training's thresholds 630 and the trims 420.
 
 ## Receiver
 
@@ -198,12 +225,13 @@ data, carries that shift.
 ## The lane
 
 The `lane` bench runs the block simulations and the link model of its corner, trains the byte
-logic on the model's long-channel front end (the model's boost code, the nominal slicer's offset on
+logic on the model's long-channel front end (the board's boost code, the nominal slicer's offset on
 every slicer), and then runs the whole transistor lane on the codes found:
 
-- boost from the model, lvl_trim and lvl_top from the level search at 1.2 V and 25 C of the
+- the board's boost code, lvl_trim and lvl_top from the level search at 1.2 V and 25 C of the
   corner's process held at the corner's supply and temperature, as on a die trimmed once;
-- vref, trim, dly, skew and slip from training on the model. No code is chosen by the bench.
+- vref, trim, dly, skew and slip from training on the model, started from the reset table. No
+  code is chosen by the bench.
 
 PRBS7 passes through the RTL encoder and gearbox, the transistor transmitter, the long channel
 and the transistor receiver with its strobe path. Decisions are read just before each ck_even
@@ -212,7 +240,9 @@ lane rides in logic with the data lane's latency, and the bench fails if the tra
 the lane off the transmitter's words. The lane runs without mismatch, so its trims are those
 that calibration finds for the nominal slicer. All six slicers are the extracted netlist of the
 drawn slicer, and the bench prints its wiring (slicer_wiring_ff, 91.15 fF). Four words let the
-strobe receiver settle before five checked words (153 bits after the checker's synchronisation).
+strobe receiver settle. The deserialiser's first five words, which its read side may drop while
+it leaves reset, are not checked, and the five after them are (153 bits after the checker's
+synchronisation).
 
 The bench compares the smallest sampled margin of the checked symbols on the transistor waveform
 with the model's margin for the very same symbols, sampling times and thresholds.
