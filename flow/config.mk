@@ -2,7 +2,7 @@ export DESIGN_NAME = byte_top
 export DESIGN_NICKNAME = byte_top
 export PLATFORM = ihp-sg13g2
 
-# RTL_DIR comes from the make command line, the project's rtl/ unless a run names another
+# RTL_DIR comes from the make command line, a copy of the RTL in the work folder
 export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/constraints.sdc
@@ -12,6 +12,12 @@ export FLOW_SDC = $(SDC_FILE)
 # Most logic runs on the 75 MHz core clock, so ABC maps for area.
 export ABC_AREA = 1
 export ABC_CLOCK_PERIOD_IN_PS = 3333
+
+# ABC's buffers are removed before placement, and the resizer buffers what needs it.
+export REMOVE_ABC_BUFFERS = 1
+
+# The stages' own timing reports are left out; the figures come from the routed layout.
+export SKIP_REPORT_METRICS = 1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
@@ -24,6 +30,9 @@ export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
+
+# Timing repair works on the worst tenth of the failing endpoints, which bounds its effort.
+export TNS_END_PERCENT = 10
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the clock tree too.

@@ -49,7 +49,8 @@ set_input_delay {*}$core_edge -min 0.1 [get_ports rst_n]
 set_output_delay {*}$ck0_edge -max 1.0 [get_ports {tx_msb* tx_lsb*}]
 set_output_delay {*}$ck0_edge -min 0.0 [get_ports {tx_msb* tx_lsb*}]
 
-# Slicer decisions follow ck_even by the slicers' clock-to-output delay.
+# Slicer decisions are budgeted 0.5 ns after ck_even. The slicers' clock-to-output delay, and
+# the odd slicers' half period, are the front end's part of the ck_even period.
 set_input_delay {*}$strobe_edge -max 0.5 [get_ports decisions*]
 set_input_delay {*}$strobe_edge -min 0.1 [get_ports decisions*]
 

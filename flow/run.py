@@ -159,10 +159,17 @@ def main(argv=None):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
+    # The flow's make rules rebuild from any source newer than their results, so every stage
+    # reads one copy of the RTL taken at the start.
+    source = work / "rtl"
+    source.mkdir()
+    for path in sorted(rtl.glob("*.sv")):
+        shutil.copy2(path, source / path.name)
+
     timings = []
     start = cpu_seconds()
     for stage in STAGES:
-        make_stage(stage, work, rtl, args.cores, timings)
+        make_stage(stage, work, source, args.cores, timings)
 
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
