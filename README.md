@@ -306,6 +306,7 @@ Other targets, each recorded above where it has run:
 |---|---|
 | `make layout` | draws the slicer from `layout/slicer.tcl` into `build/layout/slicer.gds` |
 | `make logic` | builds the Verilator logic bench into `build/logic`, which the lane, the logic bench and the tests run |
+| `make flow` | the byte logic through the stock OpenROAD flow at the slow and fast corners into `build/flow` (not yet in sign-off, see `signoff/pending`) |
 | `make slicer-cal` | the calibration bench alone with the offsets before trim, 8 samples at the four corners |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
