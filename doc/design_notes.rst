@@ -404,6 +404,15 @@ Logic twice the size aimed at
    which checks a tenth of the words, and scanning one lane at a time, which makes the search ten
    times longer.
 
+Deserialiser write at 600 MHz
+   The stock OpenROAD flow (``make flow``) routes the byte logic clean, but at the slow Liberty
+   corner with 5 % derate its worst setup slack is -0.28 to -0.38 ns, on ck_even. The path runs
+   from word_done through the slot's write enable and a buffer tree of six levels to about 1,400
+   flops of the word memory, in one ck_even period of 1.67 ns. The release of the strobe side's
+   synchronised reset reaches the recovery checks of the same flops through four buffers and
+   misses by 0.21 ns. The flow's synthesis maps the logic to about 36,400 cells, 8,350 of them
+   ABC's buffers, which are removed before placement. Not yet mended in the RTL.
+
 Benches and tools
 -----------------
 
@@ -566,6 +575,30 @@ Level search under mismatch
 Fault checks rerun every row
    ``signoff run --only faults`` reruns every bench at every corner, so a fault is tried by hand on
    a patched copy of the tree while designing.
+
+Routing time of the stock flow
+   Pin access and the detailed router's first passes took most of the flow's time. With the
+   default of three access points a pin, pin access on a 14,000-cell trial netlist (two lanes of
+   source, gearbox and deserialiser) took 283 s on one core, against 125 s with two points and
+   28 s with one, because the kit's narrow Metal1 pins cross few tracks. The flow now asks for one
+   point, in global and in detailed routing. The first routing pass then left thousands of Metal2
+   shorts and spacing errors at track crossings, with global routing on Metal2 and Metal3 and
+   little on Metal4 and Metal5. A layer adjustment of 0.8 on Metal2 and 0.6 on Metal3 (0.3 on the
+   others) routed a 5,500-cell trial netlist clean after four passes in 156 s on one core, where
+   0.3 on every layer left 603 errors after three passes in 313 s. On the byte logic the first
+   pass left about 6,000 errors for 14,373 and the router finished clean.
+
+Clock groups drop crossing bounds
+   OpenSTA drops every path between clocks in asynchronous clock groups, set_max_delay paths
+   included: on the synthesised byte logic the bound on the write count's first synchroniser flop
+   left report_checks once the groups were set. The constraints therefore time the ck_even
+   crossings with set_max_delay -ignore_clock_latency and set_false_path -hold, and set no clock
+   groups.
+
+Flow rebuilt from a newer RTL
+   The flow's make rules rebuild a stage from any source newer than its result, so an RTL commit
+   during a run sent the placement stage back through synthesis and floorplan with the new RTL.
+   The flow script copies the RTL into its work folder before the first stage.
 
 Channel
 -------
