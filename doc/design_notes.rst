@@ -406,12 +406,13 @@ Logic twice the size aimed at
 
 Deserialiser write at 600 MHz
    The stock OpenROAD flow (``make flow``) routes the byte logic clean, but at the slow Liberty
-   corner with 5 % derate its worst setup slack is -0.28 to -0.38 ns, on ck_even. The path runs
-   from word_done through the slot's write enable and a buffer tree of six levels to about 1,400
-   flops of the word memory, in one ck_even period of 1.67 ns. The release of the strobe side's
-   synchronised reset reaches the recovery checks of the same flops through four buffers and
-   misses by 0.21 ns. The flow's synthesis maps the logic to about 36,400 cells, 8,350 of them
-   ABC's buffers, which are removed before placement. Not yet mended in the RTL.
+   corner with 5 % derate its worst setup slack is -0.28 ns, on ck_even (a run of flow/run.py
+   on the RTL of 3694947). The path runs from word_done through the slot's write enable and
+   a buffer tree of six levels to about 1,400 flops of the word memory, in one ck_even period of
+   1.67 ns. The release of the strobe side's synchronised reset reaches the recovery checks of the
+   same flops through a buffer tree and misses by 0.18 ns. The flow's synthesis maps the logic to
+   36,391 cells, 8,350 of them ABC's buffers, which are removed before placement. Not yet mended
+   in the RTL.
 
 Benches and tools
 -----------------
