@@ -1,5 +1,4 @@
 import importlib.util
-import os
 from pathlib import Path
 
 import pytest
@@ -98,13 +97,15 @@ def test_failed_step_fails(tmp_path):
 
 
 def test_folder_without_rtl_fails(tmp_path):
-    with pytest.raises(flow.FlowError):
+    with pytest.raises(flow.FlowError, match="no RTL"):
         flow.main(["--rtl", str(tmp_path), "--work", str(tmp_path / "work")])
 
 
-def test_work_folder_inside_the_flow_fails(tmp_path):
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        pytest.fail("FLOW_HOME is not set")
-    with pytest.raises(flow.FlowError):
-        flow.main(["--work", str(Path(home) / "byte_top_work")])
+def test_work_folder_inside_the_flow_fails(tmp_path, monkeypatch):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    with pytest.raises(flow.FlowError, match="inside FLOW_HOME"):
+        flow.main(["--work", str(home / "byte_top_work")])
+    assert not (home / "byte_top_work").exists()
