@@ -46,16 +46,16 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 3.3 % | 1.8 % | 6.0 % | 1.7 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
-| smallest sampled margin, transistors and model | 30.7, 31.7 mV | 23.3, 22.9 mV | 33.5, 35.6 mV | 34.0, 33.4 mV | | schematic, extracted slicer and model, bench `lane` |
-| codes from training: vref low, middle, high; dly; skew; slip | 41, 66, 91; 64; 16; 2 | 38, 61, 85; 40; 16; 1 | 43, 70, 96; 62; 17; 5 | 32, 64, 95; 46; 16; 1 | | RTL on the model, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 1.3 % | 0.7 % | 6.5 % | 2.6 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
+| smallest sampled margin, transistors and model | 29.9, 30.3 mV | 23.8, 23.6 mV | 34.9, 37.2 mV | 34.7, 33.8 mV | | schematic, extracted slicer and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 92; 64; 16; 10 | 37, 60, 85; 84; 16; 8 | 45, 70, 95; 66; 16; 1 | 32, 63, 95; 0; 16; 8 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.95 pJ | 9.06 pJ | 15.58 pJ | 9.30 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
-| smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 51.7 mV | 58.9 mV | at least 30 mV | model, bench `model` |
-| eye width, long channel | 0.50 UI | 0.42 UI | 0.54 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
+| energy per data bit | 11.68 pJ | 8.92 pJ | 15.37 pJ | 9.00 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
+| smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 52.2 mV | 58.9 mV | at least 30 mV | model, bench `model` |
+| eye width, long channel | 0.50 UI | 0.42 UI | 0.51 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
 | eye width, short channel | 0.73 UI | 0.68 UI | 0.72 UI | 0.69 UI | at least 0.3 UI | model, bench `model` |
-| middle eye coded over uncoded, long channel | 12.8 % | 15.3 % | 18.1 % | 11.5 % | at least 10 % (stretch) | model, bench `model` |
-| boost code, long and short channel | 3, 1 | 3, 1 | 4, 1 | 3, 1 | | model, bench `model` |
+| middle eye coded over uncoded, long channel | 12.8 % | 15.3 % | 13.3 % | 11.5 % | at least 10 % (stretch) | model, bench `model` |
+| boost code, long and short channel (board setting); model's best | 3, 1; 3, 1 | 3, 1; 3, 1 | 3, 1; 4, 1 | 3, 1; 3, 1 | | model, bench `model` |
 | CTLE boost at code 7 | 8.15 dB | 8.22 dB | 8.09 dB | 7.59 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.43 dB | 0.62 dB | 0.30 dB | 0.38 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 81.5 mV | 68.1 mV | 93.8 mV | 54.0 mV | at least 45 mV | extracted slicer, bench `slicer_trim` |
@@ -67,10 +67,10 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 64 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
+| logic bench failures, calibration failure reported | 0 of 102 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-Figures are from the CI run of a548703 on a clean clone (`make test`, every corner, 8 mismatch
+Lane, model and logic figures are from the CI run of 3694947 on a clean clone, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
 samples where a row has them). A short run proves no low error rate, so the lane's bit count is
 printed with its errors.
 
@@ -295,9 +295,12 @@ It draws the slicer (`make layout`), then runs the unit tests and the drawn slic
 prints their output once the slice's sign-off has ended. The target fails if any of the three
 fails.
 
-The CI run of a548703 on a clean clone took 34.6 minutes on 8 cores: 31.4 minutes of the
-slice's benches and 3.1 minutes of its faults (the next, of ac4e57a, 37.7 minutes), with the unit tests and the drawn slicer's
-sign-off beside them. CI aims at 30 minutes, and the design notes (Benches and tools, CI past 30
+A clean-clone CI run of 8d2a0e0 on an idle machine took 27.7 minutes on 8 cores: 24.9 minutes of
+the slice's benches and 2.4 of its faults, with the unit tests and the drawn slicer's sign-off
+beside them. The clean-clone runs of 789f926 and 3694947 took 38.1 and 42.1 minutes with an
+OpenROAD flow and other runs on the same machine, and the byte logic's longer training and the
+lane's three extra words have added to the work since, so the current tree has not been timed on
+an idle machine. CI aims at 30 minutes, and the design notes (Benches and tools, CI past 30
 minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
