@@ -28,17 +28,12 @@ LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
 RESTARTS = {"restart_early": "12", "restart_late": "34"}   # steps that time out, in order
 
 
-def fault_uv(frontend):
-    """Offset added to the faulty slicer so that its total lies 40 mV past the trim's reach.
+def fault_uv(frontend, slicer=FAULT_SLICER):
+    """Offset added to a slicer so that its total lies 40 mV past the trim's reach.
 
     A fixed offset is not enough, because the trim range of the corner's slicer may exceed it.
     """
-    return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][FAULT_SLICER]
-
-
-def escape_uv(frontend):
-    """Offset that puts the escaping slicer 40 mV past the trim's reach while cal is set."""
-    return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][ESCAPE_SLICER]
+    return frontend["trim_uv"][63] + FAULT_BEYOND_UV - frontend["slicer_offset_uv"][slicer]
 
 
 def cases():
@@ -56,7 +51,7 @@ def cases():
         ("slow", "slow", ["+alternate", "+sweep"]),
         ("tt", "tt", []),
         ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
-        ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={escape_uv(frontend)}"]),
+        ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={fault_uv(frontend, ESCAPE_SLICER)}"]),
         ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
         ("core_reset", "tt", ["+core_reset"]),
         *[(name, "tt", [f"+restarts={steps}"]) for name, steps in RESTARTS.items()],
