@@ -26,6 +26,7 @@ FAULT_BEYOND_UV = 40000      # past the end of the trim range
 CLOSED_LANE = 6
 LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
 RESTARTS = {"restart_early": "12", "restart_late": "34"}   # steps that time out, in order
+WORKERS = 4                  # Verilator runs side by side, one thread each
 
 
 def fault_uv(frontend, slicer=FAULT_SLICER):
@@ -40,7 +41,8 @@ def cases():
     """Each case is one run of the Verilator bench: name, corner and plusargs.
 
     The strobe phases start with the one that puts the reset delay code on a data edge and step by
-    a third of a UI from there.
+    a third of a UI from there. The runs that train more than once come first (the restarts train
+    three or four times, the closed eye and the core reset twice), so the workers end together.
     """
     frontend = read_frontend(FRONTENDS["tt"])
     edge = edge_phase(frontend)
@@ -48,13 +50,13 @@ def cases():
     phases = [(f"phase{index + 1}", round((edge + index * UI_PS / 3) % UI_PS), latency)
               for index, latency in enumerate(LATENCIES)]
     return [
+        *[(name, "tt", [f"+restarts={steps}"]) for name, steps in reversed(RESTARTS.items())],
+        ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
+        ("core_reset", "tt", ["+core_reset"]),
         ("slow", "slow", ["+alternate", "+sweep"]),
         ("tt", "tt", []),
         ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
         ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={fault_uv(frontend, ESCAPE_SLICER)}"]),
-        ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
-        ("core_reset", "tt", ["+core_reset"]),
-        *[(name, "tt", [f"+restarts={steps}"]) for name, steps in RESTARTS.items()],
         *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
         ("cal_compare", "tt", ["+cal_only", "+noise_percent=0", f"+fault_slicer={FAULT_SLICER}",
                                f"+fault_uv={fault}"]),
@@ -281,7 +283,7 @@ def judge(found):
 
 def model_bench(folder, sources=None):
     binary = verilate(folder, sources, "logic_tb", "logic_tb") if sources else built_logic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_case, binary, corner, plusargs) for name, corner, plusargs in cases()}
         found = {name: future.result() for name, future in futures.items()}
     checks, codes, cal_fail_reported = judge(found)

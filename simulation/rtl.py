@@ -147,7 +147,10 @@ def verilate(folder, sources, top, name, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / f"{name}.obj"
+    # Verilator compiles its fast path with -Os by default; -O2 runs the logic bench's cases in three
+    # quarters of the time with the same output.
     command = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
                "--top-module", top, "--Mdir", str(work), "-o", name, "-j", str(jobs), *map(str, sources)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=900)

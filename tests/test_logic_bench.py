@@ -11,13 +11,13 @@ logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
 
-def test_logic_bench_prints_its_figures(tmp_path, capsys):
-    logic.main(tmp_path)
+def test_logic_bench_prints_its_encoder_and_reset_figures(tmp_path, capsys):
+    # The model part's cases run in sign-off's logic bench; its printing is tested on judged lines
+    # in test_logic_model.
+    logic.main(tmp_path, parts=("encoder", "reset"))
     printed = capsys.readouterr().out
     assert "encoder_cases = 1024" in printed
     assert "reset_unknowns = 0" in printed
-    assert "failures = 0" in printed
-    assert "cal_fail_reported = 1" in printed
 
 
 def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
