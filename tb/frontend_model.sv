@@ -237,9 +237,28 @@ module frontend_model #(
     return normal_table[next_random() >> 20];
   endfunction
 
-  // Every symbol is sampled at the same fraction of a pulse sample, so the interpolation weights
-  // are found once and the symbols walk back one UI of samples at a time. Symbols before the
-  // first word are the gearbox's reset zeros, which the history holds until it wraps.
+  // Every symbol is sampled at the same fraction of a pulse sample, so the interpolated cursors
+  // are found once for that fraction and every lane's symbols walk back one UI at a time. Symbols
+  // before the first word are the gearbox's reset zeros, which the history holds until it wraps.
+  real cursors [0:MAX_PULSE-1];
+  int  cursor_count = 0;
+  int  cursor_index = -1;
+  real cursor_fraction;
+
+  function automatic void interpolate(int index, real fraction);
+    cursor_count = 0;
+    for (int at = index; at < pulse_count; at += per_ui) begin
+      real value;
+      value = pulse_uv[at] * (1.0 - fraction);
+      if (at + 1 < pulse_count)
+        value = value + pulse_uv[at + 1] * fraction;
+      cursors[cursor_count] = value;
+      cursor_count++;
+    end
+    cursor_index = index;
+    cursor_fraction = fraction;
+  endfunction
+
   function automatic real signal_uv(int lane, real time_ps);
     real position;
     real sample;
@@ -252,15 +271,11 @@ module frontend_model #(
     sample = (position - real'(newest)) * real'(per_ui);
     index = $rtoi($floor(sample));
     fraction = sample - real'(index);
+    if (index != cursor_index || fraction != cursor_fraction)
+      interpolate(index, fraction);
     sum = 0.0;
-    for (int m = newest; index < pulse_count; m--) begin
-      real value;
-      value = pulse_uv[index] * (1.0 - fraction);
-      if (index + 1 < pulse_count)
-        value = value + pulse_uv[index + 1] * fraction;
-      sum = sum + level_weight[symbols[lane][m & (HISTORY - 1)]] * value;
-      index = index + per_ui;
-    end
+    for (int k = 0; k < cursor_count; k++)
+      sum = sum + level_weight[symbols[lane][(newest - k) & (HISTORY - 1)]] * cursors[k];
     return offset_uv + sum;
   endfunction
 
