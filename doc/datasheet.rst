@@ -1,0 +1,889 @@
+maeslice datasheet
+==================
+
+maeslice is one data slice of a DRAM interface PHY in IHP SG13G2 1.2 V CMOS. Each DQ pin carries
+single-ended PAM4 at 1.2 GBd (UI 833 ps, 2.4 Gb/s) with eTI-MTA coding on groups of four symbols,
+and a 600 MHz strobe is forwarded beside the data. A byte has eight data lanes and two flag lanes,
+and one slice holds a transmitter and a receiver for each pin. One design serves two board
+channels, a short one with 3 dB of loss at 600 MHz and a long one with 7 dB, and is set for either
+by the boost register and by training.
+
+We verify one data lane and the strobe path in transistors, and the whole byte in the logic and the
+link model. Each figure in this datasheet names one or more of these sources:
+
+- The model is the Python link model (peak distortion and budget), fed by block simulations of
+  the same corner.
+- Schematic figures come from transistor netlists with junction areas and the kit's estimated
+  wire loads.
+- The extracted slicer is the drawn slicer's extracted netlist (capacitance only). It stands in all
+  six slicer positions of every bench that holds a slicer, and the other blocks stay schematic.
+- RTL figures come from the SystemVerilog logic in Verilator or Icarus.
+
+Each figure also names the run that made it. Most come from the clean-clone run of ``.ci/run``
+on e501a30 (called the CI run below), which ran every sign-off bench at the four corners, with
+8 mismatch samples where a row asks for them.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Supply
+     - 1.2 V +-5 %
+   * - Temperature
+     - -40 to 105 C
+   * - Data
+     - PAM4 at 1.2 GBd per pin, symbols mapped in binary (00 lowest, 11 highest)
+   * - Strobe
+     - 600 MHz, sent as the symbol pattern 0, 3, 0, 3 by a transmitter like the data's
+   * - Controller clocks
+     - ck0, ck90, ck180 and ck270 at 300 MHz
+   * - Core clock
+     - 75 MHz (ck0 divided by 4), 16 symbols per lane per word
+   * - Channels
+     - 40 ohm microstrip RLGC ladders with skin and dielectric loss and 200 fF at each end, 3 dB
+       (short) and 7 dB (long) at 600 MHz. They are the project's own models, and no compliance
+       with a standard is claimed.
+   * - Corners
+     - tt (1.2 V, 25 C), slow (ss, 1.14 V, 105 C), fast (ff, 1.26 V, -40 C), slow_cold (ss,
+       1.14 V, -40 C)
+
+Ports
+-----
+
+Pins of the slice
+~~~~~~~~~~~~~~~~~
+
+The transistor netlists of one pin are ``dq_tx`` (transmitter), ``dq_rx`` (receiver) and
+``dqs_rx`` (strobe receiver and delay line), with ``bias`` shared by the slice. The strobe pin's
+transmitter is a ``dq_tx`` with its symbol inputs tied to send 0, 3, 0, 3. Codes enter as one
+rail-level net per bit, least significant bit first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 10 50
+
+   * - Cell
+     - Port
+     - Direction
+     - Function
+   * - dq_tx
+     - m0..m3, l0..l3
+     - in
+     - MSB and LSB of the four symbols of each ck0 word, symbol 0 sent first
+   * - dq_tx
+     - ck0, ck90, ck180, ck270
+     - in
+     - quarter-rate clocks of the 4:1 serialisers
+   * - dq_tx
+     - tx_en
+     - in
+     - driver enable
+   * - dq_tx
+     - lt0..lt4, top0..top2
+     - in
+     - level codes lvl_trim and lvl_top
+   * - dq_tx
+     - pad
+     - out
+     - DQ pad, 400 mV full scale at most into the far end's 40 ohm termination
+   * - dq_rx
+     - pad
+     - in
+     - DQ pad with the rppd termination to ground
+   * - dq_rx
+     - vref_pad, bias
+     - in
+     - CTLE reference and tail bias from ``bias``
+   * - dq_rx
+     - b0..b2
+     - in
+     - CTLE boost code
+   * - dq_rx
+     - ck_even, ck_odd
+     - in
+     - 600 MHz sampling clocks from ``dqs_rx``
+   * - dq_rx
+     - cal
+     - in
+     - calibration, which opens the slicers' series switches and ties their signal gates to the
+       CTLE's common-mode tap
+   * - dq_rx
+     - rK_0..rK_6 (K = 0, 1, 2)
+     - in
+     - refdac code of the low, middle and high threshold
+   * - dq_rx
+     - teK_0..teK_6, toK_0..toK_6
+     - in
+     - trim of the even and the odd slicer at threshold K, bit 6 the sign
+   * - dq_rx
+     - qe0..qe2, qo0..qo2
+     - out
+     - thermometer decisions of the even and the odd slicers
+   * - dqs_rx
+     - pad
+     - in
+     - strobe pad with its termination
+   * - dqs_rx
+     - d0..d6, s0..s4
+     - in
+     - delay code dly and skew code
+   * - dqs_rx
+     - ck_even, ck_odd
+     - out
+     - sampling clocks
+   * - bias
+     - bias_ctle, bias_strobe, vref_pad
+     - out
+     - tail biases and the CTLE's reference
+   * - all
+     - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Logic of the byte
+~~~~~~~~~~~~~~~~~
+
+``byte_top`` holds the PRBS7 sources, the eTI-MTA encoders and decoders, the gearboxes, the
+deserialiser, the checkers, the register block and the training sequencer of one byte.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - core_clk
+     - 1
+     - in
+     - 75 MHz core clock, ck0 divided by 4
+   * - ck0
+     - 1
+     - in
+     - 300 MHz transmit clock of the gearboxes
+   * - rst_n
+     - 1
+     - in
+     - reset, asserted asynchronously and released just after a core_clk edge
+   * - reg_address, reg_write, reg_write_data
+     - 8, 1, 32
+     - in
+     - host port, written at a core_clk edge
+   * - reg_read_data
+     - 32
+     - out
+     - read data for the address of the previous cycle
+   * - tx_msb, tx_lsb
+     - 40, 40
+     - out
+     - four symbols a ck0 cycle for each lane (bit lane*4 + k is symbol k)
+   * - tx_en
+     - 1
+     - out
+     - driver enable
+   * - ck_even, rx_rst_n
+     - 1, 1
+     - in
+     - receive clock and the receive side's reset
+   * - decisions
+     - 60
+     - in
+     - slicer decisions, bit lane*6 + phase*3 + threshold
+   * - cal, ctle_boost, lvl_trim, lvl_top
+     - 1, 3, 5, 3
+     - out
+     - calibration and the board and level codes
+   * - trim, vref
+     - 420, 210
+     - out
+     - trims (7 bits a slicer) and refdac codes (7 bits a threshold)
+   * - dly, skew
+     - 7, 5
+     - out
+     - strobe delay and skew codes
+
+Lanes 0 to 7 carry data and lanes 8 and 9 the flags. Flag lane m, symbol 4g + j carries the flags
+{F2, F4} of data lane 4m + j in group g, as plain PAM4.
+
+Registers
+---------
+
+The register block is written and read on the core clock through the host port. Reset values
+are those of the RTL. While training drives the front end, writes to the trims, thresholds, dly,
+skew and slip are ignored, and reads of thresholds, dly, skew and slip return the codes that
+training is applying. Training's thresholds, dly, skew and slip enter the host's registers only
+when it ends without a time-out, and calibration writes the trims itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 8 8 12 44
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Fields and use
+   * - 0x00
+     - CTRL
+     - rw
+     - 6
+     - 0
+     - bit 0 start (a one-cycle pulse, reads 0), 1 prbs, 2 bypass (coding off), 3 tx_en, 4 marker
+       (one word in 16 is the framing marker), 5 confirm (the far end sends coded data)
+   * - 0x01
+     - CTLE_BOOST
+     - rw
+     - 3
+     - 4
+     - CTLE boost code, a board setting (3 on the long channel, 1 on the short one)
+   * - 0x02
+     - LVL_TRIM
+     - rw
+     - 5
+     - 16
+     - transmit level trim, found once a die at 1.2 V and 25 C
+   * - 0x03
+     - LVL_TOP
+     - rw
+     - 3
+     - 0
+     - transmit top-level trim, found with lvl_trim
+   * - 0x04
+     - DLY
+     - rw
+     - 7
+     - 64
+     - strobe delay code. A write after training repeats framing.
+   * - 0x05
+     - SKEW
+     - rw
+     - 5
+     - 16
+     - ck_odd skew code (16 gives no skew). A write after training repeats framing.
+   * - 0x06
+     - SLIP
+     - rw
+     - 4
+     - 0
+     - word slip of the receive deserialiser in symbols, shared by the ten lanes
+   * - 0x07
+     - CLEAR
+     - w
+     - 
+     - 
+     - any write clears the error counts and bubble flags
+   * - 0x08
+     - STATUS
+     - r
+     - 9
+     - 0
+     - bit 0 done, 1 time-out, 2 no-frame, 3 failure, 6:4 step (0 idle, 1 calibration, 2 search,
+       3 skew, 4 framing), 7 waiting for confirm, 8 deserialiser overflow
+   * - 0x09
+     - STEP_FAIL
+     - r
+     - 4
+     - 0
+     - one bit a step, bit 0 calibration, 1 search (or a lane without an eye), 2 skew, 3 framing
+   * - 0x0a, 0x0b
+     - CAL_FAIL
+     - r
+     - 32, 28
+     - 0
+     - one bit a slicer (lane*6 + phase*3 + threshold) whose output never flipped in calibration
+   * - 0x0c
+     - NO_EYE
+     - r
+     - 10
+     - 0
+     - one bit a lane without a window in the joint search
+   * - 0x0d
+     - LOCKED
+     - r
+     - 10
+     - 0
+     - PRBS7 checker locked, one bit a lane
+   * - 0x0e
+     - WORD_PHASE
+     - r
+     - 3
+     - 0
+     - ck_even pair at which the deserialiser's words started, captured when framing succeeds
+   * - 0x10 to 0x13
+     - CYCLES
+     - r
+     - 32 each
+     - 0
+     - core cycles of calibration, search, skew and framing in the last training
+   * - 0x20 + 8 lane + k
+     - TRIM
+     - rw
+     - 7
+     - 0
+     - trim of slicer k (0 to 2 even, 3 to 5 odd, low to high) of a lane, bit 6 the sign and
+       bits 5:0 the magnitude
+   * - 0x70 + 4 lane + k
+     - VREF
+     - rw
+     - 7
+     - 38, 66, 93
+     - refdac code of threshold k (low, middle, high) of a lane, with code 64 at zero difference
+   * - 0xa0 + lane
+     - ERRORS
+     - r
+     - 16
+     - 0
+     - saturating count of 16-symbol words with a PRBS7 error
+   * - 0xb0 + lane
+     - BUBBLES
+     - r
+     - 1
+     - 0
+     - a thermometer bubble seen since the last clear
+
+The reset thresholds 38, 66 and 93 are the level middles of the typical corner, and training
+starts from them at every corner.
+
+Modes
+-----
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+In use the transmitter sends coded PRBS7 (prbs and tx_en set, bypass clear) and each data lane's
+checker counts words with an error after the decoder. The flag lanes are checked only while they
+carry PRBS7 with coding bypassed. The host sets the board's boost code and the die's level codes
+before training, and training sets the thresholds, the trims, the strobe delay and skew and the
+word slip.
+
+Training
+~~~~~~~~
+
+The host starts training with the far end sending PRBS7 with coding bypassed. The steps run in
+order, each under a time-out in core cycles:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64 20
+
+   * - Step
+     - What it does
+     - Time-out (core cycles)
+   * - 1 calibration
+     - With cal asserted, bisects each slicer's trim to the point where its output toggles half the
+       time, one threshold pair of a lane at a time. A slicer whose output never flips is marked
+       in CAL_FAIL.
+     - 2^14
+   * - 2 search
+     - A coarse pass over every eighth delay code centres the start thresholds, then a fine pass
+       finds each threshold's passing window at every second delay code. Windows narrower than
+       6 codes do not count. The delay with the largest smallest window is kept (ties to the
+       middle of the longest run), and each threshold is set to the middle of its window.
+     - 2^18
+   * - 3 skew
+     - Steps skew until the odd slicers' best delay matches the even slicers' within one step.
+     - 2^16
+   * - 4 framing
+     - Waits (STATUS bit 7) until the far end sends coded PRBS7 with markers and the host sets
+       confirm, then watches 48 words at each of the 16 slips. It keeps the slip at which marker
+       words lie at symbol 0 and the decoded checkers are locked and clean. Unless exactly one
+       slip passes, no-frame is raised.
+     - 2^14, and 2^20 for the wait for confirm
+
+The host sequence is:
+
+1. Set prbs, bypass and tx_en in CTRL at both ends.
+2. Set start in CTRL as well.
+3. Poll STATUS. When bit 7 is set, switch the far end to coded PRBS7 with markers and set confirm.
+4. When the step field returns to 0, read done, time-out, no-frame and failure. STEP_FAIL,
+   CAL_FAIL and NO_EYE show the parts that failed.
+
+Done is raised only when every step passed and no slicer failed calibration. After a time-out the
+host's registers keep their own codes, so the next start begins from them. A write of DLY or SKEW
+after a finished training repeats framing alone.
+
+Calibration
+~~~~~~~~~~~
+
+During calibration (cal asserted) every slicer's series switches open and its signal gates are
+tied to the CTLE's common-mode tap through switches as large as the series switches. Training sets
+the refdac of the threshold being trimmed to its zero-difference code 64, the refdacs below it to
+code 0 and those above it to code 127. A centring loop in each refdac holds its string's midpoint
+on the same tap, so both pairs of a slicer see the same common mode in calibration and in use.
+
+Overrides and test modes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The host can write every trim, threshold, dly, skew and slip while training is idle. With bypass
+set the lanes carry uncoded PRBS7, and with prbs clear they send zeros. The RTL has no loopback
+mode. The transistor lane joins the transmitter of one slice to the receiver of another across
+the channel.
+
+Results
+-------
+
+Figures are from the CI run unless a row names another run. A short transistor run proves no low
+error rate, so the lane gives the number of bits simulated beside its errors, and an error rate
+from the model is an estimate with the noise and jitter it assumes (2 ps rms of random jitter and
+0.67 to 0.86 mV rms of noise, as printed by the ``model`` bench).
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 9 9 9 9 13 16 10
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - Limit
+     - Source (bench)
+     - Status
+   * - PRBS7 errors after the decoder, long channel
+     - 0 of 153 bits
+     - 0 of 153
+     - 0 of 153
+     - 0 of 153
+     - 0 errors in at least 128 bits
+     - schematic, extracted slicer (``lane``)
+     - met
+   * - smallest sampled margin, model against transistors (model_error_pct)
+     - 1.25 %
+     - 0.73 %
+     - 6.48 %
+     - 2.60 %
+     - at most 20 %
+     - model, schematic, extracted slicer (``lane``)
+     - met
+   * - energy per data bit, lane with its strobe path
+     - 11.68 pJ
+     - 8.92 pJ
+     - 15.37 pJ
+     - 9.00 pJ
+     - at most 32 pJ at tt
+     - schematic, extracted slicer (``lane``)
+     - met
+   * - residual offset after trim, worst of six slicers in 8 samples
+     - 7.06 mV
+     - 5.10 mV
+     - 12.27 mV
+     - 9.03 mV
+     - at most 8 mV
+     - extracted slicer (``slicer_cal``)
+     - not met at fast and slow_cold
+   * - slicer beyond the trim range reported as failed
+     - 8 of 8 samples
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - reported
+     - extracted slicer (``slicer_cal``)
+     - met
+   * - trim range, smaller side
+     - 81.5 mV
+     - 68.1 mV
+     - 93.8 mV
+     - 54.0 mV
+     - at least 45 mV
+     - extracted slicer (``slicer_trim``)
+     - met
+   * - level ratio at the near-end pad after level trim
+     - 0.947
+     - 0.935
+     - 0.939
+     - 0.949
+     - at least 0.92
+     - schematic (``driver_levels``)
+     - met
+   * - full scale at the near-end pad
+     - 329.6 mV
+     - 278.8 mV
+     - 383.9 mV
+     - 297.4 mV
+     - at most 400 mV
+     - schematic (``driver_levels``)
+     - met
+   * - CTLE boost at 600 MHz, code 7
+     - 8.15 dB
+     - 8.22 dB
+     - 8.09 dB
+     - 7.59 dB
+     - at least 6 dB
+     - schematic (``ctle_ac``)
+     - met
+   * - CTLE boost at 600 MHz, code 0
+     - 0.43 dB
+     - 0.62 dB
+     - 0.30 dB
+     - 0.38 dB
+     - at most 1 dB
+     - schematic (``ctle_ac``)
+     - met
+   * - smallest eye at the slicer input, long channel, byte
+     - 49.2 mV
+     - 37.3 mV
+     - 52.2 mV
+     - 58.9 mV
+     - at least 30 mV at slow
+     - model (``model``)
+     - met
+   * - eye width, long channel
+     - 0.50 UI
+     - 0.42 UI
+     - 0.51 UI
+     - 0.43 UI
+     - at least 0.3 UI
+     - model (``model``)
+     - met
+   * - eye width, short channel
+     - 0.73 UI
+     - 0.68 UI
+     - 0.72 UI
+     - 0.69 UI
+     - at least 0.3 UI
+     - model (``model``)
+     - met
+   * - middle eye, eTI-MTA over uncoded PRBS7, long channel (stretch)
+     - 12.8 %
+     - 15.3 %
+     - 13.3 %
+     - 11.5 %
+     - at least 10 %
+     - model (``model``)
+     - met
+   * - logic bench failures, encoder groups, calibration failure reported, unknowns after reset
+     - 0 of 102 checks, 1024, 1, 0
+     -
+     -
+     -
+     - 0, 1024, 1, 0
+     - RTL (``logic``)
+     - met
+   * - detailed-route violations of the stock OpenROAD flow
+     - 0
+     -
+     -
+     -
+     - 0
+     - RTL through ``make flow`` on the RTL of 3694947, unchanged since
+     - not in sign-off
+   * - setup and hold slack with 5 % derate, slow Liberty corner
+     - -0.276 ns, +0.125 ns
+     -
+     -
+     -
+     - at least 0
+     - as above
+     - setup not met
+   * - setup and hold slack with 5 % derate, fast Liberty corner
+     - +0.759 ns, +0.073 ns
+     -
+     -
+     -
+     - at least 0
+     - as above
+     - not in sign-off
+
+The energy limit applies at tt, and the other corners are given for information. The flow is not
+yet a bench of the sign-off configuration, so its rows were not measured by the CI run. Its
+figures come from one run of ``make flow`` beside an earlier CI run.
+
+Budget rows of the project
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 12 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - Limit
+     - Source (bench)
+   * - refdac kickback within 100 ps of a sampling edge
+     - 0.020 mV
+     - 0.021 mV
+     - 0.020 mV
+     - 0.021 mV
+     - at most 2 mV
+     - schematic, extracted slicer (``refdac_kick``)
+   * - refdac settling after a full-scale step
+     - 97.1 ns
+     - 106.5 ns
+     - 90.7 ns
+     - 93.7 ns
+     - at most 1000 ns
+     - schematic, extracted slicer (``refdac_kick``)
+   * - refdac largest step
+     - 3.10 mV
+     - 3.55 mV
+     - 3.39 mV
+     - 3.38 mV
+     - at most 4 mV
+     - schematic (``refdac_dc``)
+   * - ck_even to ck_odd spacing against one UI after the skew step, worst of 8 samples
+     - 1.92 ps
+     - 3.79 ps
+     - 1.74 ps
+     - 3.83 ps
+     - at most 5 ps
+     - schematic (``strobe``)
+   * - serialiser retiming margin, bit errors in 44 bits
+     - 366 ps, 0
+     - 302 ps, 0
+     - 414 ps, 0
+     - 302 ps, 0
+     - at least 100 ps, 0
+     - schematic (``ser4_timing``)
+
+The long-channel lane
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``lane`` bench trains the byte logic on the link model's long-channel front end of its
+corner, then runs the transistor lane on the codes found: PRBS7 through the RTL encoder, the
+transmitter, the long channel and the receiver with its strobe path, then the RTL deserialiser
+with the trained slip, the decoder and the checker. The lane runs without mismatch, so every
+slicer carries the nominal slicer's trim. The boost code is the board's (3), and lvl_trim and
+lvl_top come from the level search at 1.2 V and 25 C of the corner's process, held at the
+corner's supply and temperature. The flag lane rides in logic with the trained slip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Lane, long channel (CI run)
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - bits checked after the decoder, errors
+     - 153, 0
+     - 153, 0
+     - 153, 0
+     - 153, 0
+   * - symbols compared before decoding, errors, bubbles
+     - 80, 0, 0
+     - 80, 0, 0
+     - 80, 0, 0
+     - 80, 0, 0
+   * - smallest sampled margin, transistors and model
+     - 29.90, 30.27 mV
+     - 23.78, 23.61 mV
+     - 34.89, 37.15 mV
+     - 34.71, 33.81 mV
+   * - vref low, middle, high
+     - 40, 66, 92
+     - 37, 60, 85
+     - 45, 70, 95
+     - 32, 63, 95
+   * - trim of every slicer (signed)
+     - -1 (even low), 0 (others)
+     - -1
+     - 0
+     - -1
+   * - dly, skew, slip, word phase
+     - 64, 16, 10, 1
+     - 84, 16, 8, 0
+     - 66, 16, 1, 5
+     - 0, 16, 8, 0
+   * - boost (model's own best), lvl_trim, lvl_top
+     - 3 (3), 10, 3
+     - 3 (3), 15, 4
+     - 3 (4), 4, 3
+     - 3 (3), 15, 4
+   * - power: data driver, receiver, strobe driver, strobe receiver and delay line (mW)
+     - 10.35, 2.41, 10.47, 1.52
+     - 7.47, 2.28, 7.69, 1.46
+     - 14.30, 2.67, 13.82, 1.75
+     - 8.20, 1.56, 8.43, 0.92
+   * - estimated error rate of the model, log10, worst-case pattern
+     - -125
+     - -54
+     - -164
+     - -248
+
+Energy per data bit is (1.25 x (data driver + receiver + bias) + strobe path) / 2.4 Gb/s, with the
+flag lanes' share charged to the data lane. The bias draws 0.04 to 0.08 mW.
+
+The short-channel lane
+~~~~~~~~~~~~~~~~~~~~~~
+
+The short channel runs at tt as ``make lane-short``, with the strobe path also through the short
+channel and the board's boost code 1. It ran once on e501a30 (make lane-short at tt on commit
+e501a30), with the extracted slicer in all six positions for the first time. Training on the
+model finished cleanly, but the transistor lane failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Lane, short channel, tt (make lane-short on e501a30)
+     - Figure
+   * - bits checked after the decoder, errors
+     - 153, 65 (not met)
+   * - symbols compared before decoding, errors, bubbles
+     - 80, 28, 0
+   * - smallest sampled margin at the clock edges, transistors and model
+     - 35.97, 37.44 mV
+   * - model_error_pct
+     - 4.07 %
+   * - vref low, middle, high
+     - 39, 66, 92
+   * - trim of every slicer
+     - 0
+   * - dly, skew, slip, word phase
+     - 34, 16, 7, 2
+   * - boost (model's own best), lvl_trim, lvl_top
+     - 1 (1), 10, 3
+   * - energy per data bit
+     - 11.62 pJ
+   * - smallest eye and width, short channel, model
+     - 61.3 mV, 0.73 UI
+
+The frame was right (frame offset 0) and no bubble occurred, and the slicer input was on the right
+side of every threshold at the clock edges themselves. The trained delay puts those edges at the
+late end of the short channel's eye, however. On the transistor waveform the checked symbols'
+eye stays open from 600 ps before the edges to only about 50 ps after them, where the long
+channel's stays open from about 150 ps before to 400 ps after at tt and slow. In the model the
+short eye is tallest near its late end, and the joint search keeps the middle of the delays within
+one refdac code of the tallest, which lies there (see the margin scan below). Read against the
+input waveform, the decisions agree best with the slicer input about 100 ps after the clock edge,
+and then for only 93 % of the decisions, so the drawn slicer, whose clock-to-q is slower than the
+schematic's, appears to resolve on the following transition. The same target passed with the
+schematic slicer before the slicer was drawn (0 errors in 153 bits, dly 30). No further run was
+made to confirm the cause.
+
+Offsets before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``slicer_cal`` bench runs the six slicers with the CTLE and refdacs attached through the RTL's
+calibration search at 8 mismatch samples of each corner, and finds each slicer's offset at its
+own working threshold. The table gives the largest and the rms offset over the 48 slicers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Extracted slicer, 48 slicers
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - Run
+   * - before trim, largest / rms
+     - 20.1 / 8.8 mV
+     - not recorded
+     - not recorded
+     - not recorded
+     - clean-clone CI run of 8d2a0e0
+   * - after trim, largest / rms
+     - 7.06 / 2.96 mV
+     - 5.10 / 2.25 mV
+     - 12.27 / 4.64 mV
+     - 9.03 / 3.07 mV
+     - CI run
+   * - slicers above 8 mV after trim
+     - 0
+     - 0
+     - 5
+     - 2
+     - CI run
+
+The offsets before trim gate nothing, so sign-off no longer searches them. The CI run of 8d2a0e0
+searched them at tt alone, on the same slicer layout, calibration bench and mismatch seeds as
+today, and its offsets after trim equal those of the CI run slicer for slicer. Since then
+``make slicer-cal``, which searches them at every corner, has not been run, so no offsets before
+trim are recorded at slow, fast or slow_cold. The misses after trim sit on the outer thresholds,
+where calibration at the zero threshold cannot see a gain difference between a slicer's signal
+and reference pairs (design notes, Residual offset after trim).
+
+The logic bench, which trains the byte on front ends with a drawn offset for every slicer, gives
+the trims its calibration picks for all 60 slicers. Those codes are not repeated here, because they
+belong to the model's fixed-seed offsets and not to a die.
+
+Open items
+~~~~~~~~~~
+
+Besides the rows marked not met above, these parts stand open in ``signoff/pending``:
+
+- The slicer's clock-to-q at 5 mV is 542 ps at tt and 948 ps at slow_cold on the extracted
+  slicer (bench ``slicer_timing``), against half a UI. It still resolves within the 833 ps
+  evaluation phase, as the lane shows.
+- At ff, 1.26 V, -40 C with wcs passives the full scale is 408.6 mV with lvl_trim at its lowest
+  code (``make crossed``, schematic), against 400 mV.
+- The byte logic maps to 22,647 standard cells, about twice the size aimed at, which keeps the
+  flow out of sign-off.
+- The model bench takes 230 to 264 CPU seconds a corner in the CI run, against 3 minutes.
+- The skew code's switched-off load units charge for tens of nanoseconds after a step, which
+  may add an error of about 1 ps to the strobe spacing.
+- The extracted slicer's offsets before trim are smaller than the schematic's (8.8 against
+  15.1 mV rms at tt), and whether the kit's mismatch scales alike for one device of two fingers
+  and two devices of one is not checked.
+
+Plots
+~~~~~
+
+Each plot is generated by a script beside it in ``doc/plots``, which reads a lane run's folder
+(``spec/lane/CORNER`` of a sign-off run) and names that run in its title.
+
+.. figure:: plots/eyes_long_tt.png
+
+   Slicer input (outp - outn) on the long channel at tt, folded on every ck_even and ck_odd edge
+   from the receiver's release to the end of the lane run, with the three thresholds dashed. Left,
+   the link model's pulse superposed for the symbols the lane sent, at the lane's own sampling
+   edges. Right, the transistor lane (schematic, extracted slicer). CI run, by
+   ``doc/plots/eyes.py``.
+
+.. figure:: plots/eyes_long_slow.png
+
+   The same at the slow corner, which holds the smallest eye.
+
+.. figure:: plots/eyes_short_tt.png
+
+   The same on the short channel at tt (make lane-short on e501a30), where the lane failed. The
+   eye closes about 50 ps after the sampling edges.
+
+.. figure:: plots/margin_scan_long_slow.png
+
+   Link model, long channel, slow corner (CI run). Above, the smallest eye of the byte (flag lanes,
+   uncoded) and of a coded data lane, and the per-side margin to the trained thresholds, against
+   the sampling phase. Below, the estimated error rate at those thresholds with the model's
+   budget: Gaussian noise of about 0.85 mV rms, 2 ps rms of Gaussian jitter, the static offset and
+   threshold steps and the static timing error. The estimate assumes what the budget assumes and
+   is no measurement. By ``doc/plots/margin_scan.py``.
+
+.. figure:: plots/margin_scan_short_tt.png
+
+   The same for the short channel at tt (make lane-short on e501a30). The eye is tallest near its
+   late end, so the trained phase lies about 100 ps before the eye closes.
+
+.. figure:: plots/training_long_tt.png
+
+   Training of the byte logic (RTL in Verilator) on the long-channel front end that the tt lane
+   trained on, with the same seed and reset release, against core cycles: the step, the trims of
+   lane 0's even slicers during calibration, lane 0's thresholds and the delay, skew and slip
+   codes. The numbers are the cycles of each step, framing with its wait for the confirm bit. The
+   script checks that the codes equal the lane's and the first three step counts equal the
+   bench's own. CI run, by ``doc/plots/training_trace.py`` with a monitor bound into train_seq
+   (``doc/plots/training_monitor.sv``).
+
+.. figure:: plots/channel_loss.png
+
+   Loss of the two board channels (``make channels``).
+
+.. figure:: plots/slicer_layout.png
+
+   The drawn slicer with its trim DAC, 14.0 x 29.4 um, from ``layout/slicer.tcl`` by
+   ``doc/plots/slicer_layout.py``.
