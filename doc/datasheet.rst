@@ -384,8 +384,9 @@ order, each under a time-out in core cycles:
    * - 2 search
      - A coarse pass over every eighth delay code centres the start thresholds, then a fine pass
        finds each threshold's passing window at every second delay code. Windows narrower than
-       6 codes do not count. The delay with the largest smallest window is kept (ties to the
-       middle of the longest run), and each threshold is set to the middle of its window.
+       6 codes do not count. Delays whose smallest window lies within one refdac code of the
+       largest count as tied, the middle of the longest tied run is kept, and each threshold is
+       set to the middle of its window.
      - 2^18
    * - 3 skew
      - Steps skew until the odd slicers' best delay matches the even slicers' within one step.

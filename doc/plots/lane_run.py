@@ -1,6 +1,9 @@
 import re
 import sys
+from io import BytesIO
 from pathlib import Path
+
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
@@ -61,10 +64,6 @@ def frontend(folder):
 
 def save(figure, path):
     """PNG with a 64-colour palette, which keeps a plot of many traces small."""
-    from io import BytesIO
-
-    from PIL import Image
-
     buffer = BytesIO()
     figure.savefig(buffer, format="png")
     buffer.seek(0)
