@@ -771,44 +771,41 @@ Offsets before and after trim
 
 The ``slicer_cal`` bench runs the six slicers with the CTLE and refdacs attached through the RTL's
 calibration search at 8 mismatch samples of each corner, and finds each slicer's offset at its
-own working threshold. The table gives the largest and the rms offset over the 48 slicers.
+own working threshold. The offsets before trim gate nothing, so sign-off leaves them out, and
+``make slicer-cal`` searches them as well. We ran its command once on e501a30 with 3 workers
+(``SLICER_CAL_UNTRIMMED=1 signoff sim signoff/maeslice.toml slicer_cal``, every corner, 8
+samples, called the slicer-cal run below). Its offsets after trim equal the CI run's slicer for
+slicer. The table gives the largest and the rms of the 48 offsets that each run printed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 30 15 15 15 15
 
-   * - Extracted slicer, 48 slicers
+   * - Extracted slicer, 48 slicers (slicer-cal run)
      - tt
      - slow
      - fast
      - slow_cold
-     - Run
    * - before trim, largest / rms
      - 20.1 / 8.8 mV
-     - not recorded
-     - not recorded
-     - not recorded
-     - clean-clone CI run of 8d2a0e0
+     - 19.2 / 7.5 mV
+     - 24.7 / 10.9 mV
+     - 21.4 / 8.4 mV
    * - after trim, largest / rms
      - 7.06 / 2.96 mV
      - 5.10 / 2.25 mV
      - 12.27 / 4.64 mV
      - 9.03 / 3.07 mV
-     - CI run
-   * - slicers above 8 mV after trim
-     - 0
-     - 0
-     - 5
-     - 2
-     - CI run
+   * - slicers above 8 mV, before and after trim
+     - 17, 0
+     - 14, 0
+     - 24, 5
+     - 17, 2
 
-The offsets before trim gate nothing, so sign-off no longer searches them. The CI run of 8d2a0e0
-searched them at tt alone, on the same slicer layout, calibration bench and mismatch seeds as
-today, and its offsets after trim equal those of the CI run slicer for slicer. Since then
-``make slicer-cal``, which searches them at every corner, has not been run, so no offsets before
-trim are recorded at slow, fast or slow_cold. The misses after trim sit on the outer thresholds,
-where calibration at the zero threshold cannot see a gain difference between a slicer's signal
-and reference pairs (design notes, Residual offset after trim).
+The offsets before trim at tt also equal those of the clean-clone CI run of 8d2a0e0, which
+searched them at tt alone on the same slicer layout and bench. The misses after trim sit on the
+outer thresholds, where calibration at the zero threshold cannot see a gain difference between a
+slicer's signal and reference pairs (design notes, Residual offset after trim).
 
 The logic bench, which trains the byte on front ends with a drawn offset for every slicer, gives
 the trims its calibration picks for all 60 slicers. Those codes are not repeated here, because they
