@@ -814,11 +814,13 @@ belong to the model's fixed-seed offsets and not to a die.
 Open items
 ~~~~~~~~~~
 
-Besides the rows marked not met above, these parts stand open in ``signoff/pending``:
+Besides the rows marked not met above, these parts stand open. All but the first are listed in
+``signoff/pending``.
 
+- ``make lane-short`` fails at tt with the extracted slicer (65 errors in 153 bits, above).
 - The slicer's clock-to-q at 5 mV is 542 ps at tt and 948 ps at slow_cold on the extracted
-  slicer (bench ``slicer_timing``), against half a UI. It still resolves within the 833 ps
-  evaluation phase, as the lane shows.
+  slicer (bench ``slicer_timing``), against half a UI. The long-channel lane passes with it at
+  every corner, and the short-channel lane's failure may come from it.
 - At ff, 1.26 V, -40 C with wcs passives the full scale is 408.6 mV with lvl_trim at its lowest
   code (``make crossed``, schematic), against 400 mV.
 - The byte logic maps to 22,647 standard cells, about twice the size aimed at, which keeps the
