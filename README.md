@@ -215,6 +215,7 @@ and `make slicer-cal` searches them as well.
 |---|---|---|---|---|
 | worst offset after trim (limit 8 mV) | 7.06 mV | 5.10 mV | 12.27 mV | 9.03 mV |
 | slicer beyond the trim range flagged | 8 of 8 samples | 8 of 8 | 8 of 8 | 8 of 8 |
+| offset before trim, 48 slicers, largest / rms (`make slicer-cal` on e501a30) | 20.1 / 8.8 mV | 19.2 / 7.5 mV | 24.7 / 10.9 mV | 21.4 / 8.4 mV |
 
 At fast and slow_cold some samples miss, and the row stays open. The misses sit on the outer
 thresholds (the high refdac's slicers at fast), where calibration at the zero threshold cannot
@@ -263,10 +264,13 @@ The logic reports the word phase its deserialiser ended with (register WORD_PHAS
 framing succeeds), and the lane starts its word clock on the strobe that it names.
 
 The short channel runs at tt as `make lane-short`, with the strobe path measured through the short
-channel: 153 bits with 0 errors, transistor and model margins 36.19 and 35.69 mV (model_error_pct
-1.39 %), boost code 1, vref 39, 66, 92, dly 30, skew 16, slip 13 and 11.97 pJ/bit (schematic,
-`make lane-short` on the 5-bit skew trim and the model's refdac on the CTLE's tap, before the
-slicer was drawn; not run again on the extracted slicer).
+channel. On the drawn slicer (`make lane-short` on e501a30) training on the model's short-channel
+front end finished cleanly with boost code 1, vref 39, 66, 92, dly 34, skew 16 and slip 7, but the
+transistor lane gave 65 errors in 153 bits (28 of 80 symbols wrong), although the slicer input
+lay on the right side of every threshold by at least 35.97 mV at the ck_even edges (model 37.44
+mV). Those edges sit at the late end of the short channel's eye, and the schematic slicer passed
+the same target with 0 errors at dly 30, so the drawn slicer's slower decision is the first
+suspect. It stands open in `signoff/pending` (lane_short), and the datasheet gives the run.
 
 ## Tools
 
