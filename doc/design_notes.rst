@@ -349,6 +349,17 @@ Short-channel lane framed wrongly
    strobe path is now measured through the channel the lane runs, and the model bench keeps the long
    one, whose budget uses only the delay steps.
 
+Short-channel lane on the drawn slicer
+   ``make lane-short`` at tt on e501a30 trained cleanly on the model's short-channel front end
+   (boost 1, vref 39, 66, 92, dly 34, slip 7), but the transistor lane gave 65 errors in 153 bits.
+   The deserialiser's words match the decisions it was given, and the slicer input lies on the
+   right side of every threshold by at least 35.97 mV at the ck_even edges, so the decisions
+   themselves are wrong. The trained edges sit at the late end of the short channel's eye, which
+   closes about 50 ps after them on the waveform, and the decisions agree best with the input
+   about 100 ps after the edges. The schematic slicer passed the same target with 0 errors at
+   dly 30. The drawn slicer's slower decision (clock-to-q at 5 mV 542 ps at tt) is the first
+   suspect, read from the waveform only. Not mended yet (lane_short in ``signoff/pending``).
+
 Fault slicer inside the trim range
    The calibration-failure case planted +80 mV on one slicer. With the front end from block
    simulations the trim reaches 83 mV at tt, so training trimmed it and the case failed. The
@@ -403,6 +414,27 @@ Logic twice the size aimed at
    twice the 10,000 aimed at. What is left to try: one checker that visits the lanes in turn,
    which checks a tenth of the words, and scanning one lane at a time, which makes the search ten
    times longer.
+
+Logic size, second round
+   A second round on the byte logic kept every function and brought it from 22,647 to 21,444
+   mapped cells (4,224 flops), with the flow at 33,807 cells, 22.0 minutes on 2 cores, 0 routing
+   violations and -0.052 ns of setup slack at slow (+0.142 ns hold, fast +0.830 and +0.055 ns).
+   The training cycles and the logic bench's 102 checks stayed as they were. The change waits on the
+   branch logic-size until the lane has run on it at every corner. What was learned:
+
+   - One PRBS7 checker that takes one lane a word saved about 1,350 cells, the only large saving.
+     The word memory, its enables and read mux take about 4,400 cells, training about 9,700 and
+     the registers about 3,300. The kit has no enable flop, so every enable flop maps to two or
+     three cells.
+   - Writing each pair straight into its slot of the word memory drops the building register,
+     but a slot's first column is rewritten about 3 core cycles after its word ends while reads
+     come up to 2.5 cycles (3.5 on a double step) after it, and the 8 ns strobe wander test of
+     the lane deserialiser failed. The building register stays.
+   - A registered copy of the slot enables and of the strobe side's reset in each lane mends the
+     recovery miss and most of the setup miss. Yosys merges identical register copies back into
+     one flop unless each carries ``(* keep *)``.
+   - The remaining slow-corner path runs from ``pair`` through the symbol conversion into about
+     12 flops of a lane. Registering the converted symbols is the next step.
 
 Deserialiser write at 600 MHz
    The stock OpenROAD flow (``make flow``) routes the byte logic clean, but at the slow Liberty

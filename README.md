@@ -6,6 +6,10 @@ single-ended PAM4 at 1.2 GBd (2.4 Gb/s) with eTI-MTA coding on groups of four sy
 of loss at 600 MHz), set by registers and training. Supply is 1.2 V +-5 % and temperature runs
 from -40 to 105 C.
 
+The datasheet (`doc/datasheet.rst`) gives the ports, registers, modes and results with the run
+behind each figure, and its plots are made by the scripts in `doc/plots/` from lane run folders
+and the model.
+
 ## Block diagram
 
 ```
