@@ -507,6 +507,25 @@ CI past 30 minutes
    - A second run with two other jobs on the machine (an OpenROAD flow and Verilator builds)
      took 38.1 minutes, every run slower by a quarter to a half, which again shows how much the
      figure depends on the machine being idle.
+   - The official CI of 3b26e11 took 32.1 minutes, a clean-clone run of it here 29.6 (24.7 of
+     benches, 4.8 of faults). A sampler of every process's CPU time by run folder gave 13,240 CPU
+     seconds: lanes 3,795, the calibration runs about 2,300 (their Python process drives ngspice's
+     library), strobe 1,820, model 919 and the circuit fault 885, and the Verilator logic bench
+     1,035 in the unit tests and the spec's run and 872 in the two logic faults. The unit tests
+     ran the logic bench's whole model part again (402 s on two workers), the same cases that the
+     sign-off's logic bench runs, and the two logic faults ended the run on two workers each.
+   - Measures: the unit tests run the encoder and reset parts of the logic bench and test the
+     model part's printing on judged lines; the logic bench runs on four workers with the runs
+     that train several times first (123 s alone for 3.8 minutes); Verilator compiles its fast path at
+     -O2 for -Os (a typical case 22 s for 30 s, same output); the front-end model interpolates the
+     pulse once per sampling fraction for all ten lanes (19 s for 23 s, same decisions). The
+     Verilator CPU time of a run fell from about 1,900 to 1,020 s, and the faults from 4.8 to 4.1
+     minutes.
+   - The clean-clone run of fa1aac1 took 34.4 minutes all the same (29.7 of benches), because the
+     same ngspice runs took 28 % more CPU time than in the 29.6-minute run (lanes 4,884 s for
+     3,795, strobe 2,559 for 1,821) and the kernel's own threads took about 4,600 s for 1,400. The
+     machine's speed moves the figure by more than the measures take off, so the tree still has
+     no CI time under 30 minutes on record.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -303,13 +303,14 @@ It draws the slicer (`make layout`), then runs the unit tests and the drawn slic
 prints their output once the slice's sign-off has ended. The target fails if any of the three
 fails.
 
-A clean-clone CI run of 8d2a0e0 on an idle machine took 27.7 minutes on 8 cores: 24.9 minutes of
-the slice's benches and 2.4 of its faults, with the unit tests and the drawn slicer's sign-off
-beside them. The clean-clone runs of 789f926 and 3694947 took 38.1 and 42.1 minutes with an
-OpenROAD flow and other runs on the same machine, and the byte logic's longer training and the
-lane's three extra words have added to the work since, so the current tree has not been timed on
-an idle machine. CI aims at 30 minutes, and the design notes (Benches and tools, CI past 30
-minutes) record where the time goes.
+The official CI of 3b26e11 took 32.1 minutes and a clean-clone run of the same tree here 29.6
+minutes on 8 cores, against the 30 minutes aimed at. Since then the unit tests no longer rerun the
+logic bench's model cases, the logic bench runs on four workers with its longest runs first, and
+the Verilator logic bench is compiled at -O2 with a front-end model that interpolates the pulse
+once per sampling fraction. A clean-clone run of fa1aac1 took 34.4 minutes, but its ngspice runs
+took 28 % more CPU time than the same runs in the 29.6-minute run, so the machine was slower and
+the current tree has no time within 30 minutes yet (open in `signoff/pending`). The design notes
+(Benches and tools, CI past 30 minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
 
