@@ -521,7 +521,7 @@ CI past 30 minutes
      pulse once per sampling fraction for all ten lanes (19 s for 23 s, same decisions). The
      Verilator CPU time of a run fell from about 1,900 to 1,020 s, and the faults from 4.8 to 4.1
      minutes.
-   - The clean-clone run of fa1aac1 took 34.4 minutes all the same (29.7 of benches), because the
+   - The clean-clone run of a4ed07c took 34.4 minutes all the same (29.7 of benches), because the
      same ngspice runs took 28 % more CPU time than in the 29.6-minute run (lanes 4,884 s for
      3,795, strobe 2,559 for 1,821) and the kernel's own threads took about 4,600 s for 1,400. The
      machine's speed moves the figure by more than the measures take off, so the tree still has

@@ -307,7 +307,7 @@ The official CI of 3b26e11 took 32.1 minutes and a clean-clone run of the same t
 minutes on 8 cores, against the 30 minutes aimed at. Since then the unit tests no longer rerun the
 logic bench's model cases, the logic bench runs on four workers with its longest runs first, and
 the Verilator logic bench is compiled at -O2 with a front-end model that interpolates the pulse
-once per sampling fraction. A clean-clone run of fa1aac1 took 34.4 minutes, but its ngspice runs
+once per sampling fraction. A clean-clone run of a4ed07c took 34.4 minutes, but its ngspice runs
 took 28 % more CPU time than the same runs in the 29.6-minute run, so the machine was slower and
 the current tree has no time within 30 minutes yet (open in `signoff/pending`). The design notes
 (Benches and tools, CI past 30 minutes) record where the time goes.
