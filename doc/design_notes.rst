@@ -525,7 +525,8 @@ CI past 30 minutes
      same ngspice runs took 28 % more CPU time than in the 29.6-minute run (lanes 4,884 s for
      3,795, strobe 2,559 for 1,821) and the kernel's own threads took about 4,600 s for 1,400. The
      machine's speed moves the figure by more than the measures take off, so the tree still has
-     no CI time under 30 minutes on record.
+     no CI time under 30 minutes on record. A second run (f8e5cf0, documents changed only) took
+     32.9 minutes, with the lanes' ngspice runs again at 4,676 CPU seconds.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

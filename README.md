@@ -309,7 +309,8 @@ logic bench's model cases, the logic bench runs on four workers with its longest
 the Verilator logic bench is compiled at -O2 with a front-end model that interpolates the pulse
 once per sampling fraction. A clean-clone run of a4ed07c took 34.4 minutes, but its ngspice runs
 took 28 % more CPU time than the same runs in the 29.6-minute run, so the machine was slower and
-the current tree has no time within 30 minutes yet (open in `signoff/pending`). The design notes
+the current tree has no time within 30 minutes yet (open in `signoff/pending`). A second run,
+of f8e5cf0, took 32.9 minutes at the same slower pace. The design notes
 (Benches and tools, CI past 30 minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
