@@ -310,15 +310,19 @@ def test_judge_counts_each_wrong_result(case, name, value):
     assert len(checks.failed) >= 1
 
 
-def test_model_bench_prints_its_figures_from_the_runs(monkeypatch, capsys, tmp_path):
-    """The printing of the model part, with each run's lines taken from a judged clean set."""
-    found = clean_found()
+def printed_by_model_bench(found, monkeypatch, capsys, tmp_path):
+    """What the model part prints when each run returns the lines of its case in `found`."""
     names = {tuple(plusargs): name for name, _, plusargs in logic.cases()}
     assert len(names) == len(logic.cases())
     monkeypatch.setattr(logic, "built_logic", lambda: tmp_path / "logic_tb")
     monkeypatch.setattr(logic, "run_case", lambda binary, corner, plusargs: found[names[tuple(plusargs)]])
     logic.model_bench(tmp_path)
-    printed = capsys.readouterr().out
+    return capsys.readouterr().out
+
+
+def test_model_bench_prints_its_figures_from_the_runs(monkeypatch, capsys, tmp_path):
+    """The printing of the model part, with each run's lines taken from a judged clean set."""
+    printed = printed_by_model_bench(clean_found(), monkeypatch, capsys, tmp_path)
     assert "failures = 0" in printed
     assert "cal_fail_reported = 1" in printed
     assert "codes tt: dly 44 skew 9 slip 11 vref " + " ".join(["44 64 84"] * 10) in printed
@@ -328,11 +332,7 @@ def test_model_bench_prints_its_figures_from_the_runs(monkeypatch, capsys, tmp_p
 def test_model_bench_prints_each_failed_check(monkeypatch, capsys, tmp_path):
     found = clean_found()
     found["closed_eye"]["no_eye"] = [0]
-    names = {tuple(plusargs): name for name, _, plusargs in logic.cases()}
-    monkeypatch.setattr(logic, "built_logic", lambda: tmp_path / "logic_tb")
-    monkeypatch.setattr(logic, "run_case", lambda binary, corner, plusargs: found[names[tuple(plusargs)]])
-    logic.model_bench(tmp_path)
-    printed = capsys.readouterr().out
+    printed = printed_by_model_bench(found, monkeypatch, capsys, tmp_path)
     assert "failed check: closed_eye: no_eye names the closed lane alone" in printed
     assert "failures = 0" not in printed
 

@@ -55,10 +55,15 @@ def test_model_trace_takes_the_symbol_sent():
 
 # MARGIN SCAN
 
-def test_scan_of_a_pulse_without_intersymbol_interference():
-    per_ui = 8
+def triangle_pulse(per_ui=8):
+    """A 100 mV triangle peaking at sample 16, two UI wide at its base, with no other cursor."""
     pulse = np.zeros(60 * per_ui)
     pulse[8:25] = 0.1 * (1 - np.abs(np.arange(8, 25) - 16) / 8)
+    return per_ui, pulse
+
+
+def test_scan_of_a_pulse_without_intersymbol_interference():
+    per_ui, pulse = triangle_pulse()
     result = margin_scan.scan(frontend_values(pulse, per_ui), jitter_rms=1e-15)
     row = result["row"]
     assert result["byte"][row] == pytest.approx(0.1, abs=1e-5)
@@ -72,9 +77,7 @@ def test_scan_of_a_pulse_without_intersymbol_interference():
 
 
 def test_scan_at_a_given_phase():
-    per_ui = 8
-    pulse = np.zeros(60 * per_ui)
-    pulse[8:25] = 0.1 * (1 - np.abs(np.arange(8, 25) - 16) / 8)
+    per_ui, pulse = triangle_pulse()
     result = margin_scan.scan(frontend_values(pulse, per_ui), phase=17 * UI / per_ui, jitter_rms=1e-15)
 
     # one sample past the peak the main cursor is 7/8 and a neighbour 1/8 of the peak
@@ -82,9 +85,7 @@ def test_scan_at_a_given_phase():
 
 
 def test_scan_rate_falls_away_from_the_peak():
-    per_ui = 8
-    pulse = np.zeros(60 * per_ui)
-    pulse[8:25] = 0.1 * (1 - np.abs(np.arange(8, 25) - 16) / 8)
+    per_ui, pulse = triangle_pulse()
     result = margin_scan.scan(frontend_values(pulse, per_ui), jitter_rms=1e-15)
     row = result["row"]
     assert result["log10_rate"][row] < result["log10_rate"][row - 1]
