@@ -57,7 +57,7 @@ lane-short: deps layout logic
 
 # Calibration with the untrimmed offsets, which sign-off leaves out
 slicer-cal: deps layout
-	SLICER_CAL_UNTRIMMED=1 signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) \
+	SLICER_CAL_DATASHEET=1 signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) \
 		--out build/slicer_cal
 
 # Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.

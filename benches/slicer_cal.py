@@ -51,9 +51,9 @@ SEARCH_SPAN = 0.048
 # Untrimmed slicers reach about 47 mV at the fast corner, so their search spans twice as far
 # with one more round for the same resolution.
 BEFORE_SPAN = 0.096
-# The untrimmed offsets are for the datasheet and gate nothing, and they take half of a run, so
-# sign-off leaves them out and `make slicer-cal` asks for them.
-UNTRIMMED = "SLICER_CAL_UNTRIMMED"
+# The untrimmed offsets and the refdac settling run are for the datasheet and gate nothing, and
+# they take about half of a run, so sign-off leaves them out and `make slicer-cal` asks for them.
+DATASHEET = "SLICER_CAL_DATASHEET"
 SEARCH_RUNS = 6
 CORRECTION = 0.008  # largest shift of an aim from the level read in the round before
 # Search one threshold at a time, each from its own operating point. A pad that visits all three
@@ -436,8 +436,10 @@ def main():
     print(f"refdac_centre_mv = {table['centre'][0] * 1e3:.1f}")
 
     # STEP 1: REFERENCES TO CODE 64 AND BACK
-    settle = settling(corner, folder, codes, lsb)
-    print(f"refdac_settle_ns = {settle * 1e9:.1f}")
+    extras = os.environ.get(DATASHEET) == "1"
+    if extras:
+        settle = settling(corner, folder, codes, lsb)
+        print(f"refdac_settle_ns = {settle * 1e9:.1f}")
 
     # STEP 2: CALIBRATION
     evaluate = Evaluator(rx)
@@ -448,7 +450,7 @@ def main():
     if evaluate.first_edge is None:
         raise MeasurementError("the calibration steps gave no ck_even edge")
     search = OffsetSearch(rx, table, codes, targets, evaluate.first_edge)
-    before, after = search.run(positions[:6], before=os.environ.get(UNTRIMMED) == "1")
+    before, after = search.run(positions[:6], before=extras)
 
     for index, (name, position, dead, new) in enumerate(zip(SLICERS, positions, failed, after)):
         if before is not None:

@@ -772,9 +772,8 @@ Offsets before and after trim
 The ``slicer_cal`` bench runs the six slicers with the CTLE and refdacs attached through the RTL's
 calibration search at 8 mismatch samples of each corner, and finds each slicer's offset at its
 own working threshold. The offsets before trim gate nothing, so sign-off leaves them out, and
-``make slicer-cal`` searches them as well. We ran its command once on e501a30 with 3 workers
-(``SLICER_CAL_UNTRIMMED=1 signoff sim signoff/maeslice.toml slicer_cal``, every corner, 8
-samples, called the slicer-cal run below). Its offsets after trim equal the CI run's slicer for
+``make slicer-cal`` searches them as well. We ran its command once on e501a30 with 3 workers and
+the untrimmed search asked for (every corner, 8 samples, called the slicer-cal run below). Its offsets after trim equal the CI run's slicer for
 slicer. The table gives the largest and the rms of the 48 offsets that each run printed.
 
 .. list-table::

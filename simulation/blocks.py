@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from model.inputs import BOOST_CODES, CHANNELS, DELAY_CODES, REFDAC_CODES, SKEW_CODES, TRIM_MAGNITUDES, BlockFigures
-from simulation import levels, spice
+from simulation import levels, memo, spice
 from simulation.spice import Corner, SimulationError
 from simulation.waveform import UI, MeasurementError, crossings
 
@@ -783,10 +783,18 @@ def measure(setting, workers=WORKERS, strobe_channel="long"):
     """Every block figure of one corner, with up to `workers` ngspice runs side by side.
 
     The strobe path, and so even_delay, runs through `strobe_channel`. Returns the filled
-    BlockFigures and a dict of the extra figures the bench prints.
+    BlockFigures and a dict of the extra figures the bench prints. The lane and model benches of
+    one sign-off run hold the same cells at each corner, so the first to ask runs the blocks and
+    the other reads its figures; extra["blocks_folder"] names the run folder that ran them.
     """
     if strobe_channel not in CHANNELS:
         raise MeasurementError(f"no channel {strobe_channel!r} for the strobe path")
+    texts = [memo.spice_text(Path(path).read_text()) if path else None for path in (setting.header, setting.netlist)]
+    inputs = [setting.corner, strobe_channel, *texts]
+    return memo.once("blocks", inputs, lambda: measured(setting, workers, strobe_channel))
+
+
+def measured(setting, workers, strobe_channel):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         first = pool.submit(timed, front_end, setting)
         lines = [pool.submit(timed, dline, setting, pairs, stop) for pairs, stop in dline_runs()]
@@ -835,7 +843,7 @@ def measure(setting, workers=WORKERS, strobe_channel="long"):
         even_delay=even_delay, odd_spacing=odd_spacing)
     extra = {"codes": codes, "ctle_common": ctle_figures["common"], "slicer": slicer_result, "cpu": cpu,
              "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path,
-             "strobe_channel": strobe_channel}
+             "strobe_channel": strobe_channel, "blocks_folder": str(setting.folder)}
     return figures, extra
 
 

@@ -25,7 +25,9 @@ CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
 RESET_EDGES = 2        # ck_even edges after the release that clock the strobe side's reset synchroniser
-FIRST_WORD = 5         # words the deserialiser may drop or fill while its read side leaves reset and the slip settles
+# The read side leaves reset through its synchroniser and drops the words written before, so its
+# first word is word 2 or 3 after the release, depending on the strobe's phase to the core clock.
+FIRST_WORD = 3
 PHASE_GUARD = 2e-12    # the model places its strobe edges to the whole ps
 DESER_SOURCES = [rtl.RTL / "reset_sync.sv", rtl.RTL / "rx_deser.sv", rtl.RTL / "eti_mta_dec.sv",
                  rtl.RTL / "prbs7.sv", rtl.TB / "lane_deser_tb.sv"]

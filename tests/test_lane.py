@@ -151,15 +151,18 @@ def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
 
 
 def test_checked_words_start_on_sent_data_and_end_with_the_record():
-    # stream symbol i is sent symbol i - 88: word 5 starts at sent -8 + slip, and the first five
-    # words never count
+    # stream symbol i is sent symbol i - 88: word 5 starts at sent -8 + slip, and the words before
+    # FIRST_WORD never count
     assert lane.checked_words(248, 176, slip=3, offset=-88) == (6, 9)
     assert lane.checked_words(248, 176, slip=9, offset=-88) == (5, 9)
     assert lane.checked_words(248, 120, slip=9, offset=-88) == (5, 7)
     assert lane.checked_words(137, 176, slip=9, offset=-88) == (5, 3)
     assert lane.checked_words(136, 176, slip=9, offset=-88) == (5, 2)
+    # a record one symbol short of the first whole word after FIRST_WORD
+    end = 16 * (lane.FIRST_WORD + 1) + 3
+    assert lane.checked_words(end, 176, slip=3, offset=-7) == (lane.FIRST_WORD, 1)
     with pytest.raises(MeasurementError):
-        lane.checked_words(88, 176, slip=3, offset=-7)
+        lane.checked_words(end - 1, 176, slip=3, offset=-7)
 
 
 def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):

@@ -245,9 +245,9 @@ lane rides in logic with the data lane's latency, and the bench fails if the tra
 the lane off the transmitter's words. The lane runs without mismatch, so its trims are those
 that calibration finds for the nominal slicer. All six slicers are the extracted netlist of the
 drawn slicer, and the bench prints its wiring (slicer_wiring_ff, 91.15 fF). Four words let the
-strobe receiver settle. The deserialiser's first five words, which its read side may drop while
-it leaves reset, are not checked, and the five after them are (153 bits after the checker's
-synchronisation).
+strobe receiver settle. The deserialiser's read side leaves reset at its second or third word
+and drops the words written before, so the first three words are not checked, and the five after
+them are (153 bits after the checker's synchronisation).
 
 The bench compares the smallest sampled margin of the checked symbols on the transistor waveform
 with the model's margin for the very same symbols, sampling times and thresholds.
@@ -320,7 +320,7 @@ Other targets, each recorded above where it has run:
 | `make layout` | draws the slicer from `layout/slicer.tcl` into `build/layout/slicer.gds` |
 | `make logic` | builds the Verilator logic bench into `build/logic`, which the lane, the logic bench and the tests run |
 | `make flow` | the byte logic through the stock OpenROAD flow at the slow and fast corners into `build/flow` (not yet in sign-off, see `signoff/pending`) |
-| `make slicer-cal` | the calibration bench alone with the offsets before trim, 8 samples at the four corners |
+| `make slicer-cal` | the calibration bench alone with the offsets before trim and the refdacs' settling run, 8 samples at the four corners |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make channels` | rewrites the two channel ladders and their plot from `model/channel.py` |
