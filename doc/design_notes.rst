@@ -527,6 +527,37 @@ CI past 30 minutes
      machine's speed moves the figure by more than the measures take off, so the tree still has
      no CI time under 30 minutes on record. A second run (f8e5cf0, documents changed only) took
      32.9 minutes, with the lanes' ngspice runs again at 4,676 CPU seconds.
+   - The official CI of 625252d took 34.4 minutes (2065 s). A clean-clone run of the same tree on
+     a slower machine here took 49.5 minutes (2971 s, 42.5 of benches, 5.8 of faults), a lane's
+     transient alone 1,250 to 1,290 CPU seconds. The sampler gave about 22,100 CPU seconds: lanes
+     6,780, calibration about 4,400, strobe 3,130, model 1,700, the circuit fault 1,320, the trim
+     bench 940 (and as much again in the drawn slicer's sign-off) and the logic bench 720 (1,050 in
+     its two faults).
+   - Measures, none of which changes a circuit, a row or a sample count:
+
+     - The lane and model benches run the same block simulations at each corner. The first bench
+       of a sign-off run to ask runs them and the other reads their figures from a memo beside the
+       run folders, keyed by the corner, the header and netlist without their comments, and the
+       project's cell, layout and simulation sources. The model bench now takes about 3 CPU
+       seconds a corner and prints blocks_shared = 1.
+     - Every block run is also stored with the files it wrote, keyed by its deck with only the
+       subcircuits that its instances reach, and a run that finds the same deck under way waits for
+       it. The level search is one such run, so the 8 samples of a strobe corner share one sweep,
+       whose header now drops the seed line of a die without mismatch. A fault planted from a run
+       reads that run's stored decks, so the CTLE fault runs again only the block runs that hold
+       the CTLE.
+     - The lane checks its words from the fourth after the release, not the sixth. Replays of the
+       CI lanes' captures showed the read side starting at word 2 at tt, slow and slow_cold and at
+       word 3 at fast, and the deserialiser bench still stops if it starts past the first checked
+       word. The transient shortens by 26.7 ns (175 to 148 ns). On the four corners the lane kept 0
+       errors in 153 bits and the same smallest transistor margins, with model agreement of 5.3,
+       3.8, 6.2 and 1.0 % (1.3, 0.7, 6.5 and 2.6 % before) and energy within 0.5 %.
+     - The calibration bench's refdac settling run gates nothing and moved to ``make slicer-cal``
+       with the untrimmed offsets.
+
+   - A clean-clone run of 72ab635, with all but the stored block runs, took 42.4 minutes (2542 s, 35.1
+     of benches, 6.6 of faults) on the same slow machine, 14 % less than the 2971 s of the tree
+     before, with 19,200 CPU seconds.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -279,7 +279,7 @@ def far_end_levels(setting, codes):
         for channel in CHANNELS:
             control += [f"let level = v(pad_{channel})", f"echo level_{channel}_{symbol} = $&level"]
     log = spice.run(deck(f"maeslice far-end levels, corner {setting.corner.name}", body, control),
-                    setting.folder / "far_levels", "far_levels")
+                    setting.folder / "far_levels", "far_levels", shared=True)
     found = spice.measures(log, [f"level_{channel}_{symbol}" for channel in CHANNELS for symbol in range(4)])
     result = {channel: np.array([found[f"level_{channel}_{symbol}"] for symbol in range(4)]) for channel in CHANNELS}
     for channel, values in result.items():
@@ -301,7 +301,7 @@ def pad_record(setting, codes, channel, words, name):
                "wrdata pulse.txt v(pad) v(ck90) v(txpad)"]
     folder = setting.folder / f"{name}_{channel}"
     spice.run(deck(f"maeslice pad {name}, {channel} channel, corner {setting.corner.name}", body, control),
-              folder, f"{name}_{channel}")
+              folder, f"{name}_{channel}", shared=True)
     return spice.read_table(folder / "pulse.txt", ["pad", "ck90", "txpad"])
 
 
@@ -374,7 +374,7 @@ def ctle(setting, mid):
                     f"wrdata noise{code}.txt onoise_spectrum"]
     folder = setting.folder / "ctle"
     log = spice.run(deck(f"maeslice CTLE at every boost code, corner {setting.corner.name}", body, control),
-                    folder, "ctle")
+                    folder, "ctle", shared=True)
     found = spice.measures(log, ["offset", "common", "pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -461,7 +461,7 @@ def slicer_inputs(setting, mid, folder_name="slicer_inputs"):
     control = mid_level_lines(mid) + ["op", "echo common = $&v(vcm_rx)", "echo refp = $&v(refp)",
                                       "echo refn = $&v(refn)", "echo pad_mid = $&v(pad)"]
     log = spice.run(deck(f"maeslice slicer input levels, corner {setting.corner.name}", body, control),
-                    setting.folder / folder_name, "slicer_inputs")
+                    setting.folder / folder_name, "slicer_inputs", shared=True)
     found = spice.measures(log, ["common", "refp", "refn", "pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -511,7 +511,7 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
                     f"save {vectors}", f"tran 2p {SLICER_READ:.4e}", f"wrdata integration.txt {vectors}"]
     folder = setting.folder / f"slicer_after{previous}"
     log = spice.run(deck(f"maeslice slicer trips after a {previous}, corner {setting.corner.name}", body, control),
-                    folder, "slicer")
+                    folder, "slicer", shared=True)
     if "not bracketed" in log:
         raise MeasurementError("a slicer trip point was not bracketed: " +
                                "; ".join(line for line in log.splitlines() if "not bracketed" in line))
@@ -573,7 +573,7 @@ def refdac(setting, mid):
                                       "wrdata refdac.txt difference " + " ".join(f"v(c{bit})" for bit in range(7))]
     folder = setting.folder / "refdac"
     log = spice.run(deck(f"maeslice refdac transfer on the CTLE's tap, corner {setting.corner.name}", body, control),
-                    folder, "refdac")
+                    folder, "refdac", shared=True)
     found = spice.measures(log, ["pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -665,7 +665,8 @@ def dline(setting, pairs, stop_periods):
     stop = start + stop_periods * period
     control = [f"tran 2p {stop:.6e} 0 {DLINE_STEP:.3e}", f"wrdata dline.txt {' '.join(vectors)}"]
     folder = setting.folder / f"dline_{pairs[0][0]}_{pairs[-1][0]}"
-    spice.run(deck(f"maeslice delay line, corner {setting.corner.name}", body, control), folder, "dline")
+    spice.run(deck(f"maeslice delay line, corner {setting.corner.name}", body, control), folder, "dline",
+              shared=True)
     names = [f"{kind}{index}" for index in range(len(pairs)) for kind in ("in", "even", "odd")]
     table = spice.read_table(folder / "dline.txt", names)
     results = {}
@@ -720,7 +721,7 @@ def strobe_path(setting, codes, channel="long"):
                "wrdata strobe.txt v(ck0) v(ck180) v(txpad) v(pad) v(xsrx.strobe) v(ck_even)"]
     folder = setting.folder / f"strobe_{channel}"
     spice.run(deck(f"maeslice strobe path, {channel} channel, corner {setting.corner.name}", body, control),
-              folder, "strobe")
+              folder, "strobe", shared=True)
     return spice.read_table(folder / "strobe.txt", ["ck0", "ck180", "near", "far", "strobe", "even"])
 
 

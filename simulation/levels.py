@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simulation import memo, spice
+from simulation import spice
 from simulation.spice import Corner, SimulationError
 
 # A die keeps the codes found at 1.2 V and 25 C, and a rail-driven PMOS gains about 17 % current
@@ -158,16 +158,9 @@ def search(corner, folder):
 
     For every lvl_top code the lvl_trim nearest the target full scale is taken, and of those
     eight pairs the one with the best ratio is kept. lvl_top does not act below symbol 3, so
-    levels 1 and 2 are swept over lvl_trim alone. Benches of one sign-off run that search on the
-    same models and driver cells share one search.
+    levels 1 and 2 are swept over lvl_trim alone. The benches of one sign-off run that search on
+    the same models and driver cells share one sweep.
     """
-    netlist_text = spice.cells_netlist(CELLS, os.environ.get("SIGNOFF_NETLIST"))
-    inputs = [corner, memo.spice_text(spice.header(corner, os.environ.get("SIGNOFF_HEADER")))]
-    inputs += [spice.subcircuit(netlist_text, cell) for cell in CELLS]
-    return memo.once("levels_search", inputs, lambda: searched(corner, folder))
-
-
-def searched(corner, folder):
     folder = Path(folder)
     vectors = "v(pad) " + " ".join([f"v(lt{i})" for i in range(5)] + [f"v(top{j})" for j in range(3)])
     body = []
@@ -178,7 +171,7 @@ def searched(corner, folder):
         else:
             body.append(f"dc vtrim_index 0 {len(TRIM_CODES) - 1} 1")
         body.append(f"wrdata symbol{symbol}.txt {vectors}")
-    spice.run(deck(corner, body), folder, f"levels_search_{corner.name}")
+    spice.run(deck(corner, body), folder, f"levels_search_{corner.name}", shared=True)
 
     level = {}
     for symbol in SYMBOLS:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from simulation import blocks, levels, memo
+from simulation import blocks, memo
 from simulation.spice import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,28 +138,106 @@ def test_block_runs_are_shared_by_benches_with_the_same_cells(run_folder, tmp_pa
     assert calls == [tmp_path / "lane", tmp_path / "model", tmp_path / "model", tmp_path / "model"]
 
 
-def test_level_search_is_shared_by_the_same_driver_cells_and_models(run_folder, tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(levels, "searched", lambda corner, folder: calls.append(folder) or {"run": len(calls)})
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
-    cells = tmp_path / "cells.spice"
-    driver = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends\n" for cell in levels.CELLS)
-    cells.write_text(driver + ".subckt ctle a b\nR1 a b 1k\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    nominal = TT.nominal()
+# NGSPICE RUNS
 
-    assert levels.search(nominal, tmp_path / "one") == {"run": 1}
-    # a cell the driver does not hold
-    cells.write_text(driver + ".subckt ctle a b\nR1 a b 2k\n.ends\n")
-    assert levels.search(nominal, tmp_path / "two") == {"run": 1}
-    # the driver's own cells, or the models
-    cells.write_text(driver.replace("1k", "3k") + ".subckt ctle a b\nR1 a b 2k\n.ends\n")
-    assert levels.search(nominal, tmp_path / "three") == {"run": 2}
-    header.write_text("* tt\n.lib models mos_ss\n.temp 25\n.param vdd=1.2\n")
-    assert levels.search(nominal, tmp_path / "four") == {"run": 3}
-    assert levels.search(Corner("ss_nominal", "ss", 1.2, 25.0), tmp_path / "five") == {"run": 4}
+DECK = """shared run test
+.subckt half a b
+R1 a b 1k
+.ends
+* a comment
+.subckt quarter a b
+Xh1 a m half
+Xh2 m b half
+.ends
+.subckt unused a b
+R1 a b 5k
+.ends
+V1 in 0 1
+Xq in out
++ quarter
+R2 out 0 1k
+.control
+op
+let vout = v(out)
+echo vout = $&vout
+wrdata out.txt v(out)
+.endc
+.end
+"""
+
+
+def test_used_text_keeps_every_subcircuit_an_instance_reaches():
+    text = memo.used_text(DECK)
+    assert text.startswith("shared run test\n")
+    assert ".subckt half" in text and ".subckt quarter" in text
+    assert ".subckt unused" not in text and "comment" not in text
+    assert memo.used_text(DECK.replace("R1 a b 5k", "R1 a b 6k")) == text
+    assert memo.used_text(DECK.replace("R1 a b 1k", "R1 a b 2k")) != text
+    # a field that names a subcircuit takes it in, even where it is a net
+    assert ".subckt unused" in memo.used_text(DECK.replace("R2 out 0 1k", "Xr out unused half"))
+    with pytest.raises(ValueError):
+        memo.used_text(DECK.replace("R1 a b 5k\n.ends", "R1 a b 5k"))
+
+
+def test_included_project_files_enter_the_key(tmp_path):
+    data = tmp_path / "source.txt"
+    data.write_text("0 0 1n 1")
+    deck = DECK.replace("V1 in 0 1", f".include {data}\nV1 in 0 1")
+    first = memo.run_key(deck, "set num_threads=1", tmp_path)
+    data.write_text("0 0 1n 2")
+    assert memo.run_key(deck, "set num_threads=1", tmp_path) != first
+    assert memo.run_key(deck, "set num_threads=2", tmp_path) != memo.run_key(deck, "set num_threads=1", tmp_path)
+    kit = DECK.replace("V1 in 0 1", ".include /nokit/models.lib\nV1 in 0 1")
+    assert memo.included_files(kit, tmp_path) == []
+
+
+def test_a_shared_run_is_read_back_with_its_files(run_folder, tmp_path, monkeypatch):
+    from simulation import spice
+
+    log = spice.run(DECK, tmp_path / "first", "divider", shared=True)
+    assert spice.measures(log, ["vout"])["vout"] == pytest.approx(1 / 3, rel=1e-6)
+    written = (tmp_path / "first" / "out.txt").read_text()
+
+    def no_ngspice(*arguments, **options):
+        raise AssertionError("ngspice ran for a stored deck")
+
+    monkeypatch.setattr(spice.subprocess, "run", no_ngspice)
+    again = spice.run(DECK.replace("* a comment", "* another comment"), tmp_path / "second", "divider", shared=True)
+    assert again == log
+    assert (tmp_path / "second" / "out.txt").read_text() == written
+    assert (tmp_path / "second" / "divider.log").read_text() == log
+    with pytest.raises(AssertionError):
+        spice.run(DECK.replace("R2 out 0 1k", "R2 out 0 2k"), tmp_path / "third", "divider", shared=True)
+    with pytest.raises(AssertionError):
+        spice.run(DECK, tmp_path / "fourth", "divider")
+
+
+def test_a_fault_reads_the_runs_of_the_run_that_planted_it(tmp_path, monkeypatch):
+    from simulation import spice
+
+    main = tmp_path / "out"
+    monkeypatch.setenv("SIGNOFF_DIR", str(main / "spec" / "model" / "tt"))
+    log = spice.run(DECK, tmp_path / "main", "divider", shared=True)
+    fault = main / "faults" / "ctle" / "run" / "spec" / "model" / "tt"
+    monkeypatch.setenv("SIGNOFF_DIR", str(fault))
+    assert memo.enclosing_folders() == [main / "spec" / "memo"]
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: 1 / 0)
+    assert spice.run(DECK, tmp_path / "fault", "divider", shared=True) == log
+    # a run that nothing planted reads only its own memo
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "other" / "spec" / "model" / "tt"))
+    assert memo.enclosing_folders() == []
+    with pytest.raises(ZeroDivisionError):
+        spice.run(DECK, tmp_path / "other_run", "divider", shared=True)
+
+
+def test_a_failed_run_is_not_stored(run_folder, tmp_path):
+    from simulation import spice
+
+    broken = DECK.replace("Xq in out", "Xq in out nowhere")
+    for folder in ("one", "two"):
+        with pytest.raises(spice.SimulationError):
+            spice.run(broken, tmp_path / folder, "divider", shared=True)
+    assert not list(memo.folder().glob("run_*.pickle"))
 
 
 def test_strobe_samples_search_their_levels_on_one_plain_header(tmp_path, monkeypatch):
