@@ -419,8 +419,9 @@ Logic size, second round
    A second round on the byte logic kept every function and brought it from 22,647 to 21,444
    mapped cells (4,224 flops), with the flow at 33,807 cells, 22.0 minutes on 2 cores, 0 routing
    violations and -0.052 ns of setup slack at slow (+0.142 ns hold, fast +0.830 and +0.055 ns).
-   The training cycles and the logic bench's 102 checks stayed as they were. The change waits on the
-   branch logic-size until the lane has run on it at every corner. What was learned:
+   The training cycles and the logic bench's 102 checks stayed as they were. The change was kept on
+   a branch until the lane had run on it at every corner, and the branch was lost before it was
+   merged, so it is to be made again. What was learned:
 
    - One PRBS7 checker that takes one lane a word saved about 1,350 cells, the only large saving.
      The word memory, its enables and read mux take about 4,400 cells, training about 9,700 and
@@ -558,6 +559,16 @@ CI past 30 minutes
    - A clean-clone run of 72ab635, with all but the stored block runs, took 42.4 minutes (2542 s, 35.1
      of benches, 6.6 of faults) on the same slow machine, 14 % less than the 2971 s of the tree
      before, with 19,200 CPU seconds.
+   - A clean-clone run of 4ee11ec took 32.7 minutes (1962 s, 28.8 of benches, 3.2 of faults) with
+     15,100 CPU seconds, 0 errors in 153 bits at every corner, SIGNOFF OPEN on the pending rows
+     alone, 3 of 3 faults caught, SIGNOFF PASS for the drawn slicer and 459 unit tests passed. The
+     circuit fault took 576 CPU seconds for 1,465 and the faults 3.2 minutes for 6.6. The machine
+     was faster than in the two runs before (a lane's transient about 6.1 CPU seconds per
+     simulated ns for 7.1 to 7.2), so on their pace the run would have taken about 38.5 minutes,
+     22 % less than 625252d's 49.5. The sampler shows the 8 cores busy in every minute but the
+     first and the last, so the time follows the CPU seconds: lanes 5,000, calibration about
+     3,200, strobe 2,460, the trim bench 1,100 over both configurations and its fault, and the
+     logic bench 550 and 710 in its faults.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -50,11 +50,11 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 1.3 % | 0.7 % | 6.5 % | 2.6 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
-| smallest sampled margin, transistors and model | 29.9, 30.3 mV | 23.8, 23.6 mV | 34.9, 37.2 mV | 34.7, 33.8 mV | | schematic, extracted slicer and model, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 5.3 % | 3.8 % | 6.2 % | 1.0 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
+| smallest sampled margin, transistors and model | 29.9, 31.5 mV | 23.8, 22.9 mV | 34.9, 37.0 mV | 34.7, 34.4 mV | | schematic, extracted slicer and model, bench `lane` |
 | codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 92; 64; 16; 10 | 37, 60, 85; 84; 16; 8 | 45, 70, 95; 66; 16; 1 | 32, 63, 95; 0; 16; 8 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.68 pJ | 8.92 pJ | 15.37 pJ | 9.00 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
+| energy per data bit | 11.72 pJ | 8.96 pJ | 15.44 pJ | 9.05 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
 | smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 52.2 mV | 58.9 mV | at least 30 mV | model, bench `model` |
 | eye width, long channel | 0.50 UI | 0.42 UI | 0.51 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
 | eye width, short channel | 0.73 UI | 0.68 UI | 0.72 UI | 0.69 UI | at least 0.3 UI | model, bench `model` |
@@ -74,7 +74,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | logic bench failures, calibration failure reported | 0 of 102 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-Lane, model and logic figures are from the CI run of 3694947 on a clean clone, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
+Lane figures are from a clean-clone run of .ci/run on 4ee11ec here, model and logic figures from the CI run of 3694947 on a clean clone (the run of 4ee11ec printed the same), the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
 samples where a row has them). A short run proves no low error rate, so the lane's bit count is
 printed with its errors.
 
@@ -252,11 +252,11 @@ them are (153 bits after the checker's synchronisation).
 The bench compares the smallest sampled margin of the checked symbols on the transistor waveform
 with the model's margin for the very same symbols, sampling times and thresholds.
 
-| power at tt (CI run of a548703) | mW |
+| power at tt (clean-clone run of 4ee11ec) | mW |
 |---|---|
-| data driver | 10.89 |
+| data driver | 10.44 |
 | receiver (termination, CTLE, refdacs, six slicers) | 2.41 |
-| strobe driver | 10.46 |
+| strobe driver | 10.47 |
 | strobe receiver and delay line | 1.52 |
 | bias | 0.07 |
 
@@ -303,15 +303,21 @@ It draws the slicer (`make layout`), then runs the unit tests and the drawn slic
 prints their output once the slice's sign-off has ended. The target fails if any of the three
 fails.
 
-The official CI of 3b26e11 took 32.1 minutes and a clean-clone run of the same tree here 29.6
-minutes on 8 cores, against the 30 minutes aimed at. Since then the unit tests no longer rerun the
-logic bench's model cases, the logic bench runs on four workers with its longest runs first, and
-the Verilator logic bench is compiled at -O2 with a front-end model that interpolates the pulse
-once per sampling fraction. A clean-clone run of a4ed07c took 34.4 minutes, but its ngspice runs
-took 28 % more CPU time than the same runs in the 29.6-minute run, so the machine was slower and
-the current tree has no time within 30 minutes yet (open in `signoff/pending`). A second run,
-of f8e5cf0, took 32.9 minutes at the same slower pace. The design notes
-(Benches and tools, CI past 30 minutes) record where the time goes.
+Within one sign-off run the lane and model benches share their block simulations, and every block
+run is stored with the files it wrote, keyed by its deck (`build/signoff/maeslice/spec/memo`,
+emptied with the rest of the run's output). A later run of the same deck reads it, so the strobe
+bench's samples share one level search and a planted fault simulates again only the decks that its
+patch changes.
+
+The official CI of 625252d took 34.4 minutes on 8 cores, against the 30 minutes aimed at. Since
+then the block runs are shared as above, the lane checks its words from the fourth after the
+release, and the calibration bench's refdac settling run moved to `make slicer-cal`. A
+clean-clone run of 625252d on a machine here took 49.5 minutes, and one of 4ee11ec took 32.7
+minutes on the same machine with its ngspice runs about 15 % faster than in the first (28.8 of
+benches, 3.2 of faults, 15,100 CPU seconds). Every minute of the run keeps the 8 cores busy, so
+its time follows its CPU seconds. The current tree has no time within 30 minutes on record yet
+(open in `signoff/pending`). The design notes (Benches and tools, CI past 30 minutes) record where
+the time goes.
 
 Other targets, each recorded above where it has run:
 
