@@ -813,7 +813,7 @@ belong to the model's fixed-seed offsets and not to a die.
 Open items
 ~~~~~~~~~~
 
-Besides the rows marked not met above, these parts stand open. All but the first are listed in
+Besides the rows marked not met above, these parts stand open. Each is listed in
 ``signoff/pending``.
 
 - ``make lane-short`` fails at tt with the extracted slicer (65 errors in 153 bits, above).
@@ -824,7 +824,9 @@ Besides the rows marked not met above, these parts stand open. All but the first
   code (``make crossed``, schematic), against 400 mV.
 - The byte logic maps to 22,647 standard cells, about twice the size aimed at, which keeps the
   flow out of sign-off.
-- The model bench takes 230 to 264 CPU seconds a corner in the CI run, against 3 minutes.
+- The model's block simulations take 420 to 450 CPU seconds a corner (a clean-clone run of
+  625252d on a slower machine), against 3 minutes. The lane bench runs them and the model bench
+  reads them.
 - The skew code's switched-off load units charge for tens of nanoseconds after a step, which
   may add an error of about 1 ps to the strobe spacing.
 - The extracted slicer's offsets before trim are smaller than the schematic's (8.8 against
