@@ -569,6 +569,9 @@ CI past 30 minutes
      first and the last, so the time follows the CPU seconds: lanes 5,000, calibration about
      3,200, strobe 2,460, the trim bench 1,100 over both configurations and its fault, and the
      logic bench 550 and 710 in its faults.
+   - A clean-clone run of 3add346 (documents changed only) took 36.6 minutes (2194 s, 31.1 of
+     benches, 4.5 of faults) with 16,800 CPU seconds, the same runs taking about 10 % more CPU
+     time than in the run of 4ee11ec, with the same verdicts.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -314,8 +314,9 @@ then the block runs are shared as above, the lane checks its words from the four
 release, and the calibration bench's refdac settling run moved to `make slicer-cal`. A
 clean-clone run of 625252d on a machine here took 49.5 minutes, and one of 4ee11ec took 32.7
 minutes on the same machine with its ngspice runs about 15 % faster than in the first (28.8 of
-benches, 3.2 of faults, 15,100 CPU seconds). Every minute of the run keeps the 8 cores busy, so
-its time follows its CPU seconds. The current tree has no time within 30 minutes on record yet
+benches, 3.2 of faults, 15,100 CPU seconds). A run of 3add346 (documents changed only) took 36.6
+minutes there with the same runs taking about 10 % more CPU time (16,800 CPU seconds). Every
+minute of a run keeps the 8 cores busy, so its time follows its CPU seconds. The current tree has no time within 30 minutes on record yet
 (open in `signoff/pending`). The design notes (Benches and tools, CI past 30 minutes) record where
 the time goes.
 
