@@ -128,26 +128,33 @@ def run_key(deck_text, spiceinit, where):
     return f"run_{key.hexdigest()[:32]}"
 
 
+def load(where, name):
+    with (where / f"{name}.pickle").open("rb") as handle:
+        return pickle.load(handle)
+
+
+def store(where, name, value):
+    """Writes `value` under `name` whole or not at all, so a reader never finds half a record."""
+    where.mkdir(parents=True, exist_ok=True)
+    partial = where / f"{name}.{os.getpid()}.part"
+    with partial.open("wb") as handle:
+        pickle.dump(value, handle)
+    os.replace(partial, where / f"{name}.pickle")
+
+
 def stored_run(key):
     """A stored run of this key from this sign-off run or one that holds it, or None."""
     own = folder()
     for where in ([own] if own else []) + enclosing_folders():
-        path = where / f"{key}.pickle"
-        if path.exists():
-            with path.open("rb") as handle:
-                return pickle.load(handle)
+        if (where / f"{key}.pickle").exists():
+            return load(where, key)
     return None
 
 
 def store_run(key, record):
     where = folder()
-    if where is None:
-        return
-    where.mkdir(parents=True, exist_ok=True)
-    partial = where / f"{key}.{os.getpid()}.part"
-    with partial.open("wb") as handle:
-        pickle.dump(record, handle)
-    os.replace(partial, where / f"{key}.pickle")
+    if where is not None:
+        store(where, key, record)
 
 
 @contextlib.contextmanager
@@ -175,14 +182,9 @@ def once(kind, inputs, compute):
     for item in inputs:
         key.update(b"\0" + str(item).encode())
     name = f"{re.sub(r'[^a-z0-9_]', '_', kind.lower())}_{key.hexdigest()[:24]}"
-    result_path = where / f"{name}.pickle"
     with held(name):
-        if result_path.exists():
-            with result_path.open("rb") as handle:
-                return pickle.load(handle)
+        if (where / f"{name}.pickle").exists():
+            return load(where, name)
         result = compute()
-        partial = where / f"{name}.{os.getpid()}.part"
-        with partial.open("wb") as handle:
-            pickle.dump(result, handle)
-        os.replace(partial, result_path)
+        store(where, name, result)
         return result
