@@ -555,6 +555,8 @@ CI past 30 minutes
        3.8, 6.2 and 1.0 % (1.3, 0.7, 6.5 and 2.6 % before) and energy within 0.5 %.
      - The calibration bench's refdac settling run gates nothing and moved to ``make slicer-cal``
        with the untrimmed offsets.
+     - Tried and not kept: ngspice's KLU solver (``.options klu``) took 168 CPU seconds for the
+       first 25 ns of the typical lane against 157 with the default Sparse solver.
 
    - A clean-clone run of 72ab635, with all but the stored block runs, took 42.4 minutes (2542 s, 35.1
      of benches, 6.6 of faults) on the same slow machine, 14 % less than the 2971 s of the tree
