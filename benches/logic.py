@@ -26,6 +26,8 @@ FAULT_BEYOND_UV = 40000      # past the end of the trim range
 CLOSED_LANE = 6
 LATENCIES = (5, 10, 15)       # of the runs at other strobe phases
 RESTARTS = {"restart_early": "12", "restart_late": "34"}   # steps that time out, in order
+ABORTS = {"abort_early": ("12w", "3"), "abort_late": ("34", "w")}   # steps aborted, then a start while busy
+TIMING_IDLE = (0, 1, 2)      # idle cycles between the DLY and the SKEW write
 WORKERS = 4                  # Verilator runs side by side, one thread each
 
 
@@ -41,8 +43,9 @@ def cases():
     """Each case is one run of the Verilator bench: name, corner and plusargs.
 
     The strobe phases start with the one that puts the reset delay code on a data edge and step by
-    a third of a UI from there. The runs that train more than once come first (the restarts train
-    three or four times, the closed eye and the core reset twice), so the workers end together.
+    a third of a UI from there. The runs that train more than once come first (the aborts train five
+    to seven times, the restarts three or four, the closed eye and the core reset twice), so the
+    workers end together.
     """
     frontend = read_frontend(FRONTENDS["tt"])
     edge = edge_phase(frontend)
@@ -50,11 +53,12 @@ def cases():
     phases = [(f"phase{index + 1}", round((edge + index * UI_PS / 3) % UI_PS), latency)
               for index, latency in enumerate(LATENCIES)]
     return [
+        *[(name, "tt", [f"+aborts={steps}", f"+busy_start={busy}"]) for name, (steps, busy) in ABORTS.items()],
         *[(name, "tt", [f"+restarts={steps}"]) for name, steps in reversed(RESTARTS.items())],
         ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
         ("core_reset", "tt", ["+core_reset"]),
         ("slow", "slow", ["+alternate", "+sweep"]),
-        ("tt", "tt", []),
+        ("tt", "tt", ["+timing_writes"]),
         ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
         ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={fault_uv(frontend, ESCAPE_SLICER)}"]),
         *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
@@ -89,8 +93,8 @@ def clean_prbs(codes, skip=()):
 
 
 def trained_clean(codes):
-    return (codes["done"] == 1 and codes["timeout"] == 0 and codes["no_frame"] == 0 and codes["failure"] == 0
-            and codes["cal_fail"] == 0 and codes["no_eye"] == 0)
+    return (codes["done"] == 1 and codes["timeout"] == 0 and codes["aborted"] == 0 and codes["no_frame"] == 0
+            and codes["failure"] == 0 and codes["cal_fail"] == 0 and codes["no_eye"] == 0)
 
 
 def phase_named(found, prefix, frontend, phase_ps):
@@ -117,6 +121,30 @@ def timed_out_in(found, prefix, step):
     codes = training_dict(found, prefix)
     trace = str(found[prefix + "steps"][0])
     return codes["timeout"] == 1 and codes["done"] == 0 and trace.endswith(f"{step}0")
+
+
+def aborted_in(found, prefix, step):
+    """The abort came while the status showed `step` (w the wait for confirm), and training left it.
+
+    The status read just before the abort names the step, the trace ends there, and the status
+    afterwards shows the abort with no time-out and no done.
+    """
+    codes = training_dict(found, prefix)
+    status = found[prefix + "abort_status"][0]
+    shown = 4 if step == "w" else int(step)
+    trace = str(found[prefix + "steps"][0])
+    return ((status >> 4 & 7) == shown and (status >> 7 & 1) == (step == "w") and trace.endswith(f"{shown}0")
+            and codes["aborted"] == 1 and codes["timeout"] == 0 and codes["done"] == 0)
+
+
+def step_name(step):
+    return "the wait for confirm" if step == "w" else f"step {step}"
+
+
+def busy_trace(step):
+    """Steps the status shows when a start comes in `step` (w the wait for confirm) and training ends."""
+    shown = "1234" if step == "w" else "1234"[:int(step)]
+    return int(shown + "1234" + "0")
 
 
 def near(codes, reference, skip):
@@ -150,7 +178,8 @@ def python_trims(frontend):
 
 def judge(found):
     checks = Checks()
-    codes = {name: training_dict(lines) for name, lines in found.items() if name != "cal_compare" and name not in RESTARTS}
+    codes = {name: training_dict(lines) for name, lines in found.items()
+             if name != "cal_compare" and name not in RESTARTS and name not in ABORTS}
     frontends = {corner: read_frontend(path) for corner, path in FRONTENDS.items()}
 
     # NOMINAL TRAINING
@@ -179,7 +208,7 @@ def judge(found):
 
     # REPORTED WORD PHASE
     for name, corner, plusargs in cases():
-        if name in ("cal_fault", "cal_escape", "closed_eye", "core_reset", "cal_compare", *RESTARTS):
+        if name in ("cal_fault", "cal_escape", "closed_eye", "core_reset", "cal_compare", *RESTARTS, *ABORTS):
             continue
         phase = next((int(arg.split("=")[1]) for arg in plusargs if arg.startswith("+phase_ps=")), 0)
         prefixes = [""]
@@ -247,6 +276,42 @@ def judge(found):
             before = after
         again = training_dict(found[name], "again_")
         checks.expect(name, "a start after done ends in done", trained_clean(again) and clean_prbs(again))
+
+    # DELAY AND SKEW WRITES, THEN REFRAMING BY ITS CONTROL BIT
+    tt = found["tt"]
+    for idle in TIMING_IDLE:
+        prefix = f"writes{idle}_"
+        checks.expect("tt", f"DLY then SKEW with {idle} idle cycles between, both read back",
+                      tt[prefix + "dly_read"] == tt[prefix + "dly_written"]
+                      and tt[prefix + "skew_read"] == tt[prefix + "skew_written"])
+        checks.expect("tt", f"DLY and SKEW writes with {idle} idle cycles between left training idle",
+                      tt[prefix + "step_after"] == [0])
+    reframed = training_dict(tt, "reframed_")
+    checks.expect("tt", "reframing by its control bit ended in done with the host's delay and skew",
+                  trained_clean(reframed) and clean_prbs(reframed)
+                  and (reframed["dly"], reframed["skew"], reframed["slip"]) == tuple(codes["tt"][name] for name in ("dly", "skew", "slip")))
+    checks.expect("tt", "reframing ran framing alone",
+                  reframed["cycles"]["framing"] > 0
+                  and all(reframed["cycles"][step] == codes["tt"]["cycles"][step] for step in ("calibration", "search", "skew")))
+
+    # ABORTS AND A START WHILE BUSY
+    for name, (steps, busy) in ABORTS.items():
+        before = RESET_CODES
+        for step in steps:
+            stopped = training_dict(found[name], f"abort{step}_")
+            checks.expect(name, f"an abort in {step_name(step)} left training and the status shows it",
+                          aborted_in(found[name], f"abort{step}_", step))
+            checks.expect(name, f"the abort in {step_name(step)} left the host's thresholds, delay, skew and slip",
+                          host_codes_kept(stopped, before))
+            after = training_dict(found[name], f"after{step}_")
+            checks.expect(name, f"a start after the abort in {step_name(step)} ends in done",
+                          trained_clean(after) and clean_prbs(after))
+            before = after
+        restarted = training_dict(found[name], "busy_")
+        checks.expect(name, f"a start in {step_name(busy)} began training again from step 1",
+                      found[name]["busy_steps"] == [busy_trace(busy)])
+        checks.expect(name, f"the training started in {step_name(busy)} ends in done",
+                      trained_clean(restarted) and clean_prbs(restarted))
 
     # CORE RESET ALONE
     reset = found["core_reset"]

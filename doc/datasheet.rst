@@ -233,10 +233,11 @@ when it ends without a time-out, and calibration writes the trims itself.
    * - 0x00
      - CTRL
      - rw
-     - 6
+     - 8
      - 0
-     - bit 0 start (a one-cycle pulse, reads 0), 1 prbs, 2 bypass (coding off), 3 tx_en, 4 marker
-       (one word in 16 is the framing marker), 5 confirm (the far end sends coded data)
+     - bit 0 start, 1 prbs, 2 bypass (coding off), 3 tx_en, 4 marker (one word in 16 is the framing
+       marker), 5 confirm (the far end sends coded data), 6 reframe, 7 abort. Start, reframe and
+       abort are one-cycle pulses and read 0.
    * - 0x01
      - CTLE_BOOST
      - rw
@@ -260,13 +261,13 @@ when it ends without a time-out, and calibration writes the trims itself.
      - rw
      - 7
      - 64
-     - strobe delay code. A write after training repeats framing.
+     - strobe delay code
    * - 0x05
      - SKEW
      - rw
      - 5
      - 16
-     - ck_odd skew code (16 gives no skew). A write after training repeats framing.
+     - ck_odd skew code (16 gives no skew)
    * - 0x06
      - SLIP
      - rw
@@ -282,10 +283,10 @@ when it ends without a time-out, and calibration writes the trims itself.
    * - 0x08
      - STATUS
      - r
-     - 9
+     - 10
      - 0
      - bit 0 done, 1 time-out, 2 no-frame, 3 failure, 6:4 step (0 idle, 1 calibration, 2 search,
-       3 skew, 4 framing), 7 waiting for confirm, 8 deserialiser overflow
+       3 skew, 4 framing), 7 waiting for confirm, 8 deserialiser overflow, 9 aborted
    * - 0x09
      - STEP_FAIL
      - r
@@ -403,12 +404,21 @@ The host sequence is:
 1. Set prbs, bypass and tx_en in CTRL at both ends.
 2. Set start in CTRL as well.
 3. Poll STATUS. When bit 7 is set, switch the far end to coded PRBS7 with markers and set confirm.
-4. When the step field returns to 0, read done, time-out, no-frame and failure. STEP_FAIL,
-   CAL_FAIL and NO_EYE show the parts that failed.
+4. When the step field returns to 0, read done, time-out, aborted, no-frame and failure.
+   STEP_FAIL, CAL_FAIL and NO_EYE show the parts that failed.
 
-Done is raised only when every step passed and no slicer failed calibration. After a time-out the
-host's registers keep their own codes, so the next start begins from them. A write of DLY or SKEW
-after a finished training repeats framing alone.
+Done is raised only when every step passed and no slicer failed calibration. A time-out or an
+abort leaves training from any step, the wait for confirm included, with done low and the
+time-out or aborted bit set. The host's registers then keep their own thresholds, dly, skew and
+slip, so the next start begins from them, while the trims already calibrated stay. A start in any
+state, training included, begins training again from step 1 with the host's codes. A write that
+sets start and abort together starts training, and an abort while training is idle does nothing.
+
+To repeat framing alone after a training, the host writes DLY and SKEW while training is idle, in
+any order and spacing, and then sets reframe with confirm still set. Framing runs as step 4 from
+the host's codes, and its result enters the registers as after a full training. Writes of DLY and
+SKEW never start training themselves. Reframe is taken only while training is idle and the last
+start ran to its end, with or without done.
 
 Calibration
 ~~~~~~~~~~~

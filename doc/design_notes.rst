@@ -404,6 +404,18 @@ Typical start codes at the slow corner
    the low threshold below the middle level and for the high one above it. The same front end then
    gave windows of 13 to 16 codes at every delay of the coarse pass that locked, and trained.
 
+Skew write lost after a delay write
+   A write of DLY after a training started framing again in the next cycle. Training then drove
+   the front end, and the registers ignore host writes while it drives, so a SKEW write 0, 1 or
+   2 idle cycles after the DLY write was lost (SKEW read 16 after 20 was written). A start was
+   taken only while training was idle, so nothing but confirm or 2^20 cycles ended the wait for
+   confirm. Framing alone now starts from a control bit of its own (CTRL bit 6, reframe), and
+   DLY and SKEW writes are plain register writes. A start in any state begins training again,
+   and CTRL bit 7 (abort) leaves any step as a time-out does, shown in STATUS bit 9. While
+   training drives, the registers' code outputs carry training's codes, so a start from a busy
+   state takes the host's codes from the registers' own copies, which reach training on ports of
+   their own.
+
 Logic twice the size aimed at
    The first version that synthesised mapped to 28,409 standard cells with 4,390 flops. Counting
    words with an error in the checkers (a 32-bit popcount a lane less), calibration writing its

@@ -65,8 +65,12 @@ module byte_top #(
   endfunction
 
   // CONTROL
-  logic                   start, prbs, bypass, marker, confirm, clear_errors, timing_write;
+  logic                   start, prbs, bypass, marker, confirm, clear_errors, reframe, abort;
   logic [3:0]             slip;
+  logic [LANES*21-1:0]    host_vref;
+  logic [6:0]             host_dly;
+  logic [4:0]             host_skew;
+  logic [3:0]             host_slip;
   logic                   train_drive, train_clear;
   logic                   cal_busy, finished;
   logic [4:0]             cal_pair;
@@ -77,6 +81,7 @@ module byte_top #(
   logic [3:0]             train_slip;
   logic                   framed;
   logic [7:0]             status;
+  logic                   aborted;
   logic [3:0]             step_fail;
   logic [LANES*6-1:0]     cal_fail;
   logic [LANES-1:0]       no_eye;
@@ -112,24 +117,25 @@ module byte_top #(
   regs #(.LANES(LANES)) registers (
     .core_clk, .rst_n,
     .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
-    .start, .prbs, .bypass, .tx_en, .marker, .confirm, .clear_errors, .timing_write,
+    .start, .prbs, .bypass, .tx_en, .marker, .confirm, .clear_errors, .reframe, .abort,
     .ctle_boost, .lvl_trim, .lvl_top, .trim, .vref, .dly, .skew, .slip,
+    .host_vref, .host_dly, .host_skew, .host_slip,
     .train_drive, .train_vref, .train_dly, .train_skew, .train_slip,
     .cal_busy, .cal_pair, .cal_trim, .finished, .framed,
-    .status, .step_fail, .cal_fail, .no_eye, .step_cycles,
+    .status, .aborted, .step_fail, .cal_fail, .no_eye, .step_cycles,
     .errors, .bubbles(bubbles_seen), .locked, .overflow(rx_overflow), .rx_word_phase
   );
 
   train_seq #(.LANES(LANES), .DATA_LANES(DATA_LANES)) training (
     .core_clk, .rst_n,
-    .start, .confirm, .timing_write,
+    .start, .confirm, .reframe, .abort,
     .word_valid(rx_valid), .symbols(rx_symbols), .bubbles(rx_bubbles), .marker_seen,
     .checker_errors(errors), .checker_locked(locked), .checker_clear(train_clear),
-    .vref_in(vref), .dly_in(dly), .skew_in(skew), .slip_in(slip),
+    .vref_in(host_vref), .dly_in(host_dly), .skew_in(host_skew), .slip_in(host_slip),
     .drive(train_drive), .cal, .vref(train_vref),
     .dly(train_dly), .skew(train_skew), .slip(train_slip),
     .cal_busy, .cal_pair, .cal_trim, .finished, .framed,
-    .status, .step_fail, .cal_fail, .no_eye, .step_cycles
+    .status, .aborted, .step_fail, .cal_fail, .no_eye, .step_cycles
   );
 
   // TRANSMIT: PRBS7 SOURCES

@@ -25,7 +25,8 @@ module regs #(
   output logic                   marker,
   output logic                   confirm,
   output logic                   clear_errors,  // one cycle
-  output logic                   timing_write,  // one cycle, dly or skew written by the host
+  output logic                   reframe,       // one cycle, repeat framing with the host's codes
+  output logic                   abort,         // one cycle, leave training
 
   // CODES
   output logic [2:0]             ctle_boost,
@@ -36,6 +37,10 @@ module regs #(
   output logic [6:0]             dly,
   output logic [4:0]             skew,
   output logic [3:0]             slip,
+  output logic [LANES*21-1:0]    host_vref,     // the host's own codes, whoever drives the front end
+  output logic [6:0]             host_dly,
+  output logic [4:0]             host_skew,
+  output logic [3:0]             host_slip,
 
   // TRAINING
   input  logic                   train_drive,   // training's vref, dly, skew and slip reach the front end
@@ -51,6 +56,7 @@ module regs #(
 
   // STATUS
   input  logic [7:0]             status,
+  input  logic                   aborted,
   input  logic [3:0]             step_fail,
   input  logic [LANES*6-1:0]     cal_fail,
   input  logic [LANES-1:0]       no_eye,
@@ -111,7 +117,8 @@ module regs #(
       control      <= '0;
       start        <= 1'b0;
       clear_errors <= 1'b0;
-      timing_write <= 1'b0;
+      reframe      <= 1'b0;
+      abort        <= 1'b0;
       ctle_boost   <= 3'd4;
       lvl_trim     <= 5'd16;
       lvl_top      <= 3'd0;
@@ -125,7 +132,8 @@ module regs #(
     end else begin
       start        <= write && address == CTRL && write_data[0];
       clear_errors <= write && address == CLEAR;
-      timing_write <= write && !train_drive && (address == DLY || address == SKEW);
+      reframe      <= write && address == CTRL && write_data[6];
+      abort        <= write && address == CTRL && write_data[7];
 
       if (write) begin
         case (address)
@@ -193,6 +201,10 @@ module regs #(
     dly  = train_drive ? train_dly : dly_held;
     skew = train_drive ? train_skew : skew_held;
     slip = train_drive ? train_slip : slip_held;
+    host_vref = vref_held;
+    host_dly  = dly_held;
+    host_skew = skew_held;
+    host_slip = slip_held;
   end
 
   // READS
@@ -231,7 +243,7 @@ module regs #(
       DLY:        read_next = {25'd0, dly};
       SKEW:       read_next = {27'd0, skew};
       SLIP:       read_next = {28'd0, slip};
-      STATUS:     read_next = {23'd0, overflow, status};
+      STATUS:     read_next = {22'd0, aborted, overflow, status};
       STEP_FAIL:  read_next = {28'd0, step_fail};
       CAL_FAIL_0: read_next = cal_fail_wide[31:0];
       CAL_FAIL_1: read_next = {4'd0, cal_fail_wide[59:32]};

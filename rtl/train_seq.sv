@@ -25,9 +25,10 @@ module train_seq #(
   input  logic                  rst_n,
 
   // CONTROL
-  input  logic                  start,
+  input  logic                  start,           // from any state, training begins again
   input  logic                  confirm,         // the far end sends coded PRBS7 with markers
-  input  logic                  timing_write,    // the host wrote dly or skew
+  input  logic                  reframe,         // after a training, framing alone with the host's codes
+  input  logic                  abort,           // leave training as a time-out does
 
   // RECEIVED WORDS
   input  logic                  word_valid,
@@ -57,6 +58,7 @@ module train_seq #(
 
   // STATUS
   output logic [7:0]            status,          // waiting, step[2:0], failure, no_frame, timeout, done
+  output logic                  aborted,
   output logic [3:0]            step_fail,
   output logic [LANES*6-1:0]    cal_fail,
   output logic [LANES-1:0]      no_eye,
@@ -81,7 +83,7 @@ module train_seq #(
   logic [2:0]  step;                 // 0 idle, 1 calibration, 2 search, 3 skew, 4 framing
   logic [20:0] step_counter;
   logic [20:0] cycles [0:3];
-  logic        done, timed_out, no_frame, trained;
+  logic        done, timed_out, no_frame, trained, stopped;
   logic        search_failed, skew_failed;
   logic [15:0] wait_count;           // settle cycles or words, per state
 
@@ -336,6 +338,15 @@ module train_seq #(
       visit_new_width = visit_width;
   end
 
+  // TIME-OUT
+
+  logic time_up;
+
+  assign time_up = (step == 3'd1 && step_counter >= 21'(CAL_LIMIT)) || (step == 3'd2 && step_counter >= 21'(SEARCH_LIMIT))
+                   || (step == 3'd3 && step_counter >= 21'(SKEW_LIMIT))
+                   || (step == 3'd4 && state != FRAME_WAIT && step_counter >= 21'(FRAME_LIMIT))
+                   || (state == FRAME_WAIT && step_counter >= 21'(CONFIRM_LIMIT));
+
   // OUTPUTS
 
   always_comb begin
@@ -354,11 +365,12 @@ module train_seq #(
     slip = work_slip;
     cal_pair = cal_lane_pair;
     cal_trim = {trim_word(cal_position[1]), trim_word(cal_position[0])};
-    finished = state == FINISH;
+    finished = state == FINISH && !start && !abort && !time_up;
     cal_fail = cal_failed;
     no_eye = ~has_window;
     step_fail = {no_frame, skew_failed, search_failed || no_eye != '0, |cal_failed};
     status = {state == FRAME_WAIT, step, |step_fail, no_frame, timed_out, done};
+    aborted = stopped;
     for (int k = 0; k < 4; k++)
       step_cycles[32*k +: 32] = 32'(cycles[k]);
   end
@@ -384,6 +396,30 @@ module train_seq #(
   task automatic enter_step(input logic [2:0] next_step);
     step <= next_step;
     step_counter <= '0;
+  endtask
+
+  task automatic take_host_codes();
+    for (int p = 0; p < PAIRS; p++)
+      work_vref[p] <= vref_in[p*7 +: 7];
+    work_dly   <= dly_in;
+    work_skew  <= skew_in;
+    work_slip  <= slip_in;
+    drive      <= 1'b1;
+    done       <= 1'b0;
+    timed_out  <= 1'b0;
+    stopped    <= 1'b0;
+    no_frame   <= 1'b0;
+    wait_count <= '0;
+  endtask
+
+  // The host's registers never held training's codes, so dropping drive restores them.
+  task automatic leave_training();
+    done     <= 1'b0;
+    cal      <= 1'b0;
+    cal_busy <= 1'b0;
+    drive    <= 1'b0;
+    step     <= '0;
+    state    <= IDLE;
   endtask
 
   task automatic begin_measure(input logic [6:0] delay_code, input logic final_measure, input state_t return_state);
@@ -417,6 +453,7 @@ module train_seq #(
         cycles[k] <= '0;
       done            <= 1'b0;
       timed_out       <= 1'b0;
+      stopped         <= 1'b0;
       no_frame        <= 1'b0;
       trained         <= 1'b0;
       search_failed   <= 1'b0;
@@ -494,7 +531,7 @@ module train_seq #(
       checker_clear <= 1'b0;
       framed        <= 1'b0;
 
-      // TIME-OUT
+      // STEP COUNTER
       // The counter times the wait for the confirm bit, and framing restarts it.
       if (step != 3'd0) begin
         step_counter <= step_counter + 1'b1;
@@ -502,49 +539,37 @@ module train_seq #(
           if (step == 3'(k + 1) && state != FRAME_WAIT)
             cycles[k] <= step_counter + 1'b1;
       end
-      if ((step == 3'd1 && step_counter >= 21'(CAL_LIMIT)) || (step == 3'd2 && step_counter >= 21'(SEARCH_LIMIT))
-          || (step == 3'd3 && step_counter >= 21'(SKEW_LIMIT))
-          || (step == 3'd4 && state != FRAME_WAIT && step_counter >= 21'(FRAME_LIMIT))
-          || (state == FRAME_WAIT && step_counter >= 21'(CONFIRM_LIMIT))) begin
-        // The host's registers never held training's codes, so dropping drive restores them.
+
+      // A start in any state begins training again from the host's codes, which the registers
+      // hand over whoever drives the front end.
+      if (start) begin
+        take_host_codes();
+        for (int k = 0; k < 4; k++)
+          cycles[k] <= '0;
+        cal_busy      <= 1'b0;
+        trained       <= 1'b0;
+        search_failed <= 1'b0;
+        skew_failed   <= 1'b0;
+        cal_failed    <= '0;
+        has_window    <= '1;
+        cal_lane_pair <= '0;
+        cal_lane      <= '0;
+        cal_threshold <= '0;
+        enter_step(3'd1);
+        state <= CAL_SETTLE;
+      end else if (abort && state != IDLE) begin
+        stopped <= 1'b1;
+        leave_training();
+      end else if (time_up) begin
         timed_out <= 1'b1;
-        done      <= 1'b0;
-        cal       <= 1'b0;
-        cal_busy  <= 1'b0;
-        drive     <= 1'b0;
-        step      <= '0;
-        state     <= IDLE;
+        leave_training();
       end else begin
         case (state)
 
           // IDLE
           IDLE: begin
-            if (start || (trained && timing_write)) begin
-              for (int p = 0; p < PAIRS; p++)
-                work_vref[p] <= vref_in[p*7 +: 7];
-              work_dly   <= dly_in;
-              work_skew  <= skew_in;
-              work_slip  <= slip_in;
-              drive      <= 1'b1;
-              done       <= 1'b0;
-              timed_out  <= 1'b0;
-              no_frame   <= 1'b0;
-              wait_count <= '0;
-            end
-            if (start) begin
-              for (int k = 0; k < 4; k++)
-                cycles[k] <= '0;
-              trained       <= 1'b0;
-              search_failed <= 1'b0;
-              skew_failed   <= 1'b0;
-              cal_failed    <= '0;
-              has_window    <= '1;
-              cal_lane_pair <= '0;
-              cal_lane      <= '0;
-              cal_threshold <= '0;
-              enter_step(3'd1);
-              state <= CAL_SETTLE;
-            end else if (trained && timing_write) begin
+            if (reframe && trained) begin
+              take_host_codes();
               cycles[3] <= '0;
               enter_step(3'd4);
               state <= FRAME_WAIT;

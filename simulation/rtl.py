@@ -186,7 +186,7 @@ def results(output, required=()):
     return found
 
 
-TRAINING_LINES = ("status", "done", "timeout", "no_frame", "failure", "step_fail", "cal_fail", "no_eye",
+TRAINING_LINES = ("status", "done", "timeout", "aborted", "no_frame", "failure", "step_fail", "cal_fail", "no_eye",
                   "dly", "skew", "slip", "word_phase", "vref", "trim", "cycles")
 PRBS_LINES = ("prbs_words", "prbs_errors", "prbs_bubbles", "prbs_locked")
 
@@ -202,7 +202,7 @@ def training_dict(found, prefix=""):
     vref, trim, cycles = found[prefix + "vref"], found[prefix + "trim"], found[prefix + "cycles"]
     if len(vref) != 3 * LANES or len(trim) != 6 * LANES or len(cycles) != 4:
         raise RtlError("the bench printed the wrong number of codes")
-    codes = {name: single(name) for name in ("done", "timeout", "no_frame", "failure", "dly", "skew", "slip",
+    codes = {name: single(name) for name in ("done", "timeout", "aborted", "no_frame", "failure", "dly", "skew", "slip",
                                               "word_phase", "cal_fail", "no_eye", "step_fail", "status")}
     codes["vref"] = [vref[3 * lane:3 * lane + 3] for lane in range(LANES)]
     codes["trim"] = [trim[6 * lane:6 * lane + 6] for lane in range(LANES)]

@@ -33,6 +33,8 @@ module logic_tb;
   localparam logic [31:0] TX_EN   = 32'h08;
   localparam logic [31:0] MARKER  = 32'h10;
   localparam logic [31:0] CONFIRM = 32'h20;
+  localparam logic [31:0] REFRAME = 32'h40;
+  localparam logic [31:0] ABORT   = 32'h80;
 
   localparam int POLL_CYCLES = 16;
   localparam int MAX_POLLS   = (1 << 20) / POLL_CYCLES;
@@ -64,6 +66,7 @@ module logic_tb;
   int check_words;
   int confirm_hold;
   int word_strobe = -1;                 // strobe of the latest edge that took pair 0, modulo 8
+  logic [31:0] control = '0;            // CTRL as last written, without its one-cycle bits
 
   // DESIGN AND FRONT END
 
@@ -110,6 +113,30 @@ module logic_tb;
     reg_write      = 1'b0;
   endtask
 
+  task automatic write_control(input logic [31:0] bits);
+    control = bits;
+    write_register(CTRL, bits);
+  endtask
+
+  // The second write follows the first after `idle` cycles without a write.
+  task automatic write_two(input logic [7:0] first_address, input logic [31:0] first_data,
+                           input logic [7:0] second_address, input logic [31:0] second_data, input int idle);
+    @(negedge core_clk);
+    reg_address    = first_address;
+    reg_write_data = first_data;
+    reg_write      = 1'b1;
+    @(negedge core_clk);
+    if (idle > 0) begin
+      reg_write = 1'b0;
+      repeat (idle) @(negedge core_clk);
+    end
+    reg_address    = second_address;
+    reg_write_data = second_data;
+    reg_write      = 1'b1;
+    @(negedge core_clk);
+    reg_write      = 1'b0;
+  endtask
+
   task automatic read_register(input logic [7:0] address, output logic [31:0] data);
     @(negedge core_clk);
     reg_address = address;
@@ -131,6 +158,7 @@ module logic_tb;
     $display("%sno_frame = %0d", prefix, value[2]);
     $display("%sfailure = %0d", prefix, value[3]);
     $display("%soverflow = %0d", prefix, value[8]);
+    $display("%saborted = %0d", prefix, value[9]);
     read_register(STEP_FAIL, value);
     $display("%sstep_fail = %0d", prefix, value);
     read_register(CAL_FAIL, low);
@@ -192,9 +220,18 @@ module logic_tb;
   endtask
 
   // Polls until training stops or waits for the confirm bit, and notes each step shown. The
-  // strobe stops once the status shows step `stall_step`, so that step times out.
+  // strobe stops once the status shows step `stall_step`, so that step times out. Once the
+  // status shows the step named by `abort_at` or `start_at` (1 to 4 running, 5 waiting for
+  // confirm), the host aborts training or starts it again, once each.
   string step_trace = "";
   int    last_step = 0;
+  int    abort_at = 0;
+  int    start_at = 0;
+  logic [31:0] abort_status;
+
+  function automatic bit status_names(input logic [31:0] value, input int at);
+    return at == 5 ? value[7] == 1'b1 : at != 0 && int'(value[6:4]) == at && !value[7];
+  endfunction
 
   task automatic wait_training(output bit waiting, input int stall_step);
     logic [31:0] value;
@@ -208,6 +245,17 @@ module logic_tb;
       end
       if (stall_step != 0 && int'(value[6:4]) == stall_step)
         frontend.strobe_stopped = 1'b1;
+      if (status_names(value, abort_at)) begin
+        abort_at = 0;
+        abort_status = value;
+        write_register(CTRL, control | ABORT);
+        continue;
+      end
+      if (status_names(value, start_at)) begin
+        start_at = 0;
+        write_register(CTRL, control | START);
+        continue;
+      end
       if (value[7]) begin
         waiting = 1'b1;
         return;
@@ -225,9 +273,9 @@ module logic_tb;
     logic [31:0] value;
     step_trace = "";
     last_step = 0;
-    write_register(CTRL, PRBS | BYPASS | TX_EN);
+    write_control(PRBS | BYPASS | TX_EN);
     repeat (20) @(posedge core_clk);
-    write_register(CTRL, PRBS | BYPASS | TX_EN | START);
+    write_register(CTRL, control | START);
     wait_training(waiting, stall_step);
 
     if (waiting) begin
@@ -238,9 +286,9 @@ module logic_tb;
       read_register(SLIP, slip_after);
       $display("%sframe_waited = %0d", prefix,
                value[7] && value[6:4] == 3'd4 && !value[0] && slip_before == slip_after);
-      write_register(CTRL, PRBS | TX_EN | MARKER);
+      write_control(PRBS | TX_EN | MARKER);
       repeat (20) @(posedge core_clk);
-      write_register(CTRL, PRBS | TX_EN | MARKER | CONFIRM);
+      write_control(PRBS | TX_EN | MARKER | CONFIRM);
       wait_training(waiting, stall_step);
       if (waiting)
         $fatal(1, "framing still waits after the confirm bit");
@@ -253,15 +301,42 @@ module logic_tb;
     check_prbs(prefix);
   endtask
 
+  // The host writes its delay code and repeats framing by the control bit.
   task automatic reframe(string prefix, input logic [31:0] delay_code);
     bit waiting;
     write_register(DLY, delay_code);
+    write_register(CTRL, control | REFRAME);
     wait_training(waiting, 0);
     if (waiting)
       $fatal(1, "framing waited for the confirm bit although it was set");
-    print_codes(prefix);
-    check_prbs(prefix);
+    if (prefix != "") begin
+      print_codes(prefix);
+      check_prbs(prefix);
+    end
   endtask
+
+  // DLY then SKEW with `idle` cycles between, read back while training stays idle.
+  task automatic timing_writes(string prefix, int idle, input logic [6:0] delay_code, input logic [4:0] skew_code);
+    logic [31:0] value;
+    write_two(DLY, 32'(delay_code), SKEW, 32'(skew_code), idle);
+    repeat (4) @(posedge core_clk);
+    $display("%sdly_written = %0d", prefix, delay_code);
+    $display("%sskew_written = %0d", prefix, skew_code);
+    read_register(DLY, value);
+    $display("%sdly_read = %0d", prefix, value);
+    read_register(SKEW, value);
+    $display("%sskew_read = %0d", prefix, value);
+    read_register(STATUS, value);
+    $display("%sstep_after = %0d", prefix, value[6:4]);
+  endtask
+
+  function automatic int step_code(byte c);
+    if (c == "w")
+      return 5;
+    if (c < "1" || c > "4")
+      $fatal(1, "a step list holds %c, not a step 1 to 4 or w", c);
+    return int'(c - "0");
+  endfunction
 
   // WORD START IN THE MODEL
 
@@ -329,6 +404,8 @@ module logic_tb;
     int alternate;
     int sweep;
     string restarts;
+    string aborts;
+    string busy_start;
 
     trace_search = $test$plusargs("trace_search");
     if (!$value$plusargs("release_ps=%d", release_ps))
@@ -395,6 +472,29 @@ module logic_tb;
       $finish;
     end
 
+    // ABORTS AND A START WHILE BUSY
+    // Each listed step is aborted, and the next start must end in done. A start while busy
+    // follows, in the step it names.
+    if ($value$plusargs("aborts=%s", aborts)) begin
+      for (int index = 0; index < aborts.len(); index++) begin
+        string name;
+        name = aborts.substr(index, index);
+        abort_at = step_code(aborts[index]);
+        train($sformatf("abort%s_", name), 0);
+        $display("abort%s_abort_status = %0d", name, abort_status);
+        train($sformatf("after%s_", name), 0);
+      end
+      if ($value$plusargs("busy_start=%s", busy_start)) begin
+        start_at = step_code(busy_start[0]);
+        train("busy_", 0);
+      end
+      $display("phase_changes = %0d", phase_changes);
+      $display("phase_multi_bit = %0d", phase_multi_bit);
+      $display("phase_wraps = %0d", phase_wraps);
+      $display("bench_end = 1");
+      $finish;
+    end
+
     train("", 0);
 
     // OTHER DELAY SOLUTION
@@ -422,8 +522,7 @@ module logic_tb;
       $display("alternate_code = %0d", alternate);
       if (alternate >= 0)
         reframe("alternate_", 32'(alternate));
-      write_register(DLY, value);
-      wait_training(waiting, 0);
+      reframe("", value);
     end
 
     // LATENCY SWEEP BY REFRAMING
@@ -433,6 +532,17 @@ module logic_tb;
         frontend.latency = sweep;
         reframe($sformatf("sweep%0d_", sweep), value);
       end
+    end
+
+    // DELAY AND SKEW WRITES, THEN REFRAMING BY ITS CONTROL BIT
+    if ($test$plusargs("timing_writes")) begin
+      logic [31:0] delay_code, skew_code;
+      read_register(DLY, delay_code);
+      read_register(SKEW, skew_code);
+      for (int idle = 0; idle < 3; idle++)
+        timing_writes($sformatf("writes%0d_", idle), idle, 7'(delay_code + 32'd11 + 32'(idle)), 5'(20 + idle));
+      write_two(SKEW, skew_code, DLY, delay_code, 0);
+      reframe("reframed_", delay_code);
     end
 
     // START AGAIN ONCE THE FAULT IS GONE

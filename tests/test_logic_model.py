@@ -172,7 +172,7 @@ def test_missing_or_garbled_result_line_fails(output):
 
 
 def lines(prefix="", **changes):
-    values = {"status": [1], "done": [1], "timeout": [0], "no_frame": [0], "failure": [0], "step_fail": [0],
+    values = {"status": [1], "done": [1], "timeout": [0], "aborted": [0], "no_frame": [0], "failure": [0], "step_fail": [0],
               "cal_fail": [0], "no_eye": [0], "dly": [44], "skew": [9], "slip": [11], "word_phase": [0],
               "word_strobe": [0], "steps": [12340], "frame_waited": [1],
               "vref": [44, 64, 84] * 10, "trim": list(range(60)), "cycles": [1, 2, 3, 4],
@@ -211,6 +211,11 @@ def clean_found():
     reference_trims, _ = logic.python_trims(read_frontend(TT))
     fault_lane = logic.FAULT_SLICER // 6
     found = {"tt": lines(**PHASES)}
+    for idle in logic.TIMING_IDLE:
+        written = {"dly_written": [73 + idle], "dly_read": [73 + idle], "skew_written": [20 + idle],
+                   "skew_read": [20 + idle], "step_after": [0]}
+        found["tt"].update({f"writes{idle}_{name}": value for name, value in written.items()})
+    found["tt"].update(lines("reframed_"))
     slow = lines(alternate_code=[102], **PHASES)
     slow.update(lines("alternate_", dly=[102]))
     for latency in range(16):
@@ -241,6 +246,19 @@ def clean_found():
             before = {"vref": [44, 64, 84] * 10, "dly": [50 + int(step)], "skew": [9], "slip": [11]}
         restart.update(lines("again_"))
         found[name] = restart
+    for name, (steps, busy) in logic.ABORTS.items():
+        aborts = dict(PHASES)
+        before = {"vref": sum(RESET_CODES["vref"], []), "dly": [RESET_CODES["dly"]], "skew": [RESET_CODES["skew"]],
+                  "slip": [RESET_CODES["slip"]]}
+        for index, step in enumerate(steps):
+            shown = 4 if step == "w" else int(step)
+            trace = int("1234"[:shown] + "0")
+            aborts.update(lines(f"abort{step}_", done=[0], aborted=[1], steps=[trace], **before))
+            aborts[f"abort{step}_abort_status"] = [shown << 4 | (128 if step == "w" else 0)]
+            aborts.update(lines(f"after{step}_", dly=[50 + index]))
+            before = {"vref": [44, 64, 84] * 10, "dly": [50 + index], "skew": [9], "slip": [11]}
+        aborts.update(lines("busy_", steps=[logic.busy_trace(busy)]))
+        found[name] = aborts
     for index in range(len(logic.LATENCIES)):
         found[f"phase{index + 1}"] = lines()
     found["cal_compare"] = lines(trim=reference_trims, cal_fail=[1 << logic.FAULT_SLICER])
@@ -302,6 +320,26 @@ def test_judge_passes_a_clean_set():
     ("slow", "alternate_word_phase", [0]),
     ("phase2", "word_strobe", [5 + 8]),
     ("cal_compare", "trim", [0] * 60),
+    ("tt", "writes1_skew_read", [16]),
+    ("tt", "writes0_dly_read", [64]),
+    ("tt", "writes2_step_after", [4]),
+    ("tt", "reframed_done", [0]),
+    ("tt", "reframed_skew", [16]),
+    ("tt", "reframed_cycles", [5, 2, 3, 4]),
+    ("tt", "reframed_cycles", [1, 2, 3, 0]),
+    ("abort_early", "abort1_aborted", [0]),
+    ("abort_early", "abort1_timeout", [1]),
+    ("abort_early", "abort2_abort_status", [48]),
+    ("abort_early", "abortw_abort_status", [64]),
+    ("abort_early", "abortw_steps", [1230]),
+    ("abort_early", "abort2_vref", [44, 64, 85] * 10),
+    ("abort_early", "afterw_done", [0]),
+    ("abort_early", "busy_steps", [12340]),
+    ("abort_late", "abort4_dly", [64]),
+    ("abort_late", "abort4_abort_status", [192]),
+    ("abort_late", "after3_prbs_errors", [0, 0, 0, 0, 2, 0, 0, 0, 0, 0]),
+    ("abort_late", "busy_steps", [12340]),
+    ("abort_late", "busy_aborted", [1]),
 ])
 def test_judge_counts_each_wrong_result(case, name, value):
     found = clean_found()

@@ -115,8 +115,10 @@ code centres them before the fine search. The search relocks its checkers on the
 alone at each delay, scans one threshold of every lane at a time and keeps a running best over the
 delays. Training holds its thresholds, delay, skew and slip in registers of its own, which reach
 the front end through a mux while it drives, and the host's registers take them only when it ends
-without a time-out, so a start after a time-out begins from the host's codes. Framing accepts only
-the slip that puts a marker word at symbol 0, and waits for the coded-data confirm bit.
+without a time-out or an abort, so a start after either begins from the host's codes. A start in
+any state begins training again, and framing is repeated alone by a control bit of its own.
+Framing accepts only the slip that puts a marker word at symbol 0, and waits for the coded-data
+confirm bit.
 
 The boost code is a board setting, 3 on the long channel and 1 on the short one at every corner
 (the model's choices at tt). The model prints its own best code beside it as information.
@@ -133,11 +135,12 @@ simulations at tt and slow (`tests/cases/`, made by `python3 benches/link.py fro
 PATH`). Its cases cover both corners (the slow one from the typical start table), front-end latency
 and both delay solutions, all 16 word alignments, a slicer past its trim range, a slicer that fails
 calibration alone, a closed lane, three strobe phases across a UI, restarts after done, after a
-time-out in each step and after a failure, a core reset alone, the word phase's Gray crossing, the
-step status and confirm wait, and equality of the RTL calibration with the Python search (102
-checks). The Icarus reset tests cover prbs7, tx_gearbox and the whole byte top. `make logic`
-builds the Verilator bench once, and the lane, the logic bench and the tests run that build and
-refuse one older than its sources.
+time-out in each step and after a failure, an abort in each step and in the confirm wait, a start
+while training runs, DLY and SKEW writes at 0 to 2 idle cycles apart and reframing by its control
+bit, a core reset alone, the word phase's Gray crossing, the step status and confirm wait, and
+equality of the RTL calibration with the Python search (131 checks). The Icarus reset tests
+cover prbs7, tx_gearbox and the whole byte top. `make logic` builds the Verilator bench once, and
+the lane, the logic bench and the tests run that build and refuse one older than its sources.
 
 Yosys reads the whole logic through read_slang and `synth -top byte_top` takes about 30 s for
 24,689 generic cells with 4,241 flops. Mapped onto the kit's standard cells the byte is 22,647
