@@ -501,7 +501,6 @@ module logic_tb;
     // Where the delay line spans more than a UI, the code one UI away samples the other symbol
     // parity with the same thresholds, and only the frame may change.
     if ($test$plusargs("alternate")) begin
-      bit waiting;
       real target, error, best_error;
       read_register(DLY, value);
       alternate = -1;
