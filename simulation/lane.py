@@ -25,6 +25,7 @@ CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
 RESET_EDGES = 2        # ck_even edges after the release that clock the strobe side's reset synchroniser
+CAPTURE_LEAD = 1       # rising ck_even edges from the capture flops' even half of a pair to the edge that takes it
 # The read side leaves reset through its synchroniser and drops the words written before, so its
 # first word is word 2 or 3 after the release, depending on the strobe's phase to the core clock.
 FIRST_WORD = 3
@@ -144,16 +145,20 @@ def run_lane(corner, netlist_path, folder, words, codes, stop, channel="long"):
 
 @dataclass(frozen=True)
 class Capture:
-    """What the receive deserialiser takes at each ck_even edge after its reset release.
+    """What the receive deserialiser takes at each rising ck_even edge after its reset release.
 
-    The first RESET_EDGES edges after the release clock the strobe side's reset synchroniser. At
-    each later edge k the even slicers still hold the decision of the ck_even edge before it and
-    the odd slicers that of the ck_odd edge between, so pair k is stream symbols 2k and 2k + 1.
+    The first RESET_EDGES edges after the release clock the strobe side's reset synchroniser, and
+    each later edge k takes pair k. Its even half was captured at the rising edge before, where the
+    even slicers still held the decision of the ck_even edge before that, and its odd half at the
+    falling edge between, where the odd slicers held that of the ck_odd edge after the sampling
+    ck_even edge. So pair k is stream symbols 2k and 2k + 1, sampled two strobe periods before
+    edge k.
     """
 
     reset_edges: np.ndarray  # ck_even edges that release the strobe side
     edges: np.ndarray      # ck_even edges that take a pair
-    decisions: np.ndarray  # edges x 6, slicer phase*3 + threshold, read just before each edge
+    decisions: np.ndarray  # edges x 6, slicer phase*3 + threshold: even read just before the rising
+                           # edge before each edge, odd just before the falling edge after that
     sampled: np.ndarray    # edges x 2, sampling instants of the even and the odd decision
 
     @property
@@ -168,30 +173,41 @@ class Capture:
         return self.sampled.ravel()
 
 
+def single_edge(edges, start, stop, name):
+    """The one edge of `edges` strictly between `start` and `stop`; none or several raise."""
+    between = edges[(edges > start) & (edges < stop)]
+    if len(between) != 1:
+        raise MeasurementError(f"{len(between)} {name} edges between the ck_even edges at "
+                               f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(between[0])
+
+
 def capture(table, vdd, release, guard=30e-12):
     """Capture of the lane's decisions by the deserialiser released at `release`.
 
-    A decision is read `guard` before the ck_even edge that takes it. A pair whose ck_odd edge
-    is missing or doubled raises, because its odd decision has no single sampling instant.
+    An even decision is read `guard` before the rising ck_even edge that captures it and an odd
+    one `guard` before the falling edge. A pair whose ck_odd or falling ck_even edge is missing or
+    doubled raises, because one of its decisions then has no single capture or sampling instant.
     """
     time = table["time"]
     even = crossings(time, table["even"], vdd / 2)
+    falling = crossings(time, table["even"], vdd / 2, rising=False)
     odd = crossings(time, table["odd"], vdd / 2)
     after = np.flatnonzero(even > release)
     taking = after[RESET_EDGES:]
-    taking = taking[taking > 0]
+    taking = taking[taking > CAPTURE_LEAD]
     if len(taking) < 2:
         raise MeasurementError("fewer than two ck_even edges take a pair after the receiver's reset release")
-    sampled = []
+    sampled, even_reads, odd_reads = [], [], []
     for index in taking:
-        between = odd[(odd > even[index - 1]) & (odd < even[index])]
-        if len(between) != 1:
-            raise MeasurementError(f"{len(between)} ck_odd edges between the ck_even edges at "
-                                   f"{even[index - 1] * 1e9:.3f} and {even[index] * 1e9:.3f} ns")
-        sampled.append((even[index - 1], between[0]))
-    edges = even[taking]
-    decisions = np.column_stack([sample(time, table[name], edges - guard) > vdd / 2 for name in DECISIONS[:6]])
-    return Capture(even[after[:RESET_EDGES]], edges, decisions, np.array(sampled))
+        rise = even[index - CAPTURE_LEAD]
+        before = even[index - CAPTURE_LEAD - 1]
+        sampled.append((before, single_edge(odd, before, rise, "ck_odd")))
+        even_reads.append(rise - guard)
+        odd_reads.append(single_edge(falling, rise, even[index - CAPTURE_LEAD + 1], "falling ck_even") - guard)
+    reads = {"qe": np.array(even_reads), "qo": np.array(odd_reads)}
+    decisions = np.column_stack([sample(time, table[name], reads[name[:2]]) > vdd / 2 for name in DECISIONS[:6]])
+    return Capture(even[after[:RESET_EDGES]], even[taking], decisions, np.array(sampled))
 
 
 def best_alignment(received, sent, latest):
@@ -262,11 +278,15 @@ def deser_check(captured, flag_stream, release, slip, first_word, count, folder)
     folder.mkdir(parents=True, exist_ok=True)
     if len(flag_stream) < 2 * len(captured.edges):
         raise MeasurementError("the flag lane has fewer symbols than the data lane's stream")
-    lines = [f"{edge * 1e12:.3f} 0 0\n" for edge in captured.reset_edges]
-    for index, edge in enumerate(captured.edges):
+    # Each line holds what the capture flops take at one rising edge and the falling edge after
+    # it, so pair k rides on the line CAPTURE_LEAD edges ahead of the edge that takes it.
+    edges = np.concatenate([captured.reset_edges, captured.edges])
+    values = [(0, 0)] * len(edges)
+    for index in range(len(captured.edges)):
         data = sum(1 << bit for bit in range(6) if captured.decisions[index, bit])
         flag = thermometer_value(flag_stream[2 * index], 0) | thermometer_value(flag_stream[2 * index + 1], 1)
-        lines.append(f"{edge * 1e12:.3f} {data} {flag}\n")
+        values[len(captured.reset_edges) + index - CAPTURE_LEAD] = (data, flag)
+    lines = [f"{edge * 1e12:.3f} {data} {flag}\n" for edge, (data, flag) in zip(edges, values)]
     edges_path, words_path = folder / "edges.txt", folder / "words.txt"
     edges_path.write_text("".join(lines))
     image = rtl.build(folder, DESER_SOURCES, "lane_deser")
@@ -328,19 +348,20 @@ def lane_codes(training, boost, level_codes, lane_index=0):
 
 
 def first_capture(even_delay, dly, release):
-    """The model's first ck_even edge that takes a pair after the release, and the edge before it,
-    from the launch of symbol 0.
+    """The model's first ck_even edge that takes a pair after the release, and the edge that
+    sampled the pair's even decision, from the launch of symbol 0.
 
     A rising strobe transition leaves with every odd-numbered symbol and ck_even follows it by
     the delay line's delay at the trained code. The first RESET_EDGES edges after the release
-    clock the reset synchroniser.
+    clock the reset synchroniser, and the capture flops hold a pair CAPTURE_LEAD edges before it
+    is taken.
     """
     delay = float(np.asarray(even_delay, dtype=float)[dly])
     strobe = int(np.floor((release - delay - UI) / (2 * UI)))
     while (2 * strobe + 1) * UI + delay <= release:
         strobe += 1
     edge = (2 * (strobe + RESET_EDGES) + 1) * UI + delay
-    return edge, edge - 2 * UI
+    return edge, edge - 2 * (CAPTURE_LEAD + 1) * UI
 
 
 def word_start_strobe(word_phase, delay, guard=PHASE_GUARD):

@@ -385,11 +385,13 @@ module frontend_model #(
   // STROBE EDGES
 
   // A rising strobe transition leaves with every odd-numbered symbol; ck_even follows it by the
-  // delay line and ck_odd follows ck_even by the skew-trimmed spacing. A delay step back larger
-  // than the time left drops that edge, as the real line would swallow a runt pulse.
+  // delay line and falls a UI later, and ck_odd follows ck_even by the skew-trimmed spacing. A
+  // delay step back larger than the time left drops that edge, as the real line would swallow a
+  // runt pulse.
   initial begin
     int  strobe;
     real edge_ps;
+    real fall_ps;
     real odd_ps;
     logic [LANES*3-1:0] even_values;
     logic [LANES*3-1:0] odd_values;
@@ -413,12 +415,26 @@ module frontend_model #(
       for (int lane = 0; lane < LANES; lane++)
         decisions[lane*6 +: 3] = even_values[lane*3 +: 3];
 
+      // The odd decisions change after the falling edge, so the deserialiser takes each at the
+      // falling edge a strobe period after it.
+      fall_ps = edge_ps + UI_PS;
       odd_ps = edge_ps + odd_spacing_ps[skew];
-      #(longint'(odd_ps) - longint'($time));
-      ck_even = 1'b0;
-      for (int lane = 0; lane < LANES; lane++)
-        odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps);
-      #(CLOCK_TO_Q_PS);
+      if (odd_ps + real'(CLOCK_TO_Q_PS) <= fall_ps)
+        $fatal(1, "skew %0d puts the odd decision before the ck_even falling edge", skew);
+      if (odd_ps < fall_ps) begin
+        #(longint'(odd_ps) - longint'($time));
+        for (int lane = 0; lane < LANES; lane++)
+          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps);
+        #(longint'(fall_ps) - longint'($time));
+        ck_even = 1'b0;
+      end else begin
+        #(longint'(fall_ps) - longint'($time));
+        ck_even = 1'b0;
+        #(longint'(odd_ps) - longint'($time));
+        for (int lane = 0; lane < LANES; lane++)
+          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps);
+      end
+      #(longint'(odd_ps) + longint'(CLOCK_TO_Q_PS) - longint'($time));
       for (int lane = 0; lane < LANES; lane++)
         decisions[lane*6 + 3 +: 3] = odd_values[lane*3 +: 3];
     end

@@ -9,7 +9,7 @@ module lane_deser_tb;
   localparam int  FLAG_LANE = DATA_LANES;     // flag lane 0 carries {F2, F4} of data lane 0 at symbol 4g
   localparam int  MAX_EDGES = 4096;
   localparam real CORE_HALF_PERIOD = 6.6667;  // 75 MHz
-  localparam real SETUP_NS = 0.1;             // decisions change this long before their ck_even edge
+  localparam real SETUP_NS = 0.1;             // decisions change this long before the ck_even edge that takes them
 
   logic               core_clk = 1'b0;
   logic               rst_n = 1'b1;
@@ -71,8 +71,8 @@ module lane_deser_tb;
   end
 
   // The read side drops the words written before its own release, so the first word it reads
-  // takes its number from the deserialiser's read count.
-  assign word_index  = reading ? word_count : int'(deserialiser.read_count);
+  // takes its number from the deserialiser's read count, which names the word it takes next.
+  assign word_index  = reading ? word_count : int'(3'(deserialiser.read_count - 3'd1));
   assign check_valid = word_valid && word_index >= first_word && word_index < first_word + check_words;
 
   prbs7 #(.WIDTH(32)) prbs_check (
@@ -99,8 +99,9 @@ module lane_deser_tb;
 
   // EDGE FILE
 
-  // Each line is 'time_ps data flag': a ck_even edge and the six decisions of data lane 0 and of
-  // flag lane 0 held just before it (bit phase*3 + threshold), as integers 0 to 63.
+  // Each line is 'time_ps data flag': a rising ck_even edge and the six decisions of data lane 0
+  // and of flag lane 0 (bit phase*3 + threshold, as integers 0 to 63). The even decisions are held
+  // just before the rising edge and the odd ones just before the falling edge after it.
   task automatic read_edges(string path);
     int  file;
     int  count;
@@ -120,8 +121,8 @@ module lane_deser_tb;
         $fatal(1, "%s line %0d is not 'time_ps data flag': %s", path, edge_count + 1, line);
       if (edge_count == MAX_EDGES)
         $fatal(1, "%s holds more than %0d edges", path, MAX_EDGES);
-      if (edge_count > 0 && time_value < edge_ps[edge_count - 1] + 2000.0 * SETUP_NS)
-        $fatal(1, "%s line %0d: edges closer than the decision setup", path, edge_count + 1);
+      if (edge_count > 0 && time_value <= edge_ps[edge_count - 1] + 4000.0 * SETUP_NS)
+        $fatal(1, "%s line %0d: edges too close for the decision setup of both halves", path, edge_count + 1);
       edge_ps[edge_count]    = time_value;
       data_bits[edge_count]  = 6'(data_value);
       flag_bits[edge_count]  = 6'(flag_value);
@@ -174,17 +175,23 @@ module lane_deser_tb;
         rx_rst_n = 1'b1;
       end
       begin
+        // ck_even falls halfway to the next rising edge
         for (int k = 0; k < edge_count; k++) begin
+          real half_ns;
+          half_ns = (k + 1 < edge_count ? edge_ps[k + 1] - edge_ps[k] : edge_ps[k] - edge_ps[k - 1]) / 2000.0;
           #((edge_ps[k] - $realtime * 1000.0) / 1000.0 - SETUP_NS);
-          decisions[5:0] = data_bits[k];
-          decisions[FLAG_LANE*6 +: 6] = flag_bits[k];
+          decisions[2:0] = data_bits[k][2:0];
+          decisions[FLAG_LANE*6 +: 3] = flag_bits[k][2:0];
           #(SETUP_NS);
           ck_even = 1'b1;
-          #((k + 1 < edge_count ? edge_ps[k + 1] - edge_ps[k] : edge_ps[k] - edge_ps[k - 1]) / 2000.0);
+          #(half_ns - SETUP_NS);
+          decisions[5:3] = data_bits[k][5:3];
+          decisions[FLAG_LANE*6 + 3 +: 3] = flag_bits[k][5:3];
+          #(SETUP_NS);
           ck_even = 1'b0;
         end
-        // The FIFO moves a word four ck_even cycles after it is assembled, so the clock runs on
-        // past the record with idle decisions that no checked word holds.
+        // A word reaches its slot three ck_even edges after its last pair is taken, so the clock
+        // runs on past the record with idle decisions that no checked word holds.
         tail_ps = edge_ps[edge_count - 1] - edge_ps[edge_count - 2];
         decisions = '0;
         repeat (24) begin
@@ -193,7 +200,7 @@ module lane_deser_tb;
         end
       end
     join
-    // The read side trails the writes by the pointer synchronisers, so the FIFO is drained first.
+    // The read side takes each word up to two core cycles after its write, so the slots are read out first.
     repeat (16) @(posedge core_clk);
     $fclose(words_file);
 

@@ -3,7 +3,7 @@ import pytest
 
 from simulation import lane, rtl
 from simulation.spice import Corner
-from simulation.waveform import UI, MeasurementError
+from simulation.waveform import UI, MeasurementError, sample, thermometer_symbols
 
 LEVELS = np.array([-0.3, -0.1, 0.1, 0.3])
 REFERENCES = (-0.2, 0.0, 0.2)
@@ -100,11 +100,12 @@ FIRST = 1e-9
 LATENCY = 9.5e-9
 
 
-def lane_table(whole, release_edges=0, odd_spacing=UI, end=None):
+def lane_table(whole, release_edges=0, odd_spacing=UI, end=None, settling=200e-12):
     """Clocks and slicer outputs of an ideal lane deciding `whole`.
 
-    ck_even rises at FIRST + LATENCY + 2j UI and samples symbol 2j, ck_odd follows by
-    `odd_spacing` and samples symbol 2j + 1; every output settles 200 ps after its edge.
+    ck_even rises at FIRST + LATENCY + 2j UI, falls a UI later and samples symbol 2j, ck_odd
+    follows by `odd_spacing` and samples symbol 2j + 1; every output settles `settling` after its
+    edge.
     """
     end = end or FIRST + LATENCY + (len(whole) + 4) * UI
     time = np.arange(0, end, 5e-12)
@@ -120,23 +121,41 @@ def lane_table(whole, release_edges=0, odd_spacing=UI, end=None):
         for threshold in range(3):
             q = np.zeros_like(time)
             for j, edge in enumerate(edges):
-                q[time >= edge + 200e-12] = 1.2 if whole[2 * j + phase] > threshold else 0.0
+                q[time >= edge + settling] = 1.2 if whole[2 * j + phase] > threshold else 0.0
             table[f"q{letter}{threshold}"] = q
     return table
 
 
-def test_capture_takes_the_pair_before_each_edge():
+def test_capture_takes_the_pair_two_strobe_periods_before_each_edge():
     whole = np.array([0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 1, 1, 3, 0, 0, 3])
     table = lane_table(whole)
     release = FIRST + LATENCY + 2 * UI + UI / 2
     captured = lane.capture(table, 1.2, release)
-    # the edges at 4 and 6 UI release the strobe side, the one at 8 UI takes the first pair
+    # the edges at 4 and 6 UI release the strobe side, the one at 8 UI takes the first pair, which
+    # the capture flops took at 6 UI (even) and 7 UI (odd) and the slicers sampled at 4 and 5 UI
     assert captured.reset_edges == pytest.approx([FIRST + LATENCY + 4 * UI, FIRST + LATENCY + 6 * UI], abs=6e-12)
     assert captured.edges[0] == pytest.approx(FIRST + LATENCY + 8 * UI, abs=6e-12)
-    assert list(captured.stream) == list(whole[6:14])
-    assert captured.sampling_times[:2] == pytest.approx([FIRST + LATENCY + 6 * UI, FIRST + LATENCY + 7 * UI], abs=6e-12)
+    assert list(captured.stream) == list(whole[4:12])
+    assert captured.sampling_times[:2] == pytest.approx([FIRST + LATENCY + 4 * UI, FIRST + LATENCY + 5 * UI], abs=6e-12)
     late = lane.capture(table, 1.2, release + 2 * UI)
-    assert list(late.stream) == list(whole[8:14])
+    assert list(late.stream) == list(whole[6:12])
+
+
+def test_capture_reads_the_odd_decision_before_the_falling_edge():
+    # Outputs that settle 950 ps after their edge, as a slow slicer's do. An odd decision is then
+    # not yet out at the rising ck_even edge after its ck_odd edge but out by the falling edge after
+    # that, and an even decision is out only after the falling edge, so a read of either half at
+    # the other edge takes the symbol two before.
+    whole = np.array([0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 1, 1, 3, 0, 0, 3])
+    table = lane_table(whole, settling=950e-12)
+    release = FIRST + LATENCY + 2 * UI + UI / 2
+    captured = lane.capture(table, 1.2, release)
+    assert list(captured.stream) == list(whole[4:12])
+    assert np.array_equal(captured.decisions, lane.capture(lane_table(whole), 1.2, release).decisions)
+    rises = captured.edges - 2 * UI - 30e-12
+    odd_at_rise = thermometer_symbols(*[sample(table["time"], table[f"qo{k}"], rises) > 0.6 for k in range(3)])
+    assert list(captured.stream[1::2]) == list(whole[5:12:2])
+    assert list(odd_at_rise) == list(whole[3:10:2])
 
 
 def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
@@ -148,6 +167,12 @@ def test_capture_fails_on_a_missing_odd_edge_or_a_late_release():
         lane.capture(table, 1.2, FIRST + LATENCY + UI)
     with pytest.raises(MeasurementError):
         lane.capture(lane_table(whole), 1.2, FIRST + LATENCY + 100 * UI)
+    # ck_even held high for a period, so one falling edge and one rising edge are missing
+    table = lane_table(whole)
+    held = (table["time"] >= FIRST + LATENCY + 8 * UI) & (table["time"] < FIRST + LATENCY + 10.5 * UI)
+    table["even"] = np.where(held, 1.2, table["even"])
+    with pytest.raises(MeasurementError):
+        lane.capture(table, 1.2, FIRST + LATENCY + UI)
 
 
 def test_checked_words_start_on_sent_data_and_end_with_the_record():
@@ -171,9 +196,9 @@ def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
     table = lane_table(sent)
     release = FIRST + 5e-9
     # the first two edges after the release clock the reset synchroniser, and the third takes the
-    # pair sampled one strobe period before it
+    # pair sampled two strobe periods before it
     first_edge = int(np.ceil((release - FIRST - LATENCY) / (2 * UI)))
-    offset = 2 * (max(first_edge, 0) + lane.RESET_EDGES - 1)
+    offset = 2 * (max(first_edge, 0) + lane.RESET_EDGES - 2)
     right = (-offset) % 16
     outcome = lane.check_lane(table, 1.2, sent, flags, release, right, tmp_path / "right")
     assert outcome["offset"] == offset and outcome["frame_offset"] == 0
@@ -281,9 +306,10 @@ def test_first_capture_follows_the_trained_delay():
     delays = np.linspace(8e-9, 10e-9, 128)
     delays[70] = 9.5e-9
     edge, before = lane.first_capture(delays, 70, 5e-9)
-    # the first edge after the release is at -5 UI, and two edges clock the reset synchroniser
+    # the first edge after the release is at -5 UI, two edges clock the reset synchroniser, and
+    # the pair was sampled two strobe periods before the edge that takes it
     assert edge == pytest.approx(-UI + 9.5e-9)
-    assert before == pytest.approx(edge - 2 * UI)
+    assert before == pytest.approx(edge - 4 * UI)
     later, _ = lane.first_capture(delays, 70, edge + 1e-12)
     assert later == pytest.approx(edge + 6 * UI)
     assert lane.first_capture(delays, 0, 5e-9)[0] != pytest.approx(edge)
