@@ -49,7 +49,7 @@ module rx_deser #(
   logic                       word_done;      // `pair` ends its word
   logic                       write_slot;     // slot of the word being built
   logic                       pair_slot;      // slot of the word that `pair` belongs to
-  logic [LANES-1:0]           write_enable [0:SLOTS-1];  // one copy a lane and slot
+  logic [2*LANES-1:0]         write_enable [0:SLOTS-1];  // one copy for each half of a lane's word
   logic                       word_write;     // a slot takes `complete` at the next edge
   logic [SLOTS-1:0]           slot_filled;    // the slot has been written since the release
   logic [SLOTS-1:0]           slot_ready;     // falling ck_even, the slot holds its word with half a period each side
@@ -209,25 +209,28 @@ module rx_deser #(
                                        | converted_bubbles[lane*2 +: 2];
     end
 
-  // Each slot's write enable is registered in one copy a lane, because a single flop cannot
-  // reach the slot's 340 multiplexers in one ck_even period. Yosys merges equal registers unless
-  // each carries keep.
+  // Each slot's write enable is registered in one copy for each half of a lane's word, because a
+  // single flop cannot reach the slot's 340 multiplexers in one ck_even period, and a copy with
+  // 17 loads needs one buffer level. Yosys merges equal registers unless each carries keep.
   for (genvar slot = 0; slot < SLOTS; slot++) begin : g_slot
-    for (genvar lane = 0; lane < LANES; lane++) begin : g_copy
+    for (genvar copy = 0; copy < 2*LANES; copy++) begin : g_copy
       (* keep *) always_ff @(posedge ck_even or negedge strobe_rst_n) begin
         if (!strobe_rst_n)
-          write_enable[slot][lane] <= 1'b0;
+          write_enable[slot][copy] <= 1'b0;
         else
-          write_enable[slot][lane] <= word_done && pair_slot == 1'(slot);
+          write_enable[slot][copy] <= word_done && pair_slot == 1'(slot);
       end
     end
 
     always_ff @(posedge ck_even)
-      for (int lane = 0; lane < LANES; lane++)
-        if (write_enable[slot][lane]) begin
-          memory_symbols[slot][lane*32 +: 32] <= complete[lane*32 +: 32];
-          memory_bubbles[slot][lane*2 +: 2]   <= complete_bubbles[lane*2 +: 2];
+      for (int lane = 0; lane < LANES; lane++) begin
+        if (write_enable[slot][2*lane])
+          memory_symbols[slot][lane*32 +: 16] <= complete[lane*32 +: 16];
+        if (write_enable[slot][2*lane + 1]) begin
+          memory_symbols[slot][lane*32 + 16 +: 16] <= complete[lane*32 + 16 +: 16];
+          memory_bubbles[slot][lane*2 +: 2]        <= complete_bubbles[lane*2 +: 2];
         end
+      end
   end
 
   always_ff @(posedge ck_even or negedge strobe_rst_n) begin
