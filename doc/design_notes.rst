@@ -438,14 +438,89 @@ Logic size, second round
      12 flops of a lane. Registering the converted symbols is the next step.
 
 Deserialiser write at 600 MHz
-   The stock OpenROAD flow (``make flow``) routes the byte logic clean, but at the slow Liberty
-   corner with 5 % derate its worst setup slack is -0.28 ns, on ck_even (a run of flow/run.py
-   on the RTL of 3694947). The path runs from word_done through the slot's write enable and
-   a buffer tree of six levels to about 1,400 flops of the word memory, in one ck_even period of
-   1.67 ns. The release of the strobe side's synchronised reset reaches the recovery checks of the
-   same flops through a buffer tree and misses by 0.18 ns. The flow's synthesis maps the logic to
-   36,391 cells, 8,350 of them ABC's buffers, which are removed before placement. Not yet mended
-   in the RTL.
+   The stock OpenROAD flow (``make flow``) routed the byte logic clean, but at the slow Liberty
+   corner with 5 % derate its worst setup slack was -0.28 ns, on ck_even (a run of flow/run.py
+   on the RTL of 3694947). The path ran from word_done through each slot's write enable and a
+   buffer tree of six levels to about 1,400 flops of the four-word memory, in one ck_even period
+   of 1.67 ns. The release of the strobe side's synchronised reset reached the recovery checks of
+   the same flops and missed by 0.18 ns. Four words were needed only because the read side took
+   each word once its Gray-coded write count had passed the synchroniser, 1.5 to 3.5 core cycles
+   after the write.
+
+   The deserialiser now works as follows:
+
+   - Each slot's write enable is registered one edge ahead of the write, in one copy for each
+     half of a lane's word (40 flops, each process marked ``keep`` because Yosys merges equal
+     registers), so no enable drives more than 17 multiplexers.
+   - The symbol conversion is registered, and the path from ``pair`` ends at its 60 flops.
+   - The strobe side's reset reaches its 80 control flops alone. The capture, pair, conversion,
+     building and slot flops have no reset, because each holds nothing that outlives its next
+     write.
+   - Two slots hold the words. The read side sets its phase once the write count is seen to move
+     and then takes one word at every core edge into a word register of its own. Each slot has a
+     ready flag on the falling ck_even edge, clear from half a strobe period before the slot's
+     write to half a period after it, which the read side takes at the same edge as the word. A
+     clear flag means the strobe phase has left the window. On the early side the word is taken
+     again a core cycle later, which loses nothing, and on the late side the next word is passed
+     over and overflow is set. A write count more than a word from the read count (a stopped
+     strobe) sets the phase again.
+
+   The phase is set within half a core cycle of the window's middle, which leaves 5.8 ns either
+   way against the delay line's range of 1.5 ns at tt and 2.4 ns at slow. In the wander test of
+   the lane deserialiser (8 ns both ways) each word is taken 1.0 to 16.8 ns after its write, inside
+   the window of 0.8 to 25.8 ns, and every word arrives in order with overflow clear. Because a
+   word can be taken half a strobe period after its write, the paths from the slots to the word
+   register and from the ready flags to their synchroniser must be held well under half a strobe
+   period. flow/constraints.sdc still holds every path out of the strobe side to one core period.
+
+   Mapped by Yosys onto the kit's cells (read_slang, ``synth -flatten``, dfflibmap and abc with the
+   slow Liberty), and timed at the slow corner with flow/constraints.sdc after a short placement
+   in OpenROAD without a clock tree (global and detailed placement, repair_design and
+   repair_timing). That placement is not the stock flow and leaves some long wires unbuffered,
+   so only its two columns compare with each other:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 24 24
+
+      * - Figure
+        - 3501002
+        - 737495a
+      * - byte logic, mapped cells (flops)
+        - 22,647 (4,241)
+        - 21,151 (4,078)
+      * - deserialiser alone, mapped cells (flops)
+        - 4,418 (1,822)
+        - 3,366 (1,659)
+      * - slack of the write into the word memory
+        - -1.585 ns
+        - -0.030 ns
+      * - recovery slack of the strobe side's reset
+        - -1.42 ns
+        - +0.016 ns
+      * - slack from odd_capture to ``pair``, half a period
+        - no such path
+        - +0.242 ns
+      * - slack of the conversion into ``converted``
+        - no such path
+        - -1.34 ns (a wire left unbuffered)
+
+   The paths from the slots to the word register took at most 0.62 ns, and the ready flag's path
+   at least 0.56 ns.
+
+Odd decisions past their capture edge
+   The logic took both halves of a pair at the rising ck_even edge, but an odd decision settles
+   833 ps plus the slicer's clock-to-output delay after that edge, 1,375 ps at tt and 1,781 ps at
+   slow_cold at 5 mV (bench ``slicer_timing``), past the next rising edge at 1,667 ps. The odd
+   decisions are now taken on the falling ck_even edge (odd_capture) and the even ones on the
+   rising edge (even_capture), and both are retimed into ``pair``. A pair is taken two strobe
+   periods after its even decision is sampled, one more than before, which moves the stream by
+   one pair against the word boundaries, and framing finds the slip for it. The front-end model's
+   ck_even falls a UI after it rises, and the lane bench reads the transistor lane's odd decisions
+   just before each falling ck_even edge. The lane at tt on 737495a (extracted slicer, schematic
+   elsewhere) trained to dly 64, skew 16 and slip 14 and gave 0 errors in 153 bits, 0 of 80
+   symbols wrong, no bubble and no overflow, with 4.48 % between the model's margin and the
+   transistors' (32.02 and 30.65 mV).
 
 Benches and tools
 -----------------
