@@ -35,8 +35,7 @@ def show(values):
 def model_mode():
     setting = blocks.Setting.from_env()
     figures, extra = blocks.measure(setting)
-    # 1 where the lane bench of this run ran the block simulations and this bench read them
-    print(f"blocks_shared = {int(extra['blocks_folder'] != str(setting.folder))}")
+    print(blocks.block_cpu_line(extra))
     show(blocks.printed(figures, extra))
     show(analyse(figures))
     print(f"model_cpu_s = {cpu_seconds():.1f}")
@@ -56,7 +55,7 @@ def lane_mode():
         raise SimulationError("the lane's slicer carries no extracted wiring, so it is not the drawn slicer")
 
     figures, extra = blocks.measure(setting, strobe_channel=channel)
-    print(f"blocks_shared = {int(extra['blocks_folder'] != str(setting.folder))}")
+    print(blocks.block_cpu_line(extra))
     show(analyse(figures))
     print(f"strobe_path_ps = {1e12 * extra['strobe_path']:.6g}")
     analysis = analyse_channel(figures, channel)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -161,16 +160,13 @@ def level_codes(corner, folder):
 
     Some mismatch samples miss the level ratio, which the strobe's two outer levels do not use,
     so the search runs on the corner's header with the mismatch sections replaced by plain ones.
-    Such a die holds nothing random, so its seed line goes too, and the samples of a corner share
-    one search.
     """
     signoff_header = os.environ.get("SIGNOFF_HEADER")
     if not signoff_header:
         return levels.search(corner.nominal(), folder)
     folder.mkdir(parents=True, exist_ok=True)
     plain = folder / "header_without_mismatch.spice"
-    text = Path(signoff_header).read_text().replace("_mismatch", "")
-    plain.write_text(re.sub(r"^\.option\s+seed\s*=.*\n", "", text, flags=re.M | re.I))
+    plain.write_text(Path(signoff_header).read_text().replace("_mismatch", ""))
     os.environ["SIGNOFF_HEADER"] = str(plain)
     try:
         return levels.search(corner.nominal(), folder)

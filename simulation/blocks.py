@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from model.inputs import BOOST_CODES, CHANNELS, DELAY_CODES, REFDAC_CODES, SKEW_CODES, TRIM_MAGNITUDES, BlockFigures
-from simulation import levels, memo, spice
+from simulation import levels, spice
 from simulation.spice import Corner, SimulationError
 from simulation.waveform import UI, MeasurementError, crossings
 
@@ -279,7 +279,7 @@ def far_end_levels(setting, codes):
         for channel in CHANNELS:
             control += [f"let level = v(pad_{channel})", f"echo level_{channel}_{symbol} = $&level"]
     log = spice.run(deck(f"maeslice far-end levels, corner {setting.corner.name}", body, control),
-                    setting.folder / "far_levels", "far_levels", shared=True)
+                    setting.folder / "far_levels", "far_levels")
     found = spice.measures(log, [f"level_{channel}_{symbol}" for channel in CHANNELS for symbol in range(4)])
     result = {channel: np.array([found[f"level_{channel}_{symbol}"] for symbol in range(4)]) for channel in CHANNELS}
     for channel, values in result.items():
@@ -301,7 +301,7 @@ def pad_record(setting, codes, channel, words, name):
                "wrdata pulse.txt v(pad) v(ck90) v(txpad)"]
     folder = setting.folder / f"{name}_{channel}"
     spice.run(deck(f"maeslice pad {name}, {channel} channel, corner {setting.corner.name}", body, control),
-              folder, f"{name}_{channel}", shared=True)
+              folder, f"{name}_{channel}")
     return spice.read_table(folder / "pulse.txt", ["pad", "ck90", "txpad"])
 
 
@@ -374,7 +374,7 @@ def ctle(setting, mid):
                     f"wrdata noise{code}.txt onoise_spectrum"]
     folder = setting.folder / "ctle"
     log = spice.run(deck(f"maeslice CTLE at every boost code, corner {setting.corner.name}", body, control),
-                    folder, "ctle", shared=True)
+                    folder, "ctle")
     found = spice.measures(log, ["offset", "common", "pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -461,7 +461,7 @@ def slicer_inputs(setting, mid, folder_name="slicer_inputs"):
     control = mid_level_lines(mid) + ["op", "echo common = $&v(vcm_rx)", "echo refp = $&v(refp)",
                                       "echo refn = $&v(refn)", "echo pad_mid = $&v(pad)"]
     log = spice.run(deck(f"maeslice slicer input levels, corner {setting.corner.name}", body, control),
-                    setting.folder / folder_name, "slicer_inputs", shared=True)
+                    setting.folder / folder_name, "slicer_inputs")
     found = spice.measures(log, ["common", "refp", "refn", "pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -511,7 +511,7 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
                     f"save {vectors}", f"tran 2p {SLICER_READ:.4e}", f"wrdata integration.txt {vectors}"]
     folder = setting.folder / f"slicer_after{previous}"
     log = spice.run(deck(f"maeslice slicer trips after a {previous}, corner {setting.corner.name}", body, control),
-                    folder, "slicer", shared=True)
+                    folder, "slicer")
     if "not bracketed" in log:
         raise MeasurementError("a slicer trip point was not bracketed: " +
                                "; ".join(line for line in log.splitlines() if "not bracketed" in line))
@@ -573,7 +573,7 @@ def refdac(setting, mid):
                                       "wrdata refdac.txt difference " + " ".join(f"v(c{bit})" for bit in range(7))]
     folder = setting.folder / "refdac"
     log = spice.run(deck(f"maeslice refdac transfer on the CTLE's tap, corner {setting.corner.name}", body, control),
-                    folder, "refdac", shared=True)
+                    folder, "refdac")
     found = spice.measures(log, ["pad_mid"])
     if abs(found["pad_mid"] - mid) > 1e-4:
         raise MeasurementError(f"the pad sat at {found['pad_mid']:.4f} V, not the mid level {mid:.4f} V")
@@ -665,8 +665,7 @@ def dline(setting, pairs, stop_periods):
     stop = start + stop_periods * period
     control = [f"tran 2p {stop:.6e} 0 {DLINE_STEP:.3e}", f"wrdata dline.txt {' '.join(vectors)}"]
     folder = setting.folder / f"dline_{pairs[0][0]}_{pairs[-1][0]}"
-    spice.run(deck(f"maeslice delay line, corner {setting.corner.name}", body, control), folder, "dline",
-              shared=True)
+    spice.run(deck(f"maeslice delay line, corner {setting.corner.name}", body, control), folder, "dline")
     names = [f"{kind}{index}" for index in range(len(pairs)) for kind in ("in", "even", "odd")]
     table = spice.read_table(folder / "dline.txt", names)
     results = {}
@@ -721,7 +720,7 @@ def strobe_path(setting, codes, channel="long"):
                "wrdata strobe.txt v(ck0) v(ck180) v(txpad) v(pad) v(xsrx.strobe) v(ck_even)"]
     folder = setting.folder / f"strobe_{channel}"
     spice.run(deck(f"maeslice strobe path, {channel} channel, corner {setting.corner.name}", body, control),
-              folder, "strobe", shared=True)
+              folder, "strobe")
     return spice.read_table(folder / "strobe.txt", ["ck0", "ck180", "near", "far", "strobe", "even"])
 
 
@@ -784,15 +783,31 @@ def measure(setting, workers=WORKERS, strobe_channel="long"):
     """Every block figure of one corner, with up to `workers` ngspice runs side by side.
 
     The strobe path, and so even_delay, runs through `strobe_channel`. Returns the filled
-    BlockFigures and a dict of the extra figures the bench prints. The lane and model benches of
-    one sign-off run hold the same cells at each corner, so the first to ask runs the blocks and
-    the other reads its figures; extra["blocks_folder"] names the run folder that ran them.
+    BlockFigures and a dict of the extra figures the bench prints, among them block_cpu_s, the
+    CPU time of the pool workers and the ngspice runs under them.
     """
     if strobe_channel not in CHANNELS:
         raise MeasurementError(f"no channel {strobe_channel!r} for the strobe path")
-    texts = [memo.spice_text(Path(path).read_text()) if path else None for path in (setting.header, setting.netlist)]
-    inputs = [setting.corner, strobe_channel, *texts]
-    return memo.once("blocks", inputs, lambda: measured(setting, workers, strobe_channel))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures, extra = measured(setting, workers, strobe_channel)
+    extra["block_cpu_s"] = children_cpu(before, resource.getrusage(resource.RUSAGE_CHILDREN))
+    return figures, extra
+
+
+def children_cpu(before, after):
+    """User and system CPU seconds of the child processes reaped between two RUSAGE_CHILDREN readings."""
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if not seconds > 0:
+        raise MeasurementError(f"the block runs took {seconds:.3g} CPU seconds, so their child processes were not counted")
+    return seconds
+
+
+def block_cpu_line(extra):
+    """The printed line of the block runs' CPU time."""
+    seconds = extra.get("block_cpu_s")
+    if seconds is None or not math.isfinite(seconds) or not seconds > 0:
+        raise MeasurementError(f"no CPU time of the block runs ({seconds!r})")
+    return f"block_cpu_s = {seconds:.1f}"
 
 
 def measured(setting, workers, strobe_channel):
@@ -844,7 +859,7 @@ def measured(setting, workers, strobe_channel):
         even_delay=even_delay, odd_spacing=odd_spacing)
     extra = {"codes": codes, "ctle_common": ctle_figures["common"], "slicer": slicer_result, "cpu": cpu,
              "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path,
-             "strobe_channel": strobe_channel, "blocks_folder": str(setting.folder)}
+             "strobe_channel": strobe_channel}
     return figures, extra
 
 

@@ -158,8 +158,7 @@ def search(corner, folder):
 
     For every lvl_top code the lvl_trim nearest the target full scale is taken, and of those
     eight pairs the one with the best ratio is kept. lvl_top does not act below symbol 3, so
-    levels 1 and 2 are swept over lvl_trim alone. The benches of one sign-off run that search on
-    the same models and driver cells share one sweep.
+    levels 1 and 2 are swept over lvl_trim alone.
     """
     folder = Path(folder)
     vectors = "v(pad) " + " ".join([f"v(lt{i})" for i in range(5)] + [f"v(top{j})" for j in range(3)])
@@ -171,7 +170,7 @@ def search(corner, folder):
         else:
             body.append(f"dc vtrim_index 0 {len(TRIM_CODES) - 1} 1")
         body.append(f"wrdata symbol{symbol}.txt {vectors}")
-    spice.run(deck(corner, body), folder, f"levels_search_{corner.name}", shared=True)
+    spice.run(deck(corner, body), folder, f"levels_search_{corner.name}")
 
     level = {}
     for symbol in SYMBOLS:

@@ -6,8 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from simulation import memo
-
 # The kit is found through PDK_ROOT alone, so the project runs wherever the kit is installed.
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -135,40 +133,19 @@ def wiring_ff(netlist, cell):
     return total * 1e15
 
 
-def run(deck_text, folder, name, minutes=60, shared=False):
+def run(deck_text, folder, name, minutes=60):
     """Runs one ngspice deck in batch mode and returns its output.
 
     Any error line, a non-zero exit or a time-out raises, so a failed simulation never
-    reads as a result. A shared run is stored in the sign-off run's memo with the files it
-    wrote, and a later run of the same deck in this sign-off run, or in a fault planted from
-    it, takes its log and files from there; a run that finds the same deck under way waits
-    for it.
+    reads as a result.
     """
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be found")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    if not (shared and memo.folder()):
-        return batch(folder, name, minutes)
-
-    key = memo.run_key(deck_text, SPICEINIT, folder)
-    with memo.held(key):
-        stored = memo.stored_run(key)
-        if stored:
-            for file_name, content in stored["files"].items():
-                (folder / file_name).write_bytes(content)
-            (folder / f"{name}.log").write_text(stored["log"])
-            return stored["log"]
-        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
-        log = batch(folder, name, minutes)
-        own = {deck.name, f"{name}.log", ".spiceinit"}
-        written = {path.name: path.read_bytes() for path in folder.iterdir()
-                   if path.is_file() and path.name not in own and before.get(path.name) != path.stat().st_mtime_ns}
-        memo.store_run(key, {"log": log, "files": written})
-        return log
+    (folder / f"{name}.sp").write_text(deck_text)
+    return batch(folder, name, minutes)
 
 
 def batch(folder, name, minutes):

@@ -282,3 +282,64 @@ def test_strobe_delay_refuses_a_flight_no_launch_fits_and_a_late_receiver():
         blocks.strobe_delay(late, 1.2, 7.24e-9, 2.1e-9, 8.0e-9)
     with pytest.raises(MeasurementError):
         blocks.strobe_delay(table, 1.2, 7.24e-9, 3.0e-9, 8.0e-9)
+
+
+# CPU TIME OF THE BLOCK RUNS
+
+def burn(seconds):
+    """A child process that spends a known CPU time, as an ngspice run under a pool worker would."""
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, "-c", f"import time\nwhile time.process_time() < {seconds}: pass"], check=True)
+    return seconds
+
+
+def pooled_burn(seconds):
+    def measured(setting, workers, channel):
+        from concurrent.futures import ProcessPoolExecutor
+        with ProcessPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(burn, seconds / 2) for _ in range(2)]
+            assert [job.result() for job in jobs] == [seconds / 2] * 2
+        return "figures", {}
+    return measured
+
+
+class Usage:
+    def __init__(self, user, system):
+        self.ru_utime, self.ru_stime = user, system
+
+
+def test_children_cpu_adds_user_and_system_time():
+    assert blocks.children_cpu(Usage(1.0, 0.5), Usage(250.0, 3.0)) == pytest.approx(251.5)
+
+
+def test_children_cpu_refuses_swapped_or_empty_readings():
+    with pytest.raises(MeasurementError):
+        blocks.children_cpu(Usage(250.0, 3.0), Usage(1.0, 0.5))
+    with pytest.raises(MeasurementError):
+        blocks.children_cpu(Usage(2.0, 1.0), Usage(2.0, 1.0))
+
+
+def test_measure_counts_the_runs_under_its_pool_workers(monkeypatch):
+    monkeypatch.setattr(blocks, "measured", pooled_burn(0.6))
+    figures, extra = blocks.measure(blocks.Setting(None, None))
+    assert figures == "figures"
+    # two children of 0.3 s each, plus the start-up of the interpreters
+    assert 0.6 <= extra["block_cpu_s"] < 0.9
+
+
+def test_every_measure_simulates_its_own_blocks(monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "measured", lambda setting, workers, channel: calls.append(channel) or pooled_burn(0.1)(
+        setting, workers, channel))
+    setting = blocks.Setting(None, None)
+    blocks.measure(setting)
+    blocks.measure(setting)
+    assert calls == ["long", "long"]
+
+
+def test_block_cpu_line_prints_the_figure_and_refuses_a_missing_one():
+    assert blocks.block_cpu_line({"block_cpu_s": 251.34}) == "block_cpu_s = 251.3"
+    for extra in ({}, {"block_cpu_s": None}, {"block_cpu_s": float("nan")}, {"block_cpu_s": 0.0}):
+        with pytest.raises(MeasurementError):
+            blocks.block_cpu_line(extra)

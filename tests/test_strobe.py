@@ -161,3 +161,33 @@ def test_trimmed_needs_a_bracket():
         trimmed({16: 800e-12, 18: 812e-12})
     with pytest.raises(MeasurementError):
         trimmed({16: 800e-12, 32: 840e-12})
+
+
+# LEVEL SEARCH ON A DIE WITHOUT MISMATCH
+
+def strobe_bench():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("strobe_bench", Path(__file__).resolve().parent.parent / "benches" / "strobe.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_every_sample_searches_its_levels_on_a_plain_header(tmp_path, monkeypatch):
+    from pathlib import Path
+    from simulation.spice import Corner
+    bench = strobe_bench()
+    headers = []
+    monkeypatch.setattr(bench.levels, "search", lambda corner, folder: headers.append(
+        (corner.name, Path(bench.os.environ["SIGNOFF_HEADER"]).read_text())))
+    for sample in (1, 2):
+        header = tmp_path / f"header{sample}.spice"
+        header.write_text(f"* tt sample {sample}\n.lib models mos_tt_mismatch\n.option seed={sample}\n"
+                          ".temp 25\n.param vdd=1.2\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        bench.level_codes(Corner("tt", "tt", 1.2, 25.0), tmp_path / f"levels{sample}")
+        assert bench.os.environ["SIGNOFF_HEADER"] == str(header)
+    assert [name for name, _ in headers] == ["tt_nominal", "tt_nominal"]
+    assert [text for _, text in headers] == [f"* tt sample {sample}\n.lib models mos_tt\n.option seed={sample}\n"
+                                             ".temp 25\n.param vdd=1.2\n" for sample in (1, 2)]
