@@ -4,7 +4,8 @@ TOOLS := ngspice iverilog vvp verilator magic signoff
 SLICER := signoff/slicer.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: deps layout logic flow test unit signoff lane lane-short slicer-cal channels spiceinit clean corners-extra crossed
+.PHONY: deps layout logic flow test unit signoff lane lane-short slicer-cal slicer-trim-table channels spiceinit clean \
+	corners-extra crossed
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -38,7 +39,8 @@ signoff: deps layout logic
 
 # The unit tests and the drawn slicer's sign-off run beside the slice's sign-off, which keeps every
 # core busy for most of its run, so together they take about the time of the slice alone. All
-# three must pass; the others' output follows.
+# three must pass; the others' output follows, and then the pending list, because sign-off prints
+# only the rows whose key names a check.
 test: deps layout logic
 	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & tests=$$!; \
 	signoff run -j 2 $(SLICER) > build/slicer_signoff.log 2>&1 & slicer=$$!; \
@@ -47,6 +49,7 @@ test: deps layout logic
 	echo "--- drawn slicer (signoff run $(SLICER)) ---"; cat build/slicer_signoff.log; \
 	echo "--- unit tests (pytest -q tests) ---"; cat build/unit.log; \
 	echo "unit tests exit $$unit, drawn slicer sign-off exit $$drawn, sign-off exit $$checks"; \
+	echo "--- pending (signoff/pending) ---"; cat signoff/pending; \
 	test $$unit -eq 0 && test $$drawn -eq 0 && test $$checks -eq 0
 
 lane: deps layout logic
@@ -60,8 +63,14 @@ slicer-cal: deps layout
 	SLICER_CAL_DATASHEET=1 signoff sim $(CONFIG) slicer_cal --corner tt,slow,fast,slow_cold --samples 8 -j $$(nproc) \
 		--out build/slicer_cal
 
+# The drawn slicer's whole trim table, of which sign-off measures only the range
+slicer-trim-table: deps layout
+	signoff sim corners/slicer_trim_table.toml slicer_trim --corner tt,slow,fast,slow_cold -j $$(nproc) \
+		--out build/slicer_trim_table
+
 # Block benches at ff, 1.26 V, 105 C, where trim steps are largest, on the nominal die.
-EXTRA_BENCHES := ctle_ac slicer_trim driver_levels refdac_kick ser4_timing strobe slicer_timing dline_sweep
+EXTRA_BENCHES := ctle_ac corners/slicer_trim_table.toml:slicer_trim driver_levels refdac_kick ser4_timing strobe \
+	slicer_timing dline_sweep
 corners-extra: deps layout
 	$(PYTHON) corners/run.py $(CONFIG) --corner fast --at temp=105 --samples 0 $(addprefix --bench ,$(EXTRA_BENCHES)) \
 		--out build/corners_extra --title "Block benches at ff, 1.26 V, 105 C" \

@@ -46,9 +46,9 @@ XLQB qbload qb vdd vss sg13g2_inv_1
 set noaskquit
 setplot const
 
-* codes as sign and magnitude: +63 -63 +0 -0 +1 -1 +31 +32
-compose sgnlist values 1 0 1 0 1 0 1 1
-compose maglist values 63 63 0 0 1 1 31 32
+* codes as sign and magnitude: +63 -63 +0, the ends of the range and its centre
+compose sgnlist values 1 0 1
+compose maglist values 63 63 0
 let ncode = length(sgnlist)
 let trip = vector(ncode)
 let failed = 0
@@ -71,16 +71,10 @@ while k < ncode
   alterparam b5 = $&bit5
   alterparam b6 = $&s
 
-* full span for the far codes, 8 mV about the zero-code trip next to it
-  if k < 3 or k > 5
-    let lo = -0.2
-    let hi = 0.2
-    let nstep = 13
-  else
-    let lo = trip[2] - 0.008
-    let hi = trip[2] + 0.008
-    let nstep = 8
-  end
+* full span for every code
+  let lo = -0.2
+  let hi = 0.2
+  let nstep = 13
 
 * both ends of the span must decide opposite ways
   alterparam vd = $&lo
@@ -135,13 +129,6 @@ let range_mv = trim_pos_mv
 if -trim_neg_mv < range_mv
   let range_mv = -trim_neg_mv
 end
-let steps = vector(4)
-let steps[0] = trip[2] - trip[3]
-let steps[1] = trip[4] - trip[2]
-let steps[2] = trip[3] - trip[5]
-let steps[3] = trip[7] - trip[6]
-let step_max_mv = vecmax(abs(steps)) * 1000
-let step_min_mv = vecmin(steps) * 1000
 echo "trips $&trip"
 if failed > 0
   echo "slicer_trim: $&failed searches not bracketed"
@@ -151,8 +138,6 @@ echo "range_mv = $&range_mv"
 echo "trim_pos_mv = $&trim_pos_mv"
 echo "trim_neg_mv = $&trim_neg_mv"
 echo "offset0_mv = $&offset0_mv"
-echo "step_max_mv = $&step_max_mv"
-echo "step_min_mv = $&step_min_mv"
 .endc
 
 .end

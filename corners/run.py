@@ -42,6 +42,16 @@ def rows(text):
     return re.findall(r"^row (\S+?), (.+)$", text, re.M)
 
 
+def bench_source(name, config):
+    """(configuration, bench) of a --bench argument: BENCH runs from `config`, OTHER.toml:BENCH from OTHER.toml."""
+    if ":" not in name:
+        return config, name
+    other, bench = name.rsplit(":", 1)
+    if not other.endswith(".toml") or not bench:
+        raise ValueError(f"--bench {name!r} is neither BENCH nor CONFIG.toml:BENCH")
+    return other, bench
+
+
 def run(config, bench, corner, out, at, samples):
     """One bench at one corner, through signoff sim; returns its outcome as a dict."""
     folder = out / f"{bench}_{corner}"
@@ -97,7 +107,8 @@ def main():
     parser = argparse.ArgumentParser(description="block benches at corners outside the locked list")
     parser.add_argument("config")
     parser.add_argument("--corner", action="append", required=True, help="a corner of the configuration")
-    parser.add_argument("--bench", action="append", required=True)
+    parser.add_argument("--bench", action="append", required=True,
+                        help="a bench of the configuration, or CONFIG.toml:BENCH for one of another")
     parser.add_argument("--at", help="conditions passed to signoff sim, e.g. temp=105")
     parser.add_argument("--samples", type=int, help="mismatch samples for rows that have any")
     parser.add_argument("--out", required=True)
@@ -109,13 +120,14 @@ def main():
 
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for corner in arguments.corner for bench in arguments.bench]
+    benches = [bench_source(name, arguments.config) for name in arguments.bench]
+    jobs = [(config, bench, corner) for corner in arguments.corner for config, bench in benches]
     if arguments.from_logs:
-        results = [recorded(out, bench, corner) for bench, corner in jobs]
+        results = [recorded(out, bench, corner) for _, bench, corner in jobs]
     else:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda job: run(arguments.config, job[0], job[1], out, arguments.at,
-                                                    arguments.samples), jobs))
+            results = list(pool.map(lambda job: run(job[0], job[1], job[2], out, arguments.at, arguments.samples),
+                                    jobs))
     (out / "results.md").write_text(table(results, arguments.title, arguments.conditions))
     for result in results:
         print(f"{result['bench']} {result['corner']}: {result['outcome']}")
