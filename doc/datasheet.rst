@@ -825,8 +825,7 @@ Besides the rows marked not met above, these parts stand open. Each is listed in
 - The byte logic maps to 22,647 standard cells, about twice the size aimed at, which keeps the
   flow out of sign-off.
 - The model's block simulations take 420 to 450 CPU seconds a corner (a clean-clone run of
-  625252d on a slower machine), against 3 minutes. The lane bench runs them and the model bench
-  reads them.
+  625252d on a slower machine), against 3 minutes, and the lane and model benches each run them.
 - The skew code's switched-off load units charge for tens of nanoseconds after a step, which
   may add an error of about 1 ps to the strobe spacing.
 - The extracted slicer's offsets before trim are smaller than the schematic's (8.8 against

@@ -574,6 +574,78 @@ CI past 30 minutes
    - A clean-clone run of 3add346 (documents changed only) took 36.6 minutes (2194 s, 31.1 of
      benches, 4.5 of faults) with 16,800 CPU seconds, the same runs taking about 10 % more CPU
      time than in the run of 4ee11ec, with the same verdicts.
+   - Benches share no results and write no cache, so the store of block runs is removed. A bench
+     that reads another bench's runs checks nothing of its own, its figures follow whichever bench
+     ran a deck first, and a stored run can outlive a change that its key does not hold. Each
+     bench and each fault now simulates every block that it reads. The model bench measures its
+     own blocks and prints their CPU time as block_cpu_s, the CPU time of the pool workers and
+     the ngspice runs under them (411.1 s at tt in a ``signoff sim`` of 5fa3882 here, for about
+     3 s when it read the lane's), and the lane prints the same figure (414.0 s on a91bfc4). Each
+     strobe sample runs its own level search (24.6 CPU seconds at tt), 28 more a CI run than with
+     one search a corner, and the CTLE fault runs the model bench in full at the four corners
+     (576 CPU seconds in the 4ee11ec run, 1,465 in the 625252d run before the store). On this
+     machine's pace the removal adds about 3,200 CPU seconds to a CI run, 1,650 for the model,
+     690 for the level searches and 900 for the fault.
+   - The sign-off's trim bench computes only what a row reads. Row trim_range of both locked
+     files reads range_mv, and the trim fault fails through that row. The results tables and the
+     datasheet cite the range and the offset at code 0 besides, and both come from the trips at
+     +63, -63 and +0, so the deck searches those three codes over the full span (45 transients
+     for 105). At tt the three trips are the same to every printed digit (range 81.4941 mV,
+     offset at code 0 -0.170898 mV) and a run takes 46.4 CPU seconds for 106.8 (``signoff sim``
+     here, with the extraction), 57 % less. Over the twelve runs of a CI run (both
+     configurations at four corners and the trim fault) that saves about 620 of the trim bench's
+     1,100 CPU seconds in the 4ee11ec run. The whole table, with the steps about code 0 and from
+     31 to 32, runs by ``make slicer-trim-table`` on the extracted slicer at the four corners, in
+     ``make corners-extra``, which still reports its largest step, and in ``make crossed``.
+   - ``make test`` ends by printing the pending list. Sign-off prints only the rows whose key
+     names a configuration and a check, so the project's own rows (ci_time among them) appeared
+     nowhere in CI's output.
+   - Smooth bench edges were tried at tt on the lane and the strobe bench, whose transients cost
+     most (the calibration bench's clocks are sines already). Each clock or data source became a
+     tanh edge with the 40 ps 10 to 90 % time of the 50 ps ramps, fed through 40 ohm of rppd into
+     its kit buffer, and the data kept their time after the ck0 source edge. The buffered ck0
+     edge then comes 1.1 ps later. Every figure of these benches repeats exactly from one run to
+     the next and no spread is recorded for any of them, so a source was to be kept only where
+     every printed figure stayed the same. None was kept.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 14 30 44
+
+      * - Bench at tt
+        - Smooth sources
+        - Transient iterations, ramps and smooth
+        - Figures that moved
+      * - lane
+        - clocks and data
+        - 24,791 and 20,671, 17 % less
+        - energy_pj_per_bit 11.72 to 11.73, transistor_margin_mv 29.90 to 29.89,
+          model_margin_mv 31.48 to 31.47
+      * - lane
+        - data only
+        - 24,791 and 24,578, 1 % less
+        - capture_edge_error_ps -25.17 to -25.23
+      * - strobe
+        - clocks
+        - 15,923 and 12,086, 24 % less
+        - spacing_reset_ps 844.66 to 845.71, duty_error_reset_ps 11.33 to 12.38,
+          duty_error_trimmed_ps 1.03 to 1.71, spacing_skew13_ps 832.30 to 831.62,
+          spacing_skew14_ps 836.54 to 836.94, power_strobe_tx_mw 10.187 to 10.203
+
+   The lane's other figures and the strobe bench's other five (among them the skew code found,
+   13 in both) stayed the same. The figures are from ``signoff sim`` runs at tt of a91bfc4 and of
+   the same tree with the smooth sources, one core each, beside other work on the machine. The
+   same block runs took 414.0, 404.7 and 308.9 CPU seconds in the three lane runs, so the load
+   moved CPU time by up to a quarter, and the iterations are counted by ngspice (rusage) on the
+   decks of those runs, the lane's stopped at 60 ns. In CPU time the smooth clocks took the lane's
+   own part (lane_cpu_s less block_cpu_s) from 1,027.7 to 841.9 s and the strobe bench from 112.3
+   to 94.9 s. The data sources' ramps cost about 1 % of the lane's iterations, so the saving is
+   the clocks'.
+
+   Without the store and with the trim bench's three codes, a CI run needs roughly 2,600 CPU
+   seconds more than before, about 19,400 against the 16,800 of the 3add346 run. At that run's
+   460 CPU seconds a minute it would take about 42 minutes on 8 cores, so the tree stays over the
+   30 minutes aimed at. No CI run of it is on record yet.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -300,24 +300,24 @@ Run the tests and the whole sign-off (the command CI runs):
 
 It draws the slicer (`make layout`), then runs the unit tests and the drawn slicer's sign-off
 (`signoff run signoff/slicer.toml`) beside the slice's (`signoff run signoff/maeslice.toml`), and
-prints their output once the slice's sign-off has ended. The target fails if any of the three
-fails.
+prints their output once the slice's sign-off has ended, followed by `signoff/pending`, whose
+project rows sign-off does not print. The target fails if any of the three fails.
 
-Within one sign-off run the lane and model benches share their block simulations, and every block
-run is stored with the files it wrote, keyed by its deck (`build/signoff/maeslice/spec/memo`,
-emptied with the rest of the run's output). A later run of the same deck reads it, so the strobe
-bench's samples share one level search and a planted fault simulates again only the decks that its
-patch changes.
+Benches share no results. The lane and model benches each simulate their own blocks at every
+corner and print the CPU time of those runs (`block_cpu_s`), the strobe bench's samples each run
+their own level search, and a planted fault runs its benches in full.
 
 The official CI of 625252d took 34.4 minutes on 8 cores, against the 30 minutes aimed at. Since
-then the block runs are shared as above, the lane checks its words from the fourth after the
-release, and the calibration bench's refdac settling run moved to `make slicer-cal`. A
-clean-clone run of 625252d on a machine here took 49.5 minutes, and one of 4ee11ec took 32.7
-minutes on the same machine with its ngspice runs about 15 % faster than in the first (28.8 of
-benches, 3.2 of faults, 15,100 CPU seconds). A run of 3add346 (documents changed only) took 36.6
-minutes there with the same runs taking about 10 % more CPU time (16,800 CPU seconds). Every
-minute of a run keeps the 8 cores busy, so its time follows its CPU seconds. The current tree has no time within 30 minutes on record yet
-(open in `signoff/pending`). The design notes (Benches and tools, CI past 30 minutes) record where
+then the lane checks its words from the fourth after the release, the calibration bench's refdac
+settling run moved to `make slicer-cal`, and the sign-off's trim bench searches only the three
+codes of the trim range. A clean-clone run of 625252d on a machine here took 49.5 minutes, and
+one of 4ee11ec took 32.7 minutes on the same machine with its ngspice runs about 15 % faster than
+in the first (28.8 of benches, 3.2 of faults, 15,100 CPU seconds). A run of 3add346 (documents
+changed only) took 36.6 minutes there with the same runs taking about 10 % more CPU time (16,800
+CPU seconds). Those two runs still shared block runs between benches, and without that a run
+needs roughly 2,600 CPU seconds more. Every minute of a run keeps the 8 cores busy, so its time
+follows its CPU seconds. The current tree has no time within 30 minutes on record yet (open in
+`signoff/pending`). The design notes (Benches and tools, CI past 30 minutes) record where
 the time goes.
 
 Other targets, each recorded above where it has run:
@@ -328,6 +328,7 @@ Other targets, each recorded above where it has run:
 | `make logic` | builds the Verilator logic bench into `build/logic`, which the lane, the logic bench and the tests run |
 | `make flow` | the byte logic through the stock OpenROAD flow at the slow and fast corners into `build/flow` (not yet in sign-off, see `signoff/pending`) |
 | `make slicer-cal` | the calibration bench alone with the offsets before trim and the refdacs' settling run, 8 samples at the four corners |
+| `make slicer-trim-table` | the drawn slicer's whole trim table, the range with the steps about code 0 and from 31 to 32, at the four corners into `build/slicer_trim_table` |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make channels` | rewrites the two channel ladders and their plot from `model/channel.py` |
