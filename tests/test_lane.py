@@ -216,22 +216,54 @@ def test_rtl_deserialiser_frames_the_lane_only_at_the_trained_slip(tmp_path):
     assert lane.check_lane(table, 1.2, sent, flipped, release, right, tmp_path / "flags")["errors"] > 0
 
 
-def test_rtl_deserialiser_keeps_every_word_while_the_strobe_phase_wanders(tmp_path):
-    # The strobe edges wander by 8 ns, more than half a core cycle, and come back, so each word's
-    # last column crosses the read side's synchroniser edges both ways while no word is gained.
-    words, flags = rtl.lane_tx(100, tmp_path / "tx")
-    sent = np.array([symbol for word in words for symbol in word])
+def wandering_capture(sent, start, amplitude):
+    """Pairs of `sent` on strobe edges that start `start` after the first and wander by `amplitude`."""
     pairs = len(sent) // 2
     release = 5e-9
-    edges = release + 1e-9 + 2 * UI * np.arange(pairs + 2) + 8e-9 * np.sin(2 * np.pi * np.arange(pairs + 2) / 320)
+    steps = np.arange(pairs + 2)
+    edges = release + 1e-9 + start + 2 * UI * steps + amplitude * np.sin(2 * np.pi * steps / 320)
     assert np.all(np.diff(edges) > 1.4e-9)
     decisions = np.array([[sent[2 * j + phase] > threshold for phase in (0, 1) for threshold in range(3)]
                           for j in range(pairs)])
-    captured = lane.Capture(edges[:2], edges[2:], decisions, np.zeros((pairs, 2)))
-    first, count = lane.FIRST_WORD, (pairs - 64) // 8
+    return lane.Capture(edges[:2], edges[2:], decisions, np.zeros((pairs, 2))), release
+
+
+def words_through_wander(tmp_path, start, amplitude):
+    words, flags = rtl.lane_tx(100, tmp_path / "tx")
+    sent = np.array([symbol for word in words for symbol in word])
+    captured, release = wandering_capture(sent, start, amplitude)
+    first, count = lane.FIRST_WORD, (len(sent) // 2 - 64) // 8
     outcome = lane.deser_check(captured, lane.flag_symbols(flags), release, 0, first, count, tmp_path / "rx")
+    return outcome, sent[16 * first:16 * (first + count)]
+
+
+# The read phase is set once after the release, somewhere in a core cycle (eight strobe periods),
+# so the strobe's start is stepped across one core cycle. A wander of 5 ns either way stays inside
+# the read window at every start.
+@pytest.mark.parametrize("start", [k * 2 * UI for k in range(8)])
+def test_rtl_deserialiser_keeps_every_word_while_the_strobe_phase_wanders(tmp_path, start):
+    outcome, expected = words_through_wander(tmp_path, start, 5e-9)
     assert outcome["overflow"] == 0 and outcome["bubbles"] == 0
-    assert outcome["words"].ravel().tolist() == sent[16 * first:16 * (first + count)].tolist()
+    assert outcome["words"].ravel().tolist() == expected.tolist()
+
+
+# An 8 ns wander reaches past the window's late side at two of the eight starts, where a word is
+# passed over and overflow is set. Those two are listed misses.
+MISSED_8NS = {1, 2}
+
+
+@pytest.mark.parametrize("step", [
+    pytest.param(k, marks=pytest.mark.xfail(strict=True, reason="8 ns wander past the read window's late side"))
+    if k in MISSED_8NS else k for k in range(8)])
+def test_rtl_deserialiser_keeps_every_word_through_an_8_ns_wander(tmp_path, step):
+    outcome, expected = words_through_wander(tmp_path, step * 2 * UI, 8e-9)
+    assert outcome["overflow"] == 0 and outcome["bubbles"] == 0
+    assert outcome["words"].ravel().tolist() == expected.tolist()
+
+
+def test_rtl_deserialiser_flags_the_word_it_loses(tmp_path):
+    outcome, expected = words_through_wander(tmp_path, 1 * 2 * UI, 8e-9)
+    assert outcome["overflow"] == 1
 
 
 def test_alignment_finds_the_offset_and_counts_bubbles(sent):
