@@ -150,6 +150,37 @@ echo "kick_ref_fc = $&kick_ref_fc"
 echo "kick_ref_mv = $&kick_ref_mv"
 echo "sw_bw_ghz = $sw_bw_ghz"
 echo "sw_ron_ohm = $sw_ron_ohm"
+
+* LARGE INPUT
+* The shortest clock-to-q, the earliest a decision can change after its edge, is taken at 100 mV.
+* The run makes a plot of its own, so it comes after the figures of the first.
+alterparam vod=0.1
+reset
+tran 2p 11.2n
+let vh = v(vdd)[0] / 2
+meas tran lc3 when v(clk)=$&vh rise=3
+meas tran lc4 when v(clk)=$&vh rise=4
+meas tran lc5 when v(clk)=$&vh rise=5
+meas tran lc6 when v(clk)=$&vh rise=6
+meas tran lc7 when v(clk)=$&vh rise=7
+meas tran lq3 when v(q)=$&vh fall=1 from=lc3 to=lc4
+meas tran lq4 when v(q)=$&vh rise=1 from=lc4 to=lc5
+meas tran lq5 when v(q)=$&vh fall=1 from=lc5 to=lc6
+meas tran lq6 when v(q)=$&vh rise=1 from=lc6 to=lc7
+let delays = vector(4)
+let delays[0] = (lq3 - lc3) * 1e12
+let delays[1] = (lq4 - lc4) * 1e12
+let delays[2] = (lq5 - lc5) * 1e12
+let delays[3] = (lq6 - lc6) * 1e12
+let ckq_100mv_ps = vecmin(delays)
+meas tran lhold4 find v(q) at=lc4
+meas tran lhold5 find v(q) at=lc5
+let hold_100mv_ok = 0
+if lhold4 < vh and lhold5 > vh
+  let hold_100mv_ok = 1
+end
+echo "ckq_100mv_ps = $&ckq_100mv_ps"
+echo "hold_100mv_ok = $&hold_100mv_ok"
 .endc
 
 .end
