@@ -24,6 +24,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 
+# The placer's routability mode reads the global router's layer adjustments, which leave Metal2 a
+# fifth of its tracks, so it spent 2,052 of 2,428 iterations inflating cells against a shortage
+# that the detailed router does not meet at this utilisation.
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # CORNERS
 # The flow repairs the slow and the fast Liberty corner together; the hold margin covers the
 # difference between the flow's extraction and the routed one.
@@ -46,7 +51,7 @@ export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/pin_access.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/global_route.tcl
 export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/pin_access.tcl
 export DETAILED_ROUTE_END_ITERATION = 30
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 3

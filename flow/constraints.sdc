@@ -28,7 +28,6 @@ set_max_fanout 8 [current_design]
 source /opt/signoff/sdc.tcl
 set core_edge [at_mean_arrival core_clk]
 set ck0_edge [at_mean_arrival ck0]
-set strobe_edge [at_mean_arrival ck_even]
 
 # Host port and front-end codes on the core clock
 set host_inputs [get_ports {reg_address* reg_write reg_write_data*}]
@@ -49,10 +48,31 @@ set_input_delay {*}$core_edge -min 0.1 [get_ports rst_n]
 set_output_delay {*}$ck0_edge -max 1.0 [get_ports {tx_msb* tx_lsb*}]
 set_output_delay {*}$ck0_edge -min 0.0 [get_ports {tx_msb* tx_lsb*}]
 
-# Slicer decisions are budgeted 0.5 ns after ck_even. The slicers' clock-to-output delay, and
-# the odd slicers' half period, are the front end's part of the ck_even period.
-set_input_delay {*}$strobe_edge -max 0.5 [get_ports decisions*]
-set_input_delay {*}$strobe_edge -min 0.1 [get_ports decisions*]
+# SLICER DECISIONS
+# The slicers are clocked by the front end's ck_even, ahead of the logic's tree, so their
+# decisions count from the ck_even port and the tree's latency to the capture flops counts against
+# hold. The extracted slicer's clock-to-q is 947.6 ps at slow_cold and 5 mV at the longest and
+# 211.8 ps at fast and 100 mV at the shortest (signoff sim of bench slicer_timing on 2be67b7).
+set slicer_late 0.948
+set slicer_early 0.212
+
+# An odd slicer is clocked by ck_odd one UI after the rising ck_even edge, which the skew trim
+# moves by up to 110 ps either way at the slow corners, so odd decisions count from the falling edge.
+set skew_trim 0.110
+
+set even_decisions {}
+set odd_decisions {}
+foreach port [get_ports decisions*] {
+  if {![regexp {\[(\d+)\]$} [get_name $port] -> bit]} { error "decision port [get_name $port] has no bit index" }
+  if {$bit % 6 < 3} { lappend even_decisions $port } else { lappend odd_decisions $port }
+}
+if {[llength $even_decisions] != 30 || [llength $odd_decisions] != 30} {
+  error "expected 30 even and 30 odd decisions, found [llength $even_decisions] and [llength $odd_decisions]"
+}
+set_input_delay -clock ck_even -max $slicer_late $even_decisions
+set_input_delay -clock ck_even -min $slicer_early $even_decisions
+set_input_delay -clock ck_even -clock_fall -max [expr {$slicer_late + $skew_trim}] $odd_decisions
+set_input_delay -clock ck_even -clock_fall -min [expr {$slicer_early - $skew_trim}] $odd_decisions
 
 # TRANSMIT WORD CROSSING
 # The gearbox copies a core word three ck0 cycles after the core edge that launched it, and the

@@ -26,3 +26,32 @@ report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 4 > $work/hold.rpt
 check_setup -verbose > $work/check_setup.rpt
 report_parasitic_annotation > $work/annotation.rpt
+
+# CAPTURE LATENCY
+# The decisions count from the ck_even port, so the tree's latency to the flops that first take
+# them is reported, even ones from the rising edge and odd ones from the falling edge. The kit's
+# flops take their clock's rising edge, so an odd capture flop's clock pin rises as ck_even falls.
+set period [get_property [get_clocks ck_even] period]
+set stream [open $work/capture.rpt w]
+foreach {kind inverted} {even 0 odd 1} {
+  set early {}
+  set late {}
+  foreach pin [all_registers -clock_pins] {
+    set name [get_full_name $pin]
+    if {![string match "deserialiser.${kind}_capture*" $name]} continue
+    set rise_max [get_property $pin arrival_max_rise]
+    set fall_max [get_property $pin arrival_max_fall]
+    if {($rise_max > $fall_max) != $inverted} {
+      error "$name is clocked on the wrong edge of ck_even for a $kind capture flop"
+    }
+    set edge [expr {$inverted ? $period / 2 : 0.0}]
+    lappend early [expr {[get_property $pin arrival_min_rise] - $edge}]
+    lappend late [expr {$rise_max - $edge}]
+  }
+  if {![llength $late]} {
+    error "no deserialiser.${kind}_capture flops"
+  }
+  puts $stream [format "capture %s flops %d min %.4f max %.4f" $kind [llength $late] \
+    [tcl::mathfunc::min {*}$early] [tcl::mathfunc::max {*}$late]]
+}
+close $stream

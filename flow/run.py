@@ -51,6 +51,29 @@ def parse_slack_report(text):
     return slacks["setup"], slacks["hold"]
 
 
+def parse_capture_latency(text):
+    """Smallest and largest clock latency in ns at the even and the odd capture flops."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*capture (even|odd) flops (\d+) min ({NUMBER}) max ({NUMBER})\s*", line)
+        if not match:
+            raise FlowError(f"unparsed line in the capture latency report: {line!r}")
+        kind, flops, low, high = match[1], int(match[2]), float(match[3]), float(match[4])
+        if kind in found:
+            raise FlowError(f"two lines for the {kind} capture flops")
+        if flops == 0:
+            raise FlowError(f"no {kind} capture flops")
+        if not 0 <= low <= high:
+            raise FlowError(f"{kind} capture latency from {low} to {high} ns is no range")
+        found[kind] = (low, high)
+    for kind in ("even", "odd"):
+        if kind not in found:
+            raise FlowError(f"no {kind} capture flops in the capture latency report")
+    return found
+
+
 def parse_route_violations(metrics):
     """Violations left by the detailed router, from the metrics of its stage."""
     key = "detailedroute__route__drc_errors"
@@ -100,7 +123,7 @@ def run_logged(command, log, env=None, cwd=None):
 
 
 def make_stage(stage, work, rtl, cores, timings):
-    command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+    command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={work / 'config' / 'config.mk'}",
                f"WORK_HOME={work}", f"RTL_DIR={rtl}", f"NUM_CORES={cores}", stage]
     wall, cpu = time.monotonic(), cpu_seconds()
     run_logged(command, work / f"make_{stage}.log", cwd=work)
@@ -108,6 +131,7 @@ def make_stage(stage, work, rtl, cores, timings):
 
 
 def corner_timing(corner, work, cores, timings):
+    """Worst setup and hold slack and the capture flops' latencies at one Liberty corner."""
     library, scale = CORNERS[corner]
     folder = work / "sta" / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,19 +144,25 @@ def corner_timing(corner, work, cores, timings):
                FLOW_LIB=str(platform / "lib" / library),
                FLOW_RC_SCALE=str(scale),
                FLOW_RCX_RULES=str(platform / "rcx_patterns.rules"),
-               FLOW_SDC=str(FLOW / "constraints.sdc"))
+               FLOW_SDC=str(work / "config" / "constraints.sdc"))
     command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(cores),
-               str(FLOW / "corner_sta.tcl")]
+               str(work / "config" / "corner_sta.tcl")]
     wall, cpu = time.monotonic(), cpu_seconds()
     run_logged(command, folder / "sta.log", env=env)
     timings.append((f"sta_{corner}", time.monotonic() - wall, cpu_seconds() - cpu))
-    return read_slack_report(folder / "slack.rpt", corner)
+    return read_slack_report(folder / "slack.rpt", corner), read_capture_report(folder / "capture.rpt", corner)
 
 
 def read_slack_report(path, corner):
     if not path.is_file():
         raise FlowError(f"no slack report at the {corner} corner")
     return parse_slack_report(path.read_text())
+
+
+def read_capture_report(path, corner):
+    if not path.is_file():
+        raise FlowError(f"no capture latency report at the {corner} corner")
+    return parse_capture_latency(path.read_text())
 
 
 def results(work):
@@ -160,11 +190,16 @@ def main(argv=None):
     work.mkdir(parents=True)
 
     # The flow's make rules rebuild from any source newer than their results, so every stage
-    # reads one copy of the RTL taken at the start.
+    # reads one copy of the RTL, the constraints and the flow's scripts taken at the start.
     source = work / "rtl"
     source.mkdir()
     for path in sorted(rtl.glob("*.sv")):
         shutil.copy2(path, source / path.name)
+    config = work / "config"
+    config.mkdir()
+    for path in sorted(FLOW.iterdir()):
+        if path.suffix in (".mk", ".sdc", ".tcl"):
+            shutil.copy2(path, config / path.name)
 
     timings = []
     start = cpu_seconds()
@@ -178,7 +213,7 @@ def main(argv=None):
             raise FlowError(f"the flow wrote no {needed.name}")
     cells = parse_cell_count((reports / "synth_stat.txt").read_text())
     violations = parse_route_violations(json.loads((logs / "5_2_route.json").read_text()))
-    slacks = {corner: corner_timing(corner, work, args.cores, timings) for corner in CORNERS}
+    timing = {corner: corner_timing(corner, work, args.cores, timings) for corner in CORNERS}
     cpu = cpu_seconds() - start
 
     with open(work / "stage_times.txt", "w") as stream:
@@ -189,9 +224,11 @@ def main(argv=None):
 
     print(f"cell_count = {cells}")
     print(f"route_violations = {violations}")
-    for corner, (setup, hold) in slacks.items():
+    for corner, ((setup, hold), capture) in timing.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+        print(f"capture_latency_min_{corner}_ns = {min(low for low, _ in capture.values()):.4f}")
+        print(f"capture_latency_max_{corner}_ns = {max(high for _, high in capture.values()):.4f}")
     print(f"flow_cpu_s = {cpu:.1f}")
 
 

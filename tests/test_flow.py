@@ -54,6 +54,43 @@ def test_missing_slack_report_file_fails(tmp_path):
         flow.read_slack_report(tmp_path / "slack.rpt", "slow")
 
 
+# CAPTURE LATENCY
+
+CAPTURE = "capture even flops 30 min 0.4120 max 0.4630\ncapture odd flops 30 min 0.3870 max 0.5010\n"
+
+
+def test_capture_latency_gives_each_kind_its_range():
+    assert flow.parse_capture_latency(CAPTURE) == {"even": (0.412, 0.463), "odd": (0.387, 0.501)}
+
+
+def test_capture_latency_keeps_the_kinds_apart_in_either_order():
+    lines = CAPTURE.splitlines()
+    assert flow.parse_capture_latency(f"{lines[1]}\n{lines[0]}\n") == {"even": (0.412, 0.463),
+                                                                     "odd": (0.387, 0.501)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "capture even flops 30 min 0.4120 max 0.4630\n",
+    "capture odd flops 30 min 0.3870 max 0.5010\n",
+    CAPTURE.replace("odd flops 30", "odd flops 0"),
+    CAPTURE.replace("min 0.4120 max 0.4630", "min 0.4630 max 0.4120"),
+    CAPTURE.replace("min 0.3870", "min -0.3870"),
+    CAPTURE.replace("max 0.5010", "max INF"),
+    CAPTURE + "capture even flops 30 min 0.4120 max 0.4630\n",
+    CAPTURE + "Error: no clocks\n",
+    CAPTURE.replace("0.4630", "0.4630 ns"),
+])
+def test_missing_or_garbled_capture_latency_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_capture_latency(text)
+
+
+def test_missing_capture_latency_file_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_capture_report(tmp_path / "capture.rpt", "fast")
+
+
 # ROUTE VIOLATIONS
 
 def test_route_violations_come_from_the_router_metrics():
