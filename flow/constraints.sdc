@@ -93,17 +93,17 @@ foreach from {core_clk ck0} {
   set_false_path -hold -from [get_clocks $from] -to [get_clocks ck_even]
 }
 
-# Out of the strobe side the core reads a word one and a half core cycles or more after its
-# write, once the write count has passed its synchroniser, so the words are held to one core
-# period. The write count and the word phase cross in Gray code and are held to one ck_even
-# period, which keeps the skew between their bits far under one step.
-set_max_delay $core_period -ignore_clock_latency -from [get_clocks ck_even] -to [get_clocks {core_clk ck0}]
+# Out of the strobe side the core takes a word half a core cycle or more after its write, so the
+# words are held to half a core period. The write count and the word phase cross in Gray code,
+# and a slot's ready flag crosses beside its word, so their first synchroniser flops are held to
+# one ck_even period, which keeps the skew between the bits far under one step.
+set_max_delay [expr {$core_period / 2}] -ignore_clock_latency -from [get_clocks ck_even] -to [get_clocks {core_clk ck0}]
 set_false_path -hold -from [get_clocks ck_even] -to [get_clocks {core_clk ck0}]
-set gray_sync [get_cells {deserialiser.write_gray_sync1* deserialiser.phase_sync1*}]
-if {[llength $gray_sync] != 6} {
-  error "expected the six first flops of the Gray synchronisers, found [llength $gray_sync]"
+set first_sync [get_cells {deserialiser.write_gray_sync1* deserialiser.phase_sync1* deserialiser.ready_sync1*}]
+if {[llength $first_sync] != 7} {
+  error "expected the seven first flops of the Gray and ready synchronisers, found [llength $first_sync]"
 }
-set_max_delay $strobe_period -ignore_clock_latency -from [get_clocks ck_even] -to $gray_sync
+set_max_delay $strobe_period -ignore_clock_latency -from [get_clocks ck_even] -to $first_sync
 
 # rst_n reaches the strobe side's reset synchroniser through the core's reset tree. Its release
 # passes that synchroniser, so it is held to the core cycle that released it.
