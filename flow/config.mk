@@ -23,6 +23,7 @@ export SKIP_REPORT_METRICS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
+export IO_CONSTRAINTS = $(DESIGN_DIR)/io_constraints.tcl
 
 # The placer's routability mode reads the global router's layer adjustments, which leave Metal2 a
 # fifth of its tracks, so it spent 2,052 of 2,428 iterations inflating cells against a shortage
