@@ -438,14 +438,61 @@ Logic size, second round
      12 flops of a lane. Registering the converted symbols is the next step.
 
 Deserialiser write at 600 MHz
-   The stock OpenROAD flow (``make flow``) routes the byte logic clean, but at the slow Liberty
-   corner with 5 % derate its worst setup slack is -0.28 ns, on ck_even (a run of flow/run.py
-   on the RTL of 3694947). The path runs from word_done through the slot's write enable and
-   a buffer tree of six levels to about 1,400 flops of the word memory, in one ck_even period of
-   1.67 ns. The release of the strobe side's synchronised reset reaches the recovery checks of the
-   same flops through a buffer tree and misses by 0.18 ns. The flow's synthesis maps the logic to
-   36,391 cells, 8,350 of them ABC's buffers, which are removed before placement. Not yet mended
-   in the RTL.
+   The flow bench (flow/run.py) routed the byte logic of 3501002 clean, but at the slow Liberty
+   corner with 5 % derate its worst setup slack was -0.276 ns. The release of the strobe side's
+   synchronised reset missed recovery at the word memory's flops through a buffer tree, and
+   word_done reached about 1,400 memory flops through the slot's write enable in one ck_even period
+   of 1.67 ns. The flow's synthesis mapped the logic to 36,391 cells. The deserialiser now writes
+   two slots from registered enables in one kept copy a lane, and its data flops have no reset. On
+   that RTL (flow bench on 8dd8317) the logic maps to 32,020 cells and the memory paths meet their
+   checks. The worst setup path at slow then runs from pair_odd, one flop whose slip select reaches
+   the multiplexers of every lane through four buffers, through the symbol conversion into
+   converted (-0.209 ns, and -0.132 ns with the receive pins on one edge). A copy of the slip
+   select for each lane, as for the write enables, is the next step in the RTL.
+
+Slicer decisions timed at a fixed budget
+   The constraints gave every decision 0.5 ns after ck_even, counted from the registers' mean
+   clock arrival. An odd slicer is clocked by ck_odd one UI after the rising ck_even edge, so its
+   decision settles one UI plus a clock-to-q after that edge, past the rising edge that took it.
+   The deserialiser now takes the even decisions on the rising ck_even edge (even_capture) and the
+   odd ones on the falling edge (odd_capture), and retimes both onto the rising edge.
+
+   The decisions' input delays count from the ck_even port, because the slicers are clocked by the
+   front end's ck_even ahead of the logic's tree. They come from the extracted slicer's clock-to-q
+   (signoff sim of bench slicer_timing on 2be67b7):
+
+   ============================  =========  ================  ====================
+   decisions                     edge       max               min
+   ============================  =========  ================  ====================
+   even (bits lane*6 + 0 to 2)   rising     947.6 ps          211.8 ps
+   odd (bits lane*6 + 3 to 5)    falling    947.6 + 110 ps    211.8 - 110 ps
+   ============================  =========  ================  ====================
+
+   The max is the longest clock-to-q (slow_cold, 5 mV) and the min the shortest (fast, 100 mV).
+   The 110 ps on the odd decisions is the skew trim's range on ck_odd at the slow corners.
+
+   The tree's latency to the capture flops then counts against hold, and the flow prints it at
+   both corners (routed layout):
+
+   ==================================  ===============  ===============
+   flow bench on                       slow             fast
+   ==================================  ===============  ===============
+   8dd8317                             0.986-1.221 ns   0.451-0.559 ns
+   fdeb9b9, receive pins on one edge   0.882-1.090 ns   0.404-0.498 ns
+   ==================================  ===============  ===============
+
+   The flow repairs the even decisions' hold with two delay cells each (+0.324 ns hold and +0.164
+   ns setup at slow on even_capture[14], 8dd8317). The odd decisions are left with hold misses of
+   -0.874 ns at slow and -0.358 ns at fast (fdeb9b9). The resizer weighs a path's hold miss at one
+   corner against its setup slack at the other, so it declines every odd path: the hold miss at
+   slow (-1.19 ns at the tree stage) exceeds the setup slack at fast (1.10 ns). Allowing it to
+   spend setup slack repaired the hold misses but left a setup miss of -0.48 ns at slow (tree-stage
+   estimate, hold margin 0, fdeb9b9). The delay that the fast corner's hold needs is about 2.3
+   times as long at slow, and the kit's delay cells come in steps of 0.2 to 0.6 ns there. The
+   window is only about 0.37 ns wide at slow (setup +1.37 ns, hold -1.00 ns on odd_capture[14],
+   routed, 8dd8317), against the 0.96 ns spread of an odd decision's arrival. Not yet mended. A
+   shorter tree to the capture flops, or a front-end ck_even for the slicers that is delayed like
+   the logic's tree, would widen it.
 
 Benches and tools
 -----------------
@@ -688,6 +735,16 @@ Routing time of the stock flow
    0.3 on every layer left 603 errors after three passes in 313 s. On the byte logic the first
    pass left about 6,000 errors for 14,373 and the router finished clean.
 
+   Global placement's routability mode reads the global router's layer adjustments, which
+   leave Metal2 a fifth of its tracks, so on 3501002 it spent 2,052 of its 2,428 iterations
+   inflating cells (294 s of the 386 s of placement). It is switched off. Placement then took
+   154 s on 8dd8317, and the first detailed-routing pass on fdeb9b9 left 5,256 violations against
+   6,047 on 3501002. After
+   detailed routing the antenna check still finds one to four violations, and their diodes send
+   the whole design through the detailed router again (about 6 minutes). Antenna repair after
+   global routing with a 20 % ratio margin, and with diodes alone, left 3 and 1 such violations, so
+   the stock repair is kept.
+
 Clock groups drop crossing bounds
    OpenSTA drops every path between clocks in asynchronous clock groups, set_max_delay paths
    included: on the synthesised byte logic the bound on the write count's first synchroniser flop
@@ -698,7 +755,30 @@ Clock groups drop crossing bounds
 Flow rebuilt from a newer RTL
    The flow's make rules rebuild a stage from any source newer than its result, so an RTL commit
    during a run sent the placement stage back through synthesis and floorplan with the new RTL.
-   The flow script copies the RTL into its work folder before the first stage.
+   The flow script copies the RTL, the constraints and its own settings into its work folder
+   before the first stage, so that an edit during a run reaches no later stage.
+
+Flow bench in sign-off
+   The flow is the bench ``flow`` of the sign-off configuration. It runs once, prints the
+   figures of the five flow rows with the cell count, the capture flops' latency and its own CPU
+   seconds, and fails on a missing report, an unparsed line or a failed step. Its runs here,
+   each beside the benches of three other working copies on the same 8 cores:
+
+   =======  ======  ==========  ==========  =========  ==========  =========  ========  =======
+   tree     cells   violations  setup slow  hold slow  setup fast  hold fast  wall      CPU
+   =======  ======  ==========  ==========  =========  ==========  =========  ========  =======
+   3501002  36,391  0           -0.276 ns   +0.125 ns  +0.759 ns   +0.073 ns  41.5 min  4,239 s
+   8dd8317  32,020  0           -0.209 ns   -1.004 ns  +0.491 ns   -0.419 ns  30.7 min  3,277 s
+   fdeb9b9  32,020  0           -0.132 ns   -0.874 ns  +0.442 ns   -0.358 ns  28.4 min  3,018 s
+   =======  ======  ==========  ==========  =========  ==========  =========  ========  =======
+
+   The wall time is that of ``signoff sim signoff/maeslice.toml flow`` on 2 cores. Routing takes
+   most of it (1,247 s of the last run, 1,075 s of it detailed routing with its second pass), so
+   a smaller logic is what brings the flow nearer 20 minutes. The run on 3501002 spent 213 s of
+   global routing's repair on the memory write that the new deserialiser removed, and the clock
+   tree stage fell from 190 s to 66 s with it. In CI the flow adds about 3,000 CPU seconds and, at
+   2 cores, is the longest bench, so it sets CI's time unless it fits within 30 minutes beside the
+   others.
 
 Channel
 -------
