@@ -479,6 +479,7 @@ Slicer decisions timed at a fixed budget
    ==================================  ===============  ===============
    8dd8317                             0.986-1.221 ns   0.451-0.559 ns
    fdeb9b9, receive pins on one edge   0.882-1.090 ns   0.404-0.498 ns
+   d5fc85e, stock antenna repair       0.882-1.090 ns   0.404-0.499 ns
    ==================================  ===============  ===============
 
    The flow repairs the even decisions' hold with two delay cells each (+0.324 ns hold and +0.164
@@ -770,10 +771,11 @@ Flow bench in sign-off
    3501002  36,391  0           -0.276 ns   +0.125 ns  +0.759 ns   +0.073 ns  41.5 min  4,239 s
    8dd8317  32,020  0           -0.209 ns   -1.004 ns  +0.491 ns   -0.419 ns  30.7 min  3,277 s
    fdeb9b9  32,020  0           -0.132 ns   -0.874 ns  +0.442 ns   -0.358 ns  28.4 min  3,018 s
+   d5fc85e  32,020  0           -0.131 ns   -0.874 ns  +0.442 ns   -0.358 ns  27.3 min  2,936 s
    =======  ======  ==========  ==========  =========  ==========  =========  ========  =======
 
    The wall time is that of ``signoff sim signoff/maeslice.toml flow`` on 2 cores. Routing takes
-   most of it (1,247 s of the last run, 1,075 s of it detailed routing with its second pass), so
+   most of it (1,256 s on d5fc85e, 1,057 s of it detailed routing with its second pass), so
    a smaller logic is what brings the flow nearer 20 minutes. The run on 3501002 spent 213 s of
    global routing's repair on the memory write that the new deserialiser removed, and the clock
    tree stage fell from 190 s to 66 s with it. In CI the flow adds about 3,000 CPU seconds and, at
