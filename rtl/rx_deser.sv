@@ -45,7 +45,7 @@ module rx_deser #(
   logic [2:0]                 column_shift;   // pairs the column was held, modulo 8
   logic [7:0]                 pair_column;    // one-hot, the column of the pair in `pair`
   logic [7:0]                 converted_column; // one-hot, the column of the symbols in `converted`
-  logic                       pair_odd;       // `pair` is converted with an odd slip
+  logic [LANES-1:0]           pair_odd;       // `pair` is converted with an odd slip, one copy a lane
   logic                       word_done;      // `pair` ends its word
   logic                       write_slot;     // slot of the word being built
   logic                       pair_slot;      // slot of the word that `pair` belongs to
@@ -145,14 +145,12 @@ module rx_deser #(
       column       <= '0;
       column_shift <= '0;
       pair_column  <= '0;
-      pair_odd     <= 1'b0;
       pair_slot    <= 1'b0;
       word_done    <= 1'b0;
       write_slot   <= 1'b0;
     end else begin
       pair_count  <= pair_count + 3'd1;
       pair_column <= 8'(1) << column;
-      pair_odd    <= slip_odd;
       pair_slot   <= write_slot;
       word_done   <= 1'b0;
       if (column_shift != slip_pairs) begin
@@ -169,11 +167,22 @@ module rx_deser #(
 
   // STROBE SIDE: CONVERSION
 
+  // The slip select is registered in one copy a lane, because a single flop reached the
+  // multiplexers of every lane through four buffer levels and missed setup at the slow corner.
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_odd_copy
+    (* keep *) always_ff @(posedge ck_even or negedge strobe_rst_n) begin
+      if (!strobe_rst_n)
+        pair_odd[lane] <= 1'b0;
+      else
+        pair_odd[lane] <= slip_odd;
+    end
+  end
+
   always_ff @(posedge ck_even)
     for (int lane = 0; lane < LANES; lane++) begin
       logic [5:0] slipped;
       logic [2:0] first, second;              // {high, middle, low}
-      slipped = pair_odd ? {pair[lane*6 +: 3], odd_previous[lane*3 +: 3]} : pair[lane*6 +: 6];
+      slipped = pair_odd[lane] ? {pair[lane*6 +: 3], odd_previous[lane*3 +: 3]} : pair[lane*6 +: 6];
       first   = slipped[2:0];
       second  = slipped[5:3];
       converted[lane*4 +: 4]         <= {^second, second[1], ^first, first[1]};
