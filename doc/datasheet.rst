@@ -286,7 +286,7 @@ when it ends without a time-out, and calibration writes the trims itself.
      - 10
      - 0
      - bit 0 done, 1 time-out, 2 no-frame, 3 failure, 6:4 step (0 idle, 1 calibration, 2 search,
-       3 skew, 4 framing), 7 waiting for confirm, 8 deserialiser overflow, 9 aborted
+       3 skew, 4 framing), 7 waiting for confirm, 8 deserialiser overflow (a word passed over because the strobe phase left the read window), 9 aborted
    * - 0x09
      - STEP_FAIL
      - r
@@ -573,7 +573,7 @@ Specification rows
      - model (``model``)
      - met
    * - logic bench failures, encoder groups, calibration failure reported, unknowns after reset
-     - 0 of 102 checks, 1024, 1, 0
+     - 0 of 131 checks, 1024, 1, 0
      -
      -
      -
@@ -586,28 +586,30 @@ Specification rows
      -
      -
      - 0
-     - RTL through ``make flow`` on the RTL of 3694947, unchanged since
-     - not in sign-off
+     - RTL through the flow bench (``signoff sim`` on b03f702)
+     - met
    * - setup and hold slack with 5 % derate, slow Liberty corner
-     - -0.276 ns, +0.125 ns
+     - -0.078 ns, -0.882 ns
      -
      -
      -
      - at least 0
      - as above
-     - setup not met
+     - not met
    * - setup and hold slack with 5 % derate, fast Liberty corner
-     - +0.759 ns, +0.073 ns
+     - +0.445 ns, -0.369 ns
      -
      -
      -
      - at least 0
      - as above
-     - not in sign-off
+     - hold not met
 
-The energy limit applies at tt, and the other corners are given for information. The flow is not
-yet a bench of the sign-off configuration, so its rows were not measured by the CI run. Its
-figures come from one run of ``make flow`` beside an earlier CI run.
+The energy limit applies at tt, and the other corners are given for information. The flow is a
+bench of the sign-off configuration. Its figures above come from one ``signoff sim`` of the flow
+bench on b03f702. The hold misses sit on the odd decisions' capture flops, whose clock reaches
+them 0.78 to 1.11 ns after the ck_even port at slow and 0.36 to 0.51 ns at fast, while the
+slicers are clocked at the port.
 
 Budget rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -826,16 +828,20 @@ Open items
 Besides the rows marked not met above, these parts stand open. Each is listed in
 ``signoff/pending``.
 
-- ``make lane-short`` fails at tt with the extracted slicer (65 errors in 153 bits, above).
+- ``make lane-short`` fails at tt with the extracted slicer (65 errors in 153 bits above; 19
+  errors in 153 bits on 587c861).
 - The slicer's clock-to-q at 5 mV is 542 ps at tt and 948 ps at slow_cold on the extracted
   slicer (bench ``slicer_timing``), against half a UI. The long-channel lane passes with it at
   every corner, and the short-channel lane's failure may come from it.
 - At ff, 1.26 V, -40 C with wcs passives the full scale is 408.6 mV with lvl_trim at its lowest
   code (``make crossed``, schematic), against 400 mV.
-- The byte logic maps to 22,647 standard cells, about twice the size aimed at, which keeps the
-  flow out of sign-off.
-- The model's block simulations take 420 to 450 CPU seconds a corner (a clean-clone run of
-  625252d on a slower machine), against 3 minutes, and the lane and model benches each run them.
+- The byte logic maps to 21,402 standard cells (b03f702), about twice the size aimed at, and its
+  flow takes 27 to 31 minutes on 2 cores against 20.
+- The odd decisions' capture flops miss hold at both Liberty corners (above).
+- An 8 ns strobe wander loses a word at two of eight starts across a core cycle, which the
+  deserialiser flags with OVERFLOW. A 5 ns wander keeps every word at every start.
+- The model's block simulations take about 410 CPU seconds at tt (``signoff sim`` of bench
+  model on 5fa3882), against 3 minutes, and the lane and model benches each run them.
 - The skew code's switched-off load units charge for tens of nanoseconds after a step, which
   may add an error of about 1 ps to the strobe spacing.
 - The extracted slicer's offsets before trim are smaller than the schematic's (8.8 against

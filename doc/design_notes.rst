@@ -449,6 +449,17 @@ Logic size, second round
    - The remaining slow-corner path runs from ``pair`` through the symbol conversion into about
      12 flops of a lane. Registering the converted symbols is the next step.
 
+One checker for the byte
+   Every lane has its own PRBS7 checker and every data lane its own decoder, which together cost
+   about 2,340 of the byte's mapped cells. One checker that takes the word of one lane at a time
+   in turn, with the lane's word chosen ahead of a single decoder, kept the training cycles and
+   the logic bench's 131 checks as they were, but mapped to 22,244 cells with 4,177 flops against
+   22,502 with 4,243 on the same RTL without it (Yosys, read_slang, ``synth -top byte_top``,
+   mapped onto the typical Liberty). It saved 258 cells, not the 1,350 noted for the lost branch,
+   and each lane's ERRORS count would have seen only one word in ten, so it was not kept.
+   Synthesised alone, training maps to 9,779 cells (1,028 flops), the registers to 3,413 (701)
+   and the deserialiser of that RTL to 4,418 (1,822).
+
 Deserialiser write at 600 MHz
    The stock OpenROAD flow (``make flow``) routed the byte logic clean, but at the slow Liberty
    corner with 5 % derate its worst setup slack was -0.28 ns, on ck_even (a run of flow/run.py
@@ -478,12 +489,14 @@ Deserialiser write at 600 MHz
      strobe) sets the phase again.
 
    The phase is set within half a core cycle of the window's middle, which leaves 5.8 ns either
-   way against the delay line's range of 1.5 ns at tt and 2.4 ns at slow. In the wander test of
-   the lane deserialiser (8 ns both ways) each word is taken 1.0 to 16.8 ns after its write, inside
-   the window of 0.8 to 25.8 ns, and every word arrives in order with overflow clear. Because a
-   word can be taken half a strobe period after its write, the paths from the slots to the word
-   register and from the ready flags to their synchroniser must be held well under half a strobe
-   period. flow/constraints.sdc still holds every path out of the strobe side to one core period.
+   way against the delay line's range of 1.5 ns at tt and 2.4 ns at slow. The lane tests step the
+   strobe's start across one core cycle in eight steps. A 5 ns wander either way keeps every word
+   in order at all eight starts. An 8 ns wander, the test the four-word memory was held to at one
+   start, loses a word at two of the eight starts and sets overflow (listed misses in
+   tests/test_lane.py, deser_wander in signoff/pending); the four-word memory lost one at one of
+   the same eight starts. Because a word can be taken half a strobe period after its write, the
+   paths from the slots to the word register are held to half a core period and the ready flag's
+   first synchroniser flop to one ck_even period in flow/constraints.sdc.
 
    Mapped by Yosys onto the kit's cells (read_slang, ``synth -flatten``, dfflibmap and abc with the
    slow Liberty), and timed at the slow corner with flow/constraints.sdc after a short placement

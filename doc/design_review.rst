@@ -228,7 +228,8 @@ rows below are those of the logic and of the codes that training starts from.
      - Synthesises, above the size aimed at. Yosys reads the top with read_slang and ``synth
        -top byte_top`` takes about 30 s and 0.3 GB for 24,689 generic cells with 4,241 flops;
        mapped onto the kit's standard cells the design is 22,647 cells, about twice the 10,000
-       aimed at for the flow beside CI. The logic bench holds every case it held before.
+       aimed at for the flow beside CI. The logic bench holds every case it held before. The
+       two-slot word memory of N5 later brought the byte to 21,402 cells with 4,089 flops (b03f702).
    * - M7
      - Training wrote its codes into the host's registers while it drove, and a time-out dropped
        drive without restoring them, so a calibration time-out left 64, 64, 64 as the next start.
@@ -269,3 +270,79 @@ rows below are those of the logic and of the codes that training starts from.
        at each corner). The logic bench trains its slow front end from the typical corner's
        table, and the model bench judges its eye rows at the board's boost and prints its own best
        code beside them. The lanes at tt and slow_cold were not run again.
+
+Review of the flow, the datasheet and the short channel
+-------------------------------------------------------
+
+A reading of the flow, the constraints, the model and the benches, with a run of the
+short-channel lane, found ten more cases. The rows below are those of the logic's timing, the
+benches' independence and CI's cost. The slicer's aperture, the agreement in time, training's
+centring in time and the strobe record (N2, N3, N4 and N8) are not mended yet, and the short
+channel's lane stands in signoff/pending (lane_short).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Ref
+     - Failing case
+     - Fix
+     - State
+   * - N1
+     - Block runs were stored by their deck and read by the other benches of a sign-off run and
+       by the faults planted from it, so the model bench measured none of its own blocks.
+     - The store is removed. Every bench and every fault simulates each block that it reads, and
+       no run writes a cache.
+     - Fixed. The model and lane benches print the CPU time of their own block runs
+       (block_cpu_s, 411.1 s at tt in a ``signoff sim`` of bench model), and
+       tests/test_blocks.py and tests/test_spice.py require a second measurement to simulate
+       again.
+   * - N5
+     - The deserialiser's write enabled about 1,360 memory flops from word_done and the slot
+       select in one ck_even period (-0.276 ns routed at the slow corner), and the strobe side's
+       reset missed recovery into the same flops by 0.18 ns.
+     - Two word slots read at a phase set once after release, with a ready flag a slot that
+       detects a phase past the window. Write enables and the slip select are registered in
+       kept copies, the converted symbols are registered, and the reset reaches the control
+       flops alone.
+     - The memory write and the recovery meet their checks in the flow bench. Setup at the slow
+       corner misses by 0.078 ns on the slip synchroniser's agreement compare (flow bench on
+       b03f702, setup_slack_slow in signoff/pending). Lane tests hold a 5 ns strobe wander at eight starts across a
+       core cycle with every word in order; an 8 ns wander loses a word at two of the eight
+       starts and sets overflow (listed misses, deser_wander in signoff/pending).
+   * - N6
+     - Every decision was budgeted 0.5 ns after ck_even, while an odd decision arrives one UI
+       plus the slicer's clock-to-q after it, past the capture edge.
+     - Odd decisions are captured on the falling ck_even edge and retimed. The input delays
+       count from the ck_even port with the extracted slicer's longest clock-to-q (947.6 ps,
+       slow_cold, 5 mV) and shortest (211.8 ps, fast, 100 mV), and the odd ones carry the skew
+       trim's 110 ps. The flow bench prints the capture flops' clock latency at both corners.
+     - Open. The flow bench on b03f702 gives -0.882 ns of hold at slow and -0.369 ns at fast. The tree's latency to the capture flops
+       (0.78 to 1.11 ns at slow, 0.36 to 0.51 ns at fast) exceeds the shortest clock-to-q, and the window left for hold delay on
+       the odd decisions is narrower than their arrival spread (hold_slack_slow and
+       hold_slack_fast in signoff/pending). tests/test_lane.py reads the transistor lane's odd
+       decisions before the falling edge and catches a read at the wrong edge.
+   * - N7
+     - A DLY write started reframing and a SKEW write after it was lost. START was taken only
+       in IDLE, and nothing ended the wait for confirm.
+     - Reframing starts from a control bit of its own (CTRL bit 6), an abort bit (CTRL bit 7)
+       leaves training from any step as a time-out does, and START begins training again from
+       any state.
+     - Fixed. Logic bench cases write DLY then SKEW 0, 1 and 2 idle cycles apart and read both
+       back, abort in each step and in the confirm wait and start again to done, and start while
+       training runs (131 checks, 0 failures in a ``signoff sim`` of bench logic).
+   * - N9
+     - CI needed about 17,400 CPU s without the store and 20,200 with the flow, against about
+       14,400 for 30 minutes on 8 cores.
+     - slicer_trim in sign-off searches only the three codes of the trim range (45 transients
+       for 105), and the whole table moved to ``make slicer-trim-table``. Smooth clock and data
+       edges were tried on the lane and the strobe bench and moved printed figures, so they were
+       not kept (design notes, CI past 30 minutes).
+     - Over the aim. The clean-clone CI time of the current tree and its CPU seconds stand in the README and in ci_time (signoff/pending).
+   * - N10
+     - signoff prints only the pending rows whose key names a check, so the project's rows
+       appeared nowhere in CI's output, and lane_short read an older tree's run and blamed the
+       slicer's speed.
+     - ``make test`` ends by printing signoff/pending. lane_short gives the run of the current
+       logic and reads the cause no further than the waveform shows.
+     - Fixed for the printing. The cause of the short channel's errors is open with N2 to N4.

@@ -71,7 +71,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 102 checks, 1 | | | | 0, 1 | RTL, bench `logic` |
+| logic bench failures, calibration failure reported | 0 of 131 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on b03f702) |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
 Lane figures are from a clean-clone run of .ci/run on 4ee11ec here, model and logic figures from the CI run of 3694947 on a clean clone (the run of 4ee11ec printed the same), the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
@@ -123,11 +123,19 @@ confirm bit.
 The boost code is a board setting, 3 on the long channel and 1 on the short one at every corner
 (the model's choices at tt). The model prints its own best code beside it as information.
 
-`rx_deser` takes an even-odd pair of decisions at each ck_even edge, gathers binary symbols with a
-bubble flag for each half word in a building register and writes whole words into a four-word
-memory on ck_even with a word enable. The write count and the word phase cross to the core clock in
-Gray code, and each side leaves reset through its own synchroniser from either reset. The error
-registers count 16-symbol words with an error, and BUBBLES is one flag a lane.
+`rx_deser` takes the even decisions on the rising ck_even edge and the odd ones on the falling
+edge, because an odd decision settles one UI plus the slicer's clock-to-q after the rising edge.
+Both are retimed into an even-odd pair, converted to binary symbols with a bubble flag for each
+half word in a registered stage, and gathered in a building register. Whole words go into two
+slots, each written from a registered enable kept in one copy for each half of a lane's word, and
+the strobe side's reset reaches its control flops alone. The read side sets its phase once after
+release and takes one word at every core edge. A ready flag for each slot, taken with the word,
+shows a strobe phase that has left the window: on the early side the word is taken again a cycle
+later, and on the late side a word is passed over and OVERFLOW is set. The window is about 5.8 ns
+either way, against a delay-line range of 1.5 ns at tt and 2.4 ns at slow. The write count and the
+word phase cross to the core clock in Gray code, and each side leaves reset through its own
+synchroniser from either reset. The error registers count 16-symbol words with an error, and
+BUBBLES is one flag a lane.
 
 The `logic` bench trains the byte through its registers around an SV model of the front end
 (`tb/frontend_model.sv`), which reads a front-end file written by the link model from block
@@ -142,11 +150,51 @@ equality of the RTL calibration with the Python search (131 checks). The Icarus 
 cover prbs7, tx_gearbox and the whole byte top. `make logic` builds the Verilator bench once, and
 the lane, the logic bench and the tests run that build and refuse one older than its sources.
 
-Yosys reads the whole logic through read_slang and `synth -top byte_top` takes about 30 s for
-24,689 generic cells with 4,241 flops. Mapped onto the kit's standard cells the byte is 22,647
-cells, about twice the 10,000 aimed at for a flow that fits beside the rest of CI (open in
-`signoff/pending`). The four-word memory and its building register hold 1,700 of the flops, the
-host's and training's thresholds 630 and the trims 420.
+Yosys reads the whole logic through read_slang and synthesises it with no error. Mapped onto
+the kit's standard cells (`synth -flatten`, dfflibmap and abc on the slow Liberty) the byte is
+21,402 cells with 4,089 flops on b03f702, against 22,647 with 4,241 before the two-slot word
+memory. That is still about twice the 10,000 aimed at for a flow of 20 minutes on 2 cores (open in
+`signoff/pending`, logic_size). Training maps to about 9,800 cells alone and the registers to
+about 3,400.
+
+## The flow
+
+The `flow` bench of the sign-off configuration runs the byte logic through the stock OpenROAD flow
+(`flow/run.py`, also `make flow`) on 2 cores, from the RTL through synthesis, placement, clock tree
+and routing, and times the routed layout at the slow and fast Liberty corners with 5 % derate. It
+prints the five flow figures, the cell count, the capture flops' clock latency at both corners and
+its own CPU seconds, and fails on a missing report, an unparsed line or a failed step.
+
+The slicer decisions are timed from the ck_even port, where the slicers' clock is, with the
+extracted slicer's clock-to-q from bench `slicer_timing`:
+
+| decisions | launched by | input delay max | input delay min |
+|---|---|---|---|
+| even (lane*6 + 0 to 2) | rising ck_even | 947.6 ps (slow_cold, 5 mV) | 211.8 ps (fast, 100 mV) |
+| odd (lane*6 + 3 to 5) | falling ck_even | 947.6 + 110 ps | 211.8 - 110 ps |
+
+The 110 ps is the skew trim's reach on ck_odd at the slow corners. The logic's clock tree to the
+capture flops then counts against hold.
+
+| flow bench (`signoff sim signoff/maeslice.toml flow`) | 657d26f | b03f702 | limit |
+|---|---|---|---|
+| cells after synthesis | 32,478 | 32,071 | |
+| route violations | 0 | 0 | 0 |
+| setup slack, slow / fast | -0.189 / +0.441 ns | -0.078 / +0.445 ns | at least 0 |
+| hold slack, slow / fast | -0.869 / -0.355 ns | -0.882 / -0.369 ns | at least 0 |
+| capture flops' clock latency, slow | 0.881 to 1.086 ns | 0.779 to 1.107 ns | |
+| capture flops' clock latency, fast | 0.403 to 0.496 ns | 0.363 to 0.513 ns | |
+| CPU time on 2 cores | 2,867 s | 2,794 s | |
+
+On 657d26f the worst setup path at slow ran from the slip select through the symbol conversion.
+b03f702 registers that select in a copy a lane, and the worst setup path at slow is then the slip
+synchroniser's agreement compare into the enable of `slip_taken` (-0.078 ns, open in
+`signoff/pending`). Route violations and setup at fast are met.
+
+The hold misses are on the odd decisions' capture flops. The resizer repairs the even ones with
+delay cells, but for the odd ones the window left for a hold delay at slow is narrower than their
+0.96 ns arrival spread (design notes, Slicer decisions timed at a fixed budget). Both hold rows
+stand in `signoff/pending`.
 
 ## Receiver
 
@@ -185,6 +233,7 @@ estimated wire loads.
 | trim range, smaller side, tt / slow / fast / slow_cold | 104.6 / 88.6 / 118.9 / 71.6 mV | 81.5 / 68.1 / 93.8 / 54.0 mV | bench `slicer_trim` |
 | offset at code 0, tt / slow_cold / fast | -0.42 / -1.05 / -0.90 mV | -0.17 / -0.37 / 0.12 mV | bench `slicer_trim` |
 | clock-to-q at 5 mV, tt / slow_cold | 461 / 778 ps | 542 / 948 ps | bench `slicer_timing` |
+| clock-to-q at 100 mV, fast | | 211.8 ps | bench `slicer_timing` on 2be67b7 |
 | slicer power at 600 MHz, tt | 90 uW | 108 uW | bench `slicer_timing` |
 | offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 20.1 / 8.8 mV | bench `slicer_cal`, CI run of a548703 |
 | offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.06 / 2.96 mV | bench `slicer_cal` |
@@ -329,7 +378,7 @@ Other targets, each recorded above where it has run:
 |---|---|
 | `make layout` | draws the slicer from `layout/slicer.tcl` into `build/layout/slicer.gds` |
 | `make logic` | builds the Verilator logic bench into `build/logic`, which the lane, the logic bench and the tests run |
-| `make flow` | the byte logic through the stock OpenROAD flow at the slow and fast corners into `build/flow` (not yet in sign-off, see `signoff/pending`) |
+| `make flow` | the flow bench's script alone, into `build/flow` |
 | `make slicer-cal` | the calibration bench alone with the offsets before trim and the refdacs' settling run, 8 samples at the four corners |
 | `make slicer-trim-table` | the drawn slicer's whole trim table, the range with the steps about code 0 and from 31 to 32, at the four corners into `build/slicer_trim_table` |
 | `make corners-extra` | the block benches at ff, 1.26 V, 105 C into `build/corners_extra/results.md` |
@@ -346,7 +395,7 @@ was run again after those changes and meets every row at ff, 1.26 V, 105 C on th
 | bench | figures at ff, 1.26 V, 105 C |
 |---|---|
 | ctle_ac | boost top 8.68 dB, code 0 0.40 dB |
-| slicer_trim | trim range 97.6 mV, largest step 1.81 mV |
+| slicer_trim | trim range 97.6 mV, largest step 1.81 mV (schematic slicer); on the extracted slicer 103.61 mV and 2.19 mV (the table bench, `signoff sim` on a91bfc4), over the 2 mV step of the slicer's budget (open in `signoff/pending`) |
 | driver_levels | full scale 359.6 mV, level ratio 0.943 (lvl_trim 4, lvl_top 3) |
 | refdac_kick | kickback 0.024 mV, settling 102.3 ns |
 | ser4_timing | margin 407 ps, no bit errors |
