@@ -803,7 +803,14 @@ CI past 30 minutes
    Without the store and with the trim bench's three codes, a CI run needs roughly 2,600 CPU
    seconds more than before, about 19,400 against the 16,800 of the 3add346 run. At that run's
    460 CPU seconds a minute it would take about 42 minutes on 8 cores, so the tree stays over the
-   30 minutes aimed at. No CI run of it is on record yet.
+   30 minutes aimed at.
+
+   A clean-clone run of 74a69f9, with the store removed and the flow bench in sign-off, took 63.0
+   minutes (3,779 s, 55.3 of benches and 6.9 of faults). Its lanes printed 5,442 CPU seconds, its
+   model runs 1,461 and its flow 3,037. The flow bench started 23 minutes into the run, after the
+   corner benches had taken the cores, and ran alone on 2 cores for its last 20 minutes, so the
+   run's length is set by when the flow starts. Started first, the flow would end within the
+   corner benches' time.
 
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction

@@ -50,11 +50,11 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 5.3 % | 3.8 % | 6.2 % | 1.0 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
-| smallest sampled margin, transistors and model | 29.9, 31.5 mV | 23.8, 22.9 mV | 34.9, 37.0 mV | 34.7, 34.4 mV | | schematic, extracted slicer and model, bench `lane` |
-| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 92; 64; 16; 10 | 37, 60, 85; 84; 16; 8 | 45, 70, 95; 66; 16; 1 | 32, 63, 95; 0; 16; 8 | | RTL on the model, bench `lane` |
+| lane model_error_pct (smallest sampled margin, model against transistors) | 4.48 % | 4.76 % | 6.15 % | 0.03 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
+| smallest sampled margin, transistors and model | 30.65, 32.02 mV | 23.70, 24.83 mV | 34.89, 37.04 mV | 34.60, 34.59 mV | | schematic, extracted slicer and model, bench `lane` |
+| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 91; 64; 16; 14 | 37, 61, 84; 84; 16; 10 | 45, 70, 95; 66; 16; 3 | 32, 64, 95; 90; 16; 10 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.72 pJ | 8.96 pJ | 15.44 pJ | 9.05 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
+| energy per data bit | 11.72 pJ | 8.96 pJ | 15.44 pJ | 9.19 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
 | smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 52.2 mV | 58.9 mV | at least 30 mV | model, bench `model` |
 | eye width, long channel | 0.50 UI | 0.42 UI | 0.51 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
 | eye width, short channel | 0.73 UI | 0.68 UI | 0.72 UI | 0.69 UI | at least 0.3 UI | model, bench `model` |
@@ -74,7 +74,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | logic bench failures, calibration failure reported | 0 of 131 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on b03f702) |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-Lane figures are from a clean-clone run of .ci/run on 4ee11ec here, model and logic figures from the CI run of 3694947 on a clean clone (the run of 4ee11ec printed the same), the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
+Lane, model and logic figures are from a clean-clone run of .ci/run on 74a69f9 here, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
 samples where a row has them). A short run proves no low error rate, so the lane's bit count is
 printed with its errors.
 
@@ -359,18 +359,15 @@ Benches share no results. The lane and model benches each simulate their own blo
 corner and print the CPU time of those runs (`block_cpu_s`), the strobe bench's samples each run
 their own level search, and a planted fault runs its benches in full.
 
-The official CI of 625252d took 34.4 minutes on 8 cores, against the 30 minutes aimed at. Since
-then the lane checks its words from the fourth after the release, the calibration bench's refdac
-settling run moved to `make slicer-cal`, and the sign-off's trim bench searches only the three
-codes of the trim range. A clean-clone run of 625252d on a machine here took 49.5 minutes, and
-one of 4ee11ec took 32.7 minutes on the same machine with its ngspice runs about 15 % faster than
-in the first (28.8 of benches, 3.2 of faults, 15,100 CPU seconds). A run of 3add346 (documents
-changed only) took 36.6 minutes there with the same runs taking about 10 % more CPU time (16,800
-CPU seconds). Those two runs still shared block runs between benches, and without that a run
-needs roughly 2,600 CPU seconds more. Every minute of a run keeps the 8 cores busy, so its time
-follows its CPU seconds. The current tree has no time within 30 minutes on record yet (open in
-`signoff/pending`). The design notes (Benches and tools, CI past 30 minutes) record where
-the time goes.
+A clean-clone run of .ci/run on 74a69f9 here took 63.0 minutes (3,779 s: 55.3 minutes of
+sign-off benches and 6.9 of faults) against the 30 minutes aimed at, and ended SIGNOFF OPEN for
+the slice with only the pending rows failing, 3 of 3 faults caught, SIGNOFF PASS for the drawn
+slicer and 503 unit tests passed with 2 listed misses. Its CPU seconds as a whole were not
+measured. The benches printed 5,442 CPU seconds for the four lanes, 1,461 for the four model runs
+and 3,037 for the flow. The flow bench started 23 minutes into the run, once the corner benches
+had their cores, and ran alone on 2 cores for its last 20 minutes, so the run's end follows the
+flow's start. The time stays open in `signoff/pending` (ci_time), and the design notes (Benches
+and tools, CI past 30 minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
 
