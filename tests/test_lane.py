@@ -262,7 +262,7 @@ def test_rtl_deserialiser_keeps_every_word_through_an_8_ns_wander(tmp_path, step
 
 
 def test_rtl_deserialiser_flags_the_word_it_loses(tmp_path):
-    outcome, expected = words_through_wander(tmp_path, 1 * 2 * UI, 8e-9)
+    outcome, _ = words_through_wander(tmp_path, 1 * 2 * UI, 8e-9)
     assert outcome["overflow"] == 1
 
 
