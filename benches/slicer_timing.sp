@@ -152,9 +152,11 @@ echo "sw_bw_ghz = $sw_bw_ghz"
 echo "sw_ron_ohm = $sw_ron_ohm"
 
 * LARGE INPUT
-* The shortest clock-to-q, the earliest a decision can change after its edge, is taken at 100 mV.
+* The shortest clock-to-q, the earliest a decision can change after its edge, is taken at 350 mV,
+* more than any overdrive the eye presents: a level lies at most 5/6 of the full scale from a
+* threshold, and the full scale is at most 400 mV at the near-end pad, before any channel loss.
 * The run makes a plot of its own, so it comes after the figures of the first.
-alterparam vod=0.1
+alterparam vod=0.35
 reset
 tran 2p 11.2n
 let vh = v(vdd)[0] / 2
@@ -172,15 +174,15 @@ let delays[0] = (lq3 - lc3) * 1e12
 let delays[1] = (lq4 - lc4) * 1e12
 let delays[2] = (lq5 - lc5) * 1e12
 let delays[3] = (lq6 - lc6) * 1e12
-let ckq_100mv_ps = vecmin(delays)
+let ckq_350mv_ps = vecmin(delays)
 meas tran lhold4 find v(q) at=lc4
 meas tran lhold5 find v(q) at=lc5
-let hold_100mv_ok = 0
+let hold_350mv_ok = 0
 if lhold4 < vh and lhold5 > vh
-  let hold_100mv_ok = 1
+  let hold_350mv_ok = 1
 end
-echo "ckq_100mv_ps = $&ckq_100mv_ps"
-echo "hold_100mv_ok = $&hold_100mv_ok"
+echo "ckq_350mv_ps = $&ckq_350mv_ps"
+echo "hold_350mv_ok = $&hold_350mv_ok"
 .endc
 
 .end

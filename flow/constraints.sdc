@@ -49,12 +49,35 @@ set_output_delay {*}$ck0_edge -max 1.0 [get_ports {tx_msb* tx_lsb*}]
 set_output_delay {*}$ck0_edge -min 0.0 [get_ports {tx_msb* tx_lsb*}]
 
 # SLICER DECISIONS
-# The slicers are clocked by the front end's ck_even, ahead of the logic's tree, so their
-# decisions count from the ck_even port and the tree's latency to the capture flops counts against
-# hold. The extracted slicer's clock-to-q is 947.6 ps at slow_cold and 5 mV at the longest and
-# 211.8 ps at fast and 100 mV at the shortest (signoff sim of bench slicer_timing on 2be67b7).
-set slicer_late 0.948
-set slicer_early 0.212
+# The slicers are clocked by the front end's ck_even and ck_odd, ahead of the logic's tree, so their
+# decisions count from the ck_even port, and the tree's latency to the capture flops counts in both
+# checks. An even decision is taken on the falling edge after its edge and an odd one on the rising
+# edge after its ck_odd edge, each near the middle of the strobe period for which its slicer holds it.
+#
+# The slicers and the logic share the die, so each Liberty corner is timed against the slicers'
+# clock-to-q at its own process: the slow corner against the ss corners (slow, slow_cold) and the
+# fast corner against the ff corner (fast). The extracted slicer's clock-to-q is longest at 5 mV,
+# 947.6 ps at slow_cold and 367.0 ps at fast, and shortest at 350 mV, 396.8 ps at slow and 186.6 ps
+# at fast (signoff sim of bench slicer_timing at each corner, RTL and benches of this commit).
+# The slow Liberty corner (1.08 V, 125 C) is slower than the logic at slow_cold (1.14 V, -40 C), so
+# the fast corner's tree latency, the shortest the tree can have, is reported beside it.
+set slicer_late_at {slow 0.948 fast 0.367}
+set slicer_early_at {slow 0.397 fast 0.187}
+if {[info exists ::env(FLOW_TIMING_CORNER)]} {
+  set timing_corner $::env(FLOW_TIMING_CORNER)
+  if {![dict exists $slicer_late_at $timing_corner]} {
+    error "FLOW_TIMING_CORNER is $timing_corner, not one of [dict keys $slicer_late_at]"
+  }
+  set slicer_late [dict get $slicer_late_at $timing_corner]
+  set slicer_early [dict get $slicer_early_at $timing_corner]
+} else {
+  # The flow repairs with both corners in one session and one set of input delays. It takes the
+  # earliest arrival of the slow process, where the tree is longest and hold binds, and the latest
+  # of the fast one, so that its hold repair at slow is not weighed against a fast corner's setup
+  # with a slicer as slow as ss. The routed timing checks each corner against its own range.
+  set slicer_late [dict get $slicer_late_at fast]
+  set slicer_early [dict get $slicer_early_at slow]
+}
 
 # An odd slicer is clocked by ck_odd one UI after the rising ck_even edge, which the skew trim
 # moves by up to 110 ps either way at the slow corners, so odd decisions count from the falling edge.

@@ -29,11 +29,11 @@ report_parasitic_annotation > $work/annotation.rpt
 
 # CAPTURE LATENCY
 # The decisions count from the ck_even port, so the tree's latency to the flops that first take
-# them is reported, even ones from the rising edge and odd ones from the falling edge. The kit's
-# flops take their clock's rising edge, so an odd capture flop's clock pin rises as ck_even falls.
+# them is reported, even ones from the falling edge and odd ones from the rising edge. The kit's
+# flops take their clock's rising edge, so an even capture flop's clock pin rises as ck_even falls.
 set period [get_property [get_clocks ck_even] period]
 set stream [open $work/capture.rpt w]
-foreach {kind inverted} {even 0 odd 1} {
+foreach {kind inverted} {even 1 odd 0} {
   set early {}
   set late {}
   foreach pin [all_registers -clock_pins] {

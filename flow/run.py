@@ -125,8 +125,11 @@ def run_logged(command, log, env=None, cwd=None):
 def make_stage(stage, work, rtl, cores, timings):
     command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={work / 'config' / 'config.mk'}",
                f"WORK_HOME={work}", f"RTL_DIR={rtl}", f"NUM_CORES={cores}", stage]
+    # The flow's session holds both corners, so the constraints take their own set of decision
+    # delays there and never one corner's.
+    env = {name: value for name, value in os.environ.items() if name != "FLOW_TIMING_CORNER"}
     wall, cpu = time.monotonic(), cpu_seconds()
-    run_logged(command, work / f"make_{stage}.log", cwd=work)
+    run_logged(command, work / f"make_{stage}.log", env=env, cwd=work)
     timings.append((stage, time.monotonic() - wall, cpu_seconds() - cpu))
 
 
@@ -144,7 +147,8 @@ def corner_timing(corner, work, cores, timings):
                FLOW_LIB=str(platform / "lib" / library),
                FLOW_RC_SCALE=str(scale),
                FLOW_RCX_RULES=str(platform / "rcx_patterns.rules"),
-               FLOW_SDC=str(work / "config" / "constraints.sdc"))
+               FLOW_SDC=str(work / "config" / "constraints.sdc"),
+               FLOW_TIMING_CORNER=corner)
     command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(cores),
                str(work / "config" / "corner_sta.tcl")]
     wall, cpu = time.monotonic(), cpu_seconds()

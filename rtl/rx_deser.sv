@@ -28,8 +28,9 @@ module rx_deser #(
   logic                       strobe_rst_n, read_rst_n;
 
   // STROBE SIDE: DATA
-  logic [LANES*3-1:0]         even_capture;   // even decisions, rising ck_even
-  logic [LANES*3-1:0]         odd_capture;    // odd decisions, falling ck_even
+  logic [LANES*3-1:0]         even_capture;   // even decisions, falling ck_even
+  logic [LANES*3-1:0]         even_retimed;   // even_capture, rising ck_even
+  logic [LANES*3-1:0]         odd_capture;    // odd decisions, rising ck_even
   logic [LANES*6-1:0]         pair;           // even and odd decisions of one strobe period, even in the lower half
   logic [LANES*3-1:0]         odd_previous;   // odd decisions of the pair before
   logic [LANES*4-1:0]         converted;      // slipped pair as two binary symbols a lane
@@ -54,7 +55,8 @@ module rx_deser #(
   logic [SLOTS-1:0]           slot_filled;    // the slot has been written since the release
   logic [SLOTS-1:0]           slot_ready;     // falling ck_even, the slot holds its word with half a period each side
   logic [2:0]                 write_count, write_gray;
-  logic [3:0]                 slip_sync1, slip_sync2, slip_taken;
+  logic [3:0]                 slip_sync1, slip_sync2, slip_sync3, slip_taken;
+  logic                       slip_agree;     // slip_sync3 was seen twice
   logic [2:0]                 slip_pairs;     // pairs the slip holds back, (slip + 1) / 2
   logic                       slip_odd;
   logic [2:0]                 tx_word_sync;
@@ -93,19 +95,25 @@ module rx_deser #(
   // SLIP TO THE STROBE SIDE
 
   // The slip changes a core cycle apart at the closest, so the strobe side takes a synchronised
-  // value once two samples agree, which passes over a value torn by the crossing.
+  // value once two samples agree, which passes over a value torn by the crossing. The agreement is
+  // registered beside a copy of the value it compared, because the compare and the enable of
+  // slip_taken missed setup at the slow corner within one ck_even period.
   always_ff @(posedge ck_even or negedge strobe_rst_n) begin
     if (!strobe_rst_n) begin
       slip_sync1 <= '0;
       slip_sync2 <= '0;
+      slip_sync3 <= '0;
+      slip_agree <= 1'b0;
       slip_taken <= '0;
       slip_pairs <= '0;
       slip_odd   <= 1'b0;
     end else begin
       slip_sync1 <= slip;
       slip_sync2 <= slip_sync1;
-      if (slip_sync1 == slip_sync2)
-        slip_taken <= slip_sync2;
+      slip_sync3 <= slip_sync2;
+      slip_agree <= slip_sync1 == slip_sync2;
+      if (slip_agree)
+        slip_taken <= slip_sync3;
       slip_pairs <= 3'((32'(slip_taken) + 1) >> 1);
       slip_odd   <= slip_taken[0];
     end
@@ -113,21 +121,26 @@ module rx_deser #(
 
   // STROBE SIDE: CAPTURE
 
-  // An odd decision settles a slicer delay after its ck_odd edge, which lies half a period after
-  // ck_even, so the odd slicers are taken on the falling edge and retimed into `pair`. At a rising
-  // edge the captures hold the even decision of the ck_even edge two before and the odd one of the
-  // ck_odd edge after it.
-  always_ff @(posedge ck_even)
+  // A slicer holds its decision for a strobe period from its clock-to-q after its edge, and the
+  // logic's clock tree delays the capture flops' clock by about as much as that clock-to-q, so each
+  // decision is taken on the ck_even edge opposite to its slicer's clock, near the middle of its
+  // hold: an even decision at the falling edge after its ck_even edge, then retimed on the rising
+  // edge, and an odd one at the rising edge after its ck_odd edge. At a rising edge the captures
+  // hold the even decision of the ck_even edge before and the odd one of the ck_odd edge after it,
+  // which `pair` takes at the next rising edge.
+  always_ff @(negedge ck_even)
     for (int lane = 0; lane < LANES; lane++)
       even_capture[lane*3 +: 3] <= decisions[lane*6 +: 3];
 
-  always_ff @(negedge ck_even)
-    for (int lane = 0; lane < LANES; lane++)
-      odd_capture[lane*3 +: 3] <= decisions[lane*6 + 3 +: 3];
+  always_ff @(posedge ck_even)
+    for (int lane = 0; lane < LANES; lane++) begin
+      even_retimed[lane*3 +: 3] <= even_capture[lane*3 +: 3];
+      odd_capture[lane*3 +: 3]  <= decisions[lane*6 + 3 +: 3];
+    end
 
   always_ff @(posedge ck_even)
     for (int lane = 0; lane < LANES; lane++) begin
-      pair[lane*6 +: 6]         <= {odd_capture[lane*3 +: 3], even_capture[lane*3 +: 3]};
+      pair[lane*6 +: 6]         <= {odd_capture[lane*3 +: 3], even_retimed[lane*3 +: 3]};
       odd_previous[lane*3 +: 3] <= pair[lane*6 + 3 +: 3];
     end
 

@@ -25,7 +25,7 @@ CHECK_WORDS = 5        # deserialiser words checked, 5 x 32 - 7 = 153 bits
 SPARE_SYMBOLS = 4
 RELEASE = 5e-9         # receiver reset release in training, after the launch of the first word
 RESET_EDGES = 2        # ck_even edges after the release that clock the strobe side's reset synchroniser
-CAPTURE_LEAD = 1       # rising ck_even edges from the capture flops' even half of a pair to the edge that takes it
+CAPTURE_LEAD = 1       # rising ck_even edges from the capture flops' odd half of a pair to the edge that takes it
 # The read side leaves reset through its synchroniser and drops the words written before, so its
 # first word is word 2 or 3 after the release, depending on the strobe's phase to the core clock.
 FIRST_WORD = 3
@@ -148,17 +148,22 @@ class Capture:
     """What the receive deserialiser takes at each rising ck_even edge after its reset release.
 
     The first RESET_EDGES edges after the release clock the strobe side's reset synchroniser, and
-    each later edge k takes pair k. Its even half was captured at the rising edge before, where the
-    even slicers still held the decision of the ck_even edge before that, and its odd half at the
-    falling edge between, where the odd slicers held that of the ck_odd edge after the sampling
-    ck_even edge. So pair k is stream symbols 2k and 2k + 1, sampled two strobe periods before
-    edge k.
+    each later edge k takes pair k. Its odd half was captured at the rising edge before, after the
+    ck_odd edge that sampled it, and its even half at the falling edge ahead of that, after the
+    ck_even edge that sampled it. So pair k is stream symbols 2k and 2k + 1, sampled two strobe
+    periods before edge k.
+
+    A slicer holds a decision from its clock-to-q after its edge to its clock-to-q after the next,
+    and the routed capture flop takes it inside that hold, where the flow's timing checks it. Each
+    decision is read here at the end of its hold, just before its slicer's next clock edge, so a
+    decision read here is one that any capture inside the hold takes.
     """
 
     reset_edges: np.ndarray  # ck_even edges that release the strobe side
     edges: np.ndarray      # ck_even edges that take a pair
     decisions: np.ndarray  # edges x 6, slicer phase*3 + threshold: even read just before the rising
-                           # edge before each edge, odd just before the falling edge after that
+                           # ck_even edge before each edge, odd just before the ck_even falling edge
+                           # after that, each at the end of its slicer's hold
     sampled: np.ndarray    # edges x 2, sampling instants of the even and the odd decision
 
     @property
@@ -185,9 +190,11 @@ def single_edge(edges, start, stop, name):
 def capture(table, vdd, release, guard=30e-12):
     """Capture of the lane's decisions by the deserialiser released at `release`.
 
-    An even decision is read `guard` before the rising ck_even edge that captures it and an odd
-    one `guard` before the falling edge. A pair whose ck_odd or falling ck_even edge is missing or
-    doubled raises, because one of its decisions then has no single capture or sampling instant.
+    An even decision is read `guard` before the rising ck_even edge after its own edge, and an odd
+    one `guard` before the falling ck_even edge after its ck_odd edge, where the ck_odd edge after it
+    falls: each just before its slicer decides again. A pair whose ck_odd or falling ck_even edge is
+    missing or doubled raises, because one of its decisions then has no single read or sampling
+    instant.
     """
     time = table["time"]
     even = crossings(time, table["even"], vdd / 2)
@@ -278,8 +285,9 @@ def deser_check(captured, flag_stream, release, slip, first_word, count, folder)
     folder.mkdir(parents=True, exist_ok=True)
     if len(flag_stream) < 2 * len(captured.edges):
         raise MeasurementError("the flag lane has fewer symbols than the data lane's stream")
-    # Each line holds what the capture flops take at one rising edge and the falling edge after
-    # it, so pair k rides on the line CAPTURE_LEAD edges ahead of the edge that takes it.
+    # Each line holds what the capture flops take at one rising edge (odd) and the falling edge
+    # ahead of it (even), so pair k rides on the line CAPTURE_LEAD edges ahead of the edge that
+    # takes it.
     edges = np.concatenate([captured.reset_edges, captured.edges])
     values = [(0, 0)] * len(edges)
     for index in range(len(captured.edges)):
@@ -353,8 +361,8 @@ def first_capture(even_delay, dly, release):
 
     A rising strobe transition leaves with every odd-numbered symbol and ck_even follows it by
     the delay line's delay at the trained code. The first RESET_EDGES edges after the release
-    clock the reset synchroniser, and the capture flops hold a pair CAPTURE_LEAD edges before it
-    is taken.
+    clock the reset synchroniser, and the capture flops hold the odd half of a pair CAPTURE_LEAD
+    edges before it is taken.
     """
     delay = float(np.asarray(even_delay, dtype=float)[dly])
     strobe = int(np.floor((release - delay - UI) / (2 * UI)))

@@ -415,12 +415,12 @@ module frontend_model #(
       for (int lane = 0; lane < LANES; lane++)
         decisions[lane*6 +: 3] = even_values[lane*3 +: 3];
 
-      // The odd decisions change after the falling edge, so the deserialiser takes each at the
-      // falling edge a strobe period after it.
+      // The deserialiser takes an even decision at the falling edge after its ck_even edge and an
+      // odd one at the rising edge after its ck_odd edge.
       fall_ps = edge_ps + UI_PS;
       odd_ps = edge_ps + odd_spacing_ps[skew];
-      if (odd_ps + real'(CLOCK_TO_Q_PS) <= fall_ps)
-        $fatal(1, "skew %0d puts the odd decision before the ck_even falling edge", skew);
+      if (odd_ps + real'(CLOCK_TO_Q_PS) >= edge_ps + 2.0 * UI_PS)
+        $fatal(1, "skew %0d puts the odd decision after the next rising ck_even edge", skew);
       if (odd_ps < fall_ps) begin
         #(longint'(odd_ps) - longint'($time));
         for (int lane = 0; lane < LANES; lane++)

@@ -100,8 +100,9 @@ module lane_deser_tb;
   // EDGE FILE
 
   // Each line is 'time_ps data flag': a rising ck_even edge and the six decisions of data lane 0
-  // and of flag lane 0 (bit phase*3 + threshold, as integers 0 to 63). The even decisions are held
-  // just before the rising edge and the odd ones just before the falling edge after it.
+  // and of flag lane 0 (bit phase*3 + threshold, as integers 0 to 63): the pair that the
+  // deserialiser takes at the edge after it. Its odd decisions are held just before the edge and
+  // its even ones just before the falling edge ahead of the edge, where the capture flops take them.
   task automatic read_edges(string path);
     int  file;
     int  count;
@@ -175,18 +176,21 @@ module lane_deser_tb;
         rx_rst_n = 1'b1;
       end
       begin
-        // ck_even falls halfway to the next rising edge
+        // ck_even falls halfway to the next rising edge. The even half of the first line has no
+        // falling edge ahead of it, and the first lines clock the reset synchroniser.
         for (int k = 0; k < edge_count; k++) begin
           real half_ns;
           half_ns = (k + 1 < edge_count ? edge_ps[k + 1] - edge_ps[k] : edge_ps[k] - edge_ps[k - 1]) / 2000.0;
           #((edge_ps[k] - $realtime * 1000.0) / 1000.0 - SETUP_NS);
-          decisions[2:0] = data_bits[k][2:0];
-          decisions[FLAG_LANE*6 +: 3] = flag_bits[k][2:0];
+          decisions[5:3] = data_bits[k][5:3];
+          decisions[FLAG_LANE*6 + 3 +: 3] = flag_bits[k][5:3];
           #(SETUP_NS);
           ck_even = 1'b1;
           #(half_ns - SETUP_NS);
-          decisions[5:3] = data_bits[k][5:3];
-          decisions[FLAG_LANE*6 + 3 +: 3] = flag_bits[k][5:3];
+          if (k + 1 < edge_count) begin
+            decisions[2:0] = data_bits[k + 1][2:0];
+            decisions[FLAG_LANE*6 +: 3] = flag_bits[k + 1][2:0];
+          end
           #(SETUP_NS);
           ck_even = 1'b0;
         end
