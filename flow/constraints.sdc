@@ -71,11 +71,9 @@ if {[info exists ::env(FLOW_TIMING_CORNER)]} {
   set slicer_late [dict get $slicer_late_at $timing_corner]
   set slicer_early [dict get $slicer_early_at $timing_corner]
 } else {
-  # The flow repairs with both corners in one session and one set of input delays. It takes the
-  # earliest arrival of the slow process, where the tree is longest and hold binds, and the latest
-  # of the fast one, so that its hold repair at slow is not weighed against a fast corner's setup
-  # with a slicer as slow as ss. The routed timing checks each corner against its own range.
-  set slicer_late [dict get $slicer_late_at fast]
+  # The flow repairs both corners in one session with one set of input delays, the slow process's,
+  # which binds the decisions' setup and hold. The routed timing checks each corner against its own.
+  set slicer_late [dict get $slicer_late_at slow]
   set slicer_early [dict get $slicer_early_at slow]
 }
 
