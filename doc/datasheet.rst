@@ -586,30 +586,31 @@ Specification rows
      -
      -
      - 0
-     - RTL through the flow bench (``signoff sim`` on b03f702)
+     - RTL through the flow bench (``python3 flow/run.py`` on 1d1fcd3)
      - met
    * - setup and hold slack with 5 % derate, slow Liberty corner
-     - -0.078 ns, -0.882 ns
+     - +0.178 ns, +0.149 ns
      -
      -
      -
      - at least 0
      - as above
-     - not met
+     - met
    * - setup and hold slack with 5 % derate, fast Liberty corner
-     - +0.445 ns, -0.369 ns
+     - +0.541 ns, +0.048 ns
      -
      -
      -
      - at least 0
      - as above
-     - hold not met
+     - met
 
 The energy limit applies at tt, and the other corners are given for information. The flow is a
-bench of the sign-off configuration. Its figures above come from one ``signoff sim`` of the flow
-bench on b03f702. The hold misses sit on the odd decisions' capture flops, whose clock reaches
-them 0.78 to 1.11 ns after the ck_even port at slow and 0.36 to 0.51 ns at fast, while the
-slicers are clocked at the port.
+bench of the sign-off configuration. Its figures above come from one run of the flow bench's
+script on 1d1fcd3. The capture flops' clock reaches them 0.89 to 1.10 ns after the ck_even port
+at slow and 0.41 to 0.51 ns at fast, while the slicers are clocked at the port, so each decision
+is taken on the edge opposite its slicer's clock, and each Liberty corner is timed against the
+slicer's clock-to-q at its own process.
 
 Budget rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -601,9 +601,39 @@ Slicer decisions timed at a fixed budget
    estimate, hold margin 0, fdeb9b9). The delay that the fast corner's hold needs is about 2.3
    times as long at slow, and the kit's delay cells come in steps of 0.2 to 0.6 ns there. The
    window is only about 0.37 ns wide at slow (setup +1.37 ns, hold -1.00 ns on odd_capture[14],
-   routed, 8dd8317), against the 0.96 ns spread of an odd decision's arrival. Not yet mended. A
-   shorter tree to the capture flops, or a front-end ck_even for the slicers that is delayed like
-   the logic's tree, would widen it.
+   routed, 8dd8317), against the 0.96 ns spread of an odd decision's arrival. Mended by taking
+   each decision on the opposite edge (Decisions taken at the end of their hold).
+
+Decisions taken at the end of their hold
+   Both capture flops took a decision at the edge where its slicer decides again: an even one at
+   the next rising ck_even edge and an odd one at the falling edge where the next ck_odd edge
+   falls. With the logic's tree 0.8 to 1.1 ns long at slow, the capture then raced the next
+   decision, which the hold misses of -0.882 ns at slow and -0.369 ns at fast showed (flow bench
+   on b03f702). A second cause was the spread of the input delays: the longest clock-to-q came
+   from slow_cold and the shortest from fast, and the resizer weighs a hold miss at slow against
+   the setup slack at fast, so it declined every odd path.
+
+   The even decisions are now taken on the falling edge and retimed on the rising edge, and the
+   odd ones on the rising edge, so that each capture falls near the middle of the period for
+   which its slicer holds it. The pairs reach ``pair`` on the same edges as before. Each Liberty
+   corner is timed against the slicer's clock-to-q at its own process (slow against ss, fast
+   against ff), and the shortest clock-to-q is taken at 350 mV, above any overdrive of the eye,
+   where it was taken at 100 mV (396.8 ps at slow and 186.6 ps at fast, bench slicer_timing on
+   3b00989, extracted slicer). The flow's repair session uses the slow process's set.
+
+   A first run with the slow process's shortest and the fast process's longest clock-to-q in the
+   repair session gave -0.285 ns of setup at slow, because its repair added hold delay to the
+   even decisions against a setup slack that the slow process does not have. With the slow
+   process's set (flow bench on 1d1fcd3) the flow routes clean and meets setup at slow and fast
+   by +0.178 and +0.541 ns and hold by +0.149 and +0.048 ns, with no delay cell on a decision.
+   The logic bench keeps 0 failures in 131 checks on 3b00989.
+
+Slip agreement in one ck_even period
+   The strobe side took a new slip once two synchronised samples agreed, and the 4-bit compare,
+   the enable fan-out and the multiplexer of ``slip_taken`` missed setup at slow by 0.078 ns
+   (flow bench on b03f702). The agreement is now registered beside a third synchroniser stage
+   that holds the value it compared, so a new slip is taken one ck_even period later. That
+   path left the list of failing paths on 1d1fcd3.
 
 Benches and tools
 -----------------

@@ -305,23 +305,26 @@ channel's lane stands in signoff/pending (lane_short).
        detects a phase past the window. Write enables and the slip select are registered in
        kept copies, the converted symbols are registered, and the reset reaches the control
        flops alone.
-     - The memory write and the recovery meet their checks in the flow bench. Setup at the slow
-       corner misses by 0.078 ns on the slip synchroniser's agreement compare (flow bench on
-       b03f702, setup_slack_slow in signoff/pending). Lane tests hold a 5 ns strobe wander at eight starts across a
-       core cycle with every word in order; an 8 ns wander loses a word at two of the eight
-       starts and sets overflow (listed misses, deser_wander in signoff/pending).
+     - The memory write and the recovery meet their checks in the flow bench, and the slip
+       synchroniser's agreement is registered, which mended the last setup miss at slow (+0.178
+       ns of setup at slow, flow bench on 1d1fcd3). Lane tests hold a 5 ns strobe wander at
+       eight starts across a core cycle with every word in order; an 8 ns wander loses a word at
+       two of the eight starts and sets overflow (listed misses, deser_wander in signoff/pending).
    * - N6
      - Every decision was budgeted 0.5 ns after ck_even, while an odd decision arrives one UI
        plus the slicer's clock-to-q after it, past the capture edge.
-     - Odd decisions are captured on the falling ck_even edge and retimed. The input delays
-       count from the ck_even port with the extracted slicer's longest clock-to-q (947.6 ps,
-       slow_cold, 5 mV) and shortest (211.8 ps, fast, 100 mV), and the odd ones carry the skew
-       trim's 110 ps. The flow bench prints the capture flops' clock latency at both corners.
-     - Open. The flow bench on b03f702 gives -0.882 ns of hold at slow and -0.369 ns at fast. The tree's latency to the capture flops
-       (0.78 to 1.11 ns at slow, 0.36 to 0.51 ns at fast) exceeds the shortest clock-to-q, and the window left for hold delay on
-       the odd decisions is narrower than their arrival spread (hold_slack_slow and
-       hold_slack_fast in signoff/pending). tests/test_lane.py reads the transistor lane's odd
-       decisions before the falling edge and catches a read at the wrong edge.
+     - Each decision is captured on the ck_even edge opposite its slicer's clock, even ones on
+       the falling edge and odd ones on the rising edge, near the middle of the slicer's hold.
+       The input delays count from the ck_even port with the extracted slicer's clock-to-q at
+       each Liberty corner's own process: 947.6 and 396.8 ps at slow (slow_cold at 5 mV, slow at
+       350 mV), 367.0 and 186.6 ps at fast, and the odd ones carry the skew trim's 110 ps. The
+       flow bench prints the capture flops' clock latency at both corners.
+     - Met in the flow bench on 1d1fcd3: hold +0.149 ns at slow and +0.048 ns at fast, setup
+       +0.178 and +0.541 ns, with capture latencies of 0.89 to 1.10 ns at slow and 0.41 to 0.51
+       ns at fast and no delay cell on a decision. A bound for slow_cold, the fast tree against
+       the slow process's clock-to-q, meets setup by 0.018 ns (one timing run, README). The lane
+       reads each decision at the end of its slicer's hold, and tests/test_lane.py catches a read
+       at the wrong edge.
    * - N7
      - A DLY write started reframing and a SKEW write after it was lost. START was taken only
        in IDLE, and nothing ended the wait for confirm.

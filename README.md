@@ -165,36 +165,45 @@ and routing, and times the routed layout at the slow and fast Liberty corners wi
 prints the five flow figures, the cell count, the capture flops' clock latency at both corners and
 its own CPU seconds, and fails on a missing report, an unparsed line or a failed step.
 
-The slicer decisions are timed from the ck_even port, where the slicers' clock is, with the
-extracted slicer's clock-to-q from bench `slicer_timing`:
+The slicer decisions are timed from the ck_even port, where the slicers' clock is. Each is
+captured on the ck_even edge opposite its slicer's clock, so that the logic's clock tree, about as
+long as a clock-to-q, puts the capture near the middle of the strobe period for which the slicer
+holds it. The slicers share the die with the logic, so each Liberty corner takes the extracted
+slicer's clock-to-q at its own process (bench `slicer_timing`, longest at 5 mV, shortest at 350 mV):
 
-| decisions | launched by | input delay max | input delay min |
-|---|---|---|---|
-| even (lane*6 + 0 to 2) | rising ck_even | 947.6 ps (slow_cold, 5 mV) | 211.8 ps (fast, 100 mV) |
-| odd (lane*6 + 3 to 5) | falling ck_even | 947.6 + 110 ps | 211.8 - 110 ps |
+| decisions | launched by | captured on | slow corner (ss), max / min | fast corner (ff), max / min |
+|---|---|---|---|---|
+| even (lane*6 + 0 to 2) | rising ck_even | falling ck_even | 947.6 / 396.8 ps | 367.0 / 186.6 ps |
+| odd (lane*6 + 3 to 5) | ck_odd, near falling ck_even | rising ck_even | 947.6 + 110 / 396.8 - 110 ps | 367.0 + 110 / 186.6 - 110 ps |
 
-The 110 ps is the skew trim's reach on ck_odd at the slow corners. The logic's clock tree to the
-capture flops then counts against hold.
+The 947.6 ps is from slow_cold and the 396.8 ps from slow. The 110 ps is the skew trim's reach on
+ck_odd at the slow corners. The flow's repair session holds both Liberty corners with one set of
+constraints, the slow process's.
 
-| flow bench (`signoff sim signoff/maeslice.toml flow`) | 657d26f | b03f702 | limit |
-|---|---|---|---|
-| cells after synthesis | 32,478 | 32,071 | |
-| route violations | 0 | 0 | 0 |
-| setup slack, slow / fast | -0.189 / +0.441 ns | -0.078 / +0.445 ns | at least 0 |
-| hold slack, slow / fast | -0.869 / -0.355 ns | -0.882 / -0.369 ns | at least 0 |
-| capture flops' clock latency, slow | 0.881 to 1.086 ns | 0.779 to 1.107 ns | |
-| capture flops' clock latency, fast | 0.403 to 0.496 ns | 0.363 to 0.513 ns | |
-| CPU time on 2 cores | 2,867 s | 2,794 s | |
+| flow bench (`signoff sim signoff/maeslice.toml flow`) | 657d26f | b03f702 | 1d1fcd3 | limit |
+|---|---|---|---|---|
+| cells after synthesis | 32,478 | 32,071 | 32,506 | |
+| route violations | 0 | 0 | 0 | 0 |
+| setup slack, slow / fast | -0.189 / +0.441 ns | -0.078 / +0.445 ns | +0.178 / +0.541 ns | at least 0 |
+| hold slack, slow / fast | -0.869 / -0.355 ns | -0.882 / -0.369 ns | +0.149 / +0.048 ns | at least 0 |
+| capture flops' clock latency, slow | 0.881 to 1.086 ns | 0.779 to 1.107 ns | 0.892 to 1.098 ns | |
+| capture flops' clock latency, fast | 0.403 to 0.496 ns | 0.363 to 0.513 ns | 0.408 to 0.506 ns | |
+| CPU time on 2 cores | 2,867 s | 2,794 s | 3,328 s | |
 
-On 657d26f the worst setup path at slow ran from the slip select through the symbol conversion.
-b03f702 registers that select in a copy a lane, and the worst setup path at slow is then the slip
-synchroniser's agreement compare into the enable of `slip_taken` (-0.078 ns, open in
-`signoff/pending`). Route violations and setup at fast are met.
+The 1d1fcd3 column is a run of `python3 flow/run.py` on that commit's RTL and constraints, beside
+other runs on a loaded machine. Up to b03f702 the even decisions were taken on the rising edge
+and the odd ones on the falling edge, at the end of their slicers' hold, so the tree's latency
+raced the next decision (design notes, Decisions taken at the end of their hold). On 1d1fcd3 the
+decisions' worst hold slack at slow is +0.236 ns (odd_capture[25]) with no delay cells, and the
+worst paths at both corners lie elsewhere: the strobe side's reset release at slow (setup) and a
+register write at fast (hold).
 
-The hold misses are on the odd decisions' capture flops. The resizer repairs the even ones with
-delay cells, but for the odd ones the window left for a hold delay at slow is narrower than their
-0.96 ns arrival spread (design notes, Slicer decisions timed at a fixed budget). Both hold rows
-stand in `signoff/pending`.
+The slow Liberty corner (1.08 V, 125 C) is slower than the logic at slow_cold (1.14 V, -40 C),
+where the slicer is slowest, and no Liberty corner of the kit matches slow_cold. As a bound, the
+routed layout of 1d1fcd3 was timed once with the fast corner's tree, the shortest the tree can
+have, against the slow process's clock-to-q (`corner_sta.tcl` with the fast Liberty and
+`FLOW_TIMING_CORNER=slow`): setup is met by 0.018 ns on odd_capture[8] and hold by 0.048 ns. This
+pairing is not a gate of the flow bench, and its setup margin is thin.
 
 ## Receiver
 
@@ -233,7 +242,7 @@ estimated wire loads.
 | trim range, smaller side, tt / slow / fast / slow_cold | 104.6 / 88.6 / 118.9 / 71.6 mV | 81.5 / 68.1 / 93.8 / 54.0 mV | bench `slicer_trim` |
 | offset at code 0, tt / slow_cold / fast | -0.42 / -1.05 / -0.90 mV | -0.17 / -0.37 / 0.12 mV | bench `slicer_trim` |
 | clock-to-q at 5 mV, tt / slow_cold | 461 / 778 ps | 542 / 948 ps | bench `slicer_timing` |
-| clock-to-q at 100 mV, fast | | 211.8 ps | bench `slicer_timing` on 2be67b7 |
+| clock-to-q at 350 mV, slow / fast | | 396.8 / 186.6 ps | bench `slicer_timing` on 3b00989 |
 | slicer power at 600 MHz, tt | 90 uW | 108 uW | bench `slicer_timing` |
 | offset before trim, tt, 48 slicers (8 samples), largest / rms | 53.8 / 15.1 mV | 20.1 / 8.8 mV | bench `slicer_cal`, CI run of a548703 |
 | offset after trim, tt, 48 slicers, largest / rms | 6.67 / 3.43 mV | 7.06 / 2.96 mV | bench `slicer_cal` |
