@@ -14,6 +14,7 @@ from model.peak import (
     eye_widths,
     level_weights,
     sampling_window,
+    time_margins,
     trained_phase,
     uncoded_eyes,
     with_tail,
@@ -144,6 +145,8 @@ def analyse_channel(figures, channel):
                                   items.jitter_rms, items.timing_static)
     codes, headroom = refdac_codes(figures, eyes, row, thresholds)
     tail = (eyes.weights[3] - eyes.weights[0]) * abs(eyes.tail[row])
+    early, late = np.min([time_margins(scheme, thresholds, row, items.voltage, per_ui)
+                          for scheme in (eyes.uncoded, eyes.coded)], axis=0)
 
     return {
         "boost": code,
@@ -163,6 +166,8 @@ def analyse_channel(figures, channel):
         "width_ui": width_ui,
         "voltage_margin": float(margin[row] - items.voltage),
         "timing_margin": width_ui * UI / 2,
+        "time_margin_early": early * UI,
+        "time_margin_late": late * UI,
         "log10_error_rate": error_rate,
         "middle_uncoded_best": float(eyes.uncoded.height[:, 1].max()),
         "middle_coded_best": float(eyes.coded.height[:, 1].max()),
@@ -201,6 +206,8 @@ def analyse(figures):
         printed[f"tail_loss_{channel}_mv"] = 1e3 * result["tail_loss"]
         printed[f"voltage_margin_{channel}_mv"] = 1e3 * result["voltage_margin"]
         printed[f"timing_margin_{channel}_ps"] = 1e12 * result["timing_margin"]
+        printed[f"time_margin_early_{channel}_ps"] = 1e12 * result["time_margin_early"]
+        printed[f"time_margin_late_{channel}_ps"] = 1e12 * result["time_margin_late"]
         printed[f"ber_log10_{channel}_estimate"] = result["log10_error_rate"]
         printed[f"noise_{channel}_mv"] = 1e3 * items.noise_rms
         printed[f"ctle_noise_{channel}_mv"] = 1e3 * items.ctle_noise

@@ -272,8 +272,9 @@ def eye_middles(eyes, row):
     return (eyes.low[row] + eyes.high[row]) / 2
 
 
-def eye_widths(eyes, thresholds, row, impairment, per_ui):
-    """Width of each eye in UI around a sampling row, at fixed thresholds.
+def eye_edges(eyes, thresholds, row, impairment):
+    """Early and late edge of each eye around a sampling row at fixed thresholds, in samples of the
+    pulse (eyes x 2), or NaN for an eye closed at the row itself.
 
     An eye counts as open where both of its edges clear the threshold by more than the
     impairment. The crossings are interpolated linearly between sampling positions.
@@ -282,15 +283,14 @@ def eye_widths(eyes, thresholds, row, impairment, per_ui):
     if thresholds.shape != (len(EYES),) or not np.all(np.isfinite(thresholds)) or not np.isfinite(impairment):
         raise MeasurementError("three finite thresholds and a finite impairment are needed")
     if np.any(np.diff(eyes.positions) != 1):
-        raise MeasurementError("eye widths need sampling positions one sample apart")
+        raise MeasurementError("eye edges need sampling positions one sample apart")
     margin = np.minimum(eyes.low - thresholds, thresholds - eyes.high) - impairment
-    widths = np.zeros(len(EYES))
+    edges = np.full((len(EYES), 2), np.nan)
     for eye in range(len(EYES)):
         side = margin[:, eye]
         if side[row] <= 0:
             continue
-        edges = []
-        for direction in (-1, 1):
+        for index, direction in enumerate((-1, 1)):
             inner = row
             while 0 <= inner + direction < len(side) and side[inner + direction] > 0:
                 inner += direction
@@ -298,6 +298,21 @@ def eye_widths(eyes, thresholds, row, impairment, per_ui):
             if not 0 <= outer < len(side):
                 raise MeasurementError("an eye stays open to the end of the sampling window")
             fraction = side[inner] / (side[inner] - side[outer])
-            edges.append(eyes.positions[inner] + direction * fraction)
-        widths[eye] = (edges[1] - edges[0]) / per_ui
-    return widths
+            edges[eye, index] = eyes.positions[inner] + direction * fraction
+    return edges
+
+
+def eye_widths(eyes, thresholds, row, impairment, per_ui):
+    """Width of each eye in UI around a sampling row, at fixed thresholds (0 for an eye closed there)."""
+    edges = eye_edges(eyes, thresholds, row, impairment)
+    return np.nan_to_num((edges[:, 1] - edges[:, 0]) / per_ui, nan=0.0)
+
+
+def time_margins(eyes, thresholds, row, impairment, per_ui):
+    """Time from a sampling row to the closure of the smallest of the eyes on its early and on its
+    late side, at fixed thresholds, in UI. An eye closed at the row gives 0 on both sides."""
+    edges = eye_edges(eyes, thresholds, row, impairment)
+    position = eyes.positions[row]
+    early = np.nan_to_num(position - edges[:, 0], nan=0.0)
+    late = np.nan_to_num(edges[:, 1] - position, nan=0.0)
+    return float(early.min()) / per_ui, float(late.min()) / per_ui

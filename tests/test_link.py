@@ -4,7 +4,7 @@ import pytest
 from link_figures import synthetic_figures
 from model.link import BOARD_BOOST, analyse, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
-from simulation.waveform import MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 
 def flat_responses(figures, gains):
@@ -57,6 +57,17 @@ def test_analyse_prints_every_figure(printed):
         for scheme in ("uncoded", "coded"):
             for eye in ("low", "middle", "high"):
                 assert f"eye_{channel}_{scheme}_{eye}_mv" in printed
+
+
+def test_time_margins_lie_within_the_width(printed):
+    # the smallest eye on each side can belong to different eyes, so the two sum to no more than
+    # the narrowest eye's width before the timing impairment
+    for channel in ("long", "short"):
+        early, late = printed[f"time_margin_early_{channel}_ps"], printed[f"time_margin_late_{channel}_ps"]
+        assert early >= 0 and late >= 0
+        width_ps = (printed[f"width_{channel}_ui"] * 1e12 * UI + printed["timing_impairment_ps"])
+        assert early + late <= max(width_ps, 0.0) + 1e-6
+    assert printed["time_margin_early_short_ps"] + printed["time_margin_late_short_ps"] > 0
 
 
 def test_eye_rows_are_at_the_boards_boost_code(printed):

@@ -12,6 +12,7 @@ from model.peak import (
     every_group,
     level_weights,
     sampling_window,
+    time_margins,
     trained_phase,
     uncoded_eyes,
 )
@@ -213,6 +214,32 @@ def test_eye_widths_see_a_moved_threshold():
     widths = eye_widths(eyes, [0.5, 1.4, 2.5], row, 0.0, per_ui)
     assert widths[1] == pytest.approx(2 * 0.4 / 2)
     assert eye_widths(eyes, [0.5, 1.6, 2.5], row, 0.0, per_ui)[1] == pytest.approx(widths[1])
+
+
+def test_time_margins_of_a_triangle_from_either_side_of_the_centre():
+    # at the trained thresholds the outer eyes close 1/6 UI either side of the peak
+    per_ui = 32
+    eyes = uncoded_eyes(triangle_pulse(per_ui), per_ui, EVEN)
+    centre = int(np.flatnonzero(eyes.positions == 3 * per_ui)[0])
+    thresholds = [0.5, 1.5, 2.5]
+    assert time_margins(eyes, thresholds, centre, 0.0, per_ui) == pytest.approx((1 / 6, 1 / 6))
+    assert time_margins(eyes, thresholds, centre, 0.1, per_ui) == pytest.approx((0.4 / 3, 0.4 / 3))
+    # a row 2 samples late has more time before it than after it, and one 2 early the reverse
+    shift = 2 / per_ui
+    assert time_margins(eyes, thresholds, centre + 2, 0.0, per_ui) == pytest.approx((1 / 6 + shift, 1 / 6 - shift))
+    assert time_margins(eyes, thresholds, centre - 2, 0.0, per_ui) == pytest.approx((1 / 6 - shift, 1 / 6 + shift))
+    # an eye closed at the row leaves no margin on either side
+    assert time_margins(eyes, thresholds, centre, 0.6, per_ui) == (0.0, 0.0)
+
+
+def test_time_margins_take_the_smallest_eye():
+    # the low threshold at 0.4: the low eye's margin 0.4 - 3x closes at 2/15 UI, before the others
+    per_ui = 32
+    eyes = uncoded_eyes(triangle_pulse(per_ui), per_ui, EVEN)
+    centre = int(np.flatnonzero(eyes.positions == 3 * per_ui)[0])
+    assert time_margins(eyes, [0.4, 1.5, 2.5], centre, 0.0, per_ui) == pytest.approx((2 / 15, 2 / 15))
+    with pytest.raises(MeasurementError):
+        time_margins(eyes, [0.5, np.nan, 2.5], centre, 0.0, per_ui)
 
 
 # GARBLED INPUT
