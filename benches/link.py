@@ -38,6 +38,14 @@ def model_mode():
     print(blocks.block_cpu_line(extra))
     show(blocks.printed(figures, extra))
     show(analyse(figures))
+
+    # FRONT ENDS
+    # Both channels' front-end files stay with the run, for the margin scans and the logic bench.
+    folder = setting.folder / "frontend"
+    folder.mkdir(parents=True, exist_ok=True)
+    for channel, boost in BOARD_BOOST.items():
+        write_frontend(folder / f"frontend_{channel}.txt", figures, channel, boost, drawn_offsets(figures),
+                       [f"written by the model bench at {setting.corner.name} (boost code {boost}, drawn slicer offsets)"])
     print(f"model_cpu_s = {cpu_seconds():.1f}")
 
 

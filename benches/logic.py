@@ -6,11 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.link import MIN_WINDOW_CODES, cut_tail  # noqa: E402
+from model.peak import sampling_window, trained_phase, uncoded_eyes, with_tail  # noqa: E402
 from simulation.calibration import calibrate, trim_code  # noqa: E402
 from simulation.lane import word_start_strobe  # noqa: E402
 from simulation.rtl import (LANES, LOGIC_RTL, RESET_CODES, RTL, TB, UI_PS, RtlError, build, built_logic,  # noqa: E402
-                            edge_phase, figure, read_frontend, results, run, run_binary, training_dict,
-                            verilate)
+                            edge_phase, figure, read_frontend, results, run, run_binary, search_choice,
+                            search_parameters, search_trace, training_dict, verilate)
 from simulation.waveform import MeasurementError  # noqa: E402
 
 ENCODER = [RTL / "eti_mta_enc.sv", RTL / "eti_mta_dec.sv", TB / "enc_exhaustive_tb.sv"]
@@ -57,8 +59,8 @@ def cases():
         *[(name, "tt", [f"+restarts={steps}"]) for name, steps in reversed(RESTARTS.items())],
         ("closed_eye", "tt", [f"+closed_lane={CLOSED_LANE}", "+reopen"]),
         ("core_reset", "tt", ["+core_reset"]),
-        ("slow", "slow", ["+alternate", "+sweep"]),
-        ("tt", "tt", ["+timing_writes"]),
+        ("slow", "slow", ["+alternate", "+sweep", "+trace_search"]),
+        ("tt", "tt", ["+timing_writes", "+trace_search"]),
         ("cal_fault", "tt", [f"+fault_slicer={FAULT_SLICER}", f"+fault_uv={fault}"]),
         ("cal_escape", "tt", [f"+cal_fault_slicer={ESCAPE_SLICER}", f"+cal_fault_uv={fault_uv(frontend, ESCAPE_SLICER)}"]),
         *[(name, "tt", [f"+phase_ps={phase}", f"+latency={latency}"]) for name, phase, latency in phases],
@@ -82,7 +84,30 @@ def run_case(binary, corner, plusargs):
     result = run_binary(binary, f"+frontend={FRONTENDS[corner]}", *plusargs, timeout=1800)
     if result.returncode != 0:
         raise RtlError(f"logic bench case failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
-    return results(result.stdout, ("bench_end",))
+    found = results(result.stdout, ("bench_end",))
+    if "+trace_search" in plusargs:
+        found["search_trace"] = search_trace(result.stdout)
+    return found
+
+
+def model_phase_ps(frontend):
+    """Sampling instant, from the launch, that the link model's search takes on the front end's pulse."""
+    per_ui = frontend["per_ui"][0]
+    pulse = [value * 1e-6 for value in frontend["pulse_uv"]]
+    weights = [value / 1e3 for value in frontend["weights_milli"]]
+    refdac = frontend["refdac_uv"]
+    positions = sampling_window(pulse, per_ui)
+    tail = [cut_tail(pulse, per_ui, int(position)) for position in positions]
+    eyes = with_tail(uncoded_eyes(pulse, per_ui, weights, positions), tail, weights)
+    lsb = 1e-6 * abs(refdac[-1] - refdac[0]) / (len(refdac) - 1)
+    return positions[trained_phase(eyes, MIN_WINDOW_CODES * lsb)] / per_ui * UI_PS
+
+
+def phase_apart_ps(frontend, delay_code, phase_ps=0):
+    """Time from the model's trained instant to the even slicers' edge at a delay code, folded into
+    +-half a UI (the delay line may sample the eye one UI on)."""
+    apart = frontend["even_delay_ps"][delay_code] + phase_ps - model_phase_ps(frontend)
+    return (apart + UI_PS / 2) % UI_PS - UI_PS / 2
 
 
 def clean_prbs(codes, skip=()):
@@ -188,6 +213,20 @@ def judge(found):
         checks.expect(name, "PRBS7 clean after training", clean_prbs(codes[name]))
         checks.expect(name, "status showed steps 1 to 4 in order", found[name]["steps"][0] // 10 == 1234)
         checks.expect(name, "framing waited for the confirm bit", found[name]["frame_waited"] == [1])
+
+    # DELAY KEPT BY THE SEARCH
+    # The RTL keeps the middle of the longest run of delays whose windows count, as the Python
+    # search does on the windows that the RTL measured. The model's search on the front end's
+    # pulse finds the same instant within two fine steps, because each end of the run is found to
+    # one step and the noise of the counted decisions moves an end by up to one more.
+    min_window, delay_step = search_parameters()
+    for name in ("tt", "slow"):
+        checks.expect(name, "the kept delay is the Python search's on the windows measured",
+                      search_choice(found[name]["search_trace"], min_window) == codes[name]["dly"])
+        step_ps = delay_step * max(abs(b - a) for a, b in zip(frontends[name]["even_delay_ps"],
+                                                              frontends[name]["even_delay_ps"][1:]))
+        checks.expect(name, "the kept delay samples within two fine steps of the model's instant",
+                      abs(phase_apart_ps(frontends[name], codes[name]["dly"])) <= 2 * step_ps)
 
     # BOTH DELAY SOLUTIONS
     alternate = found["slow"]["alternate_code"][0]

@@ -24,7 +24,7 @@ from simulation.waveform import UI, MeasurementError
 
 PULSE_UI = 55
 TAIL_POWER = 1.5  # a skin-effect pulse falls as t^-3/2 once the line has settled
-TIE_CODES = 1  # the joint search in train_seq takes windows within one refdac code of the best as tied
+MIN_WINDOW_CODES = 6  # narrowest threshold window that the joint search in train_seq counts
 BOARD_BOOST = {"long": 3, "short": 1}  # ctle_boost of each board build, the same at every corner
 
 
@@ -90,7 +90,7 @@ def trained_width(figures, eyes, items):
     """Trained sampling row, the eye middles there, and the smallest eye width of coded and uncoded
     data at those thresholds, less the timing impairments, in UI."""
     # training runs with coding bypassed, so the uncoded eye sets the phase and thresholds
-    row = trained_phase(eyes.uncoded, TIE_CODES * refdac_lsb(figures))
+    row = trained_phase(eyes.uncoded, MIN_WINDOW_CODES * refdac_lsb(figures))
     thresholds = eye_middles(eyes.uncoded, row)
     widths = [eye_widths(scheme, thresholds, row, items.voltage, figures.per_ui)
               for scheme in (eyes.uncoded, eyes.coded)]

@@ -247,24 +247,33 @@ def coded_eyes(pulse, per_ui, weights, positions=None, groups=None):
 
 # PHASE, THRESHOLDS AND WIDTH
 
-def trained_phase(eyes, tie=0.0):
-    """Row that training settles on: the middle of the longest run of rows whose smallest eye lies
-    within `tie` of the best one, the first of equal runs. The logic's joint search counts
-    windows within one refdac code of the best as tied in the same way, so a tall but narrow
-    spike beside a broad eye does not draw the phase."""
-    if tie < 0 or not np.isfinite(tie):
-        raise MeasurementError("the tie must be finite and not negative")
-    smallest = eyes.smallest
-    near = np.append(smallest >= smallest.max() - tie, False)
+def middle_of_longest_run(passing):
+    """Index in the middle of the longest run of passing entries, the earlier middle of an even
+    run and the first of equal runs, or None when none passes."""
     best_start, best_length, start = 0, 0, None
-    for row, inside in enumerate(near):
+    for index, inside in enumerate([*map(bool, passing), False]):
         if inside and start is None:
-            start = row
+            start = index
         elif not inside and start is not None:
-            if row - start > best_length:
-                best_start, best_length = start, row - start
+            if index - start > best_length:
+                best_start, best_length = start, index - start
             start = None
-    return int(best_start + (best_length - 1) // 2)
+    return None if best_length == 0 else best_start + (best_length - 1) // 2
+
+
+def trained_phase(eyes, floor):
+    """Row that training settles on: the middle in time of the longest run of rows whose smallest
+    eye is at least `floor` tall, the first of equal runs, as the logic's joint search takes the
+    middle of the longest run of delays whose every window counts.
+
+    Where no row reaches the floor, training fails, and the row of the tallest smallest eye is
+    returned so that the figures show by how much.
+    """
+    if floor < 0 or not np.isfinite(floor):
+        raise MeasurementError("the floor must be finite and not negative")
+    smallest = eyes.smallest
+    row = middle_of_longest_run(smallest >= floor)
+    return int(np.argmax(smallest)) if row is None else int(row)
 
 
 def eye_middles(eyes, row):

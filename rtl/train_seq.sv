@@ -129,9 +129,7 @@ module train_seq #(
   logic [6:0]         search_index;
   logic [LANES-1:0]   window_lanes;           // lanes with a window in this pass so far
   logic [LANES-1:0]   has_window;             // the fine pass's, shown as no_eye
-  logic [6:0]         best_value;
-  logic [6:0]         tie_start, tie_length, tie_best_start, tie_best_length;  // runs within one code of the best
-  logic [6:0]         top_start, top_length, top_best_start, top_best_length;  // runs at the best
+  logic [6:0]         run_start, run_length, best_start, best_length;  // runs of delays whose windows count
   logic [6:0]         best_dly;
 
   // SKEW
@@ -434,11 +432,8 @@ module train_seq #(
     coarse          <= coarse_pass;
     search_index    <= '0;
     window_lanes    <= '0;
-    best_value      <= '0;
-    tie_length      <= '0;
-    tie_best_length <= '0;
-    top_length      <= '0;
-    top_best_length <= '0;
+    run_length      <= '0;
+    best_length     <= '0;
     begin_measure('0, 1'b0, SEARCH_NEXT);
   endtask
 
@@ -504,15 +499,10 @@ module train_seq #(
       search_index    <= '0;
       window_lanes    <= '0;
       has_window      <= '0;
-      best_value      <= '0;
-      tie_start       <= '0;
-      tie_length      <= '0;
-      tie_best_start  <= '0;
-      tie_best_length <= '0;
-      top_start       <= '0;
-      top_length      <= '0;
-      top_best_start  <= '0;
-      top_best_length <= '0;
+      run_start       <= '0;
+      run_length      <= '0;
+      best_start      <= '0;
+      best_length     <= '0;
       best_dly        <= '0;
       skew_iterations <= '0;
       edge_down       <= 1'b0;
@@ -713,38 +703,14 @@ module train_seq #(
           // JOINT SEARCH: a coarse pass that centres the start codes, then the fine pass
           SEARCH_NEXT: begin
             window_lanes <= window_union;
-            if (window_union != window_lanes || value_now < 7'(MIN_WINDOW)) begin
-              // nothing before this delay counts, or this delay does not count
-              if (window_union != window_lanes) begin
-                best_value      <= '0;
-                tie_best_length <= '0;
-                top_best_length <= '0;
-              end
-              tie_length <= '0;
-              top_length <= '0;
-              if (value_now >= 7'(MIN_WINDOW)) begin
-                best_value <= value_now;
-                {tie_start, tie_length, tie_best_start, tie_best_length} <= {2{search_index, 7'd1}};
-                {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
-              end
-            end else if (best_value == '0 || value_now > best_value + 7'd1) begin
-              best_value <= value_now;
-              {tie_start, tie_length, tie_best_start, tie_best_length} <= {2{search_index, 7'd1}};
-              {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
-            end else if (value_now == best_value + 7'd1) begin
-              // the runs at the old best are the runs within one code of the new one
-              best_value <= value_now;
-              {tie_start, tie_length, tie_best_start, tie_best_length}
-                <= next_run(1'b1, search_index, top_start, top_length, top_best_start, top_best_length);
-              {top_start, top_length, top_best_start, top_best_length} <= {2{search_index, 7'd1}};
-            end else begin
-              {tie_start, tie_length, tie_best_start, tie_best_length}
-                <= next_run(value_now + 7'd1 >= best_value, search_index, tie_start, tie_length, tie_best_start,
-                            tie_best_length);
-              {top_start, top_length, top_best_start, top_best_length}
-                <= next_run(value_now == best_value, search_index, top_start, top_length, top_best_start,
-                            top_best_length);
-            end
+            // a lane's first window clears the runs before it, which did not count that lane
+            if (window_union != window_lanes)
+              {run_start, run_length, best_start, best_length}
+                <= next_run(value_now >= 7'(MIN_WINDOW), search_index, '0, '0, '0, '0);
+            else
+              {run_start, run_length, best_start, best_length}
+                <= next_run(value_now >= 7'(MIN_WINDOW), search_index, run_start, run_length, best_start,
+                            best_length);
 
             if (32'(search_index) == (coarse ? 128 / COARSE_STEP : 128 / DELAY_STEP) - 1) begin
               state <= CHOOSE;
@@ -754,13 +720,13 @@ module train_seq #(
             end
           end
 
-          // Ties go to the middle of the longest run of delays within one code of the best, so a
-          // flat top never lands on one of its ends and a window measured a code narrower by noise
-          // still counts.
+          // The delay goes to the middle in time of the longest run of delays whose every window
+          // counts, not to the tallest window, because a wide eye that rises toward one side
+          // would put it near that side's edge.
           CHOOSE: begin
             logic [6:0] chosen;
-            chosen = tie_best_start + (tie_best_length - 1'b1) / 2;
-            if (best_value < 7'(MIN_WINDOW)) begin
+            chosen = best_start + (best_length - 1'b1) / 2;
+            if (best_length == '0) begin
               if (!coarse)
                 search_failed <= 1'b1;
               best_dly <= 7'd64;

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from model.peak import middle_of_longest_run
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
@@ -251,6 +253,56 @@ def train_on_model(frontend_path, latency=0, seed=1, release_ps=5000, phase_ps=0
     codes = training_dict(found)
     codes["found"] = found
     return codes
+
+
+def search_parameters(source=RTL / "train_seq.sv"):
+    """The joint search's narrowest counted window and fine delay step, from the sequencer's parameters."""
+    text = Path(source).read_text()
+    values = {}
+    for name in ("MIN_WINDOW", "DELAY_STEP"):
+        found = re.findall(rf"parameter int {name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise RtlError(f"{Path(source).name} sets {name} {len(found)} times, not once")
+        values[name] = int(found[0])
+    return values["MIN_WINDOW"], values["DELAY_STEP"]
+
+
+def search_trace(output, delays=128 // search_parameters()[1]):
+    """Delay code and every lane's narrowest window at each delay of the last fine pass that the
+    bench traced (+trace_search), earliest first."""
+    passes, last = [], None
+    for line in output.splitlines():
+        if not line.startswith("trace "):
+            continue
+        match = re.fullmatch(r"trace\s+(coarse|fine) dly (\d+) skew \d+ windows((?: \d+){%d})" % LANES, line.strip())
+        if not match:
+            raise RtlError(f"garbled search trace line {line!r}")
+        if match[1] == "fine" and last != "fine":
+            passes.append([])
+        if match[1] == "fine":
+            passes[-1].append((int(match[2]), [int(value) for value in match[3].split()]))
+        last = match[1]
+    if not passes or len(passes[-1]) != delays:
+        raise RtlError(f"the bench traced no whole fine pass of {delays} delays")
+    return passes[-1]
+
+
+def search_choice(trace, min_window):
+    """Delay code that the joint search keeps from its traced windows, or None where it fails.
+
+    A delay counts where every lane with a window anywhere so far has one of at least
+    `min_window` codes, and a lane's first window clears the delays before it. The middle of the
+    longest run of counted delays is kept, the first of equal runs.
+    """
+    union, counted = set(), []
+    for _, widths in trace:
+        now = {lane for lane, width in enumerate(widths) if width >= min_window}
+        if not now <= union:
+            union |= now
+            counted = [False] * len(counted)
+        counted.append(bool(now) and now == union)
+    middle = middle_of_longest_run(counted)
+    return None if middle is None else trace[middle][0]
 
 
 def reset_codes(source=RTL / "regs.sv"):

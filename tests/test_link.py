@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from link_figures import synthetic_figures
-from model.link import BOARD_BOOST, analyse, choose_boost, cut_tail, refdac_lsb
+from model.link import BOARD_BOOST, analyse, channel_eyes, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
 from simulation.waveform import UI, MeasurementError
 
@@ -40,7 +40,9 @@ def test_flat_ctle_scales_the_pad_eye():
     pad = with_tail(eyes, tail, weights).smallest.max()
     _, scores = choose_boost(figures, "short")
     assert scores[0] <= 2 * pad + 1e-4
-    assert scores[0] == pytest.approx(2 * pad, rel=0.03)
+    # training samples in the middle of the open eye in time, not at its top, so the scaling is
+    # compared at the top
+    assert channel_eyes(figures, "short", 0).uncoded.smallest.max() == pytest.approx(2 * pad, rel=0.03)
 
 
 @pytest.fixture(scope="module")

@@ -4,8 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from model.link import MIN_WINDOW_CODES
+from model.peak import middle_of_longest_run
 from simulation.rtl import (LOGIC_BENCH, RESET_CODES, RTL, UI_PS, RtlError, built_logic, edge_phase, read_frontend,
-                            reset_codes, results, run_binary, start_thresholds, train_on_model, training_dict)
+                            reset_codes, results, run_binary, search_choice, search_parameters, search_trace,
+                            start_thresholds, train_on_model, training_dict)
 from test_lane import held_word_phase
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -202,21 +205,88 @@ def test_training_dict_needs_every_line():
         training_dict(found)
 
 
+# SEARCH TRACE AND THE DELAY KEPT
+
+def traced(counted, width=17, lanes=10):
+    """A fine pass whose delays 2 k hold `width` codes on every lane where counted[k] is set
+    (a list of indices or of widths a delay), 0 elsewhere."""
+    widths = [0] * 64
+    for index in counted:
+        widths[index] = width
+    return [(2 * index, [value] * lanes) for index, value in enumerate(widths)]
+
+
+def test_min_window_of_the_model_is_the_sequencers():
+    assert search_parameters() == (MIN_WINDOW_CODES, 2)
+
+
+def test_search_keeps_the_time_centre_of_windows_that_rise_toward_the_late_side():
+    # counted from delay 20 to 48 and tallest at 46 and 48, where the rule of the tallest within
+    # one code kept 46
+    widths = [0] * 64
+    for index in range(10, 25):
+        widths[index] = 7 + index - 10
+    assert search_choice([(2 * k, [width] * 10) for k, width in enumerate(widths)], 6) == 34
+    # the same windows rising toward the early side, counted from 78 to 106
+    assert search_choice([(2 * k, [width] * 10) for k, width in enumerate(widths[::-1])], 6) == 92
+
+
+def test_search_takes_the_longer_of_unequal_runs_in_both_orders():
+    # a run of 4 delays of 20 codes and a run of 7 of 8 codes
+    first = [(2 * k, [20 if 5 <= k < 9 else 8 if 30 <= k < 37 else 0] * 10) for k in range(64)]
+    second = [(2 * k, [8 if 5 <= k < 12 else 20 if 30 <= k < 34 else 0] * 10) for k in range(64)]
+    assert search_choice(first, 6) == 2 * 33
+    assert search_choice(second, 6) == 2 * 8
+    # equal runs: the first
+    assert search_choice(traced([*range(5, 9), *range(30, 34)]), 6) == 2 * 6
+
+
+def test_search_counts_a_delay_only_where_every_lane_with_a_window_has_one():
+    # lane 9 first opens at delay index 20, which clears the longer run before it
+    trace = traced(range(0, 15))
+    for index in range(20, 26):
+        trace[index] = (2 * index, [17] * 10)
+    for index in range(0, 15):
+        trace[index] = (2 * index, [17] * 9 + [0])
+    assert search_choice(trace, 6) == 2 * 22
+    # a window narrower than the floor does not count, and no counted delay is a failure
+    assert search_choice(traced(range(10, 20), width=5), 6) is None
+    assert search_choice(traced(range(10, 20), width=6), 6) == 2 * 14
+
+
+def test_search_trace_takes_the_last_fine_pass_and_refuses_a_garbled_one():
+    def lines(kind, widths):
+        return [f"trace {kind:>6} dly {2 * k} skew 16 windows" + f" {w}" * 10 for k, w in enumerate(widths)]
+    old = lines("fine", [9] * 64)
+    new = lines("fine", [17] * 64)
+    output = "\n".join(["x = 1", *lines("coarse", [3] * 16), *old, *lines("coarse", [3] * 16), *new, "bench_end = 1"])
+    trace = search_trace(output)
+    assert len(trace) == 64 and trace[5] == (10, [17] * 10)
+    with pytest.raises(RtlError):
+        search_trace(output.replace("windows 17", "windows x", 1))
+    with pytest.raises(RtlError):
+        search_trace("\n".join(new[:-1]))
+    with pytest.raises(RtlError):
+        search_trace("bench_end = 1")
+
+
 # BENCH JUDGEMENT
 
 PHASES = {"phase_changes": [3], "phase_multi_bit": [0], "phase_wraps": [1]}
+# delays whose windows count on the stored front ends, with their middles 74 at tt and 88 at slow
+COUNTED = {"tt": range(26, 49), "slow": range(38, 51)}
 
 
 def clean_found():
     reference_trims, _ = logic.python_trims(read_frontend(TT))
     fault_lane = logic.FAULT_SLICER // 6
-    found = {"tt": lines(**PHASES)}
+    found = {"tt": lines(dly=[74], search_trace=traced(COUNTED["tt"]), **PHASES)}
     for idle in logic.TIMING_IDLE:
         written = {"dly_written": [73 + idle], "dly_read": [73 + idle], "skew_written": [20 + idle],
                    "skew_read": [20 + idle], "step_after": [0]}
         found["tt"].update({f"writes{idle}_{name}": value for name, value in written.items()})
-    found["tt"].update(lines("reframed_"))
-    slow = lines(alternate_code=[102], **PHASES)
+    found["tt"].update(lines("reframed_", dly=[74]))
+    slow = lines(dly=[88], search_trace=traced(COUNTED["slow"]), alternate_code=[102], **PHASES)
     slow.update(lines("alternate_", dly=[102]))
     for latency in range(16):
         slow.update(lines(f"sweep{latency}_", slip=[latency]))
@@ -289,6 +359,9 @@ def test_judge_passes_a_clean_set():
     ("tt", "done", [0]),
     ("slow", "prbs_errors", [0, 0, 1, 0, 0, 0, 0, 0, 0, 0]),
     ("slow", "sweep3_slip", [4]),
+    ("tt", "search_trace", traced(range(26, 51))),
+    ("slow", "search_trace", traced([*range(38, 51), *range(49, 64)])),
+    ("tt", "dly", [76]),
     ("slow", "alternate_code", [-1]),
     ("slow", "steps", [1240]),
     ("tt", "frame_waited", [0]),
@@ -363,7 +436,7 @@ def test_model_bench_prints_its_figures_from_the_runs(monkeypatch, capsys, tmp_p
     printed = printed_by_model_bench(clean_found(), monkeypatch, capsys, tmp_path)
     assert "failures = 0" in printed
     assert "cal_fail_reported = 1" in printed
-    assert "codes tt: dly 44 skew 9 slip 11 vref " + " ".join(["44 64 84"] * 10) in printed
+    assert "codes tt: dly 74 skew 9 slip 11 vref " + " ".join(["44 64 84"] * 10) in printed
     assert f"prbs slow: {400 * 32 * 8} bits checked on 8 data lanes" in printed
 
 
@@ -373,6 +446,16 @@ def test_model_bench_prints_each_failed_check(monkeypatch, capsys, tmp_path):
     printed = printed_by_model_bench(found, monkeypatch, capsys, tmp_path)
     assert "failed check: closed_eye: no_eye names the closed lane alone" in printed
     assert "failures = 0" not in printed
+
+
+def test_judge_sees_a_kept_delay_far_from_the_models_instant():
+    # the RTL's choice agrees with its own windows, which lie 8 fine steps late
+    found = clean_found()
+    found["tt"]["search_trace"] = traced(range(34, 57))
+    found["tt"]["dly"] = [90]
+    found["tt"]["reframed_dly"] = [90]
+    checks, _, _ = logic.judge(phased(found))
+    assert checks.failed == ["tt: the kept delay samples within two fine steps of the model's instant"]
 
 
 def test_judge_needs_the_word_phase_to_wrap_somewhere():
@@ -469,6 +552,38 @@ def test_word_phase_held_one_edge_early_is_caught(tmp_path):
     codes = train_on_model(TT, binary=binary)
     assert codes["done"] == 1
     assert not logic.phase_named(codes["found"], "", read_frontend(TT), 0)
+
+
+def rising_pulse(late=True):
+    """Pulse of 32 samples a UI whose cursor is 60 mV across its UI and whose post-cursor falls from
+    10 mV to 0 across the same span, so the eye rises from about 33 mV to 60 mV toward its late
+    side and then closes within two samples; mirrored in time, it rises toward its early side."""
+    pulse = [0] * (55 * 32)
+    pulse[64:96] = [20000, 40000, *[60000] * 28, 40000, 20000]
+    for index in range(20):
+        pulse[96 + index] = 10000 - 500 * index
+    return pulse if late else [*pulse[159::-1], *pulse[160:]]
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_rtl_search_keeps_the_time_centre_of_an_eye_that_rises_toward_one_side(bench, tmp_path, late):
+    table = rows(per_ui=[32], pulse_uv=rising_pulse(late), even_delay_ps=[1700 + 10 * code for code in range(128)])
+    path = write(tmp_path / "fe.txt", table)
+    frontend = read_frontend(path)
+    starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]
+    result = run_binary(bench, f"+frontend={path}", "+trace_search", *starts, timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    codes = training_dict(results(result.stdout, ("bench_end",)))
+    trace = search_trace(result.stdout)
+    assert codes["done"] == 1
+    assert codes["dly"] == search_choice(trace, MIN_WINDOW_CODES)
+    # within two fine steps (20 ps) of the model's instant, the time centre of the eye
+    assert abs(logic.phase_apart_ps(frontend, codes["dly"])) <= 40
+    # the middle of the delays within one code of the tallest window lies 10 codes or more
+    # toward the rising side
+    smallest = [min(widths) for _, widths in trace]
+    near_top = middle_of_longest_run([width >= max(smallest) - 1 for width in smallest])
+    assert (trace[near_top][0] - codes["dly"]) * (1 if late else -1) >= 10
 
 
 def test_train_on_model_raises_on_a_bench_failure(bench, tmp_path):

@@ -151,46 +151,72 @@ def triangle_pulse(per_ui):
     return np.clip(1 - np.abs(time - 3), 0, None)
 
 
-def test_trained_phase_takes_the_larger_smallest_eye_in_both_orders():
-    per_ui = 8
-    first = np.zeros(8 * per_ui)
-    first[3 * per_ui + 2] = 1.0
-    first[3 * per_ui + 5] = 0.9
-    first[4 * per_ui + 5] = 0.1
-    second = np.zeros(8 * per_ui)
-    second[3 * per_ui + 2] = 0.9
-    second[4 * per_ui + 2] = 0.1
-    second[3 * per_ui + 5] = 1.0
-    for pulse, expected in ((first, 3 * per_ui + 2), (second, 3 * per_ui + 5)):
-        eyes = uncoded_eyes(pulse, per_ui, EVEN)
-        assert eyes.positions[trained_phase(eyes)] == expected
-
-
-def test_trained_phase_of_a_flat_top_is_its_middle():
-    per_ui = 8
+def top_pulse(per_ui, samples):
+    """Pulse whose samples 3 UI in hold `samples` and are 0 elsewhere, so no sampling position
+    sees intersymbol interference and the smallest eye there is the sample itself."""
     pulse = np.zeros(8 * per_ui)
-    pulse[3 * per_ui:3 * per_ui + 5] = 1.0
-    eyes = uncoded_eyes(pulse, per_ui, EVEN)
-    assert eyes.positions[trained_phase(eyes)] == 3 * per_ui + 2
+    pulse[3 * per_ui:3 * per_ui + len(samples)] = samples
+    return pulse
 
 
-def test_trained_phase_prefers_a_broad_eye_within_the_tie_to_a_taller_spike():
+def test_trained_phase_is_the_time_centre_of_an_eye_that_rises_toward_its_late_side():
+    # open over 7 samples and tallest at its late end: the rule of the tallest (within 0.05 of it)
+    # would sample at sample 6, the time centre is sample 3
+    per_ui = 8
+    ramp = np.array([0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0])
+    eyes = uncoded_eyes(top_pulse(per_ui, ramp), per_ui, EVEN)
+    tallest = eyes.positions[np.flatnonzero(eyes.smallest >= eyes.smallest.max() - 0.05)]
+    assert list(tallest) == [3 * per_ui + 6]
+    assert eyes.positions[trained_phase(eyes, 0.3)] == 3 * per_ui + 3
+    # the same eye rising toward its early side
+    eyes = uncoded_eyes(top_pulse(per_ui, ramp[::-1]), per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, 0.3)] == 3 * per_ui + 3
+    # a floor above the early samples shortens the run from that side alone
+    eyes = uncoded_eyes(top_pulse(per_ui, ramp), per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, 0.65)] == 3 * per_ui + 4
+
+
+def test_trained_phase_takes_the_longer_of_unequal_runs_in_both_orders():
+    # a run of 2 tall samples and a run of 4 lower ones, apart by a closed sample
+    per_ui = 8
+    first = [1.0, 1.0, 0.0, 0.5, 0.5, 0.5, 0.5]
+    for samples, expected in ((first, 3 * per_ui + 4), (first[::-1], 3 * per_ui + 1)):
+        eyes = uncoded_eyes(top_pulse(per_ui, samples), per_ui, EVEN)
+        assert eyes.positions[trained_phase(eyes, 0.3)] == expected
+        # a floor above the lower run leaves the tall run alone
+        assert eyes.smallest[trained_phase(eyes, 0.7)] == pytest.approx(1.0)
+
+
+def test_trained_phase_takes_the_first_of_equal_runs_and_the_earlier_middle():
+    per_ui = 8
+    eyes = uncoded_eyes(top_pulse(per_ui, [0.5, 0.5, 0.0, 0.9, 0.9]), per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, 0.3)] == 3 * per_ui
+    eyes = uncoded_eyes(top_pulse(per_ui, [0.5, 0.5, 0.5, 0.5, 0.5]), per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, 0.3)] == 3 * per_ui + 2
+
+
+def test_trained_phase_prefers_a_broad_eye_to_a_taller_spike():
     per_ui = 8
     pulse = np.zeros(8 * per_ui)
     pulse[3 * per_ui + 1] = 1.0                  # a spike one sample wide
     pulse[3 * per_ui + 3:3 * per_ui + 8] = 0.95  # a broad top five samples wide, 5 % lower
     eyes = uncoded_eyes(pulse, per_ui, EVEN)
-    assert eyes.positions[trained_phase(eyes)] == 3 * per_ui + 1
-    tie = 0.06 * (eyes.smallest.max())
-    assert eyes.positions[trained_phase(eyes, tie)] == 3 * per_ui + 5
+    assert eyes.positions[trained_phase(eyes, 0.5)] == 3 * per_ui + 5
     # the same shape the other way round in time
     mirrored = np.zeros_like(pulse)
     mirrored[3 * per_ui + 7] = 1.0
     mirrored[3 * per_ui:3 * per_ui + 5] = 0.95
     eyes = uncoded_eyes(mirrored, per_ui, EVEN)
-    assert eyes.positions[trained_phase(eyes, tie)] == 3 * per_ui + 2
-    with pytest.raises(MeasurementError):
-        trained_phase(eyes, -1e-3)
+    assert eyes.positions[trained_phase(eyes, 0.5)] == 3 * per_ui + 2
+
+
+def test_trained_phase_with_no_row_at_the_floor_takes_the_tallest_and_refuses_a_bad_floor():
+    per_ui = 8
+    eyes = uncoded_eyes(top_pulse(per_ui, [0.2, 0.4, 0.3]), per_ui, EVEN)
+    assert eyes.positions[trained_phase(eyes, 0.5)] == 3 * per_ui + 1
+    for floor in (-1e-3, np.nan, np.inf):
+        with pytest.raises(MeasurementError):
+            trained_phase(eyes, floor)
 
 
 def test_eye_widths_of_a_triangle():
@@ -198,7 +224,7 @@ def test_eye_widths_of_a_triangle():
     per_ui = 32
     pulse = triangle_pulse(per_ui)
     eyes = uncoded_eyes(pulse, per_ui, EVEN)
-    row = trained_phase(eyes)
+    row = trained_phase(eyes, 0.1)
     assert eyes.positions[row] == 3 * per_ui
     thresholds = eye_middles(eyes, row)
     assert thresholds == pytest.approx([0.5, 1.5, 2.5])
@@ -210,7 +236,7 @@ def test_eye_widths_of_a_triangle():
 def test_eye_widths_see_a_moved_threshold():
     per_ui = 32
     eyes = uncoded_eyes(triangle_pulse(per_ui), per_ui, EVEN)
-    row = trained_phase(eyes)
+    row = trained_phase(eyes, 0.1)
     widths = eye_widths(eyes, [0.5, 1.4, 2.5], row, 0.0, per_ui)
     assert widths[1] == pytest.approx(2 * 0.4 / 2)
     assert eye_widths(eyes, [0.5, 1.6, 2.5], row, 0.0, per_ui)[1] == pytest.approx(widths[1])

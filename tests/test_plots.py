@@ -140,3 +140,13 @@ def test_garbled_or_absent_run_fails(tmp_path):
         lane_run.figures(tmp_path)
     with pytest.raises(lane_run.RunError):
         lane_run.supply(tmp_path)
+
+
+def test_model_run_front_end_by_channel_and_a_missing_one(tmp_path):
+    source = Path(__file__).resolve().parent / "cases" / "frontend_tt_long.txt"
+    (tmp_path / "frontend").mkdir()
+    (tmp_path / "frontend" / "frontend_long.txt").write_text(source.read_text())
+    values = lane_run.model_frontend(tmp_path, "long")
+    assert values["per_ui"] == [32]
+    with pytest.raises(lane_run.RunError):
+        lane_run.model_frontend(tmp_path, "short")

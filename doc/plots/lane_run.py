@@ -61,6 +61,14 @@ def frontend(folder):
     return paths[0].stem.removeprefix("frontend_"), read_frontend(paths[0])
 
 
+def model_frontend(folder, channel):
+    """Values of the front-end file that a model run wrote for one channel."""
+    path = Path(folder) / "frontend" / f"frontend_{channel}.txt"
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    return read_frontend(path)
+
+
 
 def save(figure, path):
     """PNG with a 64-colour palette, which keeps a plot of many traces small."""

@@ -1,5 +1,6 @@
-# Eye height and estimated error rate against sampling phase, from the link model's front end of one lane run.
-# usage: python3 doc/plots/margin_scan.py LANE_FOLDER PNG --run "NAME"  (LANE_FOLDER is the lane bench's corner folder)
+# Eye height and estimated error rate against sampling phase, from the link model's front end of one lane or model run.
+# usage: python3 doc/plots/margin_scan.py FOLDER PNG --run "NAME" [--channel CHANNEL]
+# (FOLDER is the lane bench's corner folder, or with --channel the model bench's)
 import argparse
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import numpy as np  # noqa: E402
 
 import lane_run  # noqa: E402
 from model.budget import JITTER_RMS, OFFSET_ALLOWANCE, Budget, largest_step, log10_error_rate, skew_residual  # noqa: E402
-from model.link import TIE_CODES, cut_tail  # noqa: E402
+from model.link import MIN_WINDOW_CODES, cut_tail  # noqa: E402
 from model.peak import coded_eyes, eye_middles, sampling_window, trained_phase, uncoded_eyes, with_tail  # noqa: E402
 from simulation.waveform import UI  # noqa: E402
 
@@ -41,7 +42,7 @@ def scan(values, phase=None, jitter_rms=JITTER_RMS):
     # TRAINED PHASE AND THRESHOLDS
     if phase is None:
         lsb = abs(refdac[-1] - refdac[0]) / (len(refdac) - 1)
-        row = trained_phase(uncoded, TIE_CODES * lsb)
+        row = trained_phase(uncoded, MIN_WINDOW_CODES * lsb)
     else:
         row = int(np.argmin(np.abs(positions * UI / per_ui - phase)))
     thresholds = eye_middles(uncoded, row)
@@ -70,11 +71,16 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--run", required=True, help="the run named in the title")
+    parser.add_argument("--channel", choices=["long", "short"], help="the channel of a model run")
     arguments = parser.parse_args()
 
-    channel, values = lane_run.frontend(arguments.folder)
+    if arguments.channel:
+        channel, values = arguments.channel, lane_run.model_frontend(arguments.folder, arguments.channel)
+    else:
+        channel, values = lane_run.frontend(arguments.folder)
+    found = lane_run.figures(arguments.folder)
     printed_eye, printed_rate, printed_phase = lane_run.required(
-        lane_run.figures(arguments.folder), f"eye_{channel}_mv", f"ber_log10_{channel}_estimate", f"phase_{channel}_ps")
+        found, f"eye_{channel}_mv", f"ber_log10_{channel}_estimate", f"phase_{channel}_ps")
     result = scan(values, phase=1e-12 * printed_phase)
     row, items = result["row"], result["budget"]
     eye = 1e3 * min(result["byte"][row], result["data"][row])
@@ -97,6 +103,13 @@ def main():
     lower.set_ylabel("log10 error rate (estimate)")
     lower.set_xlabel("sampling phase from the trained one (ps)")
     open_phases = phases[result["data"] > 0]
+    # runs that print the time margins get them marked
+    names = (f"time_margin_early_{channel}_ps", f"time_margin_late_{channel}_ps")
+    if all(name in found for name in names):
+        early, late = lane_run.required(found, *names)
+        upper.axvspan(-early, late, color="tab:green", alpha=0.12,
+                      label=f"open at the trained thresholds: {early:.0f} ps before, {late:.0f} ps after")
+        upper.legend(fontsize=7)
     for axes in (upper, lower):
         axes.axvline(0.0, color="black", linewidth=0.6)
         axes.grid(alpha=0.3)
