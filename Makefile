@@ -5,7 +5,7 @@ SLICER := signoff/slicer.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: deps layout logic flow test unit signoff lane lane-short slicer-cal slicer-trim-table channels spiceinit clean \
-	corners-extra crossed
+	corners-extra crossed margin-scans
 
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -83,6 +83,17 @@ crossed: deps layout
 	$(PYTHON) corners/run.py corners/crossed.toml $(addprefix --corner ,$(CROSSED_CORNERS)) \
 		$(addprefix --bench ,$(CROSSED_BENCHES)) --out build/crossed --title "Blocks at crossed corners" \
 		--conditions "The corners of corners/crossed.toml, schematic netlists, no mismatch."
+
+# The datasheet's margin scans, from model runs at tt and slow and the front ends they write
+MARGIN_RUN := build/margin_scans/spec/model
+margin-scans: deps layout
+	signoff sim $(CONFIG) model --corner tt,slow -j 2 --out build/margin_scans
+	$(PYTHON) doc/plots/margin_scan.py $(MARGIN_RUN)/tt doc/plots/margin_scan_short_tt.png --channel short \
+		--run "model bench on $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots/margin_scan.py $(MARGIN_RUN)/tt doc/plots/margin_scan_long_tt.png --channel long \
+		--run "model bench on $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots/margin_scan.py $(MARGIN_RUN)/slow doc/plots/margin_scan_long_slow.png --channel long \
+		--run "model bench on $$(git rev-parse --short HEAD)"
 
 # ngspice reads .spiceinit from the folder it starts in, for decks run by hand from the root.
 spiceinit:

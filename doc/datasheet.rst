@@ -385,9 +385,9 @@ order, each under a time-out in core cycles:
    * - 2 search
      - A coarse pass over every eighth delay code centres the start thresholds, then a fine pass
        finds each threshold's passing window at every second delay code. Windows narrower than
-       6 codes do not count. Delays whose smallest window lies within one refdac code of the
-       largest count as tied, the middle of the longest tied run is kept, and each threshold is
-       set to the middle of its window.
+       6 codes do not count. The delay kept is the middle of the longest run of delays at which
+       every lane's smallest window counts (the first of equal runs), so that the strobe sits in
+       the middle of the eye in time, and each threshold is set to the middle of its window.
      - 2^18
    * - 3 skew
      - Steps skew until the odd slicers' best delay matches the even slicers' within one step.
@@ -398,6 +398,54 @@ order, each under a time-out in core cycles:
        words lie at symbol 0 and the decoded checkers are locked and clean. Unless exactly one
        slip passes, no-frame is raised.
      - 2^14, and 2^20 for the wait for confirm
+
+The search centres the delay in time because the height of the eye is no guide to its middle.
+The short channel's eye rises slowly toward its late side, and the delays within one code of the
+tallest window, which training kept before, put the strobe about 100 ps before the eye closes.
+The table gives the model's time from the trained instant to the closure of the byte's smallest
+eye at the trained thresholds, less the voltage impairment, on each side (model bench, schematic
+and extracted slicer, ``signoff sim`` on d49d945 for the earlier rule and on bca350a), and the
+codes that the logic (Verilator bench built from bca350a) trained on the front-end files written
+by the same model runs. The timing impairment of the budget (38.3 ps at tt, 44.1 ps at slow)
+counts against both sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model, board boost code
+     - long, tt
+     - short, tt
+     - long, slow
+     - short, slow
+   * - time margin early / late, tallest within one code (d49d945)
+     - 82.6 / 368.3 ps
+     - 538.2 / 104.6 ps
+     - 68.5 / 324.3 ps
+     - 535.6 / 75.8 ps
+   * - time margin early / late, centred in time (bca350a)
+     - 194.9 / 223.8 ps
+     - 297.0 / 333.1 ps
+     - 176.9 / 189.4 ps
+     - 295.6 / 305.0 ps
+   * - smallest eye at the trained instant, earlier rule and centred
+     - 49.2, 41.7 mV
+     - 61.3, 53.0 mV
+     - 37.3, 31.7 mV
+     - 45.3, 39.0 mV
+   * - dly trained by the logic, lane 0 vref low, middle, high
+     - 74; 39, 66, 92
+     - 58; 38, 65, 93
+     - 44; 37, 61, 85
+     - 32; 36, 60, 86
+   * - logic's sampling edge less the model's instant
+     - -2.6 ps
+     - +14.7 ps
+     - +15.7 ps
+     - -4.0 ps
+
+Centring costs eye height, since the instant leaves the tallest part of the eye. At slow the long
+channel's smallest eye keeps 1.7 mV over its 30 mV limit.
 
 The host sequence is:
 
@@ -444,6 +492,10 @@ Figures are from the CI run unless a row names another run. A short transistor r
 error rate, so the lane gives the number of bits simulated beside its errors, and an error rate
 from the model is an estimate with the noise and jitter it assumes (2 ps rms of random jitter and
 0.67 to 0.86 mV rms of noise, as printed by the ``model`` bench).
+
+The CI run predates training centred in time. With it, the model bench gives at tt and slow the
+eye figures of the table under Training, with every model row still met, and fast and slow_cold
+have not been run with it yet.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -573,12 +625,12 @@ Specification rows
      - model (``model``)
      - met
    * - logic bench failures, encoder groups, calibration failure reported, unknowns after reset
-     - 0 of 131 checks, 1024, 1, 0
+     - 0 of 135 checks, 1024, 1, 0
      -
      -
      -
      - 0, 1024, 1, 0
-     - RTL (``logic``)
+     - RTL (``logic``, ``signoff sim`` on bca350a)
      - met
    * - detailed-route violations of the stock OpenROAD flow
      - 0
@@ -770,8 +822,9 @@ side of every threshold at the clock edges themselves. The trained delay puts th
 late end of the short channel's eye, however. On the transistor waveform the checked symbols'
 eye stays open from 600 ps before the edges to only about 50 ps after them, where the long
 channel's stays open from about 150 ps before to 400 ps after at tt and slow. In the model the
-short eye is tallest near its late end, and the joint search keeps the middle of the delays within
-one refdac code of the tallest, which lies there (see the margin scan below). Read against the
+short eye is tallest near its late end, and the joint search then kept the middle of the delays
+within one refdac code of the tallest, which lies there. Training now centres the delay in time
+(Training, above), and the lane has not been run again since. Read against the
 input waveform, the decisions agree best with the slicer input about 100 ps after the clock edge,
 and then for only 93 % of the decisions, so the drawn slicer, whose clock-to-q is slower than the
 schematic's, appears to resolve on the following transition. The same target passed with the
@@ -852,7 +905,8 @@ Plots
 ~~~~~
 
 Each plot is generated by a script beside it in ``doc/plots``, which reads a lane run's folder
-(``spec/lane/CORNER`` of a sign-off run) and names that run in its title.
+(``spec/lane/CORNER`` of a sign-off run), or for the margin scans a model run's
+(``spec/model/CORNER``, ``make margin-scans``), and names that run in its title.
 
 .. figure:: plots/eyes_long_tt.png
 
@@ -873,17 +927,23 @@ Each plot is generated by a script beside it in ``doc/plots``, which reads a lan
 
 .. figure:: plots/margin_scan_long_slow.png
 
-   Link model, long channel, slow corner (CI run). Above, the smallest eye of the byte (flag lanes,
-   uncoded) and of a coded data lane, and the per-side margin to the trained thresholds, against
-   the sampling phase. Below, the estimated error rate at those thresholds with the model's
-   budget: Gaussian noise of about 0.85 mV rms, 2 ps rms of Gaussian jitter, the static offset and
-   threshold steps and the static timing error. The estimate assumes what the budget assumes and
-   is no measurement. By ``doc/plots/margin_scan.py``.
+   Link model, long channel, slow corner (model bench on bca350a). Above, the smallest eye of the
+   byte (flag lanes, uncoded) and of a coded data lane, and the per-side margin to the trained
+   thresholds, against the sampling phase, with the span over which the eye at those thresholds
+   stays open (less the voltage impairment) shaded. Below, the estimated error rate at those
+   thresholds with the model's budget: Gaussian noise of about 0.85 mV rms, 2 ps rms of Gaussian
+   jitter, the static offset and threshold steps and the static timing error. The estimate
+   assumes what the budget assumes and is no measurement. By ``doc/plots/margin_scan.py``.
+
+.. figure:: plots/margin_scan_long_tt.png
+
+   The same for the long channel at tt (model bench on bca350a).
 
 .. figure:: plots/margin_scan_short_tt.png
 
-   The same for the short channel at tt (make lane-short on e501a30). The eye is tallest near its
-   late end, so the trained phase lies about 100 ps before the eye closes.
+   The same for the short channel at tt (model bench on bca350a). The eye is tallest near its
+   late end, and the trained instant lies in the middle of the open span in time, 297 ps after
+   it opens and 333 ps before it closes.
 
 .. figure:: plots/training_long_tt.png
 

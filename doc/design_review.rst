@@ -276,8 +276,8 @@ Review of the flow, the datasheet and the short channel
 
 A reading of the flow, the constraints, the model and the benches, with a run of the
 short-channel lane, found ten more cases. The rows below are those of the logic's timing, the
-benches' independence and CI's cost. The slicer's aperture, the agreement in time, training's
-centring in time and the strobe record (N2, N3, N4 and N8) are not mended yet, and the short
+benches' independence, training's centring in time and CI's cost. The slicer's aperture, the
+agreement in time and the strobe record (N2, N3 and N8) are not mended yet, and the short
 channel's lane stands in signoff/pending (lane_short).
 
 .. list-table::
@@ -297,6 +297,23 @@ channel's lane stands in signoff/pending (lane_short).
        (block_cpu_s, 411.1 s at tt in a ``signoff sim`` of bench model), and
        tests/test_blocks.py and tests/test_spice.py require a second measurement to simulate
        again.
+   * - N4
+     - The joint search kept the middle of the delays whose smallest window lay within one refdac
+       code of the tallest. The short channel's eye rises toward its late side, so the model's
+       instant lay 105 ps before the eye closed and 538 ps after it opened (tt, 76 ps before the
+       closure at slow), and the long channel's 83 ps after it opened (68 ps at slow).
+     - train_seq keeps the middle of the longest run of delays at which every lane's smallest
+       window spans at least 6 codes, and the model's trained_phase takes the same rule with 6
+       refdac steps. The model bench prints the time margin on each side of the trained instant
+       for both channels.
+     - Fixed in the model and the logic. The model bench on bca350a gives 194.9 / 223.8 ps early
+       / late on the long channel and 297.0 / 333.1 ps on the short one at tt, 176.9 / 189.4 and
+       295.6 / 305.0 ps at slow, with every model row met (smallest long eye 31.7 mV at slow
+       against 30). The logic bench checks the kept delay against the Python search on its own
+       windows and against the model's instant at tt and slow (135 checks, 0 failures in
+       a ``signoff sim`` of bench logic), and tests/test_logic_model.py trains the RTL on eyes
+       that rise toward either side. Fast, slow_cold and the short-channel lane are not run with
+       it yet.
    * - N5
      - The deserialiser's write enabled about 1,360 memory flops from word_done and the slot
        select in one ck_even period (-0.276 ns routed at the slow corner), and the strobe side's

@@ -71,7 +71,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 131 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on b03f702) |
+| logic bench failures, calibration failure reported | 0 of 135 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on bca350a) |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
 Lane, model and logic figures are from a clean-clone run of .ci/run on 74a69f9 here, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
@@ -97,12 +97,35 @@ then runs the link model:
   for 1e-12.
 
 The flag lanes are uncoded, so the byte's smallest eye is the uncoded one. The model samples
-where training would: in the middle of the longest run of phases whose smallest eye lies within
-one refdac code of the best, as the joint search in `train_seq` does. The eye rows are judged at
+where training would: in the middle in time of the longest run of phases whose smallest eye spans
+at least 6 refdac steps, the window that the joint search in `train_seq` counts. The eye rows are judged at
 the board's boost code, and the bench also prints the code with the largest product of eye height
 and width at that phase (best_boost_long, best_boost_short). The bench prints a bit error rate only as
 an estimate, with the noise and jitter above (log10 of -125, -54, -155 and -248 at tt, slow, fast
-and slow_cold on the long channel, worst-case pattern).
+and slow_cold on the long channel, worst-case pattern, before training was centred in time).
+
+For each channel the bench prints the time from the trained instant to the closure of the byte's
+smallest eye at the trained thresholds, less the voltage impairment, on the early and on the late
+side (time_margin_early_long_ps and so on). The timing impairment (timing_impairment_ps) counts
+against both. The model bench also writes both channels' front-end files into its run folder
+(`frontend/`), from which `make margin-scans` draws the datasheet's margin scans.
+
+| model bench, `signoff sim`, schematic and extracted slicer | tt, d49d945 | tt, bca350a | slow, d49d945 | slow, bca350a |
+|---|---|---|---|---|
+| training's rule | tallest within one code | centred in time | tallest within one code | centred in time |
+| time margin early / late, long channel | 82.6 / 368.3 ps | 194.9 / 223.8 ps | 68.5 / 324.3 ps | 176.9 / 189.4 ps |
+| time margin early / late, short channel | 538.2 / 104.6 ps | 297.0 / 333.1 ps | 535.6 / 75.8 ps | 295.6 / 305.0 ps |
+| smallest eye, long channel (at least 30 mV) | 49.2 mV | 41.7 mV | 37.3 mV | 31.7 mV |
+| smallest eye, short channel | 61.3 mV | 53.0 mV | 45.3 mV | 39.0 mV |
+| eye width long, short (at least 0.3 UI) | 0.50, 0.73 UI | 0.46, 0.71 UI | 0.42, 0.68 UI | 0.39, 0.67 UI |
+| middle eye coded over uncoded (at least 10 %) | 12.8 % | 12.8 % | 15.3 % | 15.3 % |
+| log10 error rate estimate, long channel | -125.4 | -88.4 | -53.6 | -38.5 |
+
+The old rule put the short channel's instant 105 ps (tt) and 76 ps (slow) before the eye closed,
+and the long channel's 83 and 68 ps after it opened. Centred, both sides lie within 40 ps of each other on both
+channels. The eye heights fall because the instant no longer sits at the tallest part of the
+eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its limit. The results
+table above predates the change (74a69f9), and fast and slow_cold have not been run with it yet.
 
 ## Training logic
 
@@ -113,7 +136,11 @@ failed calibration. Training starts from the host's thresholds, whose reset valu
 (the typical corner's level middles) serve every corner, and a coarse pass over every eighth delay
 code centres them before the fine search. The search relocks its checkers on the middle slicers
 alone at each delay, scans one threshold of every lane at a time and keeps a running best over the
-delays. Training holds its thresholds, delay, skew and slip in registers of its own, which reach
+delays: the longest run of delays at which every lane's smallest window spans at least 6 codes,
+the first of equal runs. It keeps the middle of that run, so the instant lies in the middle of
+the eye in time and not at its tallest point. The logic bench traces the fine pass at tt and slow
+and checks that the delay kept is the one that the Python search takes on the same windows, and
+that it lies within two fine steps of the model's instant. Training holds its thresholds, delay, skew and slip in registers of its own, which reach
 the front end through a mux while it drives, and the host's registers take them only when it ends
 without a time-out or an abort, so a start after either begins from the host's codes. A start in
 any state begins training again, and framing is repeated alone by a control bit of its own.
@@ -145,8 +172,10 @@ and both delay solutions, all 16 word alignments, a slicer past its trim range, 
 calibration alone, a closed lane, three strobe phases across a UI, restarts after done, after a
 time-out in each step and after a failure, an abort in each step and in the confirm wait, a start
 while training runs, DLY and SKEW writes at 0 to 2 idle cycles apart and reframing by its control
-bit, a core reset alone, the word phase's Gray crossing, the step status and confirm wait, and
-equality of the RTL calibration with the Python search (131 checks). The Icarus reset tests
+bit, a core reset alone, the word phase's Gray crossing, the step status and confirm wait,
+equality of the RTL calibration with the Python search, and the delay kept by the joint search
+against the Python search and the model's instant at tt and slow (135 checks, dly 74 at tt and 88
+at slow, `signoff sim` on bca350a). The Icarus reset tests
 cover prbs7, tx_gearbox and the whole byte top. `make logic` builds the Verilator bench once, and
 the lane, the logic bench and the tests run that build and refuse one older than its sources.
 
