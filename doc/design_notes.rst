@@ -366,15 +366,15 @@ Delay at the late edge of a wide eye
    slowly toward its late side, so the tallest windows lie near its late edge: in the model bench at
    tt on d49d945 the trained instant lay 538 ps after the eye opened and 105 ps before it closed, at
    the trained thresholds less the voltage impairment (76 ps before it closed at slow). The long
-   channel's instant lay 83 ps after its eye opened at tt and 68 ps at slow. The search now keeps the middle
-   of the longest run of delays whose every window spans at least 6 codes (a running start, length
-   and best run, no array), and the model takes the middle of the longest run of phases whose
-   smallest eye spans 6 refdac steps. On bca350a the model bench gives 297.0 / 333.1 ps early / late
-   on the short channel and 194.9 / 223.8 ps on the long one at tt, and 295.6 / 305.0 and 176.9 /
-   189.4 ps at slow. The logic trained on the same runs' front-end files samples within 16 ps of the
-   model's instant on both channels at both corners. The instant no longer sits at the tallest part
-   of the eye, so the smallest long-channel eye at slow falls from 37.3 to 31.7 mV, against a limit
-   of 30 mV.
+   channel's instant lay 83 ps after its eye opened at tt and 68 ps at slow. The search now keeps
+   the middle of the longest run of delays whose every window spans at least 6 codes (a running
+   start, length and best run, no array), and the model takes the middle of the longest run of
+   phases whose smallest eye spans 6 refdac steps. On bca350a the model bench gives 297.0 / 333.1 ps
+   early / late on the short channel and 194.9 / 223.8 ps on the long one at tt, and 295.6 / 305.0
+   and 176.9 / 189.4 ps at slow. The logic trained on the same runs' front-end files samples within
+   16 ps of the model's instant on both channels at both corners. The instant no longer sits at the
+   tallest part of the eye, so the smallest long-channel eye at slow falls from 37.3 to 31.7 mV,
+   against a limit of 30 mV.
 
 Fault slicer inside the trim range
    The calibration-failure case planted +80 mV on one slicer. With the front end from block

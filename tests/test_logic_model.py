@@ -220,6 +220,14 @@ def test_min_window_of_the_model_is_the_sequencers():
     assert search_parameters() == (MIN_WINDOW_CODES, 2)
 
 
+def test_search_parameters_need_one_value_each(tmp_path):
+    source = (RTL / "train_seq.sv").read_text()
+    broken = tmp_path / "train_seq.sv"
+    broken.write_text(source.replace("parameter int MIN_WINDOW ", "parameter int MIN_WIDTH "))
+    with pytest.raises(RtlError):
+        search_parameters(broken)
+
+
 def test_search_keeps_the_time_centre_of_windows_that_rise_toward_the_late_side():
     # counted from delay 20 to 48 and tallest at 46 and 48, where the rule of the tallest within
     # one code kept 46
