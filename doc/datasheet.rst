@@ -494,8 +494,10 @@ from the model is an estimate with the noise and jitter it assumes (2 ps rms of 
 0.67 to 0.86 mV rms of noise, as printed by the ``model`` bench).
 
 The CI run predates training centred in time. With it, the model bench gives at tt and slow the
-eye figures of the table under Training, with every model row still met, and fast and slow_cold
-have not been run with it yet.
+eye figures of the table under Training, and at fast and slow_cold (``signoff sim`` on 489d9ee,
+model code as on bca350a) 47.7 and 53.8 mV for the long channel's smallest eye, 0.48 and 0.41 UI
+of long-channel width, 0.71 and 0.66 UI of short-channel width and 13.3 and 11.5 % of eTI-MTA
+gain. Every model row is still met.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~

@@ -312,8 +312,9 @@ channel's lane stands in signoff/pending (lane_short).
        against 30). The logic bench checks the kept delay against the Python search on its own
        windows and against the model's instant at tt and slow (135 checks, 0 failures in
        a ``signoff sim`` of bench logic), and tests/test_logic_model.py trains the RTL on eyes
-       that rise toward either side. Fast, slow_cold and the short-channel lane are not run with
-       it yet.
+       that rise toward either side. At fast and slow_cold (489d9ee) the margins are 193.0 /
+       242.9 and 174.6 / 211.2 ps on the long channel and 301.4 / 328.4 and 288.5 / 305.9 ps on
+       the short one. The lanes are not run with it yet.
    * - N5
      - The deserialiser's write enabled about 1,360 memory flops from word_done and the slot
        select in one ck_even period (-0.276 ns routed at the slow corner), and the strobe side's

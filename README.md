@@ -110,22 +110,24 @@ side (time_margin_early_long_ps and so on). The timing impairment (timing_impair
 against both. The model bench also writes both channels' front-end files into its run folder
 (`frontend/`), from which `make margin-scans` draws the datasheet's margin scans.
 
-| model bench, `signoff sim`, schematic and extracted slicer | tt, d49d945 | tt, bca350a | slow, d49d945 | slow, bca350a |
-|---|---|---|---|---|
-| training's rule | tallest within one code | centred in time | tallest within one code | centred in time |
-| time margin early / late, long channel | 82.6 / 368.3 ps | 194.9 / 223.8 ps | 68.5 / 324.3 ps | 176.9 / 189.4 ps |
-| time margin early / late, short channel | 538.2 / 104.6 ps | 297.0 / 333.1 ps | 535.6 / 75.8 ps | 295.6 / 305.0 ps |
-| smallest eye, long channel (at least 30 mV) | 49.2 mV | 41.7 mV | 37.3 mV | 31.7 mV |
-| smallest eye, short channel | 61.3 mV | 53.0 mV | 45.3 mV | 39.0 mV |
-| eye width long, short (at least 0.3 UI) | 0.50, 0.73 UI | 0.46, 0.71 UI | 0.42, 0.68 UI | 0.39, 0.67 UI |
-| middle eye coded over uncoded (at least 10 %) | 12.8 % | 12.8 % | 15.3 % | 15.3 % |
-| log10 error rate estimate, long channel | -125.4 | -88.4 | -53.6 | -38.5 |
+| model bench, `signoff sim`, schematic and extracted slicer | tt, d49d945 | tt, bca350a | slow, d49d945 | slow, bca350a | fast, 489d9ee | slow_cold, 489d9ee |
+|---|---|---|---|---|---|---|
+| training's rule | tallest within one code | centred in time | tallest within one code | centred in time | centred in time | centred in time |
+| time margin early / late, long channel | 82.6 / 368.3 ps | 194.9 / 223.8 ps | 68.5 / 324.3 ps | 176.9 / 189.4 ps | 193.0 / 242.9 ps | 174.6 / 211.2 ps |
+| time margin early / late, short channel | 538.2 / 104.6 ps | 297.0 / 333.1 ps | 535.6 / 75.8 ps | 295.6 / 305.0 ps | 301.4 / 328.4 ps | 288.5 / 305.9 ps |
+| smallest eye, long channel (at least 30 mV) | 49.2 mV | 41.7 mV | 37.3 mV | 31.7 mV | 47.7 mV | 53.8 mV |
+| smallest eye, short channel | 61.3 mV | 53.0 mV | 45.3 mV | 39.0 mV | 66.2 mV | 62.0 mV |
+| eye width long, short (at least 0.3 UI) | 0.50, 0.73 UI | 0.46, 0.71 UI | 0.42, 0.68 UI | 0.39, 0.67 UI | 0.48, 0.71 UI | 0.41, 0.66 UI |
+| middle eye coded over uncoded (at least 10 %) | 12.8 % | 12.8 % | 15.3 % | 15.3 % | 13.3 % | 11.5 % |
+| log10 error rate estimate, long channel | -125.4 | -88.4 | -53.6 | -38.5 | -131.2 | -240.2 |
 
 The old rule put the short channel's instant 105 ps (tt) and 76 ps (slow) before the eye closed,
-and the long channel's 83 and 68 ps after it opened. Centred, both sides lie within 40 ps of each other on both
+and the long channel's 83 and 68 ps after it opened. Centred, the two sides lie within 50 ps of each other on both
 channels. The eye heights fall because the instant no longer sits at the tallest part of the
-eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its limit. The results
-table above predates the change (74a69f9), and fast and slow_cold have not been run with it yet.
+eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its limit. The fast and
+slow_cold runs (one `signoff sim` of both, model code as on bca350a) meet every model row as well,
+where the clean-clone run of 74a69f9 gave 52.2 and 58.9 mV for the long channel's smallest eye.
+The results table above predates the change (74a69f9).
 
 ## Training logic
 
