@@ -122,12 +122,12 @@ against both. The model bench also writes both channels' front-end files into it
 | log10 error rate estimate, long channel | -125.4 | -88.4 | -53.6 | -38.5 | -131.2 | -240.2 |
 
 The old rule put the short channel's instant 105 ps (tt) and 76 ps (slow) before the eye closed,
-and the long channel's 83 and 68 ps after it opened. Centred, the two sides lie within 50 ps of each other on both
-channels. The eye heights fall because the instant no longer sits at the tallest part of the
-eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its limit. The fast and
-slow_cold runs (one `signoff sim` of both, model code as on bca350a) meet every model row as well,
-where the clean-clone run of 74a69f9 gave 52.2 and 58.9 mV for the long channel's smallest eye.
-The results table above predates the change (74a69f9).
+and the long channel's 83 and 68 ps after it opened. Centred, the two sides lie within 50 ps of
+each other on both channels. The eye heights fall because the instant no longer sits at the
+tallest part of the eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its
+limit. The fast and slow_cold runs (one `signoff sim` of both, model code as on bca350a) meet
+every model row as well, where the clean-clone run of 74a69f9 gave 52.2 and 58.9 mV for the long
+channel's smallest eye. The results table above predates the change (74a69f9).
 
 ## Training logic
 
