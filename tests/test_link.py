@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from link_figures import synthetic_figures
-from model.link import BOARD_BOOST, analyse, choose_boost, cut_tail, refdac_lsb
+from model.link import BOARD_BOOST, analyse, channel_eyes, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
-from simulation.waveform import MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 
 def flat_responses(figures, gains):
@@ -40,7 +40,9 @@ def test_flat_ctle_scales_the_pad_eye():
     pad = with_tail(eyes, tail, weights).smallest.max()
     _, scores = choose_boost(figures, "short")
     assert scores[0] <= 2 * pad + 1e-4
-    assert scores[0] == pytest.approx(2 * pad, rel=0.03)
+    # training samples in the middle of the open eye in time, not at its top, so the scaling is
+    # compared at the top
+    assert channel_eyes(figures, "short", 0).uncoded.smallest.max() == pytest.approx(2 * pad, rel=0.03)
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +59,17 @@ def test_analyse_prints_every_figure(printed):
         for scheme in ("uncoded", "coded"):
             for eye in ("low", "middle", "high"):
                 assert f"eye_{channel}_{scheme}_{eye}_mv" in printed
+
+
+def test_time_margins_lie_within_the_width(printed):
+    # the smallest eye on each side can belong to different eyes, so the two sum to no more than
+    # the narrowest eye's width before the timing impairment
+    for channel in ("long", "short"):
+        early, late = printed[f"time_margin_early_{channel}_ps"], printed[f"time_margin_late_{channel}_ps"]
+        assert early >= 0 and late >= 0
+        width_ps = (printed[f"width_{channel}_ui"] * 1e12 * UI + printed["timing_impairment_ps"])
+        assert early + late <= max(width_ps, 0.0) + 1e-6
+    assert printed["time_margin_early_short_ps"] + printed["time_margin_late_short_ps"] > 0
 
 
 def test_eye_rows_are_at_the_boards_boost_code(printed):
