@@ -75,6 +75,7 @@ class Budget:
     delay_step: float       # half the largest delay step
     skew_residual: float
     duty_error: float       # ck_even to ck_odd at the reset skew code, less one UI
+    aperture: float         # strobe edge to the slicer's decision instant
     jitter_rms: float = JITTER_RMS
 
     @property
@@ -98,6 +99,10 @@ class Budget:
         # random jitter closes the eye from both sides
         return self.timing_static + 2 * Q_TARGET * self.jitter_rms
 
+    def edge(self, instant):
+        """Strobe edge whose slicers decide at `instant`: one aperture before it."""
+        return instant - self.aperture
+
 
 def budget(figures, boost_code):
     trim_step = largest_step(figures.trim_transfer)
@@ -109,7 +114,8 @@ def budget(figures, boost_code):
                   slicer_noise=slicer_noise_rms(figures.slicer_gm, figures.slicer_t_int, figures.temp_c),
                   delay_step=largest_step(figures.even_delay) / 2,
                   skew_residual=skew_residual(figures.odd_spacing),
-                  duty_error=float(figures.odd_spacing[RESET_SKEW_CODE] - UI))
+                  duty_error=float(figures.odd_spacing[RESET_SKEW_CODE] - UI),
+                  aperture=float(figures.aperture))
 
 
 # ERROR RATE

@@ -5,7 +5,7 @@ import numpy as np
 from model.budget import budget
 from model.link import PULSE_UI, slicer_pulse
 from model.peak import level_weights
-from simulation.waveform import MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 SLICERS = 60                # 10 lanes x 2 phases x 3 thresholds
 OFFSET_SIGMA = 11e-3        # V, input pair offset before trim, one sigma
@@ -13,7 +13,7 @@ OFFSET_SEED = 5
 
 # key, count (None for the pulse, whose length is free above 55 UI)
 KEYS = (("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1), ("refdac_uv", 128),
-        ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 32), ("noise_uv", 1),
+        ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 32), ("aperture_ps", 1), ("noise_uv", 1),
         ("slicer_offset_uv", SLICERS))
 
 
@@ -49,6 +49,7 @@ def frontend_values(figures, channel, boost_code, slicer_offsets):
         "trim_uv": 1e6 * np.asarray(figures.trim_transfer, dtype=float),
         "even_delay_ps": 1e12 * np.asarray(figures.even_delay, dtype=float),
         "odd_spacing_ps": 1e12 * np.asarray(figures.odd_spacing, dtype=float),
+        "aperture_ps": [1e12 * figures.aperture],
         "noise_uv": [1e6 * budget(figures, boost_code).noise_rms],
         "slicer_offset_uv": 1e6 * slicer_offsets,
     }
@@ -76,6 +77,8 @@ def check_values(values):
     per_ui = values["per_ui"][0]
     if per_ui < 1 or len(values["pulse_uv"]) < PULSE_UI * per_ui:
         raise FrontendError(f"pulse_uv must cover at least {PULSE_UI} UI")
+    if not 0 <= values["aperture_ps"][0] < 1e12 * UI:
+        raise FrontendError(f"aperture_ps {values['aperture_ps'][0]} lies outside 0 to one UI")
 
 
 def read_frontend(path):

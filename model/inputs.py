@@ -40,6 +40,7 @@ class BlockFigures:
     slicer_t_int: float    # integration time, s
     slicer_offset: float   # input-referred offset of the nominal slicer at trim code 0
     trim_transfer: np.ndarray  # input-referred shift at trim magnitude 0..63, sign bit clear
+    aperture: float        # clock's mid crossing to the last input step that still moves the decision, s
 
     # THRESHOLDS AND TIMING
     refdac_transfer: np.ndarray  # refp - refn at codes 0..127
@@ -66,5 +67,7 @@ class BlockFigures:
                   *self.ctle_noise.values(), *np.ravel(self.refdac_transfer), *np.ravel(self.even_delay)]
         if not np.all(np.isfinite(values)):
             problems.append("a block figure is not finite")
+        if not (isinstance(self.aperture, float) and np.isfinite(self.aperture) and 0 <= self.aperture < UI):
+            problems.append(f"the slicer's aperture {self.aperture!r} s lies outside 0 to one UI")
         if problems:
             raise ValueError("; ".join(problems))

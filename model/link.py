@@ -153,6 +153,7 @@ def analyse_channel(figures, channel):
         "budget": items,
         "row": row,
         "phase": eyes.uncoded.positions[row] * UI / per_ui,
+        "edge": items.edge(eyes.uncoded.positions[row] * UI / per_ui),
         "thresholds": thresholds,
         "refdac_codes": codes,
         "refdac_headroom": headroom,
@@ -195,6 +196,7 @@ def analyse(figures):
             for eye, height in zip(EYES, result[scheme]):
                 printed[f"eye_{channel}_{scheme}_{eye}_mv"] = 1e3 * height
         printed[f"phase_{channel}_ps"] = 1e12 * result["phase"]
+        printed[f"edge_{channel}_ps"] = 1e12 * result["edge"]
         for eye, code in zip(EYES, result["refdac_codes"]):
             printed[f"vref_{channel}_{eye}"] = code
         printed[f"refdac_headroom_{channel}_mv"] = 1e3 * result["refdac_headroom"]
@@ -218,6 +220,7 @@ def analyse(figures):
         "skew_residual_ps": 1e12 * items.skew_residual,
         "duty_error_ps": 1e12 * items.duty_error,
         "timing_impairment_ps": 1e12 * items.timing,
+        "aperture_ps": 1e12 * items.aperture,
     })
     for name, value in printed.items():
         if not np.isfinite(value):

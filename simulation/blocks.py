@@ -49,6 +49,14 @@ SLICER_PERIOD = 2 * UI
 SLICER_EDGE = 0.2e-9        # first clock edge at the source
 SLICER_READ = 1.45e-9       # first decision read here, held by the SR latch
 
+# Slicer aperture
+# The input steps across the trip by half of the 30 mV smallest eye on each side, the least that
+# a decision sees at the edge of the eye the model allows.
+APERTURE_STEP = 15e-3       # differential, each side of the trip
+APERTURE_SPAN = (-150e-12, 450e-12)  # step times searched, from the clock's mid crossing
+APERTURE_STEPS = 11         # bisection steps, 0.3 ps apart
+APERTURE_EDGE = 20e-12
+
 # Delay line and strobe
 ANCHOR_DELAY_CODE = 64
 ANCHOR_SKEW_CODE = 16
@@ -451,6 +459,99 @@ def bisection_lines(label):
     return lines
 
 
+def aperture_lines(label, vdd, rising):
+    """Control lines that step the input across the zero-code trip at times about the clock's mid
+    crossing and record whether the first decision followed the step.
+
+    The step is APERTURE_STEP either side of $trip_zero, rising or falling as `rising` says. A
+    short transient first times the clock's mid crossing, and the probe at the early end of the
+    span times the step's crossing of the trip at the slicer's pins, because the bench's input
+    resistors delay the step. A bisection over the step time then runs a fixed count of probes.
+    """
+    first, last = (-APERTURE_STEP, APERTURE_STEP) if rising else (APERTURE_STEP, -APERTURE_STEP)
+    follows = "$decided > 0.5" if rising else "$decided < 0.5"
+    pulse = f"{APERTURE_EDGE:.4e} {APERTURE_EDGE:.4e} 10n 20n ]"
+    probe = [f"let start = $clock_mid + $ts - {APERTURE_EDGE / 2:.4e}",
+             f"alter @vsp[pulse] = [ {first / 2:g} {last / 2:g} $&start {pulse}",
+             f"alter @vsn[pulse] = [ {-first / 2:g} {-last / 2:g} $&start {pulse}",
+             f"tran 20p {SLICER_READ + 50e-12:.4e}",
+             f"meas tran decided find v(q) at={SLICER_READ:.4e}",
+             "let decided = decided / v(vdd)[0]", "set decided = $&decided",
+             "let followed = 0", f"if {follows}", "  let followed = 1", "end", "set followed = $&followed",
+             f"echo aperture_probe_{label} = $ts $followed"]
+    done = ["setplot const", "destroy all"]
+    return ["let half = $trip_zero / 2", "let plus = $vc + half", "let minus = $vc - half",
+            "alter vip dc = $&plus", "alter vin dc = $&minus",
+            f"tran 20p {SLICER_EDGE + 0.3e-9:.4e}",
+            f"meas tran clock_mid when v(clk)={vdd / 2:g} rise=1",
+            "set clock_mid = $&clock_mid", *done,
+            f"echo aperture_clock_{label} = $clock_mid",
+            f"set early = {APERTURE_SPAN[0]:.4e}", f"set late = {APERTURE_SPAN[1]:.4e}",
+            "set ts = $early", *probe,
+            "let difference = v(inp) - v(inn)", "meas tran pin_cross when difference=$trip_zero cross=1",
+            "set pin_cross = $&pin_cross", *done,
+            f"echo aperture_pin_{label} = $pin_cross",
+            "set ts = $late", *probe, *done,
+            "let step = 0",
+            f"while step < {APERTURE_STEPS}",
+            "  let middle = ($early + $late) / 2", "  set ts = $&middle", *[f"  {line}" for line in probe + done],
+            "  if $followed > 0.5", "    set early = $ts", "  else", "    set late = $ts", "  end",
+            "  let step = step + 1",
+            "end",
+            f"alter @vsp[pulse] = [ 0 0 10n {pulse}",
+            f"alter @vsn[pulse] = [ 0 0 10n {pulse}"]
+
+
+def aperture_record(log, label):
+    """Clock mid crossing, the early probe's crossing of the trip at the pins, and every probe's
+    (step time, followed) from the log of aperture_lines, in the order run."""
+    values = {}
+    for name in ("clock", "pin"):
+        found = re.findall(rf"^aperture_{name}_{label} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"the slicer log holds {len(found)} aperture_{name}_{label} lines, not one")
+        values[name] = float(found[0])
+    probes = [(float(time), float(followed))
+              for time, followed in re.findall(rf"^aperture_probe_{label} = (\S+) (\S+)\s*$", log, re.M)]
+    if len(probes) != APERTURE_STEPS + 2:
+        raise MeasurementError(f"the slicer log holds {len(probes)} aperture probes for {label}, "
+                               f"not {APERTURE_STEPS + 2}")
+    return values["clock"], values["pin"], probes
+
+
+def step_aperture(clock_mid, pin_cross, probes):
+    """Time after the clock's mid crossing, at the slicer's pins, from which an input step no longer
+    changes the decision.
+
+    `probes` are (step time from the clock's mid crossing at the source, followed) with the early
+    end of the span first, whose step crossed the trip at the pins at `pin_cross`. Every step that
+    the decision followed must come before every one it did not, or the record is not a sampler's.
+    """
+    times = np.array([time for time, _ in probes], dtype=float)
+    followed = np.array([flag for _, flag in probes], dtype=float)
+    if len(times) < 2 or not (np.all(np.isfinite(times)) and np.isfinite(clock_mid) and np.isfinite(pin_cross)):
+        raise MeasurementError("the aperture needs finite step times and crossings")
+    if not np.all(np.isin(followed, (0.0, 1.0))):
+        raise MeasurementError("a probe's decision is neither followed nor kept")
+    if followed[0] != 1 or followed[1] != 0:
+        raise MeasurementError("the aperture is not bracketed by the span of step times")
+    latest, earliest = times[followed == 1].max(), times[followed == 0].min()
+    if latest >= earliest:
+        raise MeasurementError("a step was followed after one that was not, so the decision is not a sampler's")
+    pin_delay = pin_cross - clock_mid - times[0]
+    if not 0 <= pin_delay < APERTURE_SPAN[1] - APERTURE_SPAN[0]:
+        raise MeasurementError(f"the step reached the pins {pin_delay * 1e12:.1f} ps after its source")
+    return float((latest + earliest) / 2 + pin_delay)
+
+
+def slicer_aperture(rising, falling):
+    """The slicer's aperture for random data: the mean of a rising and a falling step's."""
+    values = np.array([rising, falling], dtype=float)
+    if not np.all(np.isfinite(values)) or values.min() < 0 or values.max() >= UI:
+        raise MeasurementError(f"aperture {1e12 * values} ps lies outside 0 to one UI")
+    return float(values.mean())
+
+
 def slicer_inputs(setting, mid, folder_name="slicer_inputs"):
     """Common mode of the CTLE outputs and the refdac outputs at code 64, with the pad at its mid level."""
     body = [setting.includes(), "Vrx vdd_rx 0 {vdd}",
@@ -475,8 +576,10 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
     through kit resistors, with the references decoupled as at the refdac outputs. The SR latch
     starts each probe holding `previous`, because its state loads the StrongARM outputs unequally
     and moves the next trip by a few mV at the fast corner, so the first decision would otherwise
-    follow whichever state the operating point happened to pick. With `integration` a last
-    transient at the zero-code trip gives the integration window and the signal pair's gm.
+    follow whichever state the operating point happened to pick. An input step across the
+    zero-code trip, up after a 0 and down after a 1, gives the aperture (aperture_lines). With
+    `integration` a last transient at the zero-code trip gives the integration window and the
+    signal pair's gm.
     """
     vdd = setting.corner.vdd
     common, refp, refn = inputs["common"], inputs["refp"], inputs["refn"]
@@ -486,7 +589,9 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
             "Xckbuf clk ckin vdd_bench 0 sg13g2_buf_4",
             f"Vip ip0 0 dc {common:.6f}", f"Vin in0 0 dc {common:.6f}",
             f"Vrp rp0 0 dc {refp:.6f}", f"Vrn rn0 0 dc {refn:.6f}", f"Vcm cm0 0 dc {common:.6f}",
-            "XRip ip0 inp 0 rppd w=0.5u l=2u b=0 m=1", "XRin in0 inn 0 rppd w=0.5u l=2u b=0 m=1",
+            f"Vsp ip1 ip0 dc 0 PULSE(0 0 10n {APERTURE_EDGE:.4e} {APERTURE_EDGE:.4e} 10n 20n)",
+            f"Vsn in1 in0 dc 0 PULSE(0 0 10n {APERTURE_EDGE:.4e} {APERTURE_EDGE:.4e} 10n 20n)",
+            "XRip ip1 inp 0 rppd w=0.5u l=2u b=0 m=1", "XRin in1 inn 0 rppd w=0.5u l=2u b=0 m=1",
             "XRrp rp0 refp 0 rppd w=0.5u l=2u b=0 m=1", "XRrn rn0 refn 0 rppd w=0.5u l=2u b=0 m=1",
             "XRcm cm0 vcm 0 rppd w=0.5u l=2u b=0 m=1",
             "XCrp refp 0 cap_cmim w=40u l=40u", "XCrn refn 0 cap_cmim w=40u l=40u",
@@ -494,7 +599,7 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
             "Xdut inp inn refp refn vcm clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd 0 slicer",
             "Xload_q q_load q vdd 0 sg13g2_inv_1", "Xload_qb qb_load qb vdd 0 sg13g2_inv_1",
             f".nodeset {held}"]
-    control = [f"set vc = {common:.6f}", *bisection_lines("zero")]
+    control = [f"set vc = {common:.6f}", *bisection_lines("zero"), *aperture_lines("zero", vdd, rising=not previous)]
     for magnitude in magnitudes:
         control += [f"alter vt{bit} dc = {vdd if value else 0:g}" for bit, value in enumerate(bits(magnitude, 6))]
         control += bisection_lines(f"magnitude{magnitude}")
@@ -518,12 +623,13 @@ def slicer_trips(setting, inputs, previous, magnitudes, integration=False):
     labels = ["zero"] + [f"magnitude{magnitude}" for magnitude in magnitudes]
     found = spice.measures(log, [f"trip_{label}" for label in labels])
     trips = {0: found["trip_zero"], **{magnitude: found[f"trip_magnitude{magnitude}"] for magnitude in magnitudes}}
+    aperture = step_aperture(*aperture_record(log, "zero"))
     if not integration:
-        return trips, None
+        return trips, None, aperture
     table = spice.read_table(folder / "integration.txt", ["ckb", "op", "on", *gm_names[0], *gm_names[1]])
     start, end = integration_window(table["time"], table["ckb"], table["op"], table["on"], vdd, SLICER_EDGE)
     gm = sum(window_mean(table["time"], table[name], start, end) for names in gm_names for name in names) / 2
-    return trips, (gm, end - start)
+    return trips, (gm, end - start), aperture
 
 
 def slicer_after(setting, mid, previous):
@@ -534,19 +640,21 @@ def slicer_after(setting, mid, previous):
 
 
 def slicer_figures(inputs, after_zero, after_one):
-    """Offset, trim table and decision memory from the trips after a 0 and after a 1.
+    """Offset, trim table, decision memory and aperture from the runs after a 0 and after a 1.
 
     The offset is taken at the mean of the two zero-code trips, the threshold seen by random
     data, and the memory is half their difference (positive when a 1 makes the next 1 harder).
-    Trim shifts come from the trips after a 0.
+    Trim shifts come from the trips after a 0. The run after a 0 steps its input up and the run
+    after a 1 steps it down, as data does.
     """
-    trips, (gm, window) = after_zero
+    trips, (gm, window), rising = after_zero
+    other, _, falling = after_one
     reference = inputs["refp"] - inputs["refn"]
-    other = after_one[0][0]
     shifts = [trips[0] - trips[magnitude] for magnitude in TRIM_PROBES]
-    return {"offset": reference - (trips[0] + other) / 2, "memory": (other - trips[0]) / 2,
+    return {"offset": reference - (trips[0] + other[0]) / 2, "memory": (other[0] - trips[0]) / 2,
             "transfer": trim_table([0, *TRIM_PROBES], [0.0, *shifts]), "gm": gm, "t_int": window,
-            "bit_sum": sum(trips[0] - trips[1 << bit] for bit in range(6))}
+            "bit_sum": sum(trips[0] - trips[1 << bit] for bit in range(6)),
+            "aperture": slicer_aperture(rising, falling), "aperture_rising": rising, "aperture_falling": falling}
 
 
 # REFDAC
@@ -855,7 +963,7 @@ def measured(setting, workers, strobe_channel):
         ctle_freq=ctle_figures["freq"], ctle_response=ctle_figures["responses"],
         ctle_dc_gain=ctle_figures["dc_gains"], ctle_offset=ctle_figures["offset"], ctle_noise=noise,
         slicer_gm=slicer_result["gm"], slicer_t_int=slicer_result["t_int"], slicer_offset=slicer_result["offset"],
-        trim_transfer=slicer_result["transfer"], refdac_transfer=transfer,
+        trim_transfer=slicer_result["transfer"], aperture=slicer_result["aperture"], refdac_transfer=transfer,
         even_delay=even_delay, odd_spacing=odd_spacing)
     extra = {"codes": codes, "ctle_common": ctle_figures["common"], "slicer": slicer_result, "cpu": cpu,
              "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path,
@@ -898,6 +1006,8 @@ def printed(figures, extra):
     values["trim_max_mv"] = 1e3 * figures.trim_transfer[-1]
     values["trim_step_max_mv"] = 1e3 * np.abs(np.diff(figures.trim_transfer)).max()
     values["slicer_memory_mv"] = 1e3 * extra["slicer"]["memory"]
+    values["aperture_rising_ps"] = 1e12 * extra["slicer"]["aperture_rising"]
+    values["aperture_falling_ps"] = 1e12 * extra["slicer"]["aperture_falling"]
     values["trim_bit_sum_mv"] = 1e3 * extra["slicer"]["bit_sum"]
     refdac_steps = np.diff(figures.refdac_transfer)
     values["refdac_step_max_mv"] = 1e3 * refdac_steps.max()

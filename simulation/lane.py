@@ -399,19 +399,20 @@ def predicted_offset(pulse, per_ui, sampled):
     return int(round((sampled - peak) / UI))
 
 
-def lane_plan(pulse, per_ui, even_delay, dly, slip, word_phase, release, lead=4 * SETTLE_WORDS):
+def lane_plan(pulse, per_ui, even_delay, dly, slip, word_phase, release, aperture, lead=4 * SETTLE_WORDS):
     """Run length that holds CHECK_WORDS whole words after the trained slip, as the model predicts them.
 
     Times count from the launch of the reference symbol, symbol 0 of a transmit word with
-    `lead` symbols sent before it. Returns the predicted stream offset (in symbols from the
-    first one sent), the ck_even edge that starts the word clock, the strobe periods it lies
+    `lead` symbols sent before it. The model decides `aperture` after each ck_even edge, where
+    the slicer stops following its input. Returns the predicted stream offset (in symbols from
+    the first one sent), the ck_even edge that starts the word clock, the strobe periods it lies
     after the first edge past the release, the end of the run and the symbols to send from the
     reference on. A transistor lane that lags the model by a few symbols still fits, thanks to
     the spare symbols.
     """
     capture_edge, before = first_capture(even_delay, dly, release)
     delay = float(np.asarray(even_delay, dtype=float)[dly])
-    offset = predicted_offset(pulse, per_ui, before) + lead
+    offset = predicted_offset(pulse, per_ui, before + aperture) + lead
 
     # The model's word clock may have lost ck_even edges while the delay moved back, so the lane
     # starts its own on the strobe where the logic reports the model's words started.
@@ -504,7 +505,7 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     slip = int(training["slip"])
     pulse = slicer_pulse(figures, channel, boost)
     plan = lane_plan(pulse, figures.per_ui, figures.even_delay, codes["dly"], slip, int(training["word_phase"]),
-                     release)
+                     release, figures.aperture)
 
     # WORDS AND TRANSIENT
     words, flags = rtl.lane_tx(SETTLE_WORDS - (-plan["data_symbols"] // 4), folder / "rtl_tx")

@@ -93,7 +93,7 @@ LANES = 10
 UI_PS = 1e12 / 1.2e9
 FRONTEND_KEYS = [("per_ui", 1), ("pulse_uv", None), ("weights_milli", 4), ("offset_uv", 1),
                  ("refdac_uv", 128), ("trim_uv", 64), ("even_delay_ps", 128), ("odd_spacing_ps", 32),
-                 ("noise_uv", 1), ("slicer_offset_uv", 6 * LANES)]
+                 ("aperture_ps", 1), ("noise_uv", 1), ("slicer_offset_uv", 6 * LANES)]
 STEPS = ("calibration", "search", "skew", "framing")
 
 
@@ -136,6 +136,8 @@ def read_frontend(path):
         raise RtlError(f"{path}: pulse_uv is shorter than 55 UI")
     if rows["noise_uv"][0] < 0:
         raise RtlError(f"{path}: noise_uv is negative")
+    if not 0 <= rows["aperture_ps"][0] < UI_PS:
+        raise RtlError(f"{path}: aperture_ps lies outside 0 to one UI")
     return rows
 
 
@@ -289,14 +291,14 @@ def start_thresholds(frontend):
 
 
 def edge_phase(frontend, code=64):
-    """Strobe phase in ps, within one UI, that puts delay code `code` on a data edge.
+    """Strobe phase in ps, within one UI, that puts the even decisions of delay code `code` on a data edge.
 
-    The eye centre of ck_even lies at the pulse's peak after the launch of its symbol, so the edge
-    lies half a UI away from it.
+    The eye centre lies at the pulse's peak after the launch of its symbol, so the data edge lies
+    half a UI away from it, and the slicers decide one aperture after their ck_even edge.
     """
     pulse = frontend["pulse_uv"]
     peak_ps = pulse.index(max(pulse)) / frontend["per_ui"][0] * UI_PS
-    return (peak_ps + UI_PS / 2 - frontend["even_delay_ps"][code]) % UI_PS
+    return (peak_ps + UI_PS / 2 - frontend["aperture_ps"][0] - frontend["even_delay_ps"][code]) % UI_PS
 
 
 if __name__ == "__main__":

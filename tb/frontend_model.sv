@@ -35,6 +35,7 @@ module frontend_model #(
   real trim_uv [0:63];
   real even_delay_ps [0:127];
   real odd_spacing_ps [0:31];
+  real aperture_ps;                           // ck edge to the slicer's decision instant
   real noise_uv;
   real slicer_offset_uv [0:LANES*6-1];
 
@@ -98,7 +99,7 @@ module frontend_model #(
   endtask
 
   task automatic read_frontend(string path);
-    string keys [0:9];
+    string keys [0:10];
     int    file;
     int    line_number;
     int    key_index;
@@ -109,7 +110,7 @@ module frontend_model #(
     int    start;
 
     keys = '{"per_ui", "pulse_uv", "weights_milli", "offset_uv", "refdac_uv", "trim_uv",
-             "even_delay_ps", "odd_spacing_ps", "noise_uv", "slicer_offset_uv"};
+             "even_delay_ps", "odd_spacing_ps", "aperture_ps", "noise_uv", "slicer_offset_uv"};
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "cannot read %s", path);
@@ -127,7 +128,7 @@ module frontend_model #(
           $fatal(1, "%s line %0d: a comment after the data", path, line_number);
         continue;
       end
-      if (key_index == 10)
+      if (key_index == 11)
         $fatal(1, "%s line %0d: a line after slicer_offset_uv", path, line_number);
 
       key = "";
@@ -192,6 +193,11 @@ module frontend_model #(
             odd_spacing_ps[i] = real'(values[i + 1]);
         end
         8: begin
+          if (count != 1 || values[1] < 0 || real'(values[1]) >= UI_PS)
+            $fatal(1, "%s: aperture_ps needs 1 value from 0 to one UI", path);
+          aperture_ps = real'(values[1]);
+        end
+        9: begin
           if (count != 1 || values[1] < 0)
             $fatal(1, "%s: noise_uv needs 1 value of at least 0", path);
           noise_uv = real'(values[1]);
@@ -206,7 +212,7 @@ module frontend_model #(
       key_index++;
     end
     $fclose(file);
-    if (key_index != 10)
+    if (key_index != 11)
       $fatal(1, "%s ends before '%s'", path, keys[key_index]);
   endtask
 
@@ -387,7 +393,9 @@ module frontend_model #(
   // A rising strobe transition leaves with every odd-numbered symbol; ck_even follows it by the
   // delay line and falls a UI later, and ck_odd follows ck_even by the skew-trimmed spacing. A
   // delay step back larger than the time left drops that edge, as the real line would swallow a
-  // runt pulse.
+  // runt pulse. Each slicer decides on its input one aperture after its edge, and that input is
+  // read ahead at the edge. The symbols sent within the aperture are not yet in the history, but
+  // the channel's bulk delay (over 3 UI) keeps their pulse at zero.
   initial begin
     int  strobe;
     real edge_ps;
@@ -410,7 +418,7 @@ module frontend_model #(
       ck_even = 1'b1;
       edges++;
       for (int lane = 0; lane < LANES; lane++)
-        even_values[lane*3 +: 3] = decide(lane, 0, edge_ps);
+        even_values[lane*3 +: 3] = decide(lane, 0, edge_ps + aperture_ps);
       #(CLOCK_TO_Q_PS);
       for (int lane = 0; lane < LANES; lane++)
         decisions[lane*6 +: 3] = even_values[lane*3 +: 3];
@@ -424,7 +432,7 @@ module frontend_model #(
       if (odd_ps < fall_ps) begin
         #(longint'(odd_ps) - longint'($time));
         for (int lane = 0; lane < LANES; lane++)
-          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps);
+          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps + aperture_ps);
         #(longint'(fall_ps) - longint'($time));
         ck_even = 1'b0;
       end else begin
@@ -432,7 +440,7 @@ module frontend_model #(
         ck_even = 1'b0;
         #(longint'(odd_ps) - longint'($time));
         for (int lane = 0; lane < LANES; lane++)
-          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps);
+          odd_values[lane*3 +: 3] = decide(lane, 1, odd_ps + aperture_ps);
       end
       #(longint'(odd_ps) + longint'(CLOCK_TO_Q_PS) - longint'($time));
       for (int lane = 0; lane < LANES; lane++)

@@ -41,7 +41,7 @@ def synthetic_figures(**changes):
         ctle_offset=4e-3,
         ctle_noise={code: 0.5e-3 + 0.05e-3 * code for code in BOOST_CODES},
         slicer_gm=2e-3, slicer_t_int=40e-12, slicer_offset=1e-3,
-        trim_transfer=1.2e-3 * np.arange(64),
+        trim_transfer=1.2e-3 * np.arange(64), aperture=90e-12,
         refdac_transfer=3e-3 * (np.arange(128) - 64),
         even_delay=200e-12 + 12e-12 * np.arange(128),
         odd_spacing=UI + 6e-12 * (np.arange(32) - 16) + 10e-12,

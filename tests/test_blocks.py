@@ -176,8 +176,9 @@ def test_trim_table_keeps_a_flat_first_step():
 def slicer_runs(offset, memory, reference=-40e-6):
     """Trips as the two slicer runs return them for a slicer with a known offset and memory."""
     centre = reference - offset
-    after_zero = ({0: centre - memory, **{m: centre - memory - 1.3e-3 * m for m in blocks.TRIM_PROBES}}, (4e-4, 1e-10))
-    after_one = ({0: centre + memory}, None)
+    after_zero = ({0: centre - memory, **{m: centre - memory - 1.3e-3 * m for m in blocks.TRIM_PROBES}}, (4e-4, 1e-10),
+                  70e-12)
+    after_one = ({0: centre + memory}, None, 90e-12)
     return {"refp": 0.3 + reference / 2, "refn": 0.3 - reference / 2}, after_zero, after_one
 
 
@@ -190,13 +191,92 @@ def test_slicer_figures_take_the_offset_between_the_two_histories():
     swapped = blocks.slicer_figures(*slicer_runs(offset=-1.5e-3, memory=-2e-3))
     assert swapped["offset"] == pytest.approx(-1.5e-3)
     assert swapped["memory"] == pytest.approx(-2e-3)
+    assert figures["aperture"] == pytest.approx(80e-12)
+    assert (figures["aperture_rising"], figures["aperture_falling"]) == (70e-12, 90e-12)
 
 
 def test_slicer_figures_refuse_a_missing_trip():
-    inputs, (trips, integration), after_one = slicer_runs(offset=0.0, memory=0.0)
+    inputs, (trips, integration, aperture), after_one = slicer_runs(offset=0.0, memory=0.0)
     del trips[32]
     with pytest.raises(KeyError):
-        blocks.slicer_figures(inputs, (trips, integration), after_one)
+        blocks.slicer_figures(inputs, (trips, integration, aperture), after_one)
+
+
+# SLICER APERTURE
+
+def sampler_log(aperture, pin_delay=15e-12, clock_mid=0.286e-9, label="zero", steps=blocks.APERTURE_STEPS):
+    """The log of aperture_lines for a sampler that takes its input exactly `aperture` after the
+    clock's mid crossing, with the bench's input network delaying each step by `pin_delay`."""
+    def probe(time):
+        followed = int(time + pin_delay < aperture)
+        lines.append(f"aperture_probe_{label} = {time:g} {followed}")
+        return followed
+
+    early, late = blocks.APERTURE_SPAN
+    lines = [f"trip_{label} = -0.00053711", f"aperture_clock_{label} = {clock_mid:g}"]
+    probe(early)
+    lines.append(f"aperture_pin_{label} = {clock_mid + early + pin_delay:g}")
+    probe(late)
+    for _ in range(steps):
+        middle = (early + late) / 2
+        if probe(middle):
+            early = middle
+        else:
+            late = middle
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("known", [80e-12, 35e-12, 160e-12])
+def test_aperture_of_a_sampler_with_a_known_delay(known):
+    found = blocks.step_aperture(*blocks.aperture_record(sampler_log(known), "zero"))
+    assert found == pytest.approx(known, abs=0.5e-12)
+    # the bench's input delay counts toward the step, not the sampler
+    assert blocks.step_aperture(*blocks.aperture_record(sampler_log(known, pin_delay=40e-12), "zero")) == \
+        pytest.approx(known, abs=0.5e-12)
+
+
+def test_aperture_of_random_data_is_the_mean_of_both_steps_in_either_order():
+    assert blocks.slicer_aperture(70e-12, 90e-12) == pytest.approx(80e-12)
+    assert blocks.slicer_aperture(90e-12, 70e-12) == pytest.approx(80e-12)
+    for rising, falling in ((-5e-12, 90e-12), (90e-12, UI), (float("nan"), 80e-12)):
+        with pytest.raises(MeasurementError):
+            blocks.slicer_aperture(rising, falling)
+
+
+def garbled_logs():
+    good = sampler_log(80e-12)
+    lines = good.splitlines()
+    probes = [index for index, line in enumerate(lines) if line.startswith("aperture_probe")]
+    flipped = lines.copy()
+    time, followed = flipped[probes[2]].split(" = ")[1].split()
+    flipped[probes[2]] = f"aperture_probe_zero = {time} {1 - int(followed)}"
+    unbracketed = lines.copy()
+    unbracketed[probes[0]] = unbracketed[probes[0]][:-1] + "0"
+    return {
+        "missing probe": "\n".join(lines[:probes[-1]] + lines[probes[-1] + 1:]),
+        "missing clock": "\n".join(line for line in lines if not line.startswith("aperture_clock")),
+        "two pin lines": good + "aperture_pin_zero = 1e-10\n",
+        "not a sampler": "\n".join(flipped),
+        "not bracketed": "\n".join(unbracketed),
+        "garbled decision": good.replace(" 1\n", " 0.5\n", 1),
+        "other label": sampler_log(80e-12, label="one"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(garbled_logs()))
+def test_aperture_from_a_garbled_log_fails(name):
+    with pytest.raises(MeasurementError):
+        blocks.step_aperture(*blocks.aperture_record(garbled_logs()[name], "zero"))
+
+
+def test_aperture_lines_step_across_the_trip_in_the_named_direction():
+    rising = "\n".join(blocks.aperture_lines("zero", 1.2, rising=True))
+    falling = "\n".join(blocks.aperture_lines("zero", 1.2, rising=False))
+    assert "alter @vsp[pulse] = [ -0.0075 0.0075 $&start" in rising
+    assert "alter @vsn[pulse] = [ 0.0075 -0.0075 $&start" in rising
+    assert "alter @vsp[pulse] = [ 0.0075 -0.0075 $&start" in falling
+    assert "if $decided > 0.5" in rising and "if $decided < 0.5" in falling
+    assert rising.count("tran 20p") == 4
 
 
 def test_integration_window_runs_from_tail_on_to_regeneration():

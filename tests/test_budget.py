@@ -91,11 +91,13 @@ def test_skew_residual_is_half_a_step_inside_the_range():
 
 def test_budget_sums():
     item = Budget(offset_residual=2e-3, threshold_step=1.5e-3, ctle_noise=0.6e-3, slicer_noise=0.8e-3,
-                  delay_step=10e-12, skew_residual=3e-12, duty_error=20e-12, jitter_rms=2e-12)
+                  delay_step=10e-12, skew_residual=3e-12, duty_error=20e-12, aperture=80e-12, jitter_rms=2e-12)
     assert item.noise_rms == pytest.approx(1e-3)
     assert item.voltage == pytest.approx(3.5e-3 + Q_TARGET * 1e-3)
     assert item.timing == pytest.approx(13e-12 + 2 * Q_TARGET * 2e-12)
     assert Q_TARGET == pytest.approx(7.034, abs=1e-3)
+    # the slicers decide one aperture after their edge, so the edge comes that much earlier
+    assert item.edge(1.0e-9) == pytest.approx(0.92e-9)
 
 
 # ERROR RATE
@@ -138,5 +140,6 @@ def test_budget_from_block_figures():
     assert item.delay_step == pytest.approx(6e-12)
     assert item.skew_residual == pytest.approx(3e-12)
     assert item.duty_error == pytest.approx(10e-12)
+    assert item.aperture == pytest.approx(90e-12)
     with pytest.raises(MeasurementError):
         budget(synthetic_figures(), 8)

@@ -36,6 +36,7 @@ def test_written_file_reads_back(tmp_path, figures):
     assert values["weights_milli"].tolist() == [0, 1020, 2010, 3000]
     assert values["refdac_uv"][64] == 0 and values["refdac_uv"][65] == 3000
     assert values["odd_spacing_ps"][16] == 843
+    assert values["aperture_ps"].tolist() == [90]
     assert values["slicer_offset_uv"] == pytest.approx(1e6 * offsets, abs=0.5)
 
 
@@ -65,7 +66,10 @@ def good_lines(tmp_path, figures):
     lambda lines: lines[:-1],                                       # missing key
     lambda lines: [lines[1], lines[0], *lines[2:]],                 # keys out of order
     lambda lines: [*lines[:2], lines[2].replace(" 4 ", " 5 ", 1), *lines[3:]],   # wrong count
-    lambda lines: [*lines[:9], "slicer_offset_uv 59" + " 0" * 59],  # 59 slicers
+    lambda lines: [*lines[:10], "slicer_offset_uv 59" + " 0" * 59],  # 59 slicers
+    lambda lines: [line for line in lines if not line.startswith("aperture_ps")],
+    lambda lines: [("aperture_ps 1 -1" if line.startswith("aperture_ps") else line) for line in lines],
+    lambda lines: [("aperture_ps 1 840" if line.startswith("aperture_ps") else line) for line in lines],
     lambda lines: [*lines[:3], lines[3] + " 7", *lines[4:]],        # extra value
     lambda lines: [lines[0], "pulse_uv 1760 " + " ".join(["1.5"] * 1760), *lines[2:]],
     lambda lines: [lines[0], "pulse_uv 100 " + " ".join(["1"] * 100), *lines[2:]],   # too short

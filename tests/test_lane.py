@@ -401,7 +401,7 @@ def test_run_length_holds_the_checked_words():
     starts = set()
     for word_start in range(8):
         word_phase = held_word_phase(9.5e-9, word_start)
-        plan = lane.lane_plan(pulse, per_ui, delays, 70, 1, word_phase, 5e-9, lead=16)
+        plan = lane.lane_plan(pulse, per_ui, delays, 70, 1, word_phase, 5e-9, 0.0, lead=16)
         # the word clock starts on the first strobe past the release that the logic names
         assert plan["pairs"] == (word_start - first_strobe) % 8
         assert plan["first_capture"] == pytest.approx(first_edge + 2 * UI * plan["pairs"])
@@ -415,8 +415,24 @@ def test_run_length_holds_the_checked_words():
     assert len(starts) == 8
     late = np.roll(pulse, 7 * per_ui)
     phase = held_word_phase(9.5e-9, first_strobe)
-    assert lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, lead=0)["offset"] == \
-        lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, lead=16)["offset"] - 16
+    assert lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, 0.0, lead=0)["offset"] == \
+        lane.lane_plan(late, per_ui, delays, 70, 0, phase, 5e-9, 0.0, lead=16)["offset"] - 16
+
+
+def test_run_plan_decides_an_aperture_after_the_edge():
+    # the pulse peaks 3.3 UI before the edge that samples the first pair, so the decision moves
+    # to the next symbol once the aperture passes 0.2 UI
+    per_ui = 32
+    delays = np.full(128, 9.5e-9)
+    _, before = lane.first_capture(delays, 70, 5e-9)
+    pulse = np.zeros(60 * per_ui)
+    pulse[int(round((before / UI - 3.3) * per_ui))] = 1.0
+    phase = held_word_phase(9.5e-9, 0)
+    offsets = {aperture: lane.lane_plan(pulse, per_ui, delays, 70, 0, phase, 5e-9, aperture * UI, lead=0)["offset"]
+               for aperture in (0.0, 0.1, 0.4, 0.8)}
+    assert offsets[0.1] == offsets[0.0]
+    assert offsets[0.4] == offsets[0.0] + 1
+    assert offsets[0.8] == offsets[0.0] + 1
 
 
 def test_worst_case_margin_reads_the_coded_eyes_at_the_trained_row():

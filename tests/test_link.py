@@ -4,7 +4,7 @@ import pytest
 from link_figures import synthetic_figures
 from model.link import BOARD_BOOST, analyse, choose_boost, cut_tail, refdac_lsb
 from model.peak import level_weights, uncoded_eyes, with_tail
-from simulation.waveform import MeasurementError
+from simulation.waveform import UI, MeasurementError
 
 
 def flat_responses(figures, gains):
@@ -101,9 +101,22 @@ def test_more_noise_narrows_the_eye_and_raises_the_error_rate(printed):
     assert noisy["ber_log10_short_estimate"] > printed["ber_log10_short_estimate"]
 
 
+def test_strobe_edge_comes_one_aperture_before_the_decision(printed):
+    later = analyse(synthetic_figures(aperture=170e-12))
+    assert printed["aperture_ps"] == pytest.approx(90)
+    for channel in ("long", "short"):
+        assert printed[f"edge_{channel}_ps"] == pytest.approx(printed[f"phase_{channel}_ps"] - 90)
+        # the eye and its trained instant do not move, only the edge that reaches it
+        assert later[f"phase_{channel}_ps"] == pytest.approx(printed[f"phase_{channel}_ps"])
+        assert later[f"edge_{channel}_ps"] == pytest.approx(printed[f"edge_{channel}_ps"] - 80)
+
+
 def test_garbled_figures_raise():
     with pytest.raises(ValueError):
         synthetic_figures(pad_pulse={"short": np.zeros(100), "long": np.zeros(100)})
+    for aperture in (None, -1e-12, UI, float("nan"), np.array([90e-12])):
+        with pytest.raises(ValueError):
+            synthetic_figures(aperture=aperture)
     figures = synthetic_figures()
     broken = dict(figures.pad_pulse)
     broken["long"] = np.where(np.arange(len(broken["long"])) == 500, np.nan, broken["long"])

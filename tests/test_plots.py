@@ -19,7 +19,7 @@ def frontend_values(pulse, per_ui):
             "weights_milli": np.array([0, 1000, 2000, 3000]), "offset_uv": np.array([5000]),
             "refdac_uv": np.rint(np.linspace(-0.2e6, 0.2e6, 128)), "trim_uv": np.arange(64) * 1000,
             "even_delay_ps": np.arange(128) * 0.1, "odd_spacing_ps": np.full(32, 1e12 * UI),
-            "noise_uv": np.array([10000])}
+            "aperture_ps": np.array([90]), "noise_uv": np.array([10000])}
 
 
 # EYE TRACES

@@ -53,7 +53,7 @@ def scan(values, phase=None, jitter_rms=JITTER_RMS):
                    threshold_step=largest_step(refdac) / 2, ctle_noise=values["noise_uv"][0] * 1e-6,
                    slicer_noise=0.0, delay_step=largest_step(values["even_delay_ps"] * 1e-12) / 2,
                    skew_residual=skew_residual(values["odd_spacing_ps"] * 1e-12), duty_error=0.0,
-                   jitter_rms=jitter_rms)
+                   aperture=values["aperture_ps"][0] * 1e-12, jitter_rms=jitter_rms)
     phases = (positions - positions[row]) * UI / per_ui
     reach = items.timing_static + 8 * jitter_rms
     rates = np.full(len(phases), np.nan)
