@@ -377,6 +377,10 @@ module logic_tb;
     end
   end
 
+  // A stopped strobe has no ck_even edge to be seen at, so the stop clears the held pair itself.
+  always @(posedge frontend.strobe_stopped)
+    phase_held = 1'b0;
+
   // SEARCH TRACE
 
   always @(posedge core_clk) begin
