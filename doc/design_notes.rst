@@ -316,6 +316,19 @@ Shelf switches lift code 0
    The shelf switches' off-state capacitance raised the code-0 boost at slow from 0.46 to 0.64 dB
    with 24 um switches. They are 12 um, which leaves 0.63 dB at slow (limit 1 dB).
 
+Model decided at the clock edge
+   The model and the logic bench's front end took every decision at the slicer's clock edge, but the
+   StrongARM keeps integrating its input after the edge. On the extracted slicer an input step 15 mV
+   either side of the trip still reverses the decision when it reaches the pins up to 95.19 ps after
+   the clock's mid crossing at tt and 143.13 ps at slow (model bench, ``signoff sim`` on 375bf01),
+   and 83 and 122 ps on the schematic slicer (the logic bench's front-end files). Training on the
+   model therefore set the strobe edges about an aperture before the instant whose eye it had
+   judged. The long channel's eye stays open long enough to hide it, the short channel's does not.
+   The slicer's block run now measures the aperture at every corner, by a bisection of the step's
+   time after a 0 (rising) and after a 1 (falling), and the front-end file, the SV front end, the
+   lane's run plan and the budget's strobe edge all decide one aperture after the edge. The model's
+   eyes are taken at the decision instant, so its eye rows do not move.
+
 Logic
 -----
 
@@ -839,6 +852,14 @@ Parallel sign-off runs share one folder
 A later ``.param vdd`` overrides the corner's supply
    Decks that set ``.param vdd=1.2`` after sign-off's header ran every corner at 1.2 V. No deck
    sets vdd or the temperature now.
+
+Word phase check blind to a stopped strobe
+   The logic bench checks that the word phase crosses to the core clock one bit a change, and
+   clears its held pair while the strobe is stopped, but it ran only on ck_even edges, of which a
+   stopped strobe has none. With the aperture in the front end the restart_late case's skew step
+   timed out at another point of the transmit word, the pair moved by two across the stop, and
+   the check counted a failure (logic bench, ``signoff sim`` on 375bf01). The stop now clears the
+   held pair itself.
 
 Verilator initial-block counters
    In Verilator 5.046 a counter set to 0 in an ``initial`` block and incremented inside a loop

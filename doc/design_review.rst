@@ -275,9 +275,9 @@ Review of the flow, the datasheet and the short channel
 -------------------------------------------------------
 
 A reading of the flow, the constraints, the model and the benches, with a run of the
-short-channel lane, found ten more cases. The rows below are those of the logic's timing, the
-benches' independence and CI's cost. The slicer's aperture, the agreement in time, training's
-centring in time and the strobe record (N2, N3, N4 and N8) are not mended yet, and the short
+short-channel lane, found ten more cases. The rows below are those of the slicer's aperture, the
+logic's timing, the benches' independence and CI's cost. The agreement in time, training's
+centring in time and the strobe record (N3, N4 and N8) are not mended yet, and the short
 channel's lane stands in signoff/pending (lane_short).
 
 .. list-table::
@@ -297,6 +297,21 @@ channel's lane stands in signoff/pending (lane_short).
        (block_cpu_s, 411.1 s at tt in a ``signoff sim`` of bench model), and
        tests/test_blocks.py and tests/test_spice.py require a second measurement to simulate
        again.
+   * - N2
+     - The model and the logic bench's front end decided at the slicer's clock edge, while the
+       extracted slicer follows its input until about 96 ps after its clock's mid crossing, so
+       training on the model set the edges about that much early and the short-channel lane
+       failed.
+     - The slicer's block run measures the aperture at every corner by a bisection of an input
+       step's time (15 mV either side of the trip, after a 0 and after a 1, at the slicer's
+       pins). The front-end file carries it, and the SV front end, the lane's run plan and the
+       budget's strobe edge decide one aperture after the edge.
+     - Fixed in the model. aperture_ps is 95.19 ps at tt and 143.13 ps at slow (``signoff sim``
+       of bench model on 375bf01, extracted slicer) with the eye rows unchanged, and the logic
+       bench trains on front-end files that carry it with 0 failures in 131 checks (``signoff
+       sim`` on 322ddfd). tests/test_blocks.py finds an 80 ps sampler's aperture behind the
+       bench's input delay and refuses garbled records. The short-channel lane stays open with
+       N3 and N4 (lane_short).
    * - N5
      - The deserialiser's write enabled about 1,360 memory flops from word_done and the slot
        select in one ck_even period (-0.276 ns routed at the slow corner), and the strobe side's

@@ -71,7 +71,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 131 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on b03f702) |
+| logic bench failures, calibration failure reported | 0 of 131 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on 322ddfd) |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
 Lane, model and logic figures are from a clean-clone run of .ci/run on 74a69f9 here, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
@@ -88,6 +88,8 @@ then runs the link model:
 - the CTLE by its AC response at every boost code, with the true DC gain from a DC sweep;
 - the refdac's transfer at every code on the receiving slice's own CTLE tap with the pad at the
   mid level, since the centring loop sets the chain current, and so the step, from that tap;
+- the slicer's aperture, the time after its clock's mid crossing from which an input step across
+  its trip no longer changes its decision, at the slicer's pins (below);
 - peak distortion for uncoded PAM4 and for eTI-MTA, whose worst case is a dynamic program over the
   group position and the sequences the encoder allows;
 - the tail past the record carried on as a t^-3/2 skin-effect tail and taken off every eye;
@@ -104,14 +106,45 @@ and width at that phase (best_boost_long, best_boost_short). The bench prints a 
 an estimate, with the noise and jitter above (log10 of -125, -54, -155 and -248 at tt, slow, fast
 and slow_cold on the long channel, worst-case pattern).
 
+A StrongARM slicer keeps integrating its input after its clock edge, so it decides later than the
+edge. The slicer's block run measures that aperture at every corner on the netlist that sign-off
+hands it (the extracted slicer). The input steps 15 mV either side of the slicer's trip, which is
+half of the 30 mV smallest eye on each side, rising after a decided 0 and falling after a 1. Two
+probes bracket the step time between -150 and +450 ps from the clock's mid crossing and a bisection
+of 11 probes follows, each a transient from the operating point, so the aperture is found to 0.3 ps
+by count. The step's time is taken where it crosses the trip at the slicer's pins, and the
+aperture is the mean of the rising and the falling step. Wherever the model decides, it samples
+the slicer pulse one aperture after the ck_even or ck_odd edge:
+
+- the front-end file carries the aperture (aperture_ps), and the SV front end decides there;
+- the lane's run plan predicts the symbols it will take there;
+- the budget places the strobe edge one aperture before the trained instant. The bench prints
+  the trained instant from the launch of the symbol (phase_long_ps, phase_short_ps), the edge that
+  reaches it (edge_long_ps, edge_short_ps) and the aperture (aperture_ps).
+
+| bench `model`, extracted slicer (`signoff sim` on 375bf01) | tt | slow |
+|---|---|---|
+| aperture, mean of both steps | 95.19 ps | 143.13 ps |
+| rising step, falling step | 95.20, 95.19 ps | 143.13, 143.13 ps |
+| trained instant and its edge, long channel | 8385.4, 8290.2 ps | 8593.8, 8450.6 ps |
+| CPU of the two slicer runs (with the aperture) | 59.9 s | 66.4 s |
+
+The eye rows do not move with the aperture, because the eyes are taken at the decision instant.
+At tt the run above and one of the tree before the aperture (3b00989) both gave 49.23 mV, 0.496 UI, 0.725 UI and 12.75 %
+(eye_long_mv, width_long_ui, width_short_ui, mta_gain_pct), and at slow the run above gave
+37.28 mV, 0.423 UI, 0.681 UI and 15.28 %, as in the CI run under Results. What moves is the
+strobe edge that training sets. The two slicer runs cost about 7 CPU s more a corner than without
+the aperture.
+
 ## Training logic
 
 `train_seq` runs offset calibration, the joint search of the three thresholds and the delay, the
 skew step and framing, each with a time-out in core cycles (calibration 2^14, search 2^18, skew
 2^16, framing 2^14, confirm wait 2^20), and raises done only when every step passed and no slicer
 failed calibration. Training starts from the host's thresholds, whose reset values 38, 66 and 93
-(the typical corner's level middles) serve every corner, and a coarse pass over every eighth delay
-code centres them before the fine search. The search relocks its checkers on the middle slicers
+(the typical corner's level middles of an earlier front end, where the current one gives 39, 66
+and 93, open in `signoff/pending` as reset_thresholds) serve every corner, and a coarse pass over
+every eighth delay code centres them before the fine search. The search relocks its checkers on the middle slicers
 alone at each delay, scans one threshold of every lane at a time and keeps a running best over the
 delays. Training holds its thresholds, delay, skew and slip in registers of its own, which reach
 the front end through a mux while it drives, and the host's registers take them only when it ends
@@ -140,8 +173,9 @@ BUBBLES is one flag a lane.
 The `logic` bench trains the byte through its registers around an SV model of the front end
 (`tb/frontend_model.sv`), which reads a front-end file written by the link model from block
 simulations at tt and slow (`tests/cases/`, made by `python3 benches/link.py frontend CORNER
-PATH`). Its cases cover both corners (the slow one from the typical start table), front-end latency
-and both delay solutions, all 16 word alignments, a slicer past its trim range, a slicer that fails
+PATH` on 375bf01, with the schematic slicer's aperture of 83 ps at tt and 122 ps at slow). Its
+cases cover both corners (the slow one from the typical start table), front-end latency and both
+delay solutions, all 16 word alignments, a slicer past its trim range, a slicer that fails
 calibration alone, a closed lane, three strobe phases across a UI, restarts after done, after a
 time-out in each step and after a failure, an abort in each step and in the confirm wait, a start
 while training runs, DLY and SKEW writes at 0 to 2 idle cycles apart and reframing by its control
