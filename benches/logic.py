@@ -104,9 +104,9 @@ def model_phase_ps(frontend):
 
 
 def phase_apart_ps(frontend, delay_code, phase_ps=0):
-    """Time from the model's trained instant to the even slicers' edge at a delay code, folded into
-    +-half a UI (the delay line may sample the eye one UI on)."""
-    apart = frontend["even_delay_ps"][delay_code] + phase_ps - model_phase_ps(frontend)
+    """Time from the model's trained instant to the even slicers' decision at a delay code, one
+    aperture after their edge, folded into +-half a UI (the delay line may sample the eye one UI on)."""
+    apart = frontend["even_delay_ps"][delay_code] + frontend["aperture_ps"][0] + phase_ps - model_phase_ps(frontend)
     return (apart + UI_PS / 2) % UI_PS - UI_PS / 2
 
 

@@ -334,7 +334,7 @@ when it ends without a time-out, and calibration writes the trims itself.
      - VREF
      - rw
      - 7
-     - 38, 66, 93
+     - 39, 66, 93
      - refdac code of threshold k (low, middle, high) of a lane, with code 64 at zero difference
    * - 0xa0 + lane
      - ERRORS
@@ -349,7 +349,7 @@ when it ends without a time-out, and calibration writes the trims itself.
      - 0
      - a thermometer bubble seen since the last clear
 
-The reset thresholds 38, 66 and 93 are the level middles of the typical corner, and training
+The reset thresholds 39, 66 and 93 are the level middles of the typical corner, and training
 starts from them at every corner.
 
 Modes

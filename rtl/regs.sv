@@ -4,7 +4,7 @@
 
 module regs #(
   parameter int LANES      = 10,
-  parameter logic [6:0] VREF_LOW  = 7'd38,   // start thresholds of every corner, the typical corner's level middles
+  parameter logic [6:0] VREF_LOW  = 7'd39,   // start thresholds of every corner, the typical corner's level middles
   parameter logic [6:0] VREF_MID  = 7'd66,
   parameter logic [6:0] VREF_HIGH = 7'd93
 ) (

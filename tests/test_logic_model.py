@@ -141,8 +141,6 @@ def test_start_thresholds_follow_offset_and_gain(tmp_path):
     assert start_thresholds(smaller) == [54, 64, 74]
 
 
-@pytest.mark.xfail(strict=True, reason="the typical front end of the current blocks starts the low threshold at 39, "
-                                      "the register block resets it to 38")
 def test_reset_thresholds_are_the_typical_corners_start_codes():
     assert RESET_CODES["vref"] == [start_thresholds(read_frontend(TT))] * 10
 
@@ -294,19 +292,19 @@ def test_search_trace_takes_the_last_fine_pass_and_refuses_a_garbled_one():
 
 PHASES = {"phase_changes": [3], "phase_multi_bit": [0], "phase_wraps": [1]}
 # delays whose windows count on the stored front ends, with their middles 74 at tt and 88 at slow
-COUNTED = {"tt": range(26, 49), "slow": range(38, 51)}
+COUNTED = {"tt": range(22, 45), "slow": range(12, 25)}
 
 
 def clean_found():
     reference_trims, _ = logic.python_trims(read_frontend(TT))
     fault_lane = logic.FAULT_SLICER // 6
-    found = {"tt": lines(dly=[74], search_trace=traced(COUNTED["tt"]), **PHASES)}
+    found = {"tt": lines(dly=[66], search_trace=traced(COUNTED["tt"]), **PHASES)}
     for idle in logic.TIMING_IDLE:
         written = {"dly_written": [73 + idle], "dly_read": [73 + idle], "skew_written": [20 + idle],
                    "skew_read": [20 + idle], "step_after": [0]}
         found["tt"].update({f"writes{idle}_{name}": value for name, value in written.items()})
-    found["tt"].update(lines("reframed_", dly=[74]))
-    slow = lines(dly=[88], search_trace=traced(COUNTED["slow"]), alternate_code=[102], **PHASES)
+    found["tt"].update(lines("reframed_", dly=[66]))
+    slow = lines(dly=[36], search_trace=traced(COUNTED["slow"]), alternate_code=[102], **PHASES)
     slow.update(lines("alternate_", dly=[102]))
     for latency in range(16):
         slow.update(lines(f"sweep{latency}_", slip=[latency]))
@@ -456,7 +454,7 @@ def test_model_bench_prints_its_figures_from_the_runs(monkeypatch, capsys, tmp_p
     printed = printed_by_model_bench(clean_found(), monkeypatch, capsys, tmp_path)
     assert "failures = 0" in printed
     assert "cal_fail_reported = 1" in printed
-    assert "codes tt: dly 74 skew 9 slip 11 vref " + " ".join(["44 64 84"] * 10) in printed
+    assert "codes tt: dly 66 skew 9 slip 11 vref " + " ".join(["44 64 84"] * 10) in printed
     assert f"prbs slow: {400 * 32 * 8} bits checked on 8 data lanes" in printed
 
 
@@ -589,7 +587,9 @@ def rising_pulse(late=True):
 
 @pytest.mark.parametrize("late", [True, False])
 def test_rtl_search_keeps_the_time_centre_of_an_eye_that_rises_toward_one_side(bench, tmp_path, late):
-    table = rows(per_ui=[32], pulse_uv=rising_pulse(late), even_delay_ps=[1700 + 10 * code for code in range(128)])
+    # the centring rule alone, with the decisions at the edges
+    table = rows(per_ui=[32], pulse_uv=rising_pulse(late), even_delay_ps=[1700 + 10 * code for code in range(128)],
+                 aperture_ps=[0])
     path = write(tmp_path / "fe.txt", table)
     frontend = read_frontend(path)
     starts = [f"+vref{k}={code}" for k, code in enumerate(start_thresholds(frontend))]

@@ -166,7 +166,7 @@ the aperture.
 `train_seq` runs offset calibration, the joint search of the three thresholds and the delay, the
 skew step and framing, each with a time-out in core cycles (calibration 2^14, search 2^18, skew
 2^16, framing 2^14, confirm wait 2^20), and raises done only when every step passed and no slicer
-failed calibration. Training starts from the host's thresholds, whose reset values 38, 66 and 93
+failed calibration. Training starts from the host's thresholds, whose reset values 39, 66 and 93
 (the typical corner's level middles of an earlier front end, where the current one gives 39, 66
 and 93, open in `signoff/pending` as reset_thresholds) serve every corner, and a coarse pass over
 every eighth delay code centres them before the fine search. The search relocks its checkers on the middle slicers
