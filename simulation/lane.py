@@ -335,8 +335,8 @@ def check_lane(table, vdd, sent, flags, release, slip, folder, align_symbols=64)
     outcome.update(first_word=first, words_checked=count, offset=offset,
                    symbols=len(checked), symbol_errors=int(np.count_nonzero(received != sent[checked + offset])),
                    frame_offset=(slip + offset) % 16, sampling_times=captured.sampling_times[checked],
-                   first_capture=float(captured.edges[0]),
-                   sent_index=checked + offset)
+                   first_capture=float(captured.edges[0]), stream_index=checked,
+                   decision_bits=captured.decisions.reshape(-1, 3)[checked], sent_index=checked + offset)
     return outcome
 
 
@@ -465,13 +465,129 @@ def smallest_margin(time, difference, references, edges, symbols):
     return float(margins[edge, threshold]), int(edge), int(threshold)
 
 
-def transistor_margin(table, edges, symbols):
-    """smallest_margin on the lane's recorded slicer input and refdac outputs."""
+def slicer_input(table):
+    """outp - outn and the three refp - refn (low, middle, high) of the lane's record."""
     missing = [name for name in ["time", *SLICER_INPUT] if name not in table]
     if missing:
         raise MeasurementError(f"the lane record lacks {', '.join(missing)}")
-    references = [table[f"refp{index}"] - table[f"refn{index}"] for index in range(3)]
-    return smallest_margin(table["time"], table["outp"] - table["outn"], references, edges, symbols)
+    columns = {name: np.asarray(table[name], dtype=float) for name in ["time", *SLICER_INPUT]}
+    if len({column.shape for column in columns.values()}) != 1:
+        raise MeasurementError("the lane record's slicer input columns differ in length")
+    references = [columns[f"refp{index}"] - columns[f"refn{index}"] for index in range(3)]
+    return columns["outp"] - columns["outn"], references
+
+
+def transistor_margin(table, edges, symbols):
+    """smallest_margin on the lane's recorded slicer input and refdac outputs."""
+    difference, references = slicer_input(table)
+    return smallest_margin(table["time"], difference, references, edges, symbols)
+
+
+# DECISION INSTANT
+
+INSTANT_STEP = 2e-12
+INSTANT_OFFSETS = INSTANT_STEP * np.arange(-50, 201)  # -100 to +400 ps after the sampling edges
+
+
+def decision_instant(table, edges, bits, offsets=INSTANT_OFFSETS):
+    """Offset from the sampling edges at which the recorded slicer input best explains the decisions.
+
+    `edges` are the sampling edges of the checked symbols and `bits` their decisions, one row of
+    low, middle and high a symbol. At each offset a decision bit is explained when outp - outn lies
+    on its side of that threshold's refp - refn. The offsets that explain the most bits form runs on
+    the grid, and the middle of the longest run wins, the earliest of equal runs. Returns the
+    instant, the bits explained and counted, the ends of the winning run and its spread.
+
+    Where the input lies on the decided side over a wide window, as on an open eye, every offset
+    of the window explains every bit and the decisions fix no instant inside it. The spread says
+    how far the instant is fixed: half the run's width, or the whole grid's span when the run
+    reaches an end of the grid.
+    """
+    edges = np.asarray(edges, dtype=float)
+    bits = np.asarray(bits)
+    offsets = np.asarray(offsets, dtype=float)
+    if edges.ndim != 1 or not len(edges) or not np.all(np.isfinite(edges)):
+        raise MeasurementError("no checked decision to explain")
+    if bits.shape != (len(edges), 3) or not np.all(np.isin(bits, (0, 1))):
+        raise MeasurementError("each sampling edge needs three decision bits of 0 or 1")
+    if offsets.ndim != 1 or len(offsets) < 2 or not np.all(np.diff(offsets) > 0):
+        raise MeasurementError("the offsets must be a rising grid of two or more")
+    difference, references = slicer_input(table)
+
+    at = (edges[:, None] + offsets[None, :]).ravel()
+    signal = sample(table["time"], difference, at).reshape(len(edges), len(offsets))
+    explained = np.zeros(len(offsets), dtype=int)
+    for threshold, reference in enumerate(references):
+        above = signal > sample(table["time"], reference, at).reshape(signal.shape)
+        explained += np.count_nonzero(above == bits[:, threshold:threshold + 1].astype(bool), axis=0)
+
+    first, last = longest_best_run(explained)
+    inside = first > 0 and last < len(offsets) - 1
+    spread = (offsets[last] - offsets[first]) / 2 if inside else offsets[-1] - offsets[0]
+    return {"instant": float(offsets[first] + offsets[last]) / 2, "explained": int(explained.max()),
+            "bits": int(bits.size), "first": float(offsets[first]), "last": float(offsets[last]),
+            "spread": float(spread)}
+
+
+def longest_best_run(counts):
+    """First and last index of the longest run of the largest count, the earliest of equal runs."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or not len(counts):
+        raise MeasurementError("no counts to choose from")
+    runs, start = [], None
+    for index, tied in enumerate(np.append(counts == counts.max(), False)):
+        if tied and start is None:
+            start = index
+        elif not tied and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    return max(runs, key=lambda run: run[1] - run[0])
+
+
+def slicer_aperture(figures):
+    """The model's slicer aperture: the time after a clock edge at which the slicer decides."""
+    aperture = getattr(figures, "aperture", None)
+    if aperture is None or not np.isfinite(aperture) or not 0 <= aperture < UI:
+        raise MeasurementError(f"the model's figures carry no slicer aperture within a UI ({aperture!r})")
+    return float(aperture)
+
+
+def model_edges(first_capture, odd_spacing, stream_index):
+    """The model's strobe edges that sample the given stream symbols, from the launch of the reference symbol.
+
+    Pair k is sampled CAPTURE_LEAD + 1 strobe periods before the edge that takes it, which is
+    `first_capture` (the model's, at its even delay of the trained dly) plus k periods. An odd
+    symbol's ck_odd edge follows by `odd_spacing`, the model's spacing at the trained skew.
+    """
+    index = np.asarray(stream_index)
+    even = first_capture + 2 * UI * (index // 2 - CAPTURE_LEAD - 1)
+    return even + np.where(index % 2, odd_spacing, 0.0)
+
+
+def model_instant(edges, aperture, sampled):
+    """The model's decision instant after the lane's own sampling edges, averaged over the checked symbols.
+
+    `edges` are the model's sampling edges and `sampled` the lane's, both from the launch of the
+    reference symbol.
+    """
+    edges, sampled = np.asarray(edges, dtype=float), np.asarray(sampled, dtype=float)
+    if edges.shape != sampled.shape or edges.ndim != 1 or not len(edges):
+        raise MeasurementError("each lane sampling edge needs the model's edge")
+    return float(np.mean(edges + aperture - sampled))
+
+
+def edge_errors(sampling_times, stream_index, predicted):
+    """The lane's ck_even sampling edges less the model's, over the even symbols checked.
+
+    An error of half a strobe period or more pairs an edge with the model's neighbour, so it raises.
+    """
+    even = np.asarray(stream_index) % 2 == 0
+    if not np.any(even):
+        raise MeasurementError("no even symbol was checked")
+    errors = np.asarray(sampling_times)[even] - np.asarray(predicted)[even]
+    if np.any(np.abs(errors) >= UI):
+        raise MeasurementError(f"a ck_even edge lies {1e12 * np.abs(errors).max():.0f} ps from the model's")
+    return errors
 
 
 # ENERGY
@@ -495,11 +611,12 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     `release` is the receiver's reset release after the launch of the reference symbol, as in
     the training run after the launch of its first word. The lane sends PRBS7 from its first
     word on, and the reference is symbol 0 of word SETTLE_WORDS, so the strobe receiver has
-    settled by the release. Returns the codes, the checker's figures, both sampled margins and
-    the power.
+    settled by the release. Returns the codes, the checker's figures, the sampled margins at the
+    lane's edges and at both decision instants, the instants and the power.
     """
     folder = Path(folder)
     vdd = corner.vdd
+    aperture = slicer_aperture(figures)
     codes = lane_codes(training, boost, level_codes)
     slip = int(training["slip"])
     pulse = slicer_pulse(figures, channel, boost)
@@ -531,6 +648,18 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     model = model_margin(figures, channel, boost, sequence, outcome["sent_index"] + quiet,
                          outcome["sampling_times"] - launch + (lead + quiet) * UI, thresholds)
 
+    # WHERE THE SLICER DECIDES
+    # The transistor margin is taken at the instant that best explains the lane's own decisions,
+    # and the model's at its own edges plus its slicer's aperture.
+    stream_index = outcome["stream_index"]
+    edges = model_edges(plan["first_capture"], float(figures.odd_spacing[codes["skew"]]), stream_index)
+    found = decision_instant(table, outcome["sampling_times"], outcome["decision_bits"])
+    instant = model_instant(edges, aperture, outcome["sampling_times"] - launch)
+    transistor_decided = transistor_margin(table, outcome["sampling_times"] + found["instant"], symbols)[0]
+    model_decided = model_margin(figures, channel, boost, sequence, outcome["sent_index"] + quiet,
+                                 edges + aperture + (lead + quiet) * UI, thresholds)
+    errors = edge_errors(outcome["sampling_times"] - launch, stream_index, edges)
+
     # POWER OVER THE CHECKED RUN
     power = lane_power(table, vdd, launch + lane_release, table["time"][-1])
 
@@ -538,6 +667,8 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
                    word_phase=int(training["word_phase"]), word_phase_periods=plan["pairs"],
                    model_frame_offset=plan["model_frame_offset"],
                    capture_error=float(outcome["first_capture"] - launch - plan["first_capture"]),
+                   capture_errors=errors, decision=found, aperture=aperture, model_instant=instant,
+                   transistor_decided=transistor_decided, model_decided=model_decided,
                    transistor_margin=transistor, model_margin=model, worst_threshold=worst_threshold,
                    worst_time=float(outcome["sampling_times"][worst_edge] - launch),
                    model_thresholds=thresholds, power=power, energy=lane_energy(power),
@@ -590,6 +721,9 @@ def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, rele
     printed["word_phase_periods"] = result["word_phase_periods"]
     printed["model_frame_offset"] = result["model_frame_offset"]
     printed["capture_edge_error_ps"] = 1e12 * result["capture_error"]
+    printed["capture_edge_error_mean_ps"] = 1e12 * float(np.mean(result["capture_errors"]))
+    printed["capture_edge_error_min_ps"] = 1e12 * float(np.min(result["capture_errors"]))
+    printed["capture_edge_error_max_ps"] = 1e12 * float(np.max(result["capture_errors"]))
     printed["stream_offset"] = result["offset"]
     printed["model_stream_offset"] = result["predicted_offset"]
     for name, value in result["power"].items():
@@ -603,9 +737,23 @@ def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, rele
     printed["worst_sample_ps"] = 1e12 * result["worst_time"]
     for name, value in zip(THRESHOLD_NAMES, result["model_thresholds"]):
         printed[f"model_threshold_{name}_mv"] = 1e3 * value
+
+    # DECISION INSTANTS
+    decision = result["decision"]
+    printed["decision_instant_ps"] = 1e12 * decision["instant"]
+    printed["decision_instant_first_ps"] = 1e12 * decision["first"]
+    printed["decision_instant_last_ps"] = 1e12 * decision["last"]
+    printed["decision_instant_spread_ps"] = 1e12 * decision["spread"]
+    printed["decision_bits_explained"] = decision["explained"]
+    printed["decision_bits"] = decision["bits"]
+    printed["model_aperture_ps"] = 1e12 * result["aperture"]
+    printed["model_instant_ps"] = 1e12 * result["model_instant"]
+    printed["instant_error_ps"] = 1e12 * (result["model_instant"] - decision["instant"])
+    printed["transistor_margin_decided_mv"] = 1e3 * result["transistor_decided"]
+    printed["model_margin_decided_mv"] = 1e3 * result["model_decided"]
     for name, value in printed.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    printed["model_error_pct"] = model_error_pct(result["model_margin"], result["transistor_margin"])
+    printed["model_error_pct"] = model_error_pct(result["model_decided"], result["transistor_decided"])
     print(f"model_error_pct = {printed['model_error_pct']:.2f}")
 
     # A frame off by whole groups decodes clean once the flags ride with the data, so the trained

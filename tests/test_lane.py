@@ -94,6 +94,135 @@ def test_margin_fails_on_a_missing_or_garbled_record(sent):
         lane.transistor_margin(table, edges, sent)
 
 
+
+# DECISION INSTANT
+
+def decided_record(sent, edges, instant, widths, step=1e-12):
+    """Slicer input that holds each symbol's level only within `widths` of its edge plus `instant`
+    and the level two away elsewhere in its UI, with flat references and the thermometer decisions
+    of the sent symbols."""
+    time = np.arange(edges[0] - UI, edges[-1] + 2 * UI, step)
+    wave = np.zeros_like(time)
+    for edge, symbol, width in zip(edges, sent, widths):
+        slot = (time >= edge + instant - UI / 2) & (time < edge + instant + UI / 2)
+        near = np.abs(time - edge - instant) <= width
+        wave[slot & near] = LEVELS[symbol]
+        wave[slot & ~near] = LEVELS[(symbol + 2) % 4]
+    table = {"time": time, "outp": wave / 2, "outn": -wave / 2}
+    for index, value in enumerate(REFERENCES):
+        table[f"refp{index}"] = flat(time, value / 2)
+        table[f"refn{index}"] = flat(time, -value / 2)
+    bits = np.array([[symbol > threshold for threshold in range(3)] for symbol in sent], dtype=int)
+    return table, bits
+
+
+def test_decision_instant_of_a_known_slicer(sent):
+    edges = 3e-9 + np.arange(len(sent)) * UI
+    widths = np.random.default_rng(5).uniform(12e-12, 60e-12, len(sent))
+    table, bits = decided_record(sent, edges, 90e-12, widths)
+    found = lane.decision_instant(table, edges, bits)
+    assert found["instant"] == pytest.approx(90e-12, abs=lane.INSTANT_STEP)
+    assert found["explained"] == found["bits"] == 3 * len(sent)
+    assert found["spread"] <= widths.min() + lane.INSTANT_STEP
+    # an instant before the edges is found as well
+    early, _ = decided_record(sent, edges, -40e-12, widths)
+    assert lane.decision_instant(early, edges, bits)["instant"] == pytest.approx(-40e-12, abs=lane.INSTANT_STEP)
+    # decisions read one symbol late no longer fit at any instant
+    assert lane.decision_instant(table, edges[1:], bits[:-1])["explained"] < 3 * (len(sent) - 1)
+
+
+def test_decision_instant_on_an_open_eye_fixes_nothing(sent):
+    time, wave = pam4_wave(sent, centre=2e-9)
+    edges = 2e-9 + np.arange(len(sent)) * UI
+    table = {"time": time, "outp": wave / 2, "outn": -wave / 2}
+    for index, value in enumerate(REFERENCES):
+        table[f"refp{index}"] = flat(time, value / 2)
+        table[f"refn{index}"] = flat(time, -value / 2)
+    bits = np.array([[symbol > threshold for threshold in range(3)] for symbol in sent], dtype=int)
+    found = lane.decision_instant(table, edges, bits)
+    assert found["explained"] == 3 * len(sent)
+    # the eye stays open from before the grid's start to about 220 ps, so the run reaches the grid's start
+    assert found["first"] == lane.INSTANT_OFFSETS[0] and found["last"] == pytest.approx(222e-12, abs=4e-12)
+    assert found["spread"] == pytest.approx(lane.INSTANT_OFFSETS[-1] - lane.INSTANT_OFFSETS[0])
+
+
+def test_longest_best_run_in_both_orders():
+    assert lane.longest_best_run([1, 5, 5, 2, 5, 5, 5, 0]) == (4, 6)
+    assert lane.longest_best_run([5, 5, 5, 2, 5, 5, 1, 0]) == (0, 2)
+    assert lane.longest_best_run([5, 5, 1, 5, 5]) == (0, 1)
+    assert lane.longest_best_run([3, 4, 3]) == (1, 1)
+    with pytest.raises(MeasurementError):
+        lane.longest_best_run([])
+
+
+def test_decision_instant_fails_without_decisions_or_on_a_garbled_record(sent):
+    edges = 3e-9 + np.arange(len(sent)) * UI
+    table, bits = decided_record(sent, edges, 90e-12, np.full(len(sent), 30e-12))
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(table, [], np.zeros((0, 3)))
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(table, edges, bits[:, :2])
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(table, edges, np.where(bits, 2, 0))
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(table, edges + 10e-9, bits)
+    for name in ("outn", "refp1", "time"):
+        partial = dict(table)
+        del partial[name]
+        with pytest.raises(MeasurementError):
+            lane.decision_instant(partial, edges, bits)
+    garbled = dict(table, outp=np.where(np.arange(len(table["time"])) == 500, np.nan, table["outp"]))
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(garbled, edges, bits)
+    shortened = dict(table, refn2=table["refn2"][:-3])
+    with pytest.raises(MeasurementError):
+        lane.decision_instant(shortened, edges, bits)
+
+
+def test_model_edges_follow_the_capture_edge_and_the_odd_spacing():
+    first = 12.0e-9
+    edges = lane.model_edges(first, 843e-12, np.array([6, 7, 8, 9]))
+    # pairs 3 and 4, sampled two strobe periods before the edges that take them
+    assert edges[0] == pytest.approx(first + 2 * UI * (3 - 2))
+    assert edges[1] == pytest.approx(edges[0] + 843e-12)
+    assert edges[2] == pytest.approx(edges[0] + 2 * UI)
+    assert edges[3] == pytest.approx(edges[2] + 843e-12)
+
+
+def test_model_instant_counts_from_the_lane_edges():
+    edges = lane.model_edges(12.0e-9, UI + 10e-12, np.arange(8, 24))
+    # the lane's edges come 20 ps before the model's, so the model decides 96 + 20 ps after them
+    assert lane.model_instant(edges, 96e-12, edges - 20e-12) == pytest.approx(116e-12)
+    assert lane.model_instant(edges, 96e-12, edges + 30e-12) == pytest.approx(66e-12)
+    with pytest.raises(MeasurementError):
+        lane.model_instant(edges, 96e-12, edges[1:])
+
+
+def test_edge_errors_over_every_even_edge():
+    index = np.arange(3, 19)
+    predicted = lane.model_edges(12.0e-9, 830e-12, index)
+    drift = np.linspace(-30e-12, -10e-12, len(index))
+    errors = lane.edge_errors(predicted + drift, index, predicted)
+    assert len(errors) == 8 and errors.mean() == pytest.approx(drift[index % 2 == 0].mean())
+    with pytest.raises(MeasurementError):
+        lane.edge_errors(predicted - 1.2 * UI, index, predicted)
+    with pytest.raises(MeasurementError):
+        lane.edge_errors(predicted[::2], index[::2], predicted[::2])
+
+
+def test_aperture_is_read_from_the_model_figures():
+    class Figures:
+        aperture = 96e-12
+
+    assert lane.slicer_aperture(Figures()) == pytest.approx(96e-12)
+    for value in (None, -5e-12, float("nan"), 2 * UI):
+        Figures.aperture = value
+        with pytest.raises(MeasurementError):
+            lane.slicer_aperture(Figures())
+    with pytest.raises(MeasurementError):
+        lane.slicer_aperture(object())
+
+
 # DECISIONS AND FRAMING
 
 FIRST = 1e-9
