@@ -58,6 +58,7 @@ def lane_mode():
     print(blocks.block_cpu_line(extra))
     show(analyse(figures))
     print(f"strobe_path_ps = {1e12 * extra['strobe_path']:.6g}")
+    print(f"strobe_period_error_ps = {1e12 * extra['strobe_period_error']:.3g}")
     analysis = analyse_channel(figures, channel)
     lane.lane_mode(setting.corner, setting.netlist, setting.folder / "lane", figures, analysis, extra["codes"],
                    channel=channel)

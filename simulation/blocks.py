@@ -52,7 +52,12 @@ SLICER_READ = 1.45e-9       # first decision read here, held by the SR latch
 # Delay line and strobe
 ANCHOR_DELAY_CODE = 64
 ANCHOR_SKEW_CODE = 16
-STROBE_WORDS = 7             # the strobe receiver's delay still drifts about 3 ps a period at the end
+# The strobe's arrival kicks the strobe receiver's coupling capacitor, which relaxes over about
+# 7 ns at slow_cold, and ck_even's period runs short until it has. Over 18 words ck_even's mean
+# period across the last word comes within 0.1 ps of two UI at slow_cold (0.25 ps is required),
+# which leaves under 1 ps of delay still to come.
+STROBE_WORDS = 18
+SETTLED_PERIOD = 0.25e-12
 STROBE_STEP = 20e-12
 DLINE_STOP_PERIODS = (3.6, 4.4)  # runs below and from dly 64, in strobe periods
 DLINE_STEP = 10e-12         # coarser steps move the 63 to 64 carry by 2 ps
@@ -724,6 +729,23 @@ def strobe_path(setting, codes, channel="long"):
     return spice.read_table(folder / "strobe.txt", ["ck0", "ck180", "near", "far", "strobe", "even"])
 
 
+def settled_period(table, vdd, bound=SETTLED_PERIOD):
+    """Mean ck_even period over the last transmit word of a strobe record, less one strobe period.
+
+    The transmitter repeats its word every two strobe periods and the period alternates by a few
+    picoseconds between them, so both are averaged. A record whose error exceeds `bound` raises,
+    because the delay it gives would still be drifting.
+    """
+    even = crossings(table["time"], table["even"], vdd / 2)
+    if len(even) < 3:
+        raise MeasurementError(f"the strobe record holds {len(even)} ck_even edges, too few to show it settled")
+    error = float((even[-1] - even[-3]) / 2 - 2 * UI)
+    if not abs(error) <= bound:
+        raise MeasurementError(f"ck_even has not settled by the end of the strobe record: its period over the "
+                               f"last word is {error * 1e12:+.2f} ps from two UI, against {bound * 1e12:.2f} ps")
+    return error
+
+
 def strobe_delay(table, vdd, bulk, dline_anchor, expected_flight):
     """Causal delay from a launching clock edge to its ck_even edge, from a strobe path record.
 
@@ -840,6 +862,7 @@ def measured(setting, workers, strobe_channel):
     anchor = measured[(ANCHOR_DELAY_CODE, ANCHOR_SKEW_CODE)][0]
     # a far-end rising edge crosses mid level about half a UI before the pulse of its symbol peaks
     flight = (np.argmax(pad_pulses[strobe_channel]) / PER_UI - 0.5) * UI
+    settling = settled_period(strobe_table, setting.corner.vdd)
     path = strobe_delay(strobe_table, setting.corner.vdd, channel_delay(strobe_channel), anchor, flight)
     even_delay = path + delays - delays[ANCHOR_DELAY_CODE]
     skews = [measured[(ANCHOR_DELAY_CODE, skew)][1] for skew in SKEW_PROBES]
@@ -859,6 +882,7 @@ def measured(setting, workers, strobe_channel):
         even_delay=even_delay, odd_spacing=odd_spacing)
     extra = {"codes": codes, "ctle_common": ctle_figures["common"], "slicer": slicer_result, "cpu": cpu,
              "dline_checks": checks, "even_at_skew": even_at_skew, "strobe_path": path,
+             "strobe_period_error": settling,
              "strobe_channel": strobe_channel}
     return figures, extra
 
@@ -909,6 +933,7 @@ def printed(figures, extra):
     values["even_delay_code0_ps"] = 1e12 * figures.even_delay[0]
     values["even_delay_code127_ps"] = 1e12 * figures.even_delay[-1]
     values["strobe_path_ps"] = 1e12 * extra["strobe_path"]
+    values["strobe_period_error_ps"] = 1e12 * extra["strobe_period_error"]
     values["dline_range_ps"] = 1e12 * (figures.even_delay[-1] - figures.even_delay[0])
     values["dline_step_max_ps"] = 1e12 * delay_steps.max()
     values["dline_step_min_ps"] = 1e12 * delay_steps.min()

@@ -284,6 +284,45 @@ def test_strobe_delay_refuses_a_flight_no_launch_fits_and_a_late_receiver():
         blocks.strobe_delay(table, 1.2, 7.24e-9, 3.0e-9, 8.0e-9)
 
 
+
+def settling_record(start_error, relaxation, ripple, periods=40, vdd=1.2):
+    """ck_even whose period starts `start_error` short of a strobe period, relaxes exponentially
+    and alternates by `ripple` from one period to the next, as the strobe receiver's does."""
+    steps = np.arange(periods)
+    period = PERIOD - start_error * np.exp(-steps * PERIOD / relaxation) + ripple * (-1) ** steps
+    edges = 3e-9 + np.concatenate([[0.0], np.cumsum(period)])
+    time = np.arange(0, edges[-1] + PERIOD / 4, 1e-12)
+    ramp = 10e-12
+    corners = np.concatenate([[edge - ramp, edge + ramp, edge + PERIOD / 2 - ramp, edge + PERIOD / 2 + ramp]
+                              for edge in edges])
+    levels = np.tile([0.0, vdd, vdd, 0.0], len(edges))
+    return {"time": time, "even": np.interp(time, corners, levels)}
+
+
+def test_settled_period_averages_the_word_and_keeps_the_sign():
+    settled = settling_record(12e-12, 7e-9, 2.6e-12)
+    error = blocks.settled_period(settled, 1.2)
+    assert error == pytest.approx(-12e-12 * np.exp(-38.5 * PERIOD / 7e-9), abs=0.02e-12)
+    assert error < 0
+    long_period = settling_record(-12e-12, 7e-9, 0.0)
+    assert blocks.settled_period(long_period, 1.2) > 0
+
+
+def test_settled_period_fails_on_a_record_that_ends_too_soon():
+    # the 7-word record of a slow_cold strobe: ck_even still 10 ps a period short
+    with pytest.raises(MeasurementError):
+        blocks.settled_period(settling_record(12e-12, 7e-9, 2.6e-12, periods=8), 1.2)
+    with pytest.raises(MeasurementError):
+        blocks.settled_period(settling_record(-12e-12, 7e-9, 0.0, periods=8), 1.2)
+    with pytest.raises(MeasurementError):
+        blocks.settled_period(settling_record(12e-12, 7e-9, 0.0, periods=1), 1.2)
+    record = settling_record(12e-12, 7e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        blocks.settled_period({**record, "even": record["even"][:-5]}, 1.2)
+    with pytest.raises(KeyError):
+        blocks.settled_period({"time": record["time"]}, 1.2)
+
+
 # CPU TIME OF THE BLOCK RUNS
 
 def burn(seconds):
