@@ -544,6 +544,18 @@ def longest_best_run(counts):
     return max(runs, key=lambda run: run[1] - run[0])
 
 
+def compared_instant(found, instant):
+    """The instant of the winning run nearest `instant`: `instant` itself where the run holds it,
+    otherwise the run's nearer end.
+
+    Every instant of the run explains the decisions equally well, so the decisions tell none of
+    them from another, and the model's instant is compared with the nearest of them.
+    """
+    if not (np.isfinite(instant) and found["first"] <= found["last"]):
+        raise MeasurementError("the comparison needs a finite instant and a run of the scan")
+    return float(np.clip(instant, found["first"], found["last"]))
+
+
 def slicer_aperture(figures):
     """The model's slicer aperture: the time after a clock edge at which the slicer decides."""
     aperture = getattr(figures, "aperture", None)
@@ -650,12 +662,14 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
 
     # WHERE THE SLICER DECIDES
     # The transistor margin is taken at the instant that best explains the lane's own decisions,
-    # and the model's at its own edges plus its slicer's aperture.
+    # and the model's at its own edges plus its slicer's aperture. On an open eye a wide run of
+    # instants explains every decision, and the one nearest the model's instant is taken.
     stream_index = outcome["stream_index"]
     edges = model_edges(plan["first_capture"], float(figures.odd_spacing[codes["skew"]]), stream_index)
     found = decision_instant(table, outcome["sampling_times"], outcome["decision_bits"])
     instant = model_instant(edges, aperture, outcome["sampling_times"] - launch)
-    transistor_decided = transistor_margin(table, outcome["sampling_times"] + found["instant"], symbols)[0]
+    compared = compared_instant(found, instant)
+    transistor_decided = transistor_margin(table, outcome["sampling_times"] + compared, symbols)[0]
     model_decided = model_margin(figures, channel, boost, sequence, outcome["sent_index"] + quiet,
                                  edges + aperture + (lead + quiet) * UI, thresholds)
     errors = edge_errors(outcome["sampling_times"] - launch, stream_index, edges)
@@ -668,6 +682,7 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
                    model_frame_offset=plan["model_frame_offset"],
                    capture_error=float(outcome["first_capture"] - launch - plan["first_capture"]),
                    capture_errors=errors, decision=found, aperture=aperture, model_instant=instant,
+                   compared_instant=compared,
                    transistor_decided=transistor_decided, model_decided=model_decided,
                    transistor_margin=transistor, model_margin=model, worst_threshold=worst_threshold,
                    worst_time=float(outcome["sampling_times"][worst_edge] - launch),
@@ -748,7 +763,9 @@ def lane_mode(corner, netlist_path, folder, figures, analysis, level_codes, rele
     printed["decision_bits"] = decision["bits"]
     printed["model_aperture_ps"] = 1e12 * result["aperture"]
     printed["model_instant_ps"] = 1e12 * result["model_instant"]
-    printed["instant_error_ps"] = 1e12 * (result["model_instant"] - decision["instant"])
+    printed["decision_instant_compared_ps"] = 1e12 * result["compared_instant"]
+    printed["instant_error_ps"] = 1e12 * (result["model_instant"] - result["compared_instant"])
+    printed["instant_error_middle_ps"] = 1e12 * (result["model_instant"] - decision["instant"])
     printed["transistor_margin_decided_mv"] = 1e3 * result["transistor_decided"]
     printed["model_margin_decided_mv"] = 1e3 * result["model_decided"]
     for name, value in printed.items():

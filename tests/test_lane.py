@@ -146,6 +146,18 @@ def test_decision_instant_on_an_open_eye_fixes_nothing(sent):
     assert found["spread"] == pytest.approx(lane.INSTANT_OFFSETS[-1] - lane.INSTANT_OFFSETS[0])
 
 
+def test_compared_instant_is_the_model_instant_inside_the_run_and_the_nearer_end_outside():
+    found = {"first": 60e-12, "last": 120e-12}
+    assert lane.compared_instant(found, 96e-12) == pytest.approx(96e-12)
+    assert lane.compared_instant(found, 20e-12) == pytest.approx(60e-12)
+    assert lane.compared_instant(found, 150e-12) == pytest.approx(120e-12)
+    assert lane.compared_instant({"first": 90e-12, "last": 90e-12}, -90e-12) == pytest.approx(90e-12)
+    with pytest.raises(MeasurementError):
+        lane.compared_instant(found, float("nan"))
+    with pytest.raises(MeasurementError):
+        lane.compared_instant({"first": 120e-12, "last": 60e-12}, 96e-12)
+
+
 def test_longest_best_run_in_both_orders():
     assert lane.longest_best_run([1, 5, 5, 2, 5, 5, 5, 0]) == (4, 6)
     assert lane.longest_best_run([5, 5, 5, 2, 5, 5, 1, 0]) == (0, 2)
