@@ -316,6 +316,39 @@ Shelf switches lift code 0
    The shelf switches' off-state capacitance raised the code-0 boost at slow from 0.46 to 0.64 dB
    with 24 um switches. They are 12 um, which leaves 0.63 dB at slow (limit 1 dB).
 
+Model agreement blind in time
+   model_error_pct took the transistor margin and the model's at the lane's own strobe edges, but
+   the slicer follows its input for about 100 ps after its clock edge. The failing short-channel
+   lane met it at 3.29 %, while at the instant where its slicers decided the transistor margin was
+   -40.6 mV against the model's +37.4 mV (review of the flow, the datasheet and the short channel,
+   N3). The lane now scans the offsets from its sampling edges for the instant at which the
+   recorded slicer input explains the most decision bits, and compares the model's instant (its
+   own edges plus the slicer's aperture) with the nearest instant of the winning run. On the long
+   channel the scan finds no instant. Every offset from -100 to +400 ps explains all 240 bits at
+   tt, and every offset up to 332 ps does at slow_cold, so the decisions only confirm the model's
+   instant there. At the middle of the run, which the first version took, the transistor margin
+   fell to 22.88 mV at tt against the model's 32.71 mV (model_error_pct 42.97 %, ``signoff sim``
+   lane at tt on 36a04b2 with the aperture held at 0 until the model measures it), a comparison
+   with no physical instant behind it. Compared at the model's instant, which the run holds, the
+   margins are 30.69 against 32.71 mV at tt (6.56 %, the same run on e070fbb) and 35.21 against
+   39.31 mV at slow_cold (11.6 %, recomputed from the record of the run on 36a04b2).
+
+Strobe record ended before ck_even settled
+   The strobe block run, which sets the model's ck_even edges, held 7 words, and its ck_even
+   period over the last word was still 10.06 ps short at tt and 6.85 ps at slow_cold, because the
+   strobe receiver's coupling capacitor relaxes over 5 to 7 ns after the strobe arrives. The
+   lane's ck_even then came 14 to 68 ps earlier than the model's over the checked run (review of
+   the flow, the datasheet and the short channel, N8). The run now holds 18 words and fails unless
+   ck_even's mean period over its last word lies within 0.25 ps of two UI. The mean is taken over
+   both strobe periods of the word because they alternate by about 5 ps at slow_cold. Alone at
+   each corner the strobe run ends 0.04, 0.11, 0.03 and 0.11 ps short at tt, slow, fast and
+   slow_cold, and the 7-word record fails it. The run's CPU time rose from 46 to 102 s at tt and
+   from 38 to 96 s at slow_cold, and the strobe path fell by 20.5 ps at tt and 54.0 ps at
+   slow_cold (strobe runs alone, schematic). Over the checked run the lane's ck_even edges now
+   come 10.31 ps (tt) and 14.96 ps (slow_cold) before the model's on average, within 0.6 ps and
+   0.8 ps of that mean at every edge (``signoff sim`` lane on 36a04b2). That remainder does not
+   come from settling, and its cause is not yet found.
+
 Logic
 -----
 

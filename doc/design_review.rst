@@ -276,8 +276,8 @@ Review of the flow, the datasheet and the short channel
 
 A reading of the flow, the constraints, the model and the benches, with a run of the
 short-channel lane, found ten more cases. The rows below are those of the logic's timing, the
-benches' independence and CI's cost. The slicer's aperture, the agreement in time, training's
-centring in time and the strobe record (N2, N3, N4 and N8) are not mended yet, and the short
+benches' independence, the agreement in time, the strobe record and CI's cost. The slicer's
+aperture and training's centring in time (N2 and N4) are not mended yet, and the short
 channel's lane stands in signoff/pending (lane_short).
 
 .. list-table::
@@ -297,6 +297,25 @@ channel's lane stands in signoff/pending (lane_short).
        (block_cpu_s, 411.1 s at tt in a ``signoff sim`` of bench model), and
        tests/test_blocks.py and tests/test_spice.py require a second measurement to simulate
        again.
+   * - N3
+     - model_error_pct took both margins at the lane's own strobe edges, while the slicer
+       follows its input for about 100 ps after its clock edge, so the failing short-channel
+       lane met it at 3.29 % with a transistor margin of -40.6 mV against the model's +37.4 mV
+       where its slicers decided.
+     - The lane scans the offsets from its own edges (-100 to +400 ps in 2 ps steps) for the
+       offsets at which the recorded slicer input explains the most decision bits. The model's
+       instant (its own edges plus the slicer's aperture) is compared with the nearest of them,
+       and model_error_pct compares the transistor margin there with the model's at its own
+       instant. Row decision_instant holds the difference within the timing budget's static
+       strobe placement (17 ps).
+     - Met on the long channel, where the decisions confirm the model's instant but fix none:
+       every offset of the scan explains all 240 bits at tt, and every offset up to 332 ps does
+       at slow_cold. instant_error_ps is 0 at both, and model_error_pct is 6.56 % at tt
+       (``signoff sim`` lane on e070fbb) and 11.6 % at slow_cold (recomputed from the record of
+       the run on 36a04b2), with the aperture held at 0 until the model measures it (N2). The
+       short channel, where the decisions fix the instant, is not run yet. tests/test_lane.py
+       finds a known instant of 90 ps within the 2 ps step and fails on a record without
+       decisions or with a garbled table.
    * - N5
      - The deserialiser's write enabled about 1,360 memory flops from word_done and the slot
        select in one ck_even period (-0.276 ns routed at the slow corner), and the strobe side's
@@ -331,6 +350,19 @@ channel's lane stands in signoff/pending (lane_short).
      - Fixed. Logic bench cases write DLY then SKEW 0, 1 and 2 idle cycles apart and read both
        back, abort in each step and in the confirm wait and start again to done, and start while
        training runs (131 checks, 0 failures in a ``signoff sim`` of bench logic).
+   * - N8
+     - The strobe block run held 7 words, and ck_even's period was still 2 to 13 ps short at its
+       end, so the model's ck_even came 14 to 68 ps later than the lane's over the checked run
+       (slow_cold worst).
+     - The run holds 18 words and fails unless ck_even's mean period over the last word lies
+       within 0.25 ps of two UI. The lane prints the capture edge error averaged over every
+       checked edge (capture_edge_error_mean_ps) beside the first one's.
+     - Mended in part. The strobe run ends within 0.11 ps of settled at every corner, and the
+       lane's first capture edge lies 3.29 ps (tt) and 0.02 ps (slow_cold) before the model's.
+       Over the checked run the lane's ck_even still comes 10.31 ps (tt) and 14.96 ps
+       (slow_cold) before the model's on average, steady within 0.8 ps (``signoff sim`` lane on
+       36a04b2), a remainder whose cause is open (capture_edge_remainder in signoff/pending).
+       tests/test_blocks.py fails a record that ends before it settles.
    * - N9
      - CI needed about 17,400 CPU s without the store and 20,200 with the flow, against about
        14,400 for 30 minutes on 8 cores.

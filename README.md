@@ -50,8 +50,12 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
 | lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
-| lane model_error_pct (smallest sampled margin, model against transistors) | 4.48 % | 4.76 % | 6.15 % | 0.03 % | at most 20 % | schematic, extracted slicer and model, bench `lane` |
-| smallest sampled margin, transistors and model | 30.65, 32.02 mV | 23.70, 24.83 mV | 34.89, 37.04 mV | 34.60, 34.59 mV | | schematic, extracted slicer and model, bench `lane` |
+| lane model_error_pct at the lane's own strobe edges, as taken before the decision instant | 4.48 % | 4.76 % | 6.15 % | 0.03 % | | schematic, extracted slicer and model, bench `lane` |
+| smallest sampled margin at the lane's edges, transistors and model | 30.65, 32.02 mV | 23.70, 24.83 mV | 34.89, 37.04 mV | 34.60, 34.59 mV | | schematic, extracted slicer and model, bench `lane` |
+| lane model_error_pct where each decides, aperture held at 0 | 6.56 % | not run | not run | 11.6 % | at most 20 % | schematic, extracted slicer and model, `signoff sim` lane on e070fbb (tt) and 36a04b2 (slow_cold, recomputed from its record) |
+| smallest sampled margin where each decides, transistors and model | 30.69, 32.71 mV | not run | not run | 35.21, 39.31 mV | | as above |
+| model's instant less the nearest decision instant; run of instants explaining every decision | 0 ps; -100 to 400 ps | not run | not run | 0 ps; -100 to 332 ps | within 17 ps | as above |
+| capture edge error, first edge and mean over the checked run | -3.29, -10.31 ps | not run | not run | -0.02, -14.96 ps | | `signoff sim` lane on 36a04b2 |
 | codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 91; 64; 16; 14 | 37, 61, 84; 84; 16; 10 | 45, 70, 95; 66; 16; 3 | 32, 64, 95; 90; 16; 10 | | RTL on the model, bench `lane` |
 | level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
 | energy per data bit | 11.72 pJ | 8.96 pJ | 15.44 pJ | 9.19 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
@@ -302,7 +306,42 @@ and drops the words written before, so the first three words are not checked, an
 them are (153 bits after the checker's synchronisation).
 
 The bench compares the smallest sampled margin of the checked symbols on the transistor waveform
-with the model's margin for the very same symbols, sampling times and thresholds.
+with the model's margin for the very same symbols and thresholds. A StrongARM slicer follows its
+input for about 100 ps after its clock edge, so the two are compared where each decides:
+
+- The lane's decision instant is found from its own decisions. Offsets from its sampling edges
+  are scanned from -100 to +400 ps in 2 ps steps, and at each the recorded slicer input (outp -
+  outn against each refp - refn) is read for every decision bit of the checked symbols (240
+  bits). The offsets that explain the most bits form runs, and decision_instant_ps is the middle
+  of the longest run. Its ends and spread (half its width, or the scan's whole span where the
+  run reaches an end of the scan) are printed beside it.
+- The model's instant is its own ck_even edge at the trained dly (the strobe launch plus its even
+  delay), its ck_odd edge at the trained skew for an odd symbol, plus the slicer's aperture from
+  the model's slicer run. model_instant_ps gives it after the lane's edges, averaged over the
+  checked symbols.
+- Every instant of the run explains the decisions equally well, so the model's instant is
+  compared with the run's instant nearest it (decision_instant_compared_ps): the model's own
+  where the run holds it, otherwise the run's nearer end. instant_error_ps is the model's
+  instant less that one, and instant_error_middle_ps the model's instant less the run's middle.
+- model_error_pct compares the transistor margin at that instant (transistor_margin_decided_mv)
+  with the model's at its own instant (model_margin_decided_mv). The margins at the lane's own
+  edges are printed as before (transistor_margin_mv, model_margin_mv).
+
+Row decision_instant holds instant_error_ps within 17 ps either way. That is the static strobe
+placement of the timing budget, half the largest delay step (13 ps) and the skew residual
+(4 ps): the budget allows that much between the instant training sets and the one the slicer
+meets, and an error in the model's instant moves the decisions in the same way. Where the eye is
+open across the whole scan, as on the long channel, every offset explains every bit and the
+decisions fix no instant, so the row then only shows that the transistor input explains every
+decision at the model's instant. It fixes the instant only on a lane whose decisions fail on
+both sides of a narrow run, as the short channel's did.
+
+The model's ck_even edges come from the strobe block run, which sends 18 words and fails unless
+ck_even's mean period over its last word lies within 0.25 ps of two UI, since the strobe
+receiver's coupling capacitor relaxes over 5 to 7 ns after the strobe arrives. The lane prints
+the error of its first capture edge against the model's (capture_edge_error_ps) and the mean,
+smallest and largest error over every checked even edge (capture_edge_error_mean_ps and the
+min and max).
 
 | power at tt (clean-clone run of 4ee11ec) | mW |
 |---|---|
