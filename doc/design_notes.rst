@@ -347,7 +347,10 @@ Strobe record ended before ck_even settled
    slow_cold (strobe runs alone, schematic). Over the checked run the lane's ck_even edges now
    come 10.31 ps (tt) and 14.96 ps (slow_cold) before the model's on average, within 0.6 ps and
    0.8 ps of that mean at every edge (``signoff sim`` lane on 36a04b2). That remainder does not
-   come from settling, and its cause is not yet found.
+   come from settling, and its cause is not yet found. On the short channel training then chose
+   dly 30 for 32, and ``make lane-short`` at tt gave 0 errors in 153 bits (e070fbb, against 19
+   errors on 587c861), with the slicer input explaining every decision from 100 ps before the
+   edges to 122 ps after them.
 
 Logic
 -----

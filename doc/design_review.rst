@@ -362,7 +362,9 @@ channel's lane stands in signoff/pending (lane_short).
        Over the checked run the lane's ck_even still comes 10.31 ps (tt) and 14.96 ps
        (slow_cold) before the model's on average, steady within 0.8 ps (``signoff sim`` lane on
        36a04b2), a remainder whose cause is open (capture_edge_remainder in signoff/pending).
-       tests/test_blocks.py fails a record that ends before it settles.
+       On the short channel training then chose dly 30, and ``make lane-short`` at tt gave 0
+       errors in 153 bits (e070fbb). tests/test_blocks.py fails a record that ends before it
+       settles.
    * - N9
      - CI needed about 17,400 CPU s without the store and 20,200 with the flow, against about
        14,400 for 30 minutes on 8 cores.

@@ -367,6 +367,13 @@ mV). Those edges sit at the late end of the short channel's eye, and the schemat
 the same target with 0 errors at dly 30, so the drawn slicer's slower decision is the first
 suspect. It stands open in `signoff/pending` (lane_short), and the datasheet gives the run.
 
+With the strobe block run settled, training on the same front end chose dly 30 (vref 39, 66, 93,
+skew 16, slip 9), and the lane gave 0 errors in 153 bits with 0 of 80 symbols wrong (`make
+lane-short` on e070fbb, the slicer's aperture held at 0, which training does not read). Every
+offset from 100 ps before the edges to 122 ps after them explains all 240 decision bits, and the
+lane's edges lay 11.02 ps before the model's on average, so the slicer decides within 122 ps of
+its edge there. Training still samples the model at the edge itself.
+
 ## Tools
 
 The project needs ngspice, Icarus Verilog, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`,
