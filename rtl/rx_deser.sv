@@ -44,6 +44,8 @@ module rx_deser #(
   logic [2:0]                 pair_count;     // index of the pair taken at the next edge
   logic [2:0]                 column;         // of the pair taken at this edge
   logic [2:0]                 column_shift;   // pairs the column was held, modulo 8
+  logic                       holding;        // the column is held back for the slip at this edge
+  logic                       column_last;    // column is 7
   logic [7:0]                 pair_column;    // one-hot, the column of the pair in `pair`
   logic [7:0]                 converted_column; // one-hot, the column of the symbols in `converted`
   logic [LANES-1:0]           pair_odd;       // `pair` is converted with an odd slip, one copy a lane
@@ -57,7 +59,8 @@ module rx_deser #(
   logic [2:0]                 write_count, write_gray;
   logic [3:0]                 slip_sync1, slip_sync2, slip_sync3, slip_taken;
   logic                       slip_agree;     // slip_sync3 was seen twice
-  logic [2:0]                 slip_pairs;     // pairs the slip holds back, (slip + 1) / 2
+  logic [2:0]                 slip_pairs_next; // pairs the slip holds back from the next edge, (slip + 1) / 2
+  logic [2:0]                 column_shift_next;
   logic                       slip_odd;
   logic [2:0]                 tx_word_sync;
   logic [2:0]                 phase_gray;
@@ -105,7 +108,6 @@ module rx_deser #(
       slip_sync3 <= '0;
       slip_agree <= 1'b0;
       slip_taken <= '0;
-      slip_pairs <= '0;
       slip_odd   <= 1'b0;
     end else begin
       slip_sync1 <= slip;
@@ -114,7 +116,6 @@ module rx_deser #(
       slip_agree <= slip_sync1 == slip_sync2;
       if (slip_agree)
         slip_taken <= slip_sync3;
-      slip_pairs <= 3'((32'(slip_taken) + 1) >> 1);
       slip_odd   <= slip_taken[0];
     end
   end
@@ -152,25 +153,34 @@ module rx_deser #(
   // difference, so a word only ever grows and the write side only ever falls back against the
   // read side. From the third word on, word w holds stream symbols 16 w + slip to 16 w + slip + 15,
   // counted from the first pair after the release.
+  // The compare of the column's hold with the slip and the test for the last column are kept in
+  // flops, because together with the column count they missed setup at the slow corner within
+  // one ck_even period.
+  assign slip_pairs_next   = 3'((32'(slip_taken) + 1) >> 1);
+  assign column_shift_next = holding ? column_shift + 3'd1 : column_shift;
+
   always_ff @(posedge ck_even or negedge strobe_rst_n) begin
     if (!strobe_rst_n) begin
       pair_count   <= '0;
       column       <= '0;
       column_shift <= '0;
+      holding      <= 1'b0;
+      column_last  <= 1'b0;
       pair_column  <= '0;
       pair_slot    <= 1'b0;
       word_done    <= 1'b0;
       write_slot   <= 1'b0;
     end else begin
-      pair_count  <= pair_count + 3'd1;
-      pair_column <= 8'(1) << column;
-      pair_slot   <= write_slot;
-      word_done   <= 1'b0;
-      if (column_shift != slip_pairs) begin
-        column_shift <= column_shift + 3'd1;
-      end else begin
-        column <= column + 3'd1;
-        if (column == 3'd7) begin
+      pair_count   <= pair_count + 3'd1;
+      pair_column  <= 8'(1) << column;
+      pair_slot    <= write_slot;
+      word_done    <= 1'b0;
+      column_shift <= column_shift_next;
+      holding      <= column_shift_next != slip_pairs_next;
+      if (!holding) begin
+        column      <= column + 3'd1;
+        column_last <= column == 3'd6;
+        if (column_last) begin
           word_done  <= 1'b1;
           write_slot <= !write_slot;
         end
