@@ -493,11 +493,11 @@ error rate, so the lane gives the number of bits simulated beside its errors, an
 from the model is an estimate with the noise and jitter it assumes (2 ps rms of random jitter and
 0.67 to 0.86 mV rms of noise, as printed by the ``model`` bench).
 
-The CI run predates training centred in time. With it, the model bench gives at tt and slow the
-eye figures of the table under Training, and at fast and slow_cold (``signoff sim`` on 489d9ee,
-model code as on bca350a) 47.7 and 53.8 mV for the long channel's smallest eye, 0.48 and 0.41 UI
-of long-channel width, 0.71 and 0.66 UI of short-channel width and 13.3 and 11.5 % of eTI-MTA
-gain. Every model row is still met.
+The lane rows and the model's rows (eye height and width, eTI-MTA gain) come from one ``signoff
+sim`` of bench lane at each corner on 43bac1a, which also prints the model's figures, with the
+slicer's aperture in the model, training centred in time and the strobe record settled. The
+lane's model_error_pct is taken at the model's own instant, its edge plus the aperture. Every
+model row is met, and the long channel's smallest eye at slow keeps 1.7 mV over its limit.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -522,19 +522,19 @@ Specification rows
      - 0 errors in at least 128 bits
      - schematic, extracted slicer (``lane``)
      - met
-   * - smallest sampled margin, model against transistors (model_error_pct)
-     - 1.25 %
-     - 0.73 %
-     - 6.48 %
-     - 2.60 %
+   * - smallest sampled margin at the model's instant, model against transistors (model_error_pct)
+     - 10.39 %
+     - 3.43 %
+     - 15.25 %
+     - 18.88 %
      - at most 20 %
      - model, schematic, extracted slicer (``lane``)
      - met
    * - energy per data bit, lane with its strobe path
-     - 11.68 pJ
-     - 8.92 pJ
-     - 15.37 pJ
-     - 9.00 pJ
+     - 11.74 pJ
+     - 8.90 pJ
+     - 15.43 pJ
+     - 9.13 pJ
      - at most 32 pJ at tt
      - schematic, extracted slicer (``lane``)
      - met
@@ -595,26 +595,26 @@ Specification rows
      - schematic (``ctle_ac``)
      - met
    * - smallest eye at the slicer input, long channel, byte
-     - 49.2 mV
-     - 37.3 mV
-     - 52.2 mV
-     - 58.9 mV
+     - 41.7 mV
+     - 31.7 mV
+     - 47.7 mV
+     - 53.8 mV
      - at least 30 mV at slow
      - model (``model``)
      - met
    * - eye width, long channel
-     - 0.50 UI
-     - 0.42 UI
-     - 0.51 UI
-     - 0.43 UI
+     - 0.46 UI
+     - 0.39 UI
+     - 0.48 UI
+     - 0.41 UI
      - at least 0.3 UI
      - model (``model``)
      - met
    * - eye width, short channel
-     - 0.73 UI
-     - 0.68 UI
-     - 0.72 UI
-     - 0.69 UI
+     - 0.71 UI
+     - 0.67 UI
+     - 0.71 UI
+     - 0.66 UI
      - at least 0.3 UI
      - model (``model``)
      - met
@@ -632,7 +632,7 @@ Specification rows
      -
      -
      - 0, 1024, 1, 0
-     - RTL (``logic``, ``signoff sim`` on bca350a)
+     - RTL (``logic``, ``signoff sim`` on e91dba9)
      - met
    * - detailed-route violations of the stock OpenROAD flow
      - 0
@@ -789,94 +789,58 @@ The short-channel lane
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The short channel runs at tt as ``make lane-short``, with the strobe path also through the short
-channel and the board's boost code 1. It ran once on e501a30 (make lane-short at tt on commit
-e501a30), with the extracted slicer in all six positions for the first time. Training on the
-model finished cleanly, but the transistor lane failed.
+channel and the board's boost code 1, and the extracted slicer in all six positions.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 50 25 25
 
-   * - Lane, short channel, tt (make lane-short on e501a30)
-     - Figure
+   * - Lane, short channel, tt (make lane-short)
+     - on 43bac1a
+     - on e501a30
    * - bits checked after the decoder, errors
+     - 153, 0 (met)
      - 153, 65 (not met)
    * - symbols compared before decoding, errors, bubbles
+     - 80, 0, 0
      - 80, 28, 0
    * - smallest sampled margin at the clock edges, transistors and model
+     - 28.75, 30.64 mV
      - 35.97, 37.44 mV
+   * - smallest margin at the model's instant (edge plus aperture), transistors and model
+     - 31.78, 33.46 mV
+     -
    * - model_error_pct
+     - 5.29 %
      - 4.07 %
+   * - offsets after the edges that explain every decision bit
+     - -100 to 400 ps (whole scan)
+     -
    * - vref low, middle, high
+     - 38, 66, 93
      - 39, 66, 92
    * - trim of every slicer
      - 0
+     - 0
    * - dly, skew, slip, word phase
+     - 74, 16, 6, 1
      - 34, 16, 7, 2
    * - boost (model's own best), lvl_trim, lvl_top
      - 1 (1), 10, 3
+     - 1 (1), 10, 3
    * - energy per data bit
+     - 11.80 pJ
      - 11.62 pJ
    * - smallest eye and width, short channel, model
+     - 52.9 mV, 0.71 UI
      - 61.3 mV, 0.73 UI
 
-The frame was right (frame offset 0) and no bubble occurred, and the slicer input was on the right
-side of every threshold at the clock edges themselves. The trained delay puts those edges at the
-late end of the short channel's eye, however. On the transistor waveform the checked symbols'
-eye stays open from 600 ps before the edges to only about 50 ps after them, where the long
-channel's stays open from about 150 ps before to 400 ps after at tt and slow. In the model the
-short eye is tallest near its late end, and the joint search then kept the middle of the delays
-within one refdac code of the tallest, which lies there. Training now centres the delay in time
-(Training, above), and the lane has not been run again since. Read against the
-input waveform, the decisions agree best with the slicer input about 100 ps after the clock edge,
-and then for only 93 % of the decisions, so the drawn slicer, whose clock-to-q is slower than the
-schematic's, appears to resolve on the following transition. The same target passed with the
-schematic slicer before the slicer was drawn (0 errors in 153 bits, dly 30). No further run was
-made to confirm the cause.
-
-Offsets before and after trim
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``slicer_cal`` bench runs the six slicers with the CTLE and refdacs attached through the RTL's
-calibration search at 8 mismatch samples of each corner, and finds each slicer's offset at its
-own working threshold. The offsets before trim gate nothing, so sign-off leaves them out, and
-``make slicer-cal`` searches them as well. We ran its command once on e501a30 with 3 workers and
-the untrimmed search asked for (every corner, 8 samples, called the slicer-cal run below). Its offsets after trim equal the CI run's slicer for
-slicer. The table gives the largest and the rms of the 48 offsets that each run printed.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 15 15 15 15
-
-   * - Extracted slicer, 48 slicers (slicer-cal run)
-     - tt
-     - slow
-     - fast
-     - slow_cold
-   * - before trim, largest / rms
-     - 20.1 / 8.8 mV
-     - 19.2 / 7.5 mV
-     - 24.7 / 10.9 mV
-     - 21.4 / 8.4 mV
-   * - after trim, largest / rms
-     - 7.06 / 2.96 mV
-     - 5.10 / 2.25 mV
-     - 12.27 / 4.64 mV
-     - 9.03 / 3.07 mV
-   * - slicers above 8 mV, before and after trim
-     - 17, 0
-     - 14, 0
-     - 24, 5
-     - 17, 2
-
-The offsets before trim at tt also equal those of the clean-clone CI run of 8d2a0e0, which
-searched them at tt alone on the same slicer layout and bench. The misses after trim sit on the
-outer thresholds, where calibration at the zero threshold cannot see a gain difference between a
-slicer's signal and reference pairs (design notes, Residual offset after trim).
-
-The logic bench, which trains the byte on front ends with a drawn offset for every slicer, gives
-the trims its calibration picks for all 60 slicers. Those codes are not repeated here, because they
-belong to the model's fixed-seed offsets and not to a die.
+On e501a30 the trained delay put the edges at the late end of the short channel's eye, where the
+model's eye was tallest, and the slicer, which follows its input about 95 ps after its clock edge
+at tt, decided after the transistor eye had closed. The model now samples one aperture after the
+edge and training centres the delay in time, and on 43bac1a the lane passes with the model's
+instant 99.8 ps after the lane's edges. The model's smaller eye there (52.9 against 61.3 mV) is
+the price of sampling the middle of the eye in time rather than its tallest point.
 
 Open items
 ~~~~~~~~~~
@@ -884,11 +848,9 @@ Open items
 Besides the rows marked not met above, these parts stand open. Each is listed in
 ``signoff/pending``.
 
-- ``make lane-short`` fails at tt with the extracted slicer (65 errors in 153 bits above; 19
-  errors in 153 bits on 587c861).
 - The slicer's clock-to-q at 5 mV is 542 ps at tt and 948 ps at slow_cold on the extracted
-  slicer (bench ``slicer_timing``), against half a UI. The long-channel lane passes with it at
-  every corner, and the short-channel lane's failure may come from it.
+  slicer (bench ``slicer_timing``), against half a UI. Both lanes pass with it at tt, and the
+  long-channel lane at every corner.
 - At ff, 1.26 V, -40 C with wcs passives the full scale is 408.6 mV with lvl_trim at its lowest
   code (``make crossed``, schematic), against 400 mV.
 - The byte logic maps to 21,402 standard cells (b03f702), about twice the size aimed at, and its
@@ -925,8 +887,8 @@ Each plot is generated by a script beside it in ``doc/plots``, which reads a lan
 
 .. figure:: plots/eyes_short_tt.png
 
-   The same on the short channel at tt (make lane-short on e501a30), where the lane failed. The
-   eye closes about 50 ps after the sampling edges.
+   The same on the short channel at tt (make lane-short on e501a30), where the lane failed before
+   the model carried the slicer's aperture. The eye closes about 50 ps after the sampling edges.
 
 .. figure:: plots/margin_scan_long_slow.png
 

@@ -404,9 +404,13 @@ Short-channel lane on the drawn slicer
    right side of every threshold by at least 35.97 mV at the ck_even edges, so the decisions
    themselves are wrong. The trained edges sit at the late end of the short channel's eye, which
    closes about 50 ps after them on the waveform, and the decisions agree best with the input
-   about 100 ps after the edges. The schematic slicer passed the same target with 0 errors at
-   dly 30. The drawn slicer's slower decision (clock-to-q at 5 mV 542 ps at tt) is the first
-   suspect, read from the waveform only. Not mended yet (lane_short in ``signoff/pending``).
+   about 100 ps after the edges. A pass of the schematic slicer at dly 30 was first read as a sign
+   of the drawn slicer's slower decision, but the slicer input does not depend on dly, so that
+   comparison isolated nothing. The cause is the slicer's aperture: it follows its input for
+   about 95 ps after its clock's mid crossing at tt (model bench, extracted slicer), while the
+   model and training decided at the edge, and the search kept the late end of the eye. Mended by
+   the aperture in the model and training centred in time: ``make lane-short`` at tt on 43bac1a
+   gives 0 errors in 153 bits at dly 74.
 
 Delay at the late edge of a wide eye
    The joint search kept the middle of the delays whose smallest window lay within one refdac code
@@ -698,6 +702,15 @@ Slip agreement in one ck_even period
    (flow bench on b03f702). The agreement is now registered beside a third synchroniser stage
    that holds the value it compared, so a new slip is taken one ck_even period later. That
    path left the list of failing paths on 1d1fcd3.
+
+Column count in one ck_even period
+   With training centred in time, the logic was placed afresh, and the strobe side's column
+   control, a compare of the column's hold count with the slip, the column's increment and its
+   test for the last column into write_slot, missed setup at slow by 0.119 ns (flow bench run on
+   43bac1a), where it had met it on 1d1fcd3. The compare and the last-column test are now kept in
+   flops (holding, column_last), each computed from the next edge's values, so the path from a
+   flop to write_slot passes one gate. On e91dba9 the logic bench trains to the same codes at tt
+   and slow with 0 failures in 135 checks, and the lane tests replay the same words.
 
 Benches and tools
 -----------------

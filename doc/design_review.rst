@@ -309,8 +309,9 @@ benches' independence and CI's cost.
        of bench model on 375bf01, extracted slicer) with the eye rows unchanged, and the logic
        bench trains on front-end files that carry it with 0 failures in 131 checks (``signoff
        sim`` on 322ddfd). tests/test_blocks.py finds an 80 ps sampler's aperture behind the
-       bench's input delay and refuses garbled records. The short-channel lane stays open with
-       N3 and N4 (lane_short).
+       bench's input delay and refuses garbled records. With N3, N4 and N8 merged, ``make
+       lane-short`` at tt gives 0 errors in 153 bits (43bac1a, dly 74, the model's instant 99.8
+       ps after the lane's edges).
    * - N3
      - model_error_pct took both margins at the lane's own strobe edges, while the slicer
        follows its input for about 100 ps after its clock edge, so the failing short-channel

@@ -48,22 +48,25 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 
 | figure | tt | slow | fast | slow_cold | limit | source and run |
 |---|---|---|---|---|---|---|
-| lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, bench `lane` |
-| lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, bench `lane` |
-| lane model_error_pct at the lane's own strobe edges, as taken before the decision instant | 4.48 % | 4.76 % | 6.15 % | 0.03 % | | schematic, extracted slicer and model, bench `lane` |
-| smallest sampled margin at the lane's edges, transistors and model | 30.65, 32.02 mV | 23.70, 24.83 mV | 34.89, 37.04 mV | 34.60, 34.59 mV | | schematic, extracted slicer and model, bench `lane` |
-| lane model_error_pct where each decides, aperture held at 0 | 6.56 % | not run | not run | 11.6 % | at most 20 % | schematic, extracted slicer and model, `signoff sim` lane on e070fbb (tt) and 36a04b2 (slow_cold, recomputed from its record) |
-| smallest sampled margin where each decides, transistors and model | 30.69, 32.71 mV | not run | not run | 35.21, 39.31 mV | | as above |
-| model's instant less the nearest decision instant; run of instants explaining every decision | 0 ps; -100 to 400 ps | not run | not run | 0 ps; -100 to 332 ps | within 17 ps | as above |
-| capture edge error, first edge and mean over the checked run | -3.29, -10.31 ps | not run | not run | -0.02, -14.96 ps | | `signoff sim` lane on 36a04b2 |
-| codes from training: vref low, middle, high; dly; skew; slip | 40, 66, 91; 64; 16; 14 | 37, 61, 84; 84; 16; 10 | 45, 70, 95; 66; 16; 3 | 32, 64, 95; 90; 16; 10 | | RTL on the model, bench `lane` |
-| level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, bench `lane` |
-| energy per data bit | 11.72 pJ | 8.96 pJ | 15.44 pJ | 9.19 pJ | at most 32 pJ at tt | schematic, extracted slicer, bench `lane` |
-| smallest eye, long channel, byte | 49.2 mV | 37.3 mV | 52.2 mV | 58.9 mV | at least 30 mV | model, bench `model` |
-| eye width, long channel | 0.50 UI | 0.42 UI | 0.51 UI | 0.43 UI | at least 0.3 UI | model, bench `model` |
-| eye width, short channel | 0.73 UI | 0.68 UI | 0.72 UI | 0.69 UI | at least 0.3 UI | model, bench `model` |
-| middle eye coded over uncoded, long channel | 12.8 % | 15.3 % | 13.3 % | 11.5 % | at least 10 % (stretch) | model, bench `model` |
-| boost code, long and short channel (board setting); model's best | 3, 1; 3, 1 | 3, 1; 3, 1 | 3, 1; 4, 1 | 3, 1; 3, 1 | | model, bench `model` |
+| lane PRBS7 errors after the decoder, long channel | 0 of 153 bits | 0 of 153 | 0 of 153 | 0 of 153 | 0 | schematic, extracted slicer, `signoff sim` lane on 43bac1a |
+| lane symbols compared (before decoding) | 80, 0 errors | 80, 0 | 80, 0 | 80, 0 | | schematic, extracted slicer, `signoff sim` lane on 43bac1a |
+| lane model_error_pct at the model's instant (its edge plus the aperture) | 10.39 % | 3.43 % | 15.25 % | 18.88 % | at most 20 % | schematic, extracted slicer and model, `signoff sim` lane on 43bac1a |
+| smallest sampled margin at the model's instant, transistors and model | 27.12, 29.94 mV | 22.51, 21.73 mV | 27.93, 32.19 mV | 32.22, 38.30 mV | | as above |
+| smallest sampled margin at the lane's own edges, transistors and model | 31.03, 33.15 mV | 21.89, 21.80 mV | 31.85, 33.48 mV | 28.28, 27.56 mV | | as above |
+| model's instant after the lane's edges; offsets that explain every decision | 99.3 ps; -100 to 400 ps | 145.8 ps; -100 to 400 ps | 69.0 ps; -100 to 368 ps | 153.6 ps; -100 to 400 ps | | as above |
+| model's instant less the nearest instant that explains the decisions (decision_instant) | 0 ps | 0 ps | 0 ps | 0 ps | within 17 ps | as above |
+| capture edge error, first edge and mean over the checked run | -4.56, -10.22 ps | -0.04, -12.75 ps | -7.27, -11.79 ps | 5.14, -12.88 ps | | as above (open, capture_edge_remainder) |
+| codes from training: vref low, middle, high; dly; skew; slip | 39, 66, 92; 68; 16; 12 | 37, 60, 85; 38; 17; 11 | 43, 70, 96; 80; 17; 1 | 31, 64, 96; 44; 16; 11 | | RTL on the model, `signoff sim` lane on 43bac1a |
+| level codes lvl_trim, lvl_top | 10, 3 | 15, 4 | 4, 3 | 15, 4 | | schematic level search, `signoff sim` lane on 43bac1a |
+| energy per data bit | 11.74 pJ | 8.90 pJ | 15.43 pJ | 9.13 pJ | at most 32 pJ at tt | schematic, extracted slicer, `signoff sim` lane on 43bac1a |
+| slicer aperture | 95.2 ps | 143.1 ps | 64.0 ps | 138.0 ps | | extracted slicer, model block run, `signoff sim` lane on 43bac1a |
+| smallest eye, long channel, byte | 41.7 mV | 31.7 mV | 47.7 mV | 53.8 mV | at least 30 mV | model, printed by `signoff sim` lane on 43bac1a |
+| eye width, long channel | 0.46 UI | 0.39 UI | 0.48 UI | 0.41 UI | at least 0.3 UI | model, as above |
+| eye width, short channel | 0.71 UI | 0.67 UI | 0.71 UI | 0.66 UI | at least 0.3 UI | model, as above |
+| time margin early, late of the trained instant, long channel | 194.9, 223.8 ps | 176.9, 189.4 ps | 193.0, 242.9 ps | 174.6, 211.2 ps | | model, as above |
+| time margin early, late of the trained instant, short channel | 297.0, 333.1 ps | 295.6, 305.0 ps | 301.4, 328.4 ps | 288.5, 305.9 ps | | model, as above |
+| middle eye coded over uncoded, long channel | 12.8 % | 15.3 % | 13.3 % | 11.5 % | at least 10 % (stretch) | model, as above |
+| boost code, long and short channel (board setting); model's best | 3, 1; 3, 1 | 3, 1; 2, 1 | 3, 1; 3, 1 | 3, 1; 2, 1 | | model, as above |
 | CTLE boost at code 7 | 8.15 dB | 8.22 dB | 8.09 dB | 7.59 dB | at least 6 dB | schematic, bench `ctle_ac` |
 | CTLE boost at code 0 | 0.43 dB | 0.62 dB | 0.30 dB | 0.38 dB | at most 1 dB | schematic, bench `ctle_ac` |
 | slicer trim range | 81.5 mV | 68.1 mV | 93.8 mV | 54.0 mV | at least 45 mV | extracted slicer, bench `slicer_trim` |
@@ -75,11 +78,12 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
 | strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
-| logic bench failures, calibration failure reported | 0 of 135 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on bca350a) |
+| logic bench failures, calibration failure reported | 0 of 135 checks, 1 | | | | 0, 1 | RTL, bench `logic` (`signoff sim` on e91dba9) |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
-Lane, model and logic figures are from a clean-clone run of .ci/run on 74a69f9 here, the others from the CI run of a548703 (the circuits are unchanged since) (`make test`, every corner, 8 mismatch
-samples where a row has them). A short run proves no low error rate, so the lane's bit count is
+Lane and model figures are from one `signoff sim` of bench lane at each corner on 43bac1a (the
+lane bench prints the model's figures too), the others from the CI run of a548703 (the circuits
+are unchanged since) (`make test`, every corner, 8 mismatch samples where a row has them). A short run proves no low error rate, so the lane's bit count is
 printed with its errors.
 
 ## The link model
@@ -133,7 +137,7 @@ each other on both channels. The eye heights fall because the instant no longer 
 tallest part of the eye, and at slow the long channel's smallest eye keeps only 1.7 mV over its
 limit. The fast and slow_cold runs (one `signoff sim` of both, model code as on bca350a) meet
 every model row as well, where the clean-clone run of 74a69f9 gave 52.2 and 58.9 mV for the long
-channel's smallest eye. The results table above predates the change (74a69f9).
+channel's smallest eye. The results table above is from the lanes at every corner on 43bac1a, with this rule.
 
 A StrongARM slicer keeps integrating its input after its clock edge, so it decides later than the
 edge. The slicer's block run measures that aperture at every corner on the netlist that sign-off
@@ -433,20 +437,16 @@ The logic reports the word phase its deserialiser ended with (register WORD_PHAS
 framing succeeds), and the lane starts its word clock on the strobe that it names.
 
 The short channel runs at tt as `make lane-short`, with the strobe path measured through the short
-channel. On the drawn slicer (`make lane-short` on e501a30) training on the model's short-channel
-front end finished cleanly with boost code 1, vref 39, 66, 92, dly 34, skew 16 and slip 7, but the
-transistor lane gave 65 errors in 153 bits (28 of 80 symbols wrong), although the slicer input
-lay on the right side of every threshold by at least 35.97 mV at the ck_even edges (model 37.44
-mV). Those edges sit at the late end of the short channel's eye, and the schematic slicer passed
-the same target with 0 errors at dly 30, so the drawn slicer's slower decision is the first
-suspect. It stands open in `signoff/pending` (lane_short), and the datasheet gives the run.
-
-With the strobe block run settled, training on the same front end chose dly 30 (vref 39, 66, 93,
-skew 16, slip 9), and the lane gave 0 errors in 153 bits with 0 of 80 symbols wrong (`make
-lane-short` on e070fbb, the slicer's aperture held at 0, which training does not read). Every
-offset from 100 ps before the edges to 122 ps after them explains all 240 decision bits, and the
-lane's edges lay 11.02 ps before the model's on average, so the slicer decides within 122 ps of
-its edge there. Training still samples the model at the edge itself.
+channel and the board's boost code 1. With the slicer's aperture in the model, training centred
+in time and the strobe record settled (`make lane-short` on 43bac1a, extracted slicer), training
+on the model's short-channel front end chose vref 38, 66, 93, dly 74, skew 16 and slip 6, and the
+lane gave 0 errors in 153 bits with 0 of 80 symbols wrong, no bubble and no overflow. The slicer
+input explains every decision bit at every offset scanned, from 100 ps before the edges to 400 ps
+after them, so the decisions do not fix the instant. The model's instant lies 99.8 ps after the
+lane's edges, inside that span, and its margin there is 33.46 mV against 31.78 mV on the
+transistors (model_error_pct 5.29 %). Before these changes the same target gave 65 errors in 153
+bits on e501a30 and 19 on 587c861, where training had put the edges at the late end of the eye
+and the slicer decided about 100 ps after them, past the eye's closure.
 
 ## Tools
 
