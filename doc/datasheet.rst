@@ -640,10 +640,10 @@ Specification rows
      -
      -
      - 0
-     - RTL through the flow bench (``python3 flow/run.py`` on 1d1fcd3)
+     - RTL through the flow bench (``python3 flow/run.py`` on e91dba9)
      - met
    * - setup and hold slack with 5 % derate, slow Liberty corner
-     - +0.178 ns, +0.149 ns
+     - +0.159 ns, +0.213 ns
      -
      -
      -
@@ -651,7 +651,7 @@ Specification rows
      - as above
      - met
    * - setup and hold slack with 5 % derate, fast Liberty corner
-     - +0.541 ns, +0.048 ns
+     - +0.529 ns, +0.067 ns
      -
      -
      -
@@ -661,8 +661,8 @@ Specification rows
 
 The energy limit applies at tt, and the other corners are given for information. The flow is a
 bench of the sign-off configuration. Its figures above come from one run of the flow bench's
-script on 1d1fcd3. The capture flops' clock reaches them 0.89 to 1.10 ns after the ck_even port
-at slow and 0.41 to 0.51 ns at fast, while the slicers are clocked at the port, so each decision
+script on e91dba9. The capture flops' clock reaches them 0.91 to 1.12 ns after the ck_even port
+at slow and 0.42 to 0.52 ns at fast, while the slicers are clocked at the port, so each decision
 is taken on the edge opposite its slicer's clock, and each Liberty corner is timed against the
 slicer's clock-to-q at its own process.
 

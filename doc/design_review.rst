@@ -359,7 +359,8 @@ benches' independence and CI's cost.
        flops alone.
      - The memory write and the recovery meet their checks in the flow bench, and the slip
        synchroniser's agreement is registered, which mended the last setup miss at slow (+0.178
-       ns of setup at slow, flow bench on 1d1fcd3). Lane tests hold a 5 ns strobe wander at
+       ns of setup at slow, flow bench on 1d1fcd3; +0.159 ns on e91dba9 with the column control
+       pipelined). Lane tests hold a 5 ns strobe wander at
        eight starts across a core cycle with every word in order; an 8 ns wander loses a word at
        two of the eight starts and sets overflow (listed misses, deser_wander in signoff/pending).
    * - N6
@@ -373,7 +374,8 @@ benches' independence and CI's cost.
        flow bench prints the capture flops' clock latency at both corners.
      - Met in the flow bench on 1d1fcd3: hold +0.149 ns at slow and +0.048 ns at fast, setup
        +0.178 and +0.541 ns, with capture latencies of 0.89 to 1.10 ns at slow and 0.41 to 0.51
-       ns at fast and no delay cell on a decision. A bound for slow_cold, the fast tree against
+       ns at fast and no delay cell on a decision, and on e91dba9 hold +0.213 and +0.067 ns,
+       setup +0.159 and +0.529 ns. A bound for slow_cold, the fast tree against
        the slow process's clock-to-q, meets setup by 0.018 ns (one timing run, README). The lane
        reads each decision at the end of its slicer's hold, and tests/test_lane.py catches a read
        at the wrong edge.

@@ -253,18 +253,20 @@ The 947.6 ps is from slow_cold and the 396.8 ps from slow. The 110 ps is the ske
 ck_odd at the slow corners. The flow's repair session holds both Liberty corners with one set of
 constraints, the slow process's.
 
-| flow bench (`signoff sim signoff/maeslice.toml flow`) | 657d26f | b03f702 | 1d1fcd3 | limit |
-|---|---|---|---|---|
-| cells after synthesis | 32,478 | 32,071 | 32,506 | |
-| route violations | 0 | 0 | 0 | 0 |
-| setup slack, slow / fast | -0.189 / +0.441 ns | -0.078 / +0.445 ns | +0.178 / +0.541 ns | at least 0 |
-| hold slack, slow / fast | -0.869 / -0.355 ns | -0.882 / -0.369 ns | +0.149 / +0.048 ns | at least 0 |
-| capture flops' clock latency, slow | 0.881 to 1.086 ns | 0.779 to 1.107 ns | 0.892 to 1.098 ns | |
-| capture flops' clock latency, fast | 0.403 to 0.496 ns | 0.363 to 0.513 ns | 0.408 to 0.506 ns | |
-| CPU time on 2 cores | 2,867 s | 2,794 s | 3,328 s | |
+| flow bench (`signoff sim signoff/maeslice.toml flow`) | 657d26f | b03f702 | 1d1fcd3 | e91dba9 | limit |
+|---|---|---|---|---|---|
+| cells after synthesis | 32,478 | 32,071 | 32,506 | 27,509 | |
+| route violations | 0 | 0 | 0 | 0 | 0 |
+| setup slack, slow / fast | -0.189 / +0.441 ns | -0.078 / +0.445 ns | +0.178 / +0.541 ns | +0.159 / +0.529 ns | at least 0 |
+| hold slack, slow / fast | -0.869 / -0.355 ns | -0.882 / -0.369 ns | +0.149 / +0.048 ns | +0.213 / +0.067 ns | at least 0 |
+| capture flops' clock latency, slow | 0.881 to 1.086 ns | 0.779 to 1.107 ns | 0.892 to 1.098 ns | 0.908 to 1.118 ns | |
+| capture flops' clock latency, fast | 0.403 to 0.496 ns | 0.363 to 0.513 ns | 0.408 to 0.506 ns | 0.419 to 0.516 ns | |
+| CPU time on 2 cores | 2,867 s | 2,794 s | 3,328 s | 2,646 s (24.9 min) | |
 
-The 1d1fcd3 column is a run of `python3 flow/run.py` on that commit's RTL and constraints, beside
-other runs on a loaded machine. Up to b03f702 the even decisions were taken on the rising edge
+The 1d1fcd3 and e91dba9 columns are runs of `python3 flow/run.py` on those commits' RTL and
+constraints, the first beside other runs on a loaded machine, the second nearly alone. Between
+them training was centred in time, which the logic maps to 4,997 fewer cells, and the column
+control of rx_deser was pipelined (design notes, Column count in one ck_even period). Up to b03f702 the even decisions were taken on the rising edge
 and the odd ones on the falling edge, at the end of their slicers' hold, so the tree's latency
 raced the next decision (design notes, Decisions taken at the end of their hold). On 1d1fcd3 the
 decisions' worst hold slack at slow is +0.236 ns (odd_capture[25]) with no delay cells, and the
