@@ -919,6 +919,11 @@ CI past 30 minutes
    run's length is set by when the flow starts. Started first, the flow would end within the
    corner benches' time.
 
+   A clean-clone run of 91b82ad, with the slicer's aperture, the settled strobe record and a
+   smaller logic, took 55.9 minutes (48.7 of benches and 6.4 of faults) and 20,234 CPU seconds by
+   the machine's counters. Its flow bench started 25 minutes in and took 24.4 minutes on 2 cores
+   (2,370 CPU s), so the run's end again follows the flow's start.
+
 Slicer gm read from a schematic device name
    The model's slicer run read the signal pair's gm as @n.xdut.xmsp..., a name that extraction
    renumbers, so the lane stopped on the extracted slicer. The run finds the pair's transistors by

@@ -481,15 +481,17 @@ Benches share no results. The lane and model benches each simulate their own blo
 corner and print the CPU time of those runs (`block_cpu_s`), the strobe bench's samples each run
 their own level search, and a planted fault runs its benches in full.
 
-A clean-clone run of .ci/run on 74a69f9 here took 63.0 minutes (3,779 s: 55.3 minutes of
-sign-off benches and 6.9 of faults) against the 30 minutes aimed at, and ended SIGNOFF OPEN for
-the slice with only the pending rows failing, 3 of 3 faults caught, SIGNOFF PASS for the drawn
-slicer and 503 unit tests passed with 2 listed misses. Its CPU seconds as a whole were not
-measured. The benches printed 5,442 CPU seconds for the four lanes, 1,461 for the four model runs
-and 3,037 for the flow. The flow bench started 23 minutes into the run, once the corner benches
-had their cores, and ran alone on 2 cores for its last 20 minutes, so the run's end follows the
-flow's start. The time stays open in `signoff/pending` (ci_time), and the design notes (Benches
-and tools, CI past 30 minutes) record where the time goes.
+A clean-clone run of .ci/run on 91b82ad here took 55.9 minutes (about 3,356 s: 48.7 minutes of
+sign-off benches and 6.4 of faults) against the 30 minutes aimed at, and ended SIGNOFF OPEN for
+the slice with only offset_residual failing (31 of 32 rows met, pending), 3 of 3 faults caught,
+SIGNOFF PASS for the drawn slicer and 555 unit tests passed with 2 listed misses. The machine's
+own counters gave 20,234 CPU seconds over the run (from 47 s after its start to its end, with
+nothing else running but a poll every 5 s), against about 14,400 for 30 minutes on 8 cores. The
+benches printed 1,727 CPU seconds for the four model block runs of the lanes and 2,370 for the
+flow. The flow bench started about 25 minutes into the run, once the corner benches had their
+cores, and took 24.4 minutes on 2 cores, so the run's end follows the flow's start. The time
+stays open in `signoff/pending` (ci_time), and the design notes (Benches and tools, CI past 30
+minutes) record where the time goes.
 
 Other targets, each recorded above where it has run:
 
