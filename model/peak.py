@@ -247,9 +247,9 @@ def coded_eyes(pulse, per_ui, weights, positions=None, groups=None):
 
 # PHASE, THRESHOLDS AND WIDTH
 
-def middle_of_longest_run(passing):
-    """Index in the middle of the longest run of passing entries, the earlier middle of an even
-    run and the first of equal runs, or None when none passes."""
+def longest_run(passing):
+    """First and last index of the longest run of passing entries, the first of equal runs, or
+    None when none passes."""
     best_start, best_length, start = 0, 0, None
     for index, inside in enumerate([*map(bool, passing), False]):
         if inside and start is None:
@@ -258,7 +258,14 @@ def middle_of_longest_run(passing):
             if index - start > best_length:
                 best_start, best_length = start, index - start
             start = None
-    return None if best_length == 0 else best_start + (best_length - 1) // 2
+    return None if best_length == 0 else (best_start, best_start + best_length - 1)
+
+
+def middle_of_longest_run(passing):
+    """Index in the middle of the longest run of passing entries, the earlier middle of an even
+    run and the first of equal runs, or None when none passes."""
+    run = longest_run(passing)
+    return None if run is None else (run[0] + run[1]) // 2
 
 
 def trained_phase(eyes, floor):

@@ -7,6 +7,7 @@ import numpy as np
 from model.agreement import model_error_pct
 from model.frontend import nominal_offsets, write_frontend
 from model.link import model_margin, slicer_pulse
+from model.peak import longest_run
 from simulation import rtl, spice
 from simulation.blocks import rails
 from simulation.waveform import (UI, MeasurementError, average_power, crossings, energy_pj_per_bit, sample,
@@ -535,14 +536,7 @@ def longest_best_run(counts):
     counts = np.asarray(counts)
     if counts.ndim != 1 or not len(counts):
         raise MeasurementError("no counts to choose from")
-    runs, start = [], None
-    for index, tied in enumerate(np.append(counts == counts.max(), False)):
-        if tied and start is None:
-            start = index
-        elif not tied and start is not None:
-            runs.append((start, index - 1))
-            start = None
-    return max(runs, key=lambda run: run[1] - run[0])
+    return longest_run(counts == counts.max())
 
 
 def compared_instant(found, instant):
@@ -634,7 +628,7 @@ def run_trained_lane(corner, netlist_path, folder, figures, boost, level_codes, 
     slip = int(training["slip"])
     pulse = slicer_pulse(figures, channel, boost)
     plan = lane_plan(pulse, figures.per_ui, figures.even_delay, codes["dly"], slip, int(training["word_phase"]),
-                     release, figures.aperture)
+                     release, aperture)
 
     # WORDS AND TRANSIENT
     words, flags = rtl.lane_tx(SETTLE_WORDS - (-plan["data_symbols"] // 4), folder / "rtl_tx")

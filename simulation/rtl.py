@@ -269,9 +269,12 @@ def search_parameters(source=RTL / "train_seq.sv"):
     return values["MIN_WINDOW"], values["DELAY_STEP"]
 
 
-def search_trace(output, delays=128 // search_parameters()[1]):
+def search_trace(output, delays=None):
     """Delay code and every lane's narrowest window at each delay of the last fine pass that the
-    bench traced (+trace_search), earliest first."""
+    bench traced (+trace_search), earliest first. A fine pass holds 128 codes over the sequencer's
+    fine step unless `delays` says otherwise."""
+    if delays is None:
+        delays = 128 // search_parameters()[1]
     passes, last = [], None
     for line in output.splitlines():
         if not line.startswith("trace "):
