@@ -703,6 +703,19 @@ Slip agreement in one ck_even period
    that holds the value it compared, so a new slip is taken one ck_even period later. That
    path left the list of failing paths on 1d1fcd3.
 
+Reset thresholds behind the typical front end
+   The logic bench's typical front end was regenerated from the current blocks so that it
+   carries the slicer's aperture, and its start thresholds became 39, 66 and 93, while regs.sv
+   still reset the low one to 38 from an earlier front end (tests/test_logic_model.py). The reset
+   table is the typical corner's start codes, so VREF_LOW now resets to 39.
+
+Kept delay judged at the edge
+   With the aperture in the front end, the logic bench's check that the kept delay lies within
+   two fine steps of the model's instant compared the even slicers' edge with the model's
+   decision instant, and failed by about one aperture on the regenerated front ends. It now
+   compares the decision, the edge plus the front end's aperture (benches/logic.py,
+   phase_apart_ps), and the logic bench passes with 135 checks on e91dba9.
+
 Column count in one ck_even period
    With training centred in time, the logic was placed afresh, and the strobe side's column
    control, a compare of the column's hold count with the slip, the column's increment and its
