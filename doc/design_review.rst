@@ -362,7 +362,7 @@ Review of the flow, the datasheet and the short channel
 -------------------------------------------------------
 
 A reading of the flow, the constraints, the model and the benches, with a run of the
-short-channel lane, found ten more cases. The rows below are those of the slicer's aperture, the
+short-channel lane, found ten more cases, and a reset run in Icarus one more. The rows below are those of the slicer's aperture, the
 agreement in time, training's centring in time, the strobe record, the logic's timing, the
 benches' independence and CI's cost.
 
@@ -505,3 +505,8 @@ benches' independence and CI's cost.
      - ``make test`` ends by printing signoff/pending. lane_short gives the run of the current
        logic and reads the cause no further than the waveform shows.
      - Fixed for the printing. The cause of the short channel's errors is open with N2 to N4.
+   * - N11
+     - Icarus read the checker loop's genvar as z after its instance, so BUBBLES never reset; the
+       reset test read only CTRL.
+     - The flag's process precedes the instance; the reset test reads every address.
+     - Fixed: reset_unknowns 0 (bench logic).

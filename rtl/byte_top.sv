@@ -284,6 +284,17 @@ module byte_top #(
     assign locked[lane]                = lane_locked;
     assign errors[lane*16 +: 16]       = lane_errors;
 
+    // Written ahead of the nested generate and the checker instance: Icarus 13 reads the genvar as
+    // z in a process that follows the instance, and the flag would then never reset.
+    always_ff @(posedge core_clk or negedge rst_n) begin
+      if (!rst_n)
+        bubbles_seen[lane] <= 1'b0;
+      else if (clear_errors || train_clear)
+        bubbles_seen[lane] <= 1'b0;
+      else if (rx_valid && rx_bubbles[lane*2 +: 2] != '0)
+        bubbles_seen[lane] <= 1'b1;
+    end
+
     if (lane < DATA_LANES) begin : g_data
       assign check_data = bypass ? rx_symbols[lane*32 +: 32] : decoded[lane];
     end else begin : g_flag
@@ -299,16 +310,6 @@ module byte_top #(
       .check_valid(rx_valid && !marker_seen[lane] && (bypass || lane < DATA_LANES)),
       .check_data, .locked(lane_locked), .errors(lane_errors)
     );
-
-    always_ff @(posedge core_clk or negedge rst_n) begin
-      if (!rst_n)
-        bubbles_seen[lane] <= 1'b0;
-      else if (clear_errors || train_clear)
-        bubbles_seen[lane] <= 1'b0;
-      else if (rx_valid && rx_bubbles[lane*2 +: 2] != '0)
-        bubbles_seen[lane] <= 1'b1;
-    end
-
   end
 
 endmodule

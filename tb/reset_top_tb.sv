@@ -1,4 +1,5 @@
-// Reset test of the whole byte logic: every output must be known during and after reset.
+// Reset test of the whole byte logic: every output must be known during and after reset, and every
+// address of the register map must read back known data after it.
 
 `timescale 1ns / 1ps
 
@@ -72,6 +73,15 @@ module reset_top_tb;
     #3.1 rx_rst_n = 1'b1;
     repeat (12) begin
       @(negedge core_clk);
+      sample_outputs();
+    end
+
+    // EVERY ADDRESS OF THE REGISTER MAP READ BACK
+    // read_data answers the address of the previous cycle, so each address is held two cycles and
+    // the outputs are sampled at the end of the second.
+    for (int address = 0; address < 256; address++) begin
+      reg_address = 8'(address);
+      repeat (2) @(negedge core_clk);
       sample_outputs();
     end
 

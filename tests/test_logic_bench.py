@@ -50,6 +50,20 @@ def test_reset_test_covers_the_registers_of_the_top(tmp_path, capsys):
     assert int(printed.split("reset_unknowns = ")[1].split()[0]) >= 7
 
 
+def test_reset_test_reads_every_register_address(tmp_path, capsys):
+    # The BUBBLES flags reach no output pin, only reg_read_data at addresses 0xb0 to 0xb9, so only
+    # the read of every address after the release can see them left without a reset.
+    source = (RTL / "byte_top.sv").read_text()
+    line = "        bubbles_seen[lane] <= 1'b0;\n      else if (clear_errors"
+    assert source.count(line) == 1
+    broken = tmp_path / "byte_top.sv"
+    broken.write_text(source.replace(line, "        ;\n      else if (clear_errors"))
+    top = [broken if path.name == "byte_top.sv" else path for path in logic.RESET_TOP]
+    logic.main(tmp_path, {"reset_top": top}, parts=("reset",))
+    printed = capsys.readouterr().out
+    assert int(printed.split("reset_unknowns = ")[1].split()[0]) == 10
+
+
 def test_logic_bench_fails_on_a_broken_model_build(tmp_path):
     with pytest.raises(RtlError):
         logic.main(tmp_path, {"model": [RTL / "byte_top.sv", TB / "logic_tb.sv"]}, parts=("model",))

@@ -233,7 +233,8 @@ trained thresholds, after the second calibration and when trimmed once at code 6
 66 at tt and 36 at slow, `signoff sim` on a2e8faf). The front-end model takes the signal pair's
 gain deficit from the file (gain_deficit_ppm, 2.3 %, added to the files in `tests/cases/` by
 `python3 -m model.frontend PATH`). The Icarus reset tests
-cover prbs7, tx_gearbox and the whole byte top. `make logic` builds the Verilator bench once, and
+cover prbs7, tx_gearbox and the whole byte top, whose test also reads every register address
+after the release. `make logic` builds the Verilator bench once, and
 the lane, the logic bench and the tests run that build and refuse one older than its sources.
 
 Yosys reads the whole logic through read_slang and synthesises it with no error. Mapped onto
