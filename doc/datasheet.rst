@@ -250,7 +250,11 @@ when it ends without a time-out, and calibration writes the trims itself.
      - rw
      - 5
      - 16
-     - transmit level trim, found once a die at 1.2 V and 25 C
+     - transmit level trim, found once a die at 1.2 V and 25 C: for each lvl_top, the lvl_trim
+       whose settled near-end full scale into 2 ohm and a 40 ohm rppd (the channel's DC
+       resistance and the far end's termination) lies nearest 330 mV is taken, and of those pairs
+       the one with the best level ratio is kept. The 330 mV target keeps the full scale under
+       400 mV at the fast corner (383.9 mV, schematic, ``driver_levels`` in the CI run of db232a8).
    * - 0x03
      - LVL_TOP
      - rw
@@ -396,7 +400,8 @@ order, each under a time-out in core cycles:
      - As the first calibration, with every refdac at its pair's trained code.
      - 2^14
    * - 3 skew
-     - Steps skew until the odd slicers' best delay matches the even slicers' within one step.
+     - Steps skew until the odd and even slicers' window centres lie within one delay code of
+       each other, so after training the spacing can be off one UI by one to two delay steps.
      - 2^16
    * - 4 framing
      - Waits (STATUS bit 7) until the far end sends coded PRBS7 with markers and the host sets
@@ -734,7 +739,8 @@ Budget rows of the project
      - 3.38 mV
      - at most 4 mV
      - schematic (``refdac_dc``)
-   * - ck_even to ck_odd spacing against one UI after the skew step, worst of 8 samples
+   * - ck_even to ck_odd spacing against one UI at the skew code that bench strobe's search picks
+       from the measured spacing, worst of 8 samples
      - 1.92 ps
      - 3.79 ps
      - 1.74 ps

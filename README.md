@@ -80,7 +80,7 @@ that made each figure is named. Rows marked open stand in `signoff/pending`.
 | refdac kickback, differential | 0.040 mV | 0.036 mV | 0.040 mV | 0.037 mV | at most 2 mV | schematic, extracted slicer, bench `refdac_kick`, CI run of db232a8 |
 | refdac largest step | 3.10 mV | 3.55 mV | 3.39 mV | 3.38 mV | at most 4 mV | schematic, bench `refdac_dc` |
 | serialiser retiming margin | 366 ps | 302 ps | 414 ps | 302 ps | at least 100 ps | schematic, bench `ser4_timing` |
-| strobe spacing error after the skew step, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
+| strobe spacing error at the skew code that bench strobe's search picks from the measured spacing, worst of 8 samples | 1.92 ps | 3.79 ps | 1.74 ps | 3.83 ps | at most 5 ps | schematic, bench `strobe` |
 | logic bench failures, calibration failure reported | 0 of 140 checks, 1 | | | | 0, 1 | RTL, bench `logic`, CI run of db232a8 |
 | channel loss at 600 MHz | 3.00 dB short, 7.00 dB long | | | | 3 and 7 dB | ngspice AC of the ladders, `tests/test_channel.py` |
 
@@ -415,7 +415,12 @@ logic on the model's long-channel front end (the board's boost code, the nominal
 every slicer), and then runs the whole transistor lane on the codes found:
 
 - the board's boost code, lvl_trim and lvl_top from the level search at 1.2 V and 25 C of the
-  corner's process held at the corner's supply and temperature, as on a die trimmed once;
+  corner's process held at the corner's supply and temperature, as on a die trimmed once. For
+  each lvl_top the search takes the lvl_trim whose settled near-end full scale into 2 ohm and a
+  40 ohm rppd (the channel's DC resistance and the far end's termination) lies nearest 330 mV,
+  and of those pairs keeps the one with the best level ratio; the 330 mV target keeps the full
+  scale under 400 mV at the fast corner (383.9 mV, schematic, bench `driver_levels` in the CI run
+  of db232a8);
 - vref, trim, dly, skew and slip from training on the model, started from the reset table. No
   code is chosen by the bench.
 
@@ -571,7 +576,7 @@ was run again after those changes and meets every row at ff, 1.26 V, 105 C on th
 | driver_levels | full scale 359.6 mV, level ratio 0.943 (lvl_trim 4, lvl_top 3) |
 | refdac_kick | kickback 0.024 mV, settling 102.3 ns |
 | ser4_timing | margin 407 ps, no bit errors |
-| strobe | spacing error 16.67 ps at the reset skew code, 0.46 ps after the skew step (code 21) |
+| strobe | spacing error 16.67 ps at the reset skew code, 0.46 ps at the skew code that bench strobe's search picks from the measured spacing (code 21) |
 | slicer_timing | clock-to-q at 5 mV 356.7 ps |
 | dline_sweep | range 1017 ps, largest step 9.70 ps, skew range +48.7/-52.6 ps, largest skew step 3.32 ps |
 
