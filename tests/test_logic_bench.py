@@ -20,17 +20,23 @@ def test_logic_bench_prints_its_encoder_and_reset_figures(tmp_path, capsys):
     assert "reset_unknowns = 0" in printed
 
 
+def reset_unknowns_with(tmp_path, capsys, test, name, old, new):
+    """reset_unknowns of one reset test run on a copy of RTL file `name` with `old` put as `new`."""
+    source = (RTL / name).read_text()
+    assert source.count(old) == 1
+    broken = tmp_path / name
+    broken.write_text(source.replace(old, new))
+    default = logic.RESET if test == "reset" else logic.RESET_TOP
+    sources = [broken if path.name == name else path for path in default]
+    logic.main(tmp_path, {test: sources}, parts=("reset",))
+    return int(capsys.readouterr().out.split("reset_unknowns = ")[1].split()[0])
+
+
 def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
-    source = (RTL / "tx_gearbox.sv").read_text()
-    marker = "  always_ff @(posedge ck0 or negedge ck0_rst_n) begin\n    if (!ck0_rst_n) begin"
-    assert source.count(marker) == 1
-    broken = tmp_path / "tx_gearbox.sv"
-    broken.write_text(source.replace(marker, "  always_ff @(posedge ck0) begin\n    if (1'b0) begin"))
-    sources = [broken if path.name == "tx_gearbox.sv" else path for path in logic.RESET]
-    logic.main(tmp_path, {"reset": sources}, parts=("reset",))
-    printed = capsys.readouterr().out
-    unknowns = int(printed.split("reset_unknowns = ")[1].split()[0])
-    assert unknowns > 0
+    assert reset_unknowns_with(
+        tmp_path, capsys, "reset", "tx_gearbox.sv",
+        "  always_ff @(posedge ck0 or negedge ck0_rst_n) begin\n    if (!ck0_rst_n) begin",
+        "  always_ff @(posedge ck0) begin\n    if (1'b0) begin") > 0
 
 
 def test_logic_bench_fails_on_a_missing_source(tmp_path):
@@ -39,29 +45,16 @@ def test_logic_bench_fails_on_a_missing_source(tmp_path):
 
 
 def test_reset_test_covers_the_registers_of_the_top(tmp_path, capsys):
-    source = (RTL / "regs.sv").read_text()
-    line = "      dly_held     <= 7'd64;\n"
-    assert source.count(line) == 1
-    broken = tmp_path / "regs.sv"
-    broken.write_text(source.replace(line, ""))
-    top = [broken if path.name == "regs.sv" else path for path in logic.RESET_TOP]
-    logic.main(tmp_path, {"reset_top": top}, parts=("reset",))
-    printed = capsys.readouterr().out
-    assert int(printed.split("reset_unknowns = ")[1].split()[0]) >= 7
+    assert reset_unknowns_with(tmp_path, capsys, "reset_top", "regs.sv", "      dly_held     <= 7'd64;\n", "") >= 7
 
 
 def test_reset_test_reads_every_register_address(tmp_path, capsys):
     # The BUBBLES flags reach no output pin, only reg_read_data at addresses 0xb0 to 0xb9, so only
     # the read of every address after the release can see them left without a reset.
-    source = (RTL / "byte_top.sv").read_text()
-    line = "        bubbles_seen[lane] <= 1'b0;\n      else if (clear_errors"
-    assert source.count(line) == 1
-    broken = tmp_path / "byte_top.sv"
-    broken.write_text(source.replace(line, "        ;\n      else if (clear_errors"))
-    top = [broken if path.name == "byte_top.sv" else path for path in logic.RESET_TOP]
-    logic.main(tmp_path, {"reset_top": top}, parts=("reset",))
-    printed = capsys.readouterr().out
-    assert int(printed.split("reset_unknowns = ")[1].split()[0]) == 10
+    assert reset_unknowns_with(
+        tmp_path, capsys, "reset_top", "byte_top.sv",
+        "        bubbles_seen[lane] <= 1'b0;\n      else if (clear_errors",
+        "        ;\n      else if (clear_errors") == 10
 
 
 def test_logic_bench_fails_on_a_broken_model_build(tmp_path):
