@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from simulation.rtl import RTL, TB, RtlError
+from simulation.rtl import RTL, TB, RtlError, figure
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -26,10 +26,10 @@ def reset_unknowns_with(tmp_path, capsys, test, name, old, new):
     assert source.count(old) == 1
     broken = tmp_path / name
     broken.write_text(source.replace(old, new))
-    default = logic.RESET if test == "reset" else logic.RESET_TOP
-    sources = [broken if path.name == name else path for path in default]
+    defaults = {"reset": logic.RESET, "reset_top": logic.RESET_TOP}
+    sources = [broken if path.name == name else path for path in defaults[test]]
     logic.main(tmp_path, {test: sources}, parts=("reset",))
-    return int(capsys.readouterr().out.split("reset_unknowns = ")[1].split()[0])
+    return figure(capsys.readouterr().out, "reset_unknowns")
 
 
 def test_reset_test_counts_a_register_without_reset(tmp_path, capsys):
